@@ -1,0 +1,91 @@
+# tuffslice: soft-error-hardened 3.3 V cells for IHP SG13G2.
+#
+#   make         set up what is missing, build the generator, generate every cell and view
+#   make check   every test (unit tests, the kit's DRC and LVS, XOR against the kit cells)
+#
+# Everything generated goes to build/ (never committed).
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DEFAULT_GOAL := all
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+B := build
+NPROC := $(shell nproc)
+PY := python3
+GEN := $(B)/cmake/tuffgen
+CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
+CELL_SRC := $(shell find cells tech -type f)
+CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
+
+.PHONY: all setup gen check check-all unit drc lvs xor report clean
+
+all: gen
+
+# ---------------------------------------------------------------- set-up and build
+$(B)/setup.ok: scripts/setup.sh
+	@mkdir -p $(B)
+	@scripts/setup.sh
+	@touch $@
+setup: $(B)/setup.ok
+
+$(B)/cmake/Makefile: CMakeLists.txt | $(B)/setup.ok
+	@cmake -S . -B $(B)/cmake -Wno-dev -DCMAKE_BUILD_TYPE=Release >/dev/null
+
+$(GEN): $(B)/cmake/Makefile $(CXX_SRC)
+	@cmake --build $(B)/cmake -j $(NPROC) -- --no-print-directory >/dev/null
+	@echo "built the generator and its unit tests"
+
+$(B)/gds/cells.tsv: $(GEN) $(CELL_SRC)
+	@$(GEN) --out $(B) | tee $(B)/tuffgen.log
+
+gen: $(B)/gds/cells.tsv
+
+# ---------------------------------------------------------------- checks
+# Each check leaves its one-line verdict in build/check/<kind>/<cell>.txt and, when it
+# passed, a .ok stamp; reports/cells.md is written from those lines.
+DRC_OK := $(CELLS:%=$(B)/check/drc/%.ok) $(B)/check/drc/abut_array.ok
+LVS_OK := $(CELLS:%=$(B)/check/lvs/%.ok)
+
+$(B)/check/drc/abut_array.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array --mp $(NPROC) | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/drc/%.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/drc.py $(B)/drc/$*.gds --run-dir $(B)/drc_runs/$* | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/lvs/%.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/lvs.py $* --run-dir $(B)/lvs/$* | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/xor.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/xor_kit.py --self-test $(CELLS:%=$(B)/gds/%.gds) | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/unit.ok: $(GEN)
+	@mkdir -p $(@D)
+	@ctest --test-dir $(B)/cmake --output-on-failure | tail -n 3 | tee $(@:.ok=.txt)
+	@touch $@
+
+unit: $(B)/check/unit.ok
+drc: $(DRC_OK)
+lvs: $(LVS_OK)
+xor: $(B)/check/xor.ok
+
+report: gen
+	@$(PY) checks/report.py
+
+check-all: unit drc lvs xor
+
+check: setup
+	@$(MAKE) --no-print-directory gen
+	@$(MAKE) --no-print-directory -k -j$(NPROC) --output-sync=line check-all; rc=$$?; \
+	  $(PY) checks/report.py; \
+	  if [ $$rc -ne 0 ]; then echo "make check: FAILED"; exit $$rc; fi; echo "make check: all passed"
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Derive the M-form CDL that the kit's KLayout LVS deck reads from our hand-written
+X-form schematics, and wrap a cell in its LVS context (hvtap | cell | hvtap), matching the
+context GDS the generator writes.
+
+    cdl.py CELL OUT.cdl [--schematic FILE]
+
+--schematic replaces the cell's schematic (used by the damage tests on a damaged copy).
+"""
+import argparse
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+
+def read_subckts(path):
+    """name -> (ports, [device lines as token lists]) of every .subckt in a SPICE file."""
+    lines = []
+    for n, raw in enumerate(open(path), 1):
+        raw = raw.split(";", 1)[0].rstrip()
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not lines:
+                raise kit.CheckError(f"{path}:{n}: continuation without a statement")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + s[1:])
+        else:
+            lines.append((n, s))
+    out, cur = {}, None
+    for n, s in lines:
+        t = s.split()
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1]
+            out[cur] = ([p for p in t[2:] if "=" not in p], [])
+        elif k == ".ends":
+            cur = None
+        elif k.startswith("x"):
+            if cur is None:
+                raise kit.CheckError(f"{path}:{n}: device outside a subcircuit")
+            if len(t) < 6 or t[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                raise kit.CheckError(f"{path}:{n}: want X-form sg13_hv_nmos/sg13_hv_pmos device")
+            out[cur][1].append(t)
+        elif k.startswith("."):
+            continue
+        else:
+            raise kit.CheckError(f"{path}:{n}: unexpected statement '{t[0]}'")
+    if cur is not None:
+        raise kit.CheckError(f"{path}: subcircuit {cur} has no .ends")
+    return out
+
+
+def to_m_form(tokens):
+    """XMN1 d g s b sg13_hv_nmos w=1u l=0.45u -> MN1 d g s b sg13_hv_nmos W=1u L=0.45u"""
+    name = tokens[0][1:]
+    if not name.upper().startswith("M"):
+        name = "M" + name
+    params = []
+    for p in tokens[6:]:
+        key, _, val = p.partition("=")
+        if key.lower() in ("w", "l"):
+            params.append(f"{key.upper()}={val}")
+    return " ".join([name] + tokens[1:6] + params)
+
+
+def subckt_cdl(name, ports, devices):
+    body = [f".SUBCKT {name} {' '.join(ports)}"] + [to_m_form(d) for d in devices] + [f".ENDS {name}"]
+    return "\n".join(body) + "\n"
+
+
+def context_cdl(cell, schematic=None, ctx_file=None):
+    """The LVS reference of CELL in its context: the instances tuffgen placed (listed in
+    build/drc/CELL.ctx), each cell's own schematic, joined by pin name."""
+    kit.cell_entry(cell)  # unknown names fail here
+    ctx_file = ctx_file or os.path.join(kit.ROOT, "build", "drc", cell + ".ctx")
+    if not os.path.exists(ctx_file):
+        raise kit.CheckError(f"context list missing: {ctx_file} (run make first)")
+    insts = [l.strip() for l in open(ctx_file) if l.strip() and not l.startswith("#")]
+    subckts = {}
+    for name in dict.fromkeys(insts):
+        e = kit.cell_entry(name)
+        path = schematic if (name == cell and schematic) else kit.family_file(e, ".spice")
+        sch = read_subckts(path)
+        if name not in sch:
+            raise kit.CheckError(f"no subcircuit {name} in {path}")
+        subckts[name] = sch[name]
+    ports = subckts[cell][0]
+    out = ["* LVS reference, derived by checks/cdl.py from the hand-written schematics"]
+    out += [subckt_cdl(n, *subckts[n]) for n in subckts]
+    lines = [f"X{i} {' '.join(subckts[n][0])} {n}" for i, n in enumerate(insts)]
+    out.append(f".SUBCKT {cell}_ctx {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ENDS {cell}_ctx\n")
+    return "\n".join(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("out")
+    ap.add_argument("--schematic")
+    a = ap.parse_args()
+    try:
+        text = context_cdl(a.cell, a.schematic)
+    except (kit.CheckError, OSError) as e:
+        kit.die(str(e))
+    tmp = a.out + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, a.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Run the kit's full DRC deck (run_drc.py --no_density; never --disable_extra_rules, which
+skips the thick-oxide rules) on a GDS and report the violations per rule.
+
+    drc.py GDS [--topcell NAME] [--run-dir DIR] [--mp N] [--expect RULE]
+
+Exit 0 clean, 1 violations, 2 error. With --expect RULE the exit is 0 only when RULE is
+among the violations (used by the damage tests to prove the check can fail).
+"""
+import argparse
+import glob
+import os
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+
+def violations(lyrdb):
+    """rule -> count, from a KLayout report database."""
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("")
+    r.load(lyrdb)
+    out = {}
+    for c in r.each_category():
+        n = c.num_items()
+        if n:
+            out[c.name()] = out.get(c.name(), 0) + n
+    return out
+
+
+def run_drc(gds, run_dir, topcell=None, mp=1):
+    if not os.path.exists(gds):
+        raise kit.CheckError(f"layout missing: {gds} (run make first)")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    deck = kit.kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    cmd = [kit.PYTHON_EDA, deck, f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb")) or glob.glob(os.path.join(run_dir, "*.lyrdb"))
+    if not dbs:
+        tail = "\n".join(p.stdout.splitlines()[-5:])
+        raise kit.CheckError(f"the kit's DRC wrote no report for {gds}:\n{tail}")
+    v = {}
+    for d in dbs:
+        for k, n in violations(d).items():
+            v[k] = v.get(k, 0) + n
+    if p.returncode != 0 and not v:
+        raise kit.CheckError(f"the kit's DRC failed on {gds} without a violation (exit {p.returncode})")
+    return v
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("gds")
+    ap.add_argument("--topcell")
+    ap.add_argument("--run-dir")
+    ap.add_argument("--mp", type=int, default=1)
+    ap.add_argument("--expect")
+    a = ap.parse_args()
+    name = os.path.splitext(os.path.basename(a.gds))[0]
+    run_dir = a.run_dir or os.path.join(kit.ROOT, "build", "drc_runs", name)
+    try:
+        v = run_drc(a.gds, run_dir, a.topcell, a.mp)
+    except (kit.CheckError, OSError) as e:
+        kit.die(str(e))
+    total = sum(v.values())
+    detail = ", ".join(f"{k}:{n}" for k, n in sorted(v.items()))
+    if a.expect:
+        ok = a.expect in v
+        print(f"drc {name}: expected {a.expect} {'reported' if ok else 'NOT reported'} ({detail or 'clean'})")
+        sys.exit(0 if ok else 1)
+    print(f"drc {name}: {'clean' if total == 0 else f'{total} violations: {detail}'}")
+    sys.exit(0 if total == 0 else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Run the kit's KLayout LVS on a cell in its context and read the verdict.
+
+    lvs.py CELL [--gds FILE] [--schematic FILE] [--run-dir DIR]
+
+The kit's run_lvs.py exits 0 even on a mismatch, so the verdict is read from its log:
+only "Comparison mode: PASS (netlists match)" passes. Exit 0 match, 1 mismatch, 2 error.
+"""
+import argparse
+import glob
+import os
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cdl  # noqa: E402
+import kit  # noqa: E402
+
+PASS = "Comparison mode: PASS (netlists match)"
+
+
+def run_lvs(cell, gds, schematic, run_dir, topcell=None):
+    """Returns (matched, log_text)."""
+    if not os.path.exists(gds):
+        raise kit.CheckError(f"layout missing: {gds} (run make first)")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    net = os.path.join(run_dir, cell + ".cdl")
+    with open(net, "w") as f:
+        f.write(cdl.context_cdl(cell, schematic))
+    deck = kit.kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    cmd = [kit.PYTHON_EDA, deck, f"--layout={gds}", f"--netlist={net}", f"--run_dir={run_dir}",
+           f"--topcell={topcell or cell + '_ctx'}"]
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    logs = sorted(glob.glob(os.path.join(run_dir, "lvs_run_*.log")))
+    text = open(logs[-1]).read() if logs else p.stdout
+    return PASS in text, text
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("--gds")
+    ap.add_argument("--schematic")
+    ap.add_argument("--run-dir")
+    a = ap.parse_args()
+    try:
+        kit.cell_entry(a.cell)
+        gds = a.gds or os.path.join(kit.ROOT, "build", "drc", a.cell + ".gds")
+        run_dir = a.run_dir or os.path.join(kit.ROOT, "build", "lvs", a.cell)
+        ok, text = run_lvs(a.cell, gds, a.schematic, run_dir)
+    except (kit.CheckError, OSError) as e:
+        kit.die(str(e))
+    print(f"lvs {a.cell}: {'match' if ok else 'MISMATCH'} ({run_dir})")
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Write reports/cells.md from what the build measured: the generator's cell table
+(build/gds/cells.tsv) and the one-line verdicts of the checks (build/check/...)."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+B = os.path.join(kit.ROOT, "build")
+
+
+def verdict(kind, name):
+    p = os.path.join(B, "check", kind, name + ".txt")
+    if not os.path.exists(p):
+        return "not run"
+    line = open(p).read().strip().splitlines()[-1]
+    return line.split(":", 1)[1].strip() if ":" in line else line
+
+
+def main():
+    tsv = os.path.join(B, "gds", "cells.tsv")
+    if not os.path.exists(tsv):
+        kit.die(f"{tsv} missing (run make first)")
+    rows = [l.rstrip("\n").split("\t") for l in open(tsv) if not l.startswith("#")]
+    xor = {}
+    xp = os.path.join(B, "check", "xor.txt")
+    if os.path.exists(xp):
+        for l in open(xp):
+            if l.startswith("xor ") and ":" in l:
+                n, v = l[4:].split(":", 1)
+                xor[n.strip()] = v.strip()
+    gen = open(os.path.join(B, "tuffgen.log")).read().strip() if os.path.exists(os.path.join(B, "tuffgen.log")) else "not run"
+    out = ["# tuffslice cells", "",
+           "Written by `make check` (checks/report.py) from what the build measured; do not edit.", "",
+           "| cell | kind | size (um) | area (um2) | devices | DRC in context | LVS (KLayout) | XOR vs kit |",
+           "|---|---|---|---|---|---|---|---|"]
+    for name, kind, w, h, area, dev in rows:
+        out.append(f"| {name} | {kind} | {float(w):.2f} x {float(h):.2f} | {float(area):.2f} | {dev} | "
+                   f"{verdict('drc', name)} | {verdict('lvs', name)} | {xor.get(name, 'not run')} |")
+    out += ["", f"Abutment array (every cell beside every other, both orientations, rows flipped and not): "
+            f"DRC {verdict('drc', 'abut_array')}.", "",
+            f"Generator: `{gen}`", "",
+            "How each figure was made:", "",
+            "- size, area, devices: `build/cmake/tuffgen --out build` (table `build/gds/cells.tsv`); devices"
+            " counted from the schematic the layout was built from.",
+            "- DRC: `python3 checks/drc.py build/drc/<cell>.gds` = the kit's `run_drc.py --no_density` (full deck)"
+            " on the cell between hvtap cells (device-less cells between hvdecap_8 cells);"
+            " the array: `python3 checks/drc.py build/gds/abut_array.gds`.",
+            "- LVS: `python3 checks/lvs.py <cell>` = the kit's `run_lvs.py` on the same context against the"
+            " hand-written schematic (converted to M-form CDL by `checks/cdl.py`); verdict read from the log.",
+            "- XOR: `python3 checks/xor_kit.py --self-test build/gds/*.gds` (Activ, GatPoly, Metal1; 8 orientations;"
+            " the self-test plants a mirrored copy of sg13g2_inv_1 and must catch it).", ""]
+    path = os.path.join(kit.ROOT, "reports", "cells.md")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        f.write("\n".join(out))
+    os.replace(path + ".tmp", path)
+    print(f"wrote {os.path.relpath(path, kit.ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

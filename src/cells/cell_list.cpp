@@ -1,0 +1,57 @@
+#include "cells/cell_list.hpp"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace cells {
+
+const char* kind_name(Kind k) {
+  switch (k) {
+    case Kind::Logic: return "logic";
+    case Kind::Tie: return "tie";
+    case Kind::Decap: return "decap";
+    case Kind::Tap: return "tap";
+    case Kind::Fill: return "fill";
+    case Kind::Storage: return "storage";
+  }
+  return "?";
+}
+
+std::vector<CellEntry> read_cell_list(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw std::runtime_error("cell list missing: " + path);
+  std::vector<CellEntry> v;
+  std::string line;
+  int n = 0;
+  while (std::getline(f, line)) {
+    ++n;
+    auto h = line.find('#');
+    if (h != std::string::npos) line.resize(h);
+    std::istringstream is(line);
+    CellEntry e;
+    std::string kind, shipped;
+    if (!(is >> e.name)) continue;
+    auto where = path + ":" + std::to_string(n) + ": ";
+    if (!(is >> e.family >> kind >> e.rows >> shipped)) throw std::runtime_error(where + "want: name family kind rows shipped");
+    bool ok = false;
+    for (Kind k : {Kind::Logic, Kind::Tie, Kind::Decap, Kind::Tap, Kind::Fill, Kind::Storage})
+      if (kind == kind_name(k)) { e.kind = k; ok = true; }
+    if (!ok) throw std::runtime_error(where + "unknown kind '" + kind + "'");
+    if (e.rows != 1 && e.rows != 2) throw std::runtime_error(where + "rows must be 1 or 2");
+    if (shipped != "yes" && shipped != "no") throw std::runtime_error(where + "shipped must be yes or no");
+    e.shipped = shipped == "yes";
+    for (const auto& o : v)
+      if (o.name == e.name) throw std::runtime_error(where + "cell " + e.name + " listed twice");
+    v.push_back(e);
+  }
+  return v;
+}
+
+const CellEntry& find_cell(const std::vector<CellEntry>& list, const std::string& name) {
+  for (const auto& e : list)
+    if (e.name == name) return e;
+  throw std::runtime_error("unknown cell '" + name + "' (not in cells/cells.list)");
+}
+
+}  // namespace cells

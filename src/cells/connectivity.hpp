@@ -1,0 +1,20 @@
+// Connectivity self-check (Boost.Graph): conducting shapes that touch are joined; every
+// connected piece must carry one net, and every net must be one piece. This catches a
+// generator or router fault before the kit's LVS is run.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geom/geom.hpp"
+
+namespace cells {
+
+struct ConnectivityReport {
+  std::vector<std::string> shorts;  // "A/B"
+  std::vector<std::string> opens;   // "A (3 pieces)"
+  bool ok() const { return shorts.empty() && opens.empty(); }
+};
+
+ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, const std::vector<std::string>& nets);
+
+}  // namespace cells

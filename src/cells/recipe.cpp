@@ -1,0 +1,66 @@
+#include "cells/recipe.hpp"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace cells {
+
+std::map<std::string, Recipe> read_recipes(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw std::runtime_error(path + ": cannot read recipe");
+  std::map<std::string, Recipe> out;
+  Recipe* cur = nullptr;
+  RecipeRow* row = nullptr;
+  std::string line;
+  int n = 0;
+  while (std::getline(f, line)) {
+    ++n;
+    auto h = line.find('#');
+    if (h != std::string::npos) line.resize(h);
+    std::istringstream is(line);
+    std::vector<std::string> t;
+    std::string w;
+    while (is >> w) t.push_back(w);
+    if (t.empty()) continue;
+    auto where = path + ":" + std::to_string(n) + ": ";
+    if (t[0] == "cell") {
+      if (t.size() != 2) throw std::runtime_error(where + "want: cell NAME");
+      if (out.count(t[1])) throw std::runtime_error(where + "cell " + t[1] + " given twice");
+      cur = &out[t[1]];
+      cur->cell = t[1];
+      cur->file = path;
+      cur->line = n;
+      row = nullptr;
+      continue;
+    }
+    if (!cur) throw std::runtime_error(where + "'" + t[0] + "' before any 'cell'");
+    if (t[0] == "sites") {
+      if (t.size() != 2) throw std::runtime_error(where + "want: sites N");
+      cur->min_sites = std::stoi(t[1]);
+    } else if (t[0] == "row") {
+      if (t.size() != 2) throw std::runtime_error(where + "want: row K");
+      int k = std::stoi(t[1]);
+      if (k != static_cast<int>(cur->rows.size())) throw std::runtime_error(where + "rows must come in order 0, 1");
+      cur->rows.push_back(RecipeRow{k, {}, {}});
+      row = &cur->rows.back();
+    } else if (t[0] == "n" || t[0] == "p") {
+      if (!row) {
+        if (!cur->rows.empty()) throw std::runtime_error(where + "device line outside a row");
+        cur->rows.push_back(RecipeRow{0, {}, {}});
+        row = &cur->rows.back();
+      }
+      auto& dst = t[0] == "n" ? row->n : row->p;
+      if (!dst.empty()) throw std::runtime_error(where + "second '" + t[0] + "' line in row " + std::to_string(row->index));
+      dst.assign(t.begin() + 1, t.end());
+    } else if (t[0] == "gate") {
+      if (t.size() != 3 || (t[2] != "n" && t[2] != "p")) throw std::runtime_error(where + "want: gate DEVICE n|p");
+      cur->gate_track[t[1]] = t[2][0];
+    } else {
+      throw std::runtime_error(where + "unknown keyword '" + t[0] + "'");
+    }
+  }
+  return out;
+}
+
+}  // namespace cells

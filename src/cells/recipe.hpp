@@ -1,0 +1,34 @@
+// Layout recipes (cells/<family>/<family>.recipe): the placement of a cell's devices as a
+// stick diagram, one N line and one P line per row. Devices and nets come from the schematic.
+//
+//   cell hvinv_x1        start a cell
+//   sites 4              minimum width in sites (optional)
+//   row 0                row index (0 = bottom; 1 = the flipped row above, for double height)
+//   n MN1 MN2 | MN3      NMOS left to right; '|' breaks the diffusion; '.' leaves a slot empty
+//   p MP1 MP2 MP3        PMOS, slot for slot under the same gate columns
+//   gate MN1 p           put a shared gate's contact at the P gate track (default: N track)
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace cells {
+
+struct RecipeRow {
+  int index = 0;
+  std::vector<std::string> n, p;  // tokens: device name, "|" or "."
+};
+
+struct Recipe {
+  std::string cell;
+  std::string file;
+  int line = 0;
+  int min_sites = 0;
+  std::vector<RecipeRow> rows;
+  std::map<std::string, char> gate_track;  // device -> 'n' or 'p'
+};
+
+// All recipes of a file, by cell name. Throws "file:line: message" on malformed input.
+std::map<std::string, Recipe> read_recipes(const std::string& path);
+
+}  // namespace cells

@@ -1,0 +1,177 @@
+// tuffgen: generate tuffslice cells as GDS from their schematics and recipes.
+//
+//   tuffgen [--root DIR] [--out DIR] [CELL ...]
+//
+// With no CELL, every cell of cells/cells.list plus the abutment array. Everything is
+// built in memory first; files are written only when all cells built, each through a
+// temporary name. Errors are one line on stderr and exit status 1.
+#include <sys/stat.h>
+
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+#include "cells/assembly.hpp"
+#include "cells/builder.hpp"
+#include "cells/cell_list.hpp"
+#include "cells/recipe.hpp"
+#include "cells/schematic.hpp"
+#include "gds/gds_writer.hpp"
+#include "tech/row.hpp"
+#include "tech/tech.hpp"
+
+namespace {
+
+void mkdirs(const std::string& p) {
+  std::string cur;
+  for (size_t i = 0; i <= p.size(); ++i) {
+    if (i == p.size() || p[i] == '/') {
+      if (!cur.empty()) ::mkdir(cur.c_str(), 0755);
+    }
+    if (i < p.size()) cur.push_back(p[i]);
+  }
+  struct stat st;
+  if (::stat(p.c_str(), &st) != 0) throw std::runtime_error("cannot create folder " + p);
+}
+
+int run(int argc, char** argv) {
+  auto t0 = std::chrono::steady_clock::now();
+  std::string root = ".", out = "build";
+  std::vector<std::string> want;
+  bool print_row = false;
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--row") print_row = true;
+    else if (a == "--root" && i + 1 < argc) root = argv[++i];
+    else if (a == "--out" && i + 1 < argc) out = argv[++i];
+    else if (a == "-h" || a == "--help") {
+      std::cout << "usage: tuffgen [--root DIR] [--out DIR] [--row] [CELL ...]\n"
+                   "  --row  print the row template derived from the kit's rules and tech/row.cfg, and stop\n";
+      return 0;
+    } else if (!a.empty() && a[0] == '-') throw std::runtime_error("unknown option " + a);
+    else want.push_back(a);
+  }
+  auto list = cells::read_cell_list(root + "/cells/cells.list");
+  std::vector<cells::CellEntry> sel;
+  if (want.empty()) sel = list;
+  else
+    for (const auto& w : want) sel.push_back(cells::find_cell(list, w));  // throws on unknown names
+
+  tech::Kit kit = tech::Kit::load();
+  tech::Row row = tech::make_row(kit, root + "/tech/row.cfg");
+  if (print_row) {
+    auto um = [](tech::Coord v) { return v / 1000.0; };
+    std::printf("site %.3f  height %.3f  rail %.3f  (Metal1 pitch %.3f, Metal2 pitch %.3f)\n", um(row.site), um(row.height),
+                um(row.rail_w), um(row.m1_pitch), um(row.m2_pitch));
+    std::printf("Activ edge margin %.3f  GatPoly edge margin %.3f\n", um(row.act_margin), um(row.poly_margin));
+    std::printf("NMOS band %.3f..%.3f (%.3f)  PMOS band %.3f..%.3f (%.3f)\n", um(row.n_lo), um(row.n_hi), um(row.n_hi - row.n_lo),
+                um(row.p_lo), um(row.p_hi), um(row.p_hi - row.p_lo));
+    std::printf("NWell from %.3f  pSD from %.3f  gate contacts at %.3f / %.3f\n", um(row.nwell_lo), um(row.psd_lo), um(row.gate_y_n),
+                um(row.gate_y_p));
+    std::printf("overhang past the cell edge: NWell %.3f  pSD %.3f  ThickGateOx %.3f\n", um(row.ovh_nwell), um(row.ovh_psd), um(row.ovh_tgo));
+    std::printf("Metal1 keeps %.3f from left/right edges and %.3f from the rail centre; taps every %.1f um at most\n", um(row.metal_edge),
+                um(row.rail_keepout), row.tap_spacing_um);
+    return 0;
+  }
+  cells::Context cx{kit, row};
+
+  std::map<std::string, std::map<std::string, cells::Subckt>> sch;
+  std::map<std::string, std::map<std::string, cells::Recipe>> rec;
+  auto build = [&](const cells::CellEntry& e) {
+    std::string dir = root + "/cells/" + e.family + "/" + e.family;
+    if (!sch.count(e.family)) sch[e.family] = cells::read_spice(dir + ".spice");
+    if (!rec.count(e.family)) rec[e.family] = cells::read_recipes(dir + ".recipe");
+    auto s = sch[e.family].find(e.name);
+    if (s == sch[e.family].end()) throw std::runtime_error(dir + ".spice: no subcircuit " + e.name);
+    auto r = rec[e.family].find(e.name);
+    if (r == rec[e.family].end()) throw std::runtime_error(dir + ".recipe: no recipe for " + e.name);
+    return cells::build_cell(cx, e, s->second, r->second);
+  };
+
+  std::vector<cells::CellGeom> built;
+  for (const auto& e : sel) built.push_back(build(e));
+  cells::CellGeom tap = build(cells::find_cell(list, "hvtap"));
+  // The cell that flanks device-less cells (tap, fill) in their context: devices, power pins only.
+  cells::CellGeom probe = build(cells::find_cell(list, "hvdecap_8"));
+  auto t1 = std::chrono::steady_clock::now();
+
+  // Assemble every library before writing anything.
+  std::vector<std::pair<std::string, gds::Library>> files;
+  auto lib_of = [&](std::vector<gds::Structure> ss) {
+    gds::Library l;
+    l.structures = std::move(ss);
+    return l;
+  };
+  gds::Structure tap_s = cells::to_structure(tap, kit);
+  gds::Structure probe_s = cells::to_structure(probe, kit);
+  std::vector<std::pair<std::string, std::string>> texts;  // context instance lists
+  for (const auto& c : built) {
+    gds::Structure cs = cells::to_structure(c, kit);
+    files.push_back({out + "/gds/" + c.name + ".gds", lib_of({cs})});
+    std::vector<std::string> inst;
+    gds::Structure top = cells::context(c, tap, probe, row, inst);
+    std::vector<gds::Structure> ctx;
+    std::set<std::string> have;
+    for (const auto& n : inst) {
+      if (!have.insert(n).second) continue;
+      ctx.push_back(n == c.name ? cs : n == tap.name ? tap_s : probe_s);
+    }
+    ctx.push_back(top);
+    files.push_back({out + "/drc/" + c.name + ".gds", lib_of(ctx)});
+    std::string list_text;
+    for (const auto& n : inst) list_text += n + "\n";
+    texts.push_back({out + "/drc/" + c.name + ".ctx", list_text});
+  }
+  if (want.empty()) {
+    std::vector<gds::Structure> ss;
+    std::vector<const cells::CellGeom*> ptrs;
+    for (const auto& c : built) {
+      ss.push_back(cells::to_structure(c, kit));
+      ptrs.push_back(&c);
+    }
+    ss.push_back(cells::abut_array(ptrs, tap, row));
+    files.push_back({out + "/gds/abut_array.gds", lib_of(ss)});
+  }
+  std::vector<std::vector<uint8_t>> check;
+  for (const auto& f : files) check.push_back(gds::serialise(f.second));  // fail before writing
+
+  mkdirs(out + "/gds");
+  mkdirs(out + "/drc");
+  for (const auto& f : files) gds::write_file(f.second, f.first);
+  for (const auto& [path, text] : texts) {
+    std::ofstream t(path + ".tmp");
+    t << "# instances of the context, left to right (written by tuffgen; read by checks/cdl.py)\n" << text;
+    t.close();
+    std::rename((path + ".tmp").c_str(), path.c_str());
+  }
+  // Cell summary for the checks and reports.
+  if (want.empty()) {
+    std::string tsv = out + "/gds/cells.tsv";
+    std::ofstream t(tsv + ".tmp");
+    t << "# name\tkind\twidth_um\theight_um\tarea_um2\tdevices\n";
+    for (const auto& c : built)
+      t << c.name << '\t' << cells::kind_name(c.kind) << '\t' << c.width / 1000.0 << '\t' << c.height / 1000.0 << '\t'
+        << (c.width / 1000.0) * (c.height / 1000.0) << '\t' << c.devices << '\n';
+    t.close();
+    std::rename((tsv + ".tmp").c_str(), tsv.c_str());
+  }
+  auto t2 = std::chrono::steady_clock::now();
+  auto ms = [](auto a, auto b) { return std::chrono::duration<double, std::milli>(b - a).count(); };
+  std::printf("tuffgen: %zu cells built in %.1f ms, %zu files written in %.1f ms\n", built.size(), ms(t0, t1), files.size(), ms(t1, t2));
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return run(argc, argv);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "tuffgen: error: %s\n", e.what());
+    return 1;
+  }
+}

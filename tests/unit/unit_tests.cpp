@@ -1,0 +1,202 @@
+// Unit tests of the generator's pieces (Boost.Test, header-only). Kit readers are tested
+// on tests/cases/fakekit, our own stand-in, so no kit number is retyped here.
+#define BOOST_TEST_MODULE tuffslice
+#include <boost/test/included/unit_test.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <string>
+
+#include "cells/connectivity.hpp"
+#include "cells/recipe.hpp"
+#include "cells/schematic.hpp"
+#include "gds/gds_writer.hpp"
+#include "geom/geom.hpp"
+#include "route/router.hpp"
+#include "tech/tech.hpp"
+
+#ifndef TUFF_SOURCE_DIR
+#error "TUFF_SOURCE_DIR must point at the repository"
+#endif
+static const std::string SRC = TUFF_SOURCE_DIR;
+static const std::string FAKE = SRC + "/tests/cases/fakekit";
+
+template <class F>
+static std::string error_of(F f) {
+  try {
+    f();
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+static double decode_real8(uint64_t r) {
+  double m = static_cast<double>(r & 0x00FFFFFFFFFFFFFFull) / 72057594037927936.0;
+  int e = static_cast<int>((r >> 56) & 0x7f) - 64;
+  return ((r >> 63) ? -1 : 1) * m * std::pow(16.0, e);
+}
+
+BOOST_AUTO_TEST_CASE(gds_real8_units) {
+  // The UNITS reals of an nm-grid GDS (excess-64): the usual encodings, to the last bit a
+  // double can carry, and every value decodes back exactly.
+  BOOST_TEST((gds::real8(1e-3) >> 8) == (0x3E4189374BC6A7EFull >> 8));
+  BOOST_TEST((gds::real8(1e-9) >> 8) == (0x3944B82FA09B5A53ull >> 8));
+  for (double v : {1e-3, 1e-9, 1.0, 0.5, 90.0, 180.0, -2.75})
+    BOOST_TEST(decode_real8(gds::real8(v)) == v);
+  BOOST_TEST(gds::real8(0.0) == 0ull);
+}
+
+BOOST_AUTO_TEST_CASE(gds_records_well_formed) {
+  gds::Library lib;
+  gds::Structure s;
+  s.name = "odd";  // odd length: padded with a NUL
+  s.boundaries.push_back({1, 0, {{0, 0}, {10, 0}, {10, 10}}});
+  lib.structures.push_back(s);
+  auto b = gds::serialise(lib);
+  // Walk the records: each length is even, >= 4, and they tile the stream exactly.
+  size_t i = 0;
+  int records = 0;
+  while (i < b.size()) {
+    size_t len = (b[i] << 8) | b[i + 1];
+    BOOST_TEST(len >= 4u);
+    BOOST_TEST(len % 2 == 0u);
+    i += len;
+    ++records;
+  }
+  BOOST_TEST(i == b.size());
+  BOOST_TEST(b[2] == 0x00);                 // HEADER first
+  BOOST_TEST(b[b.size() - 2] == 0x04);      // ENDLIB last
+  BOOST_TEST(records == 13);
+}
+
+BOOST_AUTO_TEST_CASE(gds_write_is_atomic) {
+  gds::Library lib;
+  gds::Structure s;
+  s.name = "bad";
+  s.boundaries.push_back({1, 0, {{0, 0}, {1, 1}}});  // two points: invalid
+  lib.structures.push_back(s);
+  std::string path = "/tmp/tuff_unit_bad.gds";
+  std::remove(path.c_str());
+  BOOST_CHECK_THROW(gds::write_file(lib, path), std::runtime_error);
+  FILE* f = std::fopen(path.c_str(), "rb");
+  BOOST_TEST(f == nullptr);
+  if (f) std::fclose(f);
+}
+
+BOOST_AUTO_TEST_CASE(kit_reads_rules_layers_and_lef) {
+  tech::Kit k = tech::Kit::load_from(FAKE);
+  BOOST_TEST(k.rule_um("Gat_a3") == 0.5);
+  BOOST_TEST(k.rule("Act_b") == 300);
+  BOOST_TEST(k.grid() == 10);
+  BOOST_TEST(k.layer("Activ.drawing").layer == 11);
+  BOOST_TEST(k.layer("Metal1.pin").datatype == 7);
+  BOOST_TEST(k.lef_layer("Metal1").pitch == 0.5);
+  BOOST_TEST(k.lef_layer("Metal1").width == 0.2);  // the first WIDTH, not the spacing table's
+  BOOST_TEST(k.lef_enclosure("Via1", true, true) == 70);
+  BOOST_TEST(k.lef_enclosure("Via1", false, false) == 20);
+  // Rule values round up to the manufacturing grid.
+  BOOST_TEST(k.snap_up_um(0.301) == 310);
+}
+
+BOOST_AUTO_TEST_CASE(kit_errors_name_what_is_missing) {
+  tech::Kit k = tech::Kit::load_from(FAKE);
+  std::string e = error_of([&] { k.rule_um("NW_c1"); });
+  BOOST_TEST(e.find("NW_c1") != std::string::npos);
+  BOOST_TEST(e.find("sg13g2_tech_default.json") != std::string::npos);
+  e = error_of([&] { k.layer("Metal9.drawing"); });
+  BOOST_TEST(e.find("Metal9.drawing") != std::string::npos);
+  e = error_of([&] { tech::Kit::load_from(SRC + "/tests/cases/no_such_kit"); });
+  BOOST_TEST(e.find("kit file missing") != std::string::npos);
+  BOOST_TEST(e.find("sg13g2_tech_default.json") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(kit_needs_pdk_root) {
+  const char* old = std::getenv("PDK_ROOT");
+  std::string keep = old ? old : "";
+  ::unsetenv("PDK_ROOT");
+  std::string e = error_of([] { tech::kit_dir_from_env(); });
+  BOOST_TEST(e.find("PDK_ROOT is not set") != std::string::npos);
+  if (old) ::setenv("PDK_ROOT", keep.c_str(), 1);
+}
+
+BOOST_AUTO_TEST_CASE(geometry_helpers) {
+  using geom::Rect;
+  Rect a{0, 0, 100, 100}, b{130, 0, 200, 100}, c{130, 140, 200, 200};
+  BOOST_TEST(geom::distance(a, b) == 30.0);
+  BOOST_TEST(geom::distance(a, c) == 50.0);  // corner to corner: Euclidean
+  BOOST_TEST(geom::touches(a, Rect{100, 0, 150, 10}));
+  BOOST_TEST(!geom::overlaps(a, Rect{100, 0, 150, 10}));
+  // Closing by 20 fills the 30-wide gap between a and b, not the 50-wide one to c.
+  auto closed = geom::close_gaps({a, b}, 20);
+  auto areas = geom::piece_areas_um2(closed);
+  BOOST_TEST(areas.size() == 1u);
+  BOOST_TEST(geom::piece_areas_um2(geom::close_gaps({a, c}, 20)).size() == 2u);
+  // Merge: two overlapping rectangles become one polygon.
+  BOOST_TEST(geom::merge({a, Rect{50, 50, 150, 150}}).size() == 1u);
+}
+
+BOOST_AUTO_TEST_CASE(schematic_reader_and_errors) {
+  auto m = cells::read_spice(SRC + "/cells/hvinv_x1/hvinv_x1.spice");
+  const auto& s = m.at("hvinv_x1");
+  BOOST_TEST(s.ports.size() == 4u);
+  BOOST_TEST(s.devices.size() == 2u);
+  BOOST_TEST(cells::parse_length_nm("0.45u") == 450);
+  BOOST_TEST(cells::parse_length_nm("4.5e-7") == 450);
+  for (const char* bad : {"bad_model.spice", "bad_noends.spice", "bad_noL.spice"}) {
+    std::string e = error_of([&] { cells::read_spice(SRC + "/tests/cases/" + bad); });
+    BOOST_TEST_INFO(bad);
+    BOOST_TEST(e.find(bad) != std::string::npos);
+  }
+  std::string e = error_of([&] { cells::read_spice(SRC + "/tests/cases/bad_model.spice"); });
+  BOOST_TEST(e.find(":3:") != std::string::npos);
+  BOOST_TEST(e.find("sg13_lv_nmos") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(recipe_reader_errors) {
+  std::string e = error_of([] { cells::read_recipes(SRC + "/tests/cases/bad_keyword.recipe"); });
+  BOOST_TEST(e.find("bad_keyword.recipe:3:") != std::string::npos);
+  BOOST_TEST(e.find("'q'") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(connectivity_finds_shorts_and_opens) {
+  using geom::Layer;
+  std::vector<std::string> nets{"A", "B"};
+  std::vector<geom::Shape> ok{{Layer::Metal1, {0, 0, 100, 10}, 0}, {Layer::Metal1, {100, 0, 200, 10}, 0}, {Layer::Metal1, {0, 50, 200, 60}, 1}};
+  BOOST_TEST(cells::check_connectivity(ok, nets).ok());
+  auto shorted = ok;
+  shorted.push_back({Layer::Metal1, {0, 0, 10, 60}, 1});
+  BOOST_TEST(cells::check_connectivity(shorted, nets).shorts.size() == 1u);
+  std::vector<geom::Shape> open{{Layer::Metal1, {0, 0, 100, 10}, 0}, {Layer::Metal1, {150, 0, 200, 10}, 0}};
+  BOOST_TEST(cells::check_connectivity(open, nets).opens.size() == 1u);
+  // A contact joins Metal1 to Activ; two layers overlapping without a cut do not join.
+  std::vector<geom::Shape> cut{{Layer::Activ, {0, 0, 100, 100}, 0}, {Layer::Metal1, {0, 0, 100, 100}, 0}};
+  BOOST_TEST(cells::check_connectivity(cut, nets).opens.size() == 1u);
+  cut.push_back({Layer::Cont, {40, 40, 60, 60}, 0});
+  BOOST_TEST(cells::check_connectivity(cut, nets).ok());
+}
+
+BOOST_AUTO_TEST_CASE(router_crosses_with_metal2) {
+  // Net A runs left-right, net B bottom-top across it: B must change layer to cross.
+  using geom::Layer;
+  using geom::Rect;
+  route::Params p;
+  p.m1_w = 160; p.m1_s = 180; p.m2_w = 200; p.m2_s = 210;
+  p.via = 190; p.via_s = 220; p.via_pad = 290;
+  p.m1_region = p.m2_region = {0, 0, 4000, 4000};
+  p.via_cost = 840;
+  std::vector<tech::Coord> g;
+  for (tech::Coord v = 500; v <= 3500; v += 500) g.push_back(v);
+  route::Router r(p, g, g);
+  route::Net a{0, "A", {{Rect{420, 1920, 580, 2080}}, {Rect{3420, 1920, 3580, 2080}}}};
+  route::Net b{1, "B", {{Rect{1920, 420, 2080, 580}}, {Rect{1920, 3420, 2080, 3580}}}};
+  auto shapes = r.route({a, b});
+  int vias = 0;
+  for (const auto& s : shapes) vias += s.layer == Layer::Via1;
+  BOOST_TEST(vias >= 2);
+  // No two shapes of different nets on one metal closer than its spacing.
+  for (const auto& s : shapes)
+    for (const auto& t : shapes)
+      if (s.net != t.net && s.layer == t.layer && s.layer != Layer::Via1)
+        BOOST_TEST(geom::distance(s.r, t.r) >= (s.layer == Layer::Metal1 ? 180.0 : 210.0));
+}

@@ -1,0 +1,6 @@
+# Test inputs written by the project
+
+- `fakekit/`: a tiny stand-in for the kit's three data files (rules JSON, layer
+  properties, tech LEF) with values of our own, so unit tests of the kit readers do not
+  depend on (or retype) the real kit's numbers.
+- `bad_*.spice`, `bad_*.recipe`: malformed inputs that must give a clear `file:line` error.
