@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <array>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -29,7 +30,7 @@ namespace {
 // Rule values the builder uses, read once from the kit.
 struct R {
   Coord cnt, cnt_s, cnt_act, cnt_poly, cnt_gate, act_s, gat_s, gat_s_hv, gat_ext, l_n, l_p;
-  Coord m1_w, m1_s, m1_end, m1_area_nm2, v1, v1_s, v1_end, m2_w, m2_s, m2_end;
+  Coord m1_w, m1_s, m1_end, m1_area_nm2, m2_area_nm2, v1, v1_s, v1_end, v1_side, m2_w, m2_s, m2_end, m2_side;
   Coord psd_tie_enc, psd_nact, psd_ngate, psd_nwact, psd_space, psd_cont;
   Coord end_ext;  // Activ past a gate edge to hold a contact column
   explicit R(const tech::Kit& k) {
@@ -48,9 +49,12 @@ struct R {
     m1_s = k.rule("M1_b");
     m1_end = k.rule("M1_c1");
     m1_area_nm2 = static_cast<Coord>(k.rule_um("M1_d") * 1e6 + 0.5);
+    m2_area_nm2 = static_cast<Coord>(k.rule_um("Mn_d") * 1e6 + 0.5);
     v1 = k.rule("V1_a");
     v1_s = k.rule("V1_b");
     v1_end = k.rule("V1_c1");
+    v1_side = k.rule("V1_c");
+    m2_side = k.lef_enclosure("Via1", true, false);  // Metal2 side enclosure of Via1: tech LEF
     m2_w = k.rule("Mn_a");
     m2_s = k.rule("Mn_b");
     m2_end = k.lef_enclosure("Via1", true, true);  // Metal2 end enclosure of Via1: tech LEF
@@ -405,6 +409,7 @@ class Builder {
     for (Coord y = 0; y <= row_.height; y += row_.m1_pitch) grid_y_.push_back(y_to_cell(row_, k, y));
     grid_y_.push_back(y_to_cell(row_, k, row_.gate_y_n));
     grid_y_.push_back(y_to_cell(row_, k, row_.gate_y_p));
+    grid_y_.push_back(y_to_cell(row_, k, (row_.gate_y_n + row_.gate_y_p) / 2));  // the free track between the gate pads
   }
 
   void route_all() {
@@ -426,7 +431,10 @@ class Builder {
     p.m2_s = r_.m2_s;
     p.via = r_.v1;
     p.via_s = r_.v1_s;
-    p.via_pad = r_.v1 + 2 * std::max(r_.v1_end, r_.m2_end);
+    p.via_m1_end = r_.v1_end;
+    p.via_m1_side = r_.v1_side;
+    p.via_m2_end = r_.m2_end;
+    p.via_m2_side = r_.m2_side;
     p.m1_region = {row_.metal_edge, -row_.rail_w / 2, g_.width - row_.metal_edge, g_.height + row_.rail_w / 2};
     Coord m2e = kit_.snap_up(r_.m2_s / 2);
     p.m2_region = {m2e, m2e, g_.width - m2e, g_.height - m2e};
@@ -533,42 +541,51 @@ class Builder {
     }
   }
 
-  // Grow Metal1 pieces below the kit's minimum area (M1.d), where spacing allows.
+  // Grow every metal piece below the kit's minimum area (M1.d, M2.d), where spacing allows:
+  // stretch the piece's largest rectangle along y, then (Metal1 only) along x, in grid steps.
   void grow_small_metal() {
+    grow_small(Layer::Metal1, r_.m1_area_nm2, r_.m1_s, row_.metal_edge, true);
+    grow_small(Layer::Metal2, r_.m2_area_nm2, r_.m2_s, kit_.snap_up(r_.m2_s / 2), false);
+  }
+  void grow_small(Layer l, Coord area_nm2, Coord space, Coord edge, bool sideways) {
+    double need = static_cast<double>(area_nm2) * 1e-6;
     std::map<int, std::vector<size_t>> per;
     for (size_t i = 0; i < g_.shapes.size(); ++i)
-      if (g_.shapes[i].layer == Layer::Metal1 && g_.shapes[i].net >= 0) per[g_.shapes[i].net].push_back(i);
+      if (g_.shapes[i].layer == l && g_.shapes[i].net >= 0) per[g_.shapes[i].net].push_back(i);
     for (auto& [net, idx] : per) {
-      std::vector<Rect> rs;
-      for (size_t i : idx) rs.push_back(g_.shapes[i].r);
-      auto areas = geom::piece_areas_um2(rs);
-      double need = static_cast<double>(r_.m1_area_nm2) * 1e-6;
-      if (areas.size() != 1 || areas[0] >= need) continue;
-      // One piece, too small: stretch its largest rect along y, then x, in grid steps.
-      size_t bi = idx[0];
-      for (size_t i : idx)
-        if (g_.shapes[i].r.w() * g_.shapes[i].r.h() > g_.shapes[bi].r.w() * g_.shapes[bi].r.h()) bi = i;
-      Rect r = g_.shapes[bi].r;
-      auto fits = [&](const Rect& c) {
-        if (c.x0 < row_.metal_edge || c.x1 > g_.width - row_.metal_edge) return false;
-        for (const auto& s : g_.shapes)
-          if (s.layer == Layer::Metal1 && s.net != net && geom::distance(s.r, c) < static_cast<double>(r_.m1_s)) return false;
-        return true;
-      };
-      Coord step = kit_.grid();
-      for (int it = 0; it < 400; ++it) {
-        std::vector<Rect> t = rs;
-        t.push_back(r);
-        if (geom::piece_areas_um2(t)[0] >= need) break;
-        Rect up = r, dn = r, lf = r, rt = r;
-        up.y1 += step; dn.y0 -= step; lf.x0 -= step; rt.x1 += step;
-        if (fits(up)) r = up;
-        else if (fits(dn)) r = dn;
-        else if (fits(rt)) r = rt;
-        else if (fits(lf)) r = lf;
-        else throw std::runtime_error(where(rc_) + "no room to give net " + g_.nets[net] + " its minimum Metal1 area");
+      // Pieces of this net: rectangles joined by touching (union-find).
+      std::vector<size_t> parent(idx.size());
+      for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
+      std::function<size_t(size_t)> root = [&](size_t i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+      for (size_t i = 0; i < idx.size(); ++i)
+        for (size_t j = i + 1; j < idx.size(); ++j)
+          if (geom::touches(g_.shapes[idx[i]].r, g_.shapes[idx[j]].r)) parent[root(i)] = root(j);
+      std::map<size_t, std::vector<Rect>> pieces;
+      for (size_t i = 0; i < idx.size(); ++i) pieces[root(i)].push_back(g_.shapes[idx[i]].r);
+      for (auto& [rootid, rs] : pieces) {
+        if (geom::piece_areas_um2(rs)[0] >= need) continue;
+        Rect r = *std::max_element(rs.begin(), rs.end(), [](const Rect& a, const Rect& b) { return a.w() * a.h() < b.w() * b.h(); });
+        auto fits = [&](const Rect& c) {
+          if (c.x0 < edge || c.x1 > g_.width - edge) return false;
+          if (l == Layer::Metal2 && (c.y0 < edge || c.y1 > g_.height - edge)) return false;
+          for (const auto& s : g_.shapes)
+            if (s.layer == l && s.net != net && geom::distance(s.r, c) < static_cast<double>(space)) return false;
+          return true;
+        };
+        for (int it = 0;; ++it) {
+          std::vector<Rect> t = rs;
+          t.push_back(r);
+          if (geom::piece_areas_um2(t)[0] >= need) break;
+          Rect up = r, dn = r, lf = r, rt = r;
+          up.y1 += kit_.grid(); dn.y0 -= kit_.grid(); lf.x0 -= kit_.grid(); rt.x1 += kit_.grid();
+          if (it < 1000 && fits(up)) r = up;
+          else if (it < 1000 && fits(dn)) r = dn;
+          else if (it < 1000 && sideways && fits(rt)) r = rt;
+          else if (it < 1000 && sideways && fits(lf)) r = lf;
+          else throw std::runtime_error(where(rc_) + "no room to give a piece of net " + g_.nets[net] + " its minimum " + geom::kit_name(l) + " area");
+        }
+        g_.shapes.push_back({l, r, net});
       }
-      g_.shapes.push_back({Layer::Metal1, r, net});
     }
   }
 

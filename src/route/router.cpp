@@ -38,10 +38,13 @@ std::vector<Shape> Router::element_shapes(int e, int net) const {
   int i = e / 3, dir = e % 3;
   int z = i / (NX * NY), rem = i % (NX * NY), y = rem / NX, x = rem % NX;
   if (dir == 2) {
-    Coord hv = p_.via / 2, hp = p_.via_pad / 2, cx = xs_[x], cy = ys_[y];
+    // Metal1 runs horizontally into a via, Metal2 vertically: each pad has its end
+    // enclosure along its wire and its side enclosure across it.
+    Coord hv = p_.via / 2, cx = xs_[x], cy = ys_[y];
+    Coord m2w = std::max(hv + p_.via_m2_side, p_.m2_w / 2);
     return {{Layer::Via1, {cx - hv, cy - hv, cx + hv, cy + hv}, net},
-            {Layer::Metal1, {cx - hp, cy - hp, cx + hp, cy + hp}, net},
-            {Layer::Metal2, {cx - hp, cy - hp, cx + hp, cy + hp}, net}};
+            {Layer::Metal1, {cx - hv - p_.via_m1_end, cy - hv - p_.via_m1_side, cx + hv + p_.via_m1_end, cy + hv + p_.via_m1_side}, net},
+            {Layer::Metal2, {cx - m2w, cy - hv - p_.via_m2_end, cx + m2w, cy + hv + p_.via_m2_end}, net}};
   }
   Layer l = z == 0 ? Layer::Metal1 : Layer::Metal2;
   int x2 = x + (dir == 0), y2 = y + (dir == 1);
@@ -207,6 +210,16 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
     }
     for (int e : fought) hist[e] += 1.0;
     pres *= 1.6;
+  }
+  if (const char* dump = std::getenv("TUFF_DEBUG_ROUTE")) {
+    if (FILE* f = std::fopen(dump, "w")) {
+      for (const auto& s : fixed_)
+        std::fprintf(f, "F %d %d %lld %lld %lld %lld\n", static_cast<int>(s.layer), s.net, (long long)s.r.x0, (long long)s.r.y0, (long long)s.r.x1, (long long)s.r.y1);
+      for (const auto& v : cur)
+        for (const auto& r : v)
+          std::fprintf(f, "R %d %d %lld %lld %lld %lld\n", static_cast<int>(r.shape.layer), r.shape.net, (long long)r.shape.r.x0, (long long)r.shape.r.y0, (long long)r.shape.r.x1, (long long)r.shape.r.y1);
+      std::fclose(f);
+    }
   }
   throw std::runtime_error("router: no conflict-free routing after " + std::to_string(rounds) + " rounds (last conflict " + stuck + ")");
 }

@@ -20,7 +20,9 @@ using tech::Coord;
 
 struct Params {
   Coord m1_w = 0, m1_s = 0, m2_w = 0, m2_s = 0;
-  Coord via = 0, via_s = 0, via_pad = 0;  // Via1 cut, cut space, square metal pad around it
+  Coord via = 0, via_s = 0;              // Via1 cut and cut space
+  Coord via_m1_end = 0, via_m1_side = 0;  // Metal1 enclosure of Via1: end (along x), side (along y)
+  Coord via_m2_end = 0, via_m2_side = 0;  // Metal2 enclosure of Via1: end (along y), side (along x)
   Rect m1_region, m2_region;                // metal must stay inside these
   Coord via_cost = 0, m2_cost_num = 3, m2_cost_den = 1, turn_cost = 0;
 };
@@ -38,7 +40,7 @@ class Router {
   void add_fixed(const Shape& s);
   // Route all nets; returns the new shapes. Throws std::runtime_error naming a conflict
   // left after the last round, or a terminal that no path reaches.
-  std::vector<Shape> route(const std::vector<Net>& nets, int rounds = 60);
+  std::vector<Shape> route(const std::vector<Net>& nets, int rounds = 400);
 
  private:
   struct Routed {

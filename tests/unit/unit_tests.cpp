@@ -182,7 +182,8 @@ BOOST_AUTO_TEST_CASE(router_crosses_with_metal2) {
   using geom::Rect;
   route::Params p;
   p.m1_w = 160; p.m1_s = 180; p.m2_w = 200; p.m2_s = 210;
-  p.via = 190; p.via_s = 220; p.via_pad = 290;
+  p.via = 190; p.via_s = 220;
+  p.via_m1_end = 50; p.via_m1_side = 10; p.via_m2_end = 50; p.via_m2_side = 5;
   p.m1_region = p.m2_region = {0, 0, 4000, 4000};
   p.via_cost = 840;
   std::vector<tech::Coord> g;

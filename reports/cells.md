@@ -7,6 +7,10 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 | hvinv_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvinv_x1) | distinct from all 130 kit cells |
 | hvinv_x4 | logic | 3.84 x 6.30 | 24.19 | 8 | clean | match (build/lvs/hvinv_x4) | distinct from all 130 kit cells |
 | hvbuf_x2 | logic | 3.36 x 6.30 | 21.17 | 6 | clean | match (build/lvs/hvbuf_x2) | distinct from all 130 kit cells |
+| hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
+| hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtg_x1) | distinct from all 130 kit cells |
+| hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
+| hvdcb_x2 | logic | 4.80 x 6.30 | 30.24 | 8 | clean | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
 | hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtiehi) | distinct from all 130 kit cells |
 | hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtielo) | distinct from all 130 kit cells |
 | hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean | match (build/lvs/hvdecap_8) | distinct from all 130 kit cells |
@@ -19,7 +23,7 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 
-Generator: `tuffgen: 12 cells built in 25.7 ms, 25 files written in 4.9 ms`
+Generator: `tuffgen: 16 cells built in 26.0 ms, 33 files written in 14.4 ms`
 
 How each figure was made:
 
