@@ -87,28 +87,50 @@ gds::Structure abut_array(const std::vector<const CellGeom*>& cells, const CellG
   gds::Structure top;
   top.name = "abut_array";
   Coord limit = static_cast<Coord>(std::llround(row.tap_spacing_um * 1000.0));
-  int r = 0;
-  for (const CellGeom* a : cells) {
-    if (a->rows != 1) continue;
+  // One or two rows being filled left to right, with a tap on every row of the group at
+  // the start, at the end, and wherever the next cell would make the run longer than the
+  // tap spacing.
+  struct Group {
+    gds::Structure& top;
+    const CellGeom& tap;
+    const tech::Row& row;
+    Coord limit;
+    int r0, rows;
     Coord x = 0, run = 0;
-    auto put = [&](const CellGeom* c, bool my) {
-      if (c->name == tap.name) { place(top, c->name, x, c->width, r, row, my, 1); x += c->width; run = 0; return; }
-      if (run + c->width > limit) { place(top, tap.name, x, tap.width, r, row, false, 1); x += tap.width; run = 0; }
-      place(top, c->name, x, c->width, r, row, my, 1);
+    void taps() {
+      for (int k = 0; k < rows; ++k) place(top, tap.name, x, tap.width, r0 + k, row, false, 1);
+      x += tap.width;
+      run = 0;
+    }
+    // Put `c` (and, for a single-height c in a two-row group, a copy on the second row).
+    void put(const CellGeom* c, bool my) {
+      if (run + c->width > limit) taps();
+      for (int k = 0; k < rows; k += c->rows) place(top, c->name, x, c->width, r0 + k, row, my, c->rows);
       x += c->width;
       run += c->width;
-    };
-    put(&tap, false);
-    for (const CellGeom* b : cells) {
-      if (b->rows != 1) continue;
-      put(a, false);
-      put(b, false);
-      put(a, true);
-      put(b, true);
     }
-    put(a, false);
-    put(&tap, false);
-    ++r;
+  };
+  int r = 0;
+  std::vector<const CellGeom*> singles, doubles;
+  for (const CellGeom* c : cells) (c->rows == 1 ? singles : doubles).push_back(c);
+  auto fill_row = [&](const CellGeom* a, int r0, int rows) {
+    Group g{top, tap, row, limit, r0, rows};
+    g.taps();
+    for (const CellGeom* b : cells) {
+      if (b->rows > rows) continue;
+      g.put(a, false);
+      g.put(b, false);
+      g.put(a, true);
+      g.put(b, true);
+    }
+    g.put(a, false);
+    g.taps();
+  };
+  for (const CellGeom* a : singles) fill_row(a, r++, 1);
+  if (r % 2) fill_row(singles.front(), r++, 1);  // double-height cells start on an unflipped row
+  for (const CellGeom* a : doubles) {
+    fill_row(a, r, 2);
+    r += 2;
   }
   return top;
 }

@@ -29,7 +29,7 @@ namespace {
 
 // Rule values the builder uses, read once from the kit.
 struct R {
-  Coord cnt, cnt_s, cnt_act, cnt_poly, cnt_gate, act_s, gat_s, gat_s_hv, gat_ext, l_n, l_p;
+  Coord cnt, cnt_s, cnt_act, cnt_poly, cnt_gate, act_s, gat_s, gat_s_hv, gat_ext, gat_d, l_n, l_p;
   Coord m1_w, m1_s, m1_end, m1_area_nm2, m2_area_nm2, v1, v1_s, v1_end, v1_side, m2_w, m2_s, m2_end, m2_side;
   Coord psd_tie_enc, psd_nact, psd_ngate, psd_nwact, psd_space, psd_cont;
   Coord end_ext;  // Activ past a gate edge to hold a contact column
@@ -43,6 +43,7 @@ struct R {
     gat_s = k.rule("Gat_b");
     gat_s_hv = k.rule("Gat_b1");
     gat_ext = k.rule("Gat_c");
+    gat_d = k.rule("Gat_d");
     l_n = k.rule("Gat_a3");
     l_p = k.rule("Gat_a4");
     m1_w = k.rule("M1_a");
@@ -131,14 +132,19 @@ class Builder {
 
   // A column of contacts at x over [y0, y1] (centred) in row k's frame. Returns the
   // Metal1 strip over them in the same frame, or an invalid rect if no contact fits.
-  Rect contact_column(int k, Coord x, Coord y0, Coord y1, int net) {
+  // At most `max_n` contacts (0: as many as fit); with fewer than fit they sit at the `at_top`
+  // end of the range (centred otherwise).
+  Rect contact_column(int k, Coord x, Coord y0, Coord y1, int net, int max_n = 0, bool at_top = false) {
     Coord pitch = r_.cnt + r_.cnt_s;
     Coord span = y1 - y0;
     if (span < r_.cnt) return {};
     Coord n = (span + r_.cnt_s) / pitch;
+    bool capped = max_n > 0 && n > max_n;
+    if (capped) n = max_n;
     Coord used = n * r_.cnt + (n - 1) * r_.cnt_s;
     Coord start = y0 + kit_.snap_up((span - used) / 2);
     start -= (start - y0) % kit_.grid();
+    if (capped) start = at_top ? y1 - used : y0;
     for (Coord i = 0; i < n; ++i) {
       Coord cy = start + i * pitch;
       add(Layer::Cont, to_cell(row_, k, {x - r_.cnt / 2, cy, x + r_.cnt / 2, cy + r_.cnt}), net);
@@ -313,25 +319,36 @@ class Builder {
         if (!b.slots[i].dev) { ++i; continue; }
         size_t j = i;  // run [i, j]
         while (j + 1 < ns && b.slots[j + 1].dev && !b.slots[j + 1].brk) ++j;
-        Coord w = b.slots[i].dev->w;
         for (size_t t = i; t <= j; ++t) {
           const Device& d = *b.slots[t].dev;
-          if (d.w != w) throw std::runtime_error(where(rc_) + d.name + " and " + b.slots[i].dev->name + " share a diffusion but differ in W; break with '|'");
           if (d.w > band_h) throw std::runtime_error(where(rc_) + d.name + ": W above the " + (b.pmos ? "PMOS" : "NMOS") + " band of the row");
           if (d.w % kit_.grid()) throw std::runtime_error(where(rc_) + d.name + ": W off the manufacturing grid");
         }
-        Coord y0 = b.pmos ? row_.p_lo : row_.n_hi - w;
-        Coord y1 = y0 + w;
+        // Devices are anchored on the gap side of their band; a narrower one leaves room
+        // toward the rail. The Activ of a device spans [ys(w), ys(w) + w].
+        auto ys = [&](Coord w) { return b.pmos ? row_.p_lo : row_.n_hi - w; };
         auto L = [&](size_t t) { return b.slots[t].dev->l; };
+        auto W = [&](size_t t) { return b.slots[t].dev->w; };
         Coord xl = x[i] - L(i) / 2 - r_.end_ext, xr = x[j] + L(j) / 2 + r_.end_ext;
-        put(Layer::Activ, {xl, y0, xr, y1});
-        // Diffusion nodes: left end, shared ones, right end.
+        for (size_t t = i; t <= j; ++t) put(Layer::Activ, {x[t] - L(t) / 2, ys(W(t)), x[t] + L(t) / 2, ys(W(t)) + W(t)});
+        // Diffusion nodes: left end, shared ones, right end. Where the two devices beside a
+        // shared node differ in W, the node takes the narrow height all along and the wide
+        // height from Gat.d past the narrow gate's poly, so that poly end keeps Gat.d from
+        // the Activ step.
         for (size_t t = i; t <= j + 1; ++t) {
           Coord a = t == i ? xl : x[t - 1] + L(t - 1) / 2;
           Coord c = t == j + 1 ? xr : x[t] - L(t) / 2;
+          Coord wl = t == i ? W(i) : W(t - 1), wr = t == j + 1 ? W(j) : W(t);
+          Coord wn = std::min(wl, wr), ww = std::max(wl, wr);
           const std::string& net = t == j + 1 ? b.slots[j].right : b.slots[t].left;
           int id = g_.net(net);
-          put(Layer::Activ, {a, y0, c, y1}, id);
+          put(Layer::Activ, {a, ys(wn), c, ys(wn) + wn}, id);
+          if (ww > wn) {
+            Rect wide{a, ys(ww), c, ys(ww) + ww};
+            if (wl < wr) wide.x0 += r_.gat_d; else wide.x1 -= r_.gat_d;
+            put(Layer::Activ, wide, id);
+          }
+          Coord y0 = ys(wn), y1 = y0 + wn;  // contacts over the height both sides share
           bool end = t == i || t == j + 1;
           if (!end && uses[net] <= 1) continue;  // inner series node: no contact
           Coord cx = t == i ? x[i] - L(i) / 2 - r_.cnt_gate - r_.cnt / 2
@@ -343,7 +360,10 @@ class Builder {
             lo = std::max(lo, row_.rail_keepout + r_.m1_end);
             hi = std::min(hi, row_.height - row_.rail_keepout - r_.m1_end);
           }
-          Rect strip = contact_column(k, cx, lo, hi, id);
+          // Capped columns sit where the net leaves: rail nets at the rail, others at the gap,
+          // leaving the middle of the band free for Metal1 tracks.
+          bool top = b.pmos ? railnet : !railnet;
+          Rect strip = contact_column(k, cx, lo, hi, id, rc_.max_contacts, top);
           if (!strip.valid()) throw std::runtime_error(where(rc_) + "no room for a contact on net " + net + " (device too narrow near the rail)");
           if (railnet) {
             if (b.pmos) strip.y1 = row_.height; else strip.y0 = 0;
@@ -413,14 +433,18 @@ class Builder {
   }
 
   void route_all() {
-    // Terminal groups per net: everything already touching a rail of the net is one group.
+    // Terminal groups per net: the rails of a net and everything already touching them are
+    // one group (a double-height cell's two VSS rails are joined by the row's power grid,
+    // not inside the cell).
     std::map<int, std::vector<std::vector<Rect>>> groups;
+    std::map<int, std::vector<Rect>> rail_group;
     for (const auto& [r, net] : rails_) {
-      std::vector<Rect> g{r};
+      auto& g = rail_group[net];
+      g.push_back(r);
       for (const auto& t : terms_)
         if (t.net == net && t.on_rail && geom::touches(t.r, r)) g.push_back(t.r);
-      groups[net].push_back(g);
     }
+    for (auto& [net, g] : rail_group) groups[net].push_back(g);
     for (const auto& t : terms_)
       if (!t.on_rail) groups[t.net].push_back({t.r});
     // Rails of one net: a single group when only one rail carries it.
@@ -532,13 +556,28 @@ class Builder {
       if (!best) throw std::runtime_error(where(rc_) + "port " + p + " has no Metal1 in the layout");
       g_.labels.push_back({Layer::Metal1, (best->r.x0 + best->r.x1) / 2, (best->r.y0 + best->r.y1) / 2, p});
     }
-    auto rep = check_connectivity(g_.shapes, g_.nets);
+    // Rails of one net count as joined (the power grid joins them outside the cell).
+    std::vector<std::pair<size_t, size_t>> joined;
+    for (size_t i = 0; i < g_.shapes.size(); ++i)
+      for (size_t j = i + 1; j < g_.shapes.size(); ++j) {
+        const auto& a = g_.shapes[i];
+        const auto& b = g_.shapes[j];
+        if (a.layer == Layer::Metal1 && b.layer == Layer::Metal1 && a.net >= 0 && a.net == b.net && is_rail(a.r, a.net) && is_rail(b.r, b.net))
+          joined.push_back({i, j});
+      }
+    auto rep = check_connectivity(g_.shapes, g_.nets, joined);
     if (!rep.ok()) {
       std::string m;
       for (const auto& s : rep.shorts) m += " short " + s + ";";
       for (const auto& o : rep.opens) m += " open " + o + ";";
       throw std::runtime_error(where(rc_) + "connectivity check failed:" + m);
     }
+  }
+
+  bool is_rail(const Rect& r, int net) const {
+    for (const auto& [rr, n] : rails_)
+      if (n == net && r.x0 <= rr.x0 && r.x1 >= rr.x1 && r.y0 <= rr.y0 && r.y1 >= rr.y1) return true;
+    return false;
   }
 
   // Grow every metal piece below the kit's minimum area (M1.d, M2.d), where spacing allows:

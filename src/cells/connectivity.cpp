@@ -19,10 +19,12 @@ bool joins(Layer a, Layer b) {
 }
 }  // namespace
 
-ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, const std::vector<std::string>& nets) {
+ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, const std::vector<std::string>& nets,
+                                      const std::vector<std::pair<size_t, size_t>>& joined) {
   std::vector<size_t> idx;  // conducting, netted shapes
+  std::map<size_t, size_t> pos;
   for (size_t i = 0; i < shapes.size(); ++i)
-    if (shapes[i].net >= 0) idx.push_back(i);
+    if (shapes[i].net >= 0) { pos[i] = idx.size(); idx.push_back(i); }
   using G = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS>;
   G g(idx.size());
   for (size_t a = 0; a < idx.size(); ++a)
@@ -33,6 +35,8 @@ ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, co
       bool same = sa.layer == sb.layer;
       if (same ? geom::touches(sa.r, sb.r) : geom::overlaps(sa.r, sb.r)) boost::add_edge(a, b, g);
     }
+  for (const auto& [a, b] : joined)
+    if (pos.count(a) && pos.count(b)) boost::add_edge(pos[a], pos[b], g);
   std::vector<int> comp(idx.size());
   int n = idx.empty() ? 0 : boost::connected_components(g, comp.data());
   std::vector<std::set<int>> comp_nets(n);

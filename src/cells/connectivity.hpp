@@ -15,6 +15,9 @@ struct ConnectivityReport {
   bool ok() const { return shorts.empty() && opens.empty(); }
 };
 
-ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, const std::vector<std::string>& nets);
+// `joined`: pairs of shape indices to treat as connected (e.g. two rails of one net that
+// the power grid joins outside the cell).
+ConnectivityReport check_connectivity(const std::vector<geom::Shape>& shapes, const std::vector<std::string>& nets,
+                                      const std::vector<std::pair<size_t, size_t>>& joined = {});
 
 }  // namespace cells

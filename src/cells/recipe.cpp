@@ -38,6 +38,9 @@ std::map<std::string, Recipe> read_recipes(const std::string& path) {
     if (t[0] == "sites") {
       if (t.size() != 2) throw std::runtime_error(where + "want: sites N");
       cur->min_sites = std::stoi(t[1]);
+    } else if (t[0] == "contacts") {
+      if (t.size() != 2 || std::stoi(t[1]) < 1) throw std::runtime_error(where + "want: contacts N (N >= 1)");
+      cur->max_contacts = std::stoi(t[1]);
     } else if (t[0] == "row") {
       if (t.size() != 2) throw std::runtime_error(where + "want: row K");
       int k = std::stoi(t[1]);

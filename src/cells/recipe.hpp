@@ -7,6 +7,9 @@
 //   n MN1 MN2 | MN3      NMOS left to right; '|' breaks the diffusion; '.' leaves a slot empty
 //   p MP1 MP2 MP3        PMOS, slot for slot under the same gate columns
 //   gate MN1 p           put a shared gate's contact at the P gate track (default: N track)
+//   contacts 2           at most this many contacts per diffusion column (default: as many as
+//                        fit), placed where the net leaves: at the rail for rail nets, at the
+//                        N/P gap for the others, so the middle of the band routes in Metal1
 #pragma once
 #include <map>
 #include <string>
@@ -24,6 +27,7 @@ struct Recipe {
   std::string file;
   int line = 0;
   int min_sites = 0;
+  int max_contacts = 0;
   std::vector<RecipeRow> rows;
   std::map<std::string, char> gate_track;  // device -> 'n' or 'p'
 };
