@@ -18,6 +18,7 @@
 #include "cells/assembly.hpp"
 #include "cells/builder.hpp"
 #include "cells/cell_list.hpp"
+#include "cells/pairs.hpp"
 #include "cells/recipe.hpp"
 #include "cells/schematic.hpp"
 #include "gds/gds_writer.hpp"
@@ -89,7 +90,12 @@ int run(int argc, char** argv) {
     if (s == sch[e.family].end()) throw std::runtime_error(dir + ".spice: no subcircuit " + e.name);
     auto r = rec[e.family].find(e.name);
     if (r == rec[e.family].end()) throw std::runtime_error(dir + ".recipe: no recipe for " + e.name);
-    return cells::build_cell(cx, e, s->second, r->second);
+    cells::CellGeom g = cells::build_cell(cx, e, s->second, r->second);
+    // Node pairs that must not be upset together: opposite halves, apart by their minimum.
+    std::string pairs_file = root + "/cells/" + e.family + "/pairs";
+    for (const auto& pr : cells::check_pairs(g, cells::read_pairs(pairs_file)))
+      if (!pr.problem.empty()) throw std::runtime_error(pairs_file + ":" + std::to_string(pr.pair.line) + ": cell " + e.name + ": " + pr.problem);
+    return g;
   };
 
   std::vector<cells::CellGeom> built;

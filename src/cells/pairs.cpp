@@ -1,0 +1,77 @@
+#include "cells/pairs.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace cells {
+
+std::vector<NodePair> read_pairs(const std::string& path) {
+  std::vector<NodePair> v;
+  std::ifstream f(path);
+  if (!f) return v;
+  std::string line;
+  int n = 0;
+  while (std::getline(f, line)) {
+    ++n;
+    auto h = line.find('#');
+    if (h != std::string::npos) line.resize(h);
+    std::istringstream is(line);
+    NodePair p;
+    double um;
+    if (!(is >> p.a)) continue;
+    if (!(is >> p.b >> um) || um < 0) throw std::runtime_error(path + ":" + std::to_string(n) + ": want: NODE_A NODE_B MIN_SPACING_UM");
+    p.min_nm = static_cast<Coord>(std::llround(um * 1000.0));
+    p.line = n;
+    v.push_back(p);
+  }
+  return v;
+}
+
+std::vector<PairResult> check_pairs(const CellGeom& c, const std::vector<NodePair>& pairs) {
+  auto id_of = [&](const std::string& n) {
+    for (size_t i = 0; i < c.nets.size(); ++i)
+      if (c.nets[i] == n) return static_cast<int>(i);
+    return -1;
+  };
+  auto half = [&](const geom::Rect& r) {
+    if (c.rows > 1) return (r.y0 + r.y1) / 2 < c.height / 2 ? 0 : 1;
+    return (r.x0 + r.x1) / 2 < c.width / 2 ? 0 : 1;
+  };
+  std::vector<PairResult> out;
+  for (const auto& p : pairs) {
+    PairResult res;
+    res.pair = p;
+    int ia = id_of(p.a), ib = id_of(p.b);
+    std::vector<geom::Rect> da, db;
+    for (const auto& s : c.shapes) {
+      if (s.layer != geom::Layer::Activ || s.net < 0) continue;
+      if (s.net == ia) da.push_back(s.r);
+      if (s.net == ib) db.push_back(s.r);
+    }
+    auto halves = [&](const std::vector<geom::Rect>& rs) {
+      int h = -2;
+      for (const auto& r : rs) h = (h == -2 || h == half(r)) ? half(r) : -1;
+      return h;
+    };
+    if (da.empty() || db.empty()) {
+      res.problem = "node " + (da.empty() ? p.a : p.b) + " has no diffusion in the layout";
+    } else {
+      res.half_a = halves(da);
+      res.half_b = halves(db);
+      res.drain_nm = std::numeric_limits<double>::infinity();
+      for (const auto& a : da)
+        for (const auto& b : db) res.drain_nm = std::min(res.drain_nm, geom::distance(a, b));
+      if (res.half_a < 0 || res.half_b < 0) res.problem = "node " + (res.half_a < 0 ? p.a : p.b) + " has diffusion in both halves";
+      else if (res.half_a == res.half_b) res.problem = p.a + " and " + p.b + " are in the same half";
+      else if (res.drain_nm < static_cast<double>(p.min_nm))
+        res.problem = p.a + " and " + p.b + " are " + std::to_string(res.drain_nm / 1000.0) + " um apart, below " + std::to_string(p.min_nm / 1000.0);
+    }
+    out.push_back(res);
+  }
+  return out;
+}
+
+}  // namespace cells

@@ -1,0 +1,32 @@
+// Node pairs that must never be upset together (cells/<family>/pairs): one pair a line,
+// "NODE_A NODE_B MIN_SPACING_UM". The generator places the two nodes' diffusions in
+// opposite halves of the cell (the two rows of a double-height cell; left and right in a
+// single-height one) at least MIN apart, and fails otherwise.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "cells/builder.hpp"
+
+namespace cells {
+
+struct NodePair {
+  std::string a, b;
+  Coord min_nm = 0;
+  int line = 0;
+};
+
+// Pairs of a file; an absent file means no pairs. Throws "file:line: ..." when malformed.
+std::vector<NodePair> read_pairs(const std::string& path);
+
+struct PairResult {
+  NodePair pair;
+  int half_a = -1, half_b = -1;  // -1: the node's diffusion spans both halves
+  double drain_nm = 0;           // least distance between the two nodes' diffusions
+  std::string problem;           // empty when the pair is placed as required
+};
+
+// Measure every pair on the built cell.
+std::vector<PairResult> check_pairs(const CellGeom& c, const std::vector<NodePair>& pairs);
+
+}  // namespace cells
