@@ -17,7 +17,7 @@ CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen check check-all unit drc lvs xor report clean
+.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh report clean
 
 all: gen
 
@@ -39,6 +39,13 @@ $(B)/gds/cells.tsv: $(GEN) $(CELL_SRC)
 	@$(GEN) --out $(B) | tee $(B)/tuffgen.log
 
 gen: $(B)/gds/cells.tsv
+
+# Views: written into build/views by the build; `make views` installs them into lib/, the
+# committed copies (make check proves lib/ equals a fresh build).
+VIEWS := tuffslice_hv.lef
+views: gen
+	@mkdir -p lib
+	@for v in $(VIEWS); do cp $(B)/views/$$v lib/$$v.tmp && mv lib/$$v.tmp lib/$$v; echo "installed lib/$$v"; done
 
 # ---------------------------------------------------------------- checks
 # Each check leaves its one-line verdict in build/check/<kind>/<cell>.txt and, when it
@@ -71,7 +78,21 @@ $(B)/check/unit.ok: $(GEN)
 	@ctest --test-dir $(B)/cmake --output-on-failure | tail -n 3 | tee $(@:.ok=.txt)
 	@touch $@
 
+$(B)/check/lefpins.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/lef_pins.py $(B)/views/tuffslice_hv.lef | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/fresh.ok: $(B)/gds/cells.tsv $(VIEWS:%=lib/%)
+	@mkdir -p $(@D)
+	@for v in $(VIEWS); do \
+	  if cmp -s lib/$$v $(B)/views/$$v; then echo "fresh $$v: lib/ equals the regenerated view"; \
+	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done | tee $(@:.ok=.txt)
+	@touch $@
+
 unit: $(B)/check/unit.ok
+lefpins: $(B)/check/lefpins.ok
+fresh: $(B)/check/fresh.ok
 drc: $(DRC_OK)
 lvs: $(LVS_OK)
 xor: $(B)/check/xor.ok
@@ -79,7 +100,7 @@ xor: $(B)/check/xor.ok
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor
+check-all: unit drc lvs xor lefpins fresh
 
 check: setup
 	@$(MAKE) --no-print-directory gen

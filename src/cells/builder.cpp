@@ -547,9 +547,17 @@ class Builder {
       g_.shapes.swap(keep);
     }
     grow_small_metal();
-    // Labels and pin shapes for the ports.
+    // Labels for the ports: on every rail of a rail net (a double-height cell's two VSS
+    // rails are separate metal), on the largest Metal1 shape of any other port net.
     for (const auto& p : g_.pins) {
       int id = g_.net(p);
+      bool on_rail = false;
+      for (const auto& [rr, n] : rails_)
+        if (n == id) {
+          g_.labels.push_back({Layer::Metal1, (rr.x0 + rr.x1) / 2, (rr.y0 + rr.y1) / 2, p});
+          on_rail = true;
+        }
+      if (on_rail) continue;
       const Shape* best = nullptr;
       for (const auto& s : g_.shapes)
         if (s.layer == Layer::Metal1 && s.net == id && (!best || s.r.w() * s.r.h() > best->r.w() * best->r.h())) best = &s;

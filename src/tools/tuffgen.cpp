@@ -21,6 +21,7 @@
 #include "cells/pairs.hpp"
 #include "cells/recipe.hpp"
 #include "cells/schematic.hpp"
+#include "views/lef.hpp"
 #include "gds/gds_writer.hpp"
 #include "tech/row.hpp"
 #include "tech/tech.hpp"
@@ -100,6 +101,17 @@ int run(int argc, char** argv) {
 
   std::vector<cells::CellGeom> built;
   for (const auto& e : sel) built.push_back(build(e));
+  // LEF of the shipped cells (whole-library runs only), from the same geometry.
+  std::string lef;
+  if (want.empty()) {
+    std::vector<views::LefCell> lc;
+    for (size_t i = 0; i < sel.size(); ++i) {
+      if (!sel[i].shipped) continue;
+      std::string v = root + "/cells/" + sel[i].family + "/" + sel[i].family + ".v";
+      lc.push_back({&built[i], &sch[sel[i].family].at(sel[i].name), views::verilog_directions(v, sel[i].name)});
+    }
+    lef = views::lef_text(lc, row);
+  }
   cells::CellGeom tap = build(cells::find_cell(list, "hvtap"));
   // The cell that flanks device-less cells (tap, fill) in their context: devices, power pins only.
   cells::CellGeom probe = build(cells::find_cell(list, "hvdecap_8"));
@@ -146,6 +158,14 @@ int run(int argc, char** argv) {
   for (const auto& f : files) check.push_back(gds::serialise(f.second));  // fail before writing
 
   mkdirs(out + "/gds");
+  if (!lef.empty()) {
+    mkdirs(out + "/views");
+    std::string p = out + "/views/tuffslice_hv.lef";
+    std::ofstream t(p + ".tmp");
+    t << lef;
+    t.close();
+    if (!t || std::rename((p + ".tmp").c_str(), p.c_str()) != 0) throw std::runtime_error("cannot write " + p);
+  }
   mkdirs(out + "/drc");
   for (const auto& f : files) gds::write_file(f.second, f.first);
   for (const auto& [path, text] : texts) {

@@ -20,10 +20,11 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 | hvfill_2 | fill | 0.96 x 6.30 | 6.05 | 0 | clean | match (build/lvs/hvfill_2) | distinct from all 130 kit cells |
 | hvfill_4 | fill | 1.92 x 6.30 | 12.10 | 0 | clean | match (build/lvs/hvfill_4) | distinct from all 130 kit cells |
 | hvfill_8 | fill | 3.84 x 6.30 | 24.19 | 0 | clean | match (build/lvs/hvfill_8) | distinct from all 130 kit cells |
+| hvdff_tg | storage | 6.24 x 12.60 | 78.62 | 22 | clean | match (build/lvs/hvdff_tg) | distinct from all 130 kit cells |
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 
-Generator: `tuffgen: 16 cells built in 26.0 ms, 33 files written in 14.4 ms`
+Generator: `tuffgen: 17 cells built in 96.7 ms, 35 files written in 75.4 ms`
 
 How each figure was made:
 
