@@ -17,7 +17,7 @@ CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh report clean
+.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean
 
 all: gen
 
@@ -90,6 +90,15 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(VIEWS:%=lib/%)
 	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done | tee $(@:.ok=.txt)
 	@touch $@
 
+# Damage suite: every check must fail on a damaged copy; it runs after the same checks
+# passed on the originals of the cells it damages.
+DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
+$(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok checks/damage.py
+	@mkdir -p $(@D)
+	@$(PY) checks/damage.py --jobs $(NPROC) | tee $(@:.ok=.txt)
+	@touch $@
+
+damage: $(B)/check/damage.ok
 unit: $(B)/check/unit.ok
 lefpins: $(B)/check/lefpins.ok
 fresh: $(B)/check/fresh.ok
@@ -100,7 +109,7 @@ xor: $(B)/check/xor.ok
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor lefpins fresh
+check-all: unit drc lvs xor lefpins fresh damage
 
 check: setup
 	@$(MAKE) --no-print-directory gen

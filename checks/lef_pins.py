@@ -82,11 +82,16 @@ def net_regions(gds, cell, layers):
     return out, bbox
 
 
-def check(lef, gds_dir):
+def check(lef, gds_dir, only=None):
     import klayout.db as db
     layers = kit.kit_layers()
     bad = 0
-    for cell, m in read_lef(lef).items():
+    macros = read_lef(lef)
+    if only and only not in macros:
+        raise kit.CheckError(f"no MACRO {only} in {lef}")
+    for cell, m in macros.items():
+        if only and cell != only:
+            continue
         gds = os.path.join(gds_dir, cell + ".gds")
         nets, bbox = net_regions(gds, cell, layers)
         problems = []
@@ -109,9 +114,10 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("lef")
     ap.add_argument("--gds-dir", default=os.path.join(kit.ROOT, "build", "gds"))
+    ap.add_argument("--cell", help="check this MACRO only")
     a = ap.parse_args()
     try:
-        bad = check(a.lef, a.gds_dir)
+        bad = check(a.lef, a.gds_dir, a.cell)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     sys.exit(1 if bad else 0)
