@@ -1,8 +1,8 @@
 #include "cells/cell_list.hpp"
 
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
+
+#include "tech/lines.hpp"
 
 namespace cells {
 
@@ -19,20 +19,11 @@ const char* kind_name(Kind k) {
 }
 
 std::vector<CellEntry> read_cell_list(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw std::runtime_error("cell list missing: " + path);
   std::vector<CellEntry> v;
-  std::string line;
-  int n = 0;
-  while (std::getline(f, line)) {
-    ++n;
-    auto h = line.find('#');
-    if (h != std::string::npos) line.resize(h);
-    std::istringstream is(line);
+  tech::for_each_line(path, "cell list missing: " + path, [&](std::istringstream& is, const std::string& where, int) {
     CellEntry e;
     std::string kind, shipped;
-    if (!(is >> e.name)) continue;
-    auto where = path + ":" + std::to_string(n) + ": ";
+    is >> e.name;
     if (!(is >> e.family >> kind >> e.rows >> shipped)) throw std::runtime_error(where + "want: name family kind rows shipped");
     bool ok = false;
     for (Kind k : {Kind::Logic, Kind::Tie, Kind::Decap, Kind::Tap, Kind::Fill, Kind::Storage})
@@ -44,7 +35,7 @@ std::vector<CellEntry> read_cell_list(const std::string& path) {
     for (const auto& o : v)
       if (o.name == e.name) throw std::runtime_error(where + "cell " + e.name + " listed twice");
     v.push_back(e);
-  }
+  });
   return v;
 }
 

@@ -2,6 +2,8 @@
 
 #include <cmath>
 #include <fstream>
+
+#include "tech/lines.hpp"
 #include <limits>
 #include <sstream>
 #include <stdexcept>
@@ -10,23 +12,16 @@ namespace cells {
 
 std::vector<NodePair> read_pairs(const std::string& path) {
   std::vector<NodePair> v;
-  std::ifstream f(path);
-  if (!f) return v;
-  std::string line;
-  int n = 0;
-  while (std::getline(f, line)) {
-    ++n;
-    auto h = line.find('#');
-    if (h != std::string::npos) line.resize(h);
-    std::istringstream is(line);
+  if (!std::ifstream(path)) return v;  // no pair list: no pairs
+  tech::for_each_line(path, "cannot read " + path, [&](std::istringstream& is, const std::string& where, int line) {
     NodePair p;
     double um;
-    if (!(is >> p.a)) continue;
-    if (!(is >> p.b >> um) || um < 0) throw std::runtime_error(path + ":" + std::to_string(n) + ": want: NODE_A NODE_B MIN_SPACING_UM");
+    is >> p.a;
+    if (!(is >> p.b >> um) || um < 0) throw std::runtime_error(where + "want: NODE_A NODE_B MIN_SPACING_UM");
     p.min_nm = static_cast<Coord>(std::llround(um * 1000.0));
-    p.line = n;
+    p.line = line;
     v.push_back(p);
-  }
+  });
   return v;
 }
 

@@ -1,29 +1,21 @@
 #include "cells/recipe.hpp"
 
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
+
+#include "tech/lines.hpp"
 
 namespace cells {
 
 std::map<std::string, Recipe> read_recipes(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw std::runtime_error(path + ": cannot read recipe");
   std::map<std::string, Recipe> out;
   Recipe* cur = nullptr;
   RecipeRow* row = nullptr;
-  std::string line;
   int n = 0;
-  while (std::getline(f, line)) {
-    ++n;
-    auto h = line.find('#');
-    if (h != std::string::npos) line.resize(h);
-    std::istringstream is(line);
+  tech::for_each_line(path, path + ": cannot read recipe", [&](std::istringstream& is, const std::string& where, int line) {
+    n = line;
     std::vector<std::string> t;
     std::string w;
     while (is >> w) t.push_back(w);
-    if (t.empty()) continue;
-    auto where = path + ":" + std::to_string(n) + ": ";
     if (t[0] == "cell") {
       if (t.size() != 2) throw std::runtime_error(where + "want: cell NAME");
       if (out.count(t[1])) throw std::runtime_error(where + "cell " + t[1] + " given twice");
@@ -32,7 +24,7 @@ std::map<std::string, Recipe> read_recipes(const std::string& path) {
       cur->file = path;
       cur->line = n;
       row = nullptr;
-      continue;
+      return;
     }
     if (!cur) throw std::runtime_error(where + "'" + t[0] + "' before any 'cell'");
     if (t[0] == "sites") {
@@ -62,7 +54,7 @@ std::map<std::string, Recipe> read_recipes(const std::string& path) {
     } else {
       throw std::runtime_error(where + "unknown keyword '" + t[0] + "'");
     }
-  }
+  });
   return out;
 }
 

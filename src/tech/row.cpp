@@ -2,7 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
+#include "tech/lines.hpp"
 #include <map>
 #include <sstream>
 
@@ -11,21 +11,19 @@ namespace tech {
 namespace {
 
 std::map<std::string, double> read_cfg(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw KitError("row description missing: " + path);
   std::map<std::string, double> m;
-  std::string line;
-  int n = 0;
-  while (std::getline(f, line)) {
-    ++n;
-    auto h = line.find('#');
-    if (h != std::string::npos) line.resize(h);
-    std::istringstream is(line);
-    std::string key;
-    double v;
-    if (!(is >> key)) continue;
-    if (!(is >> v)) throw KitError(path + ":" + std::to_string(n) + ": value missing for " + key);
-    m[key] = v;
+  try {
+    tech::for_each_line(path, "row description missing: " + path, [&](std::istringstream& is, const std::string& where, int) {
+      std::string key;
+      double v;
+      is >> key;
+      if (!(is >> v)) throw KitError(where + "value missing for " + key);
+      m[key] = v;
+    });
+  } catch (const KitError&) {
+    throw;
+  } catch (const std::runtime_error& e) {
+    throw KitError(e.what());
   }
   return m;
 }
