@@ -17,7 +17,7 @@ CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean
+.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean pex sim pex-report
 
 all: gen
 
@@ -90,6 +90,35 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(VIEWS:%=lib/%)
 	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done | tee $(@:.ok=.txt)
 	@touch $@
 
+# Post-layout (issue 3): Magic extraction of every cell context with R and C, netgen LVS
+# against the schematic context (checks/pex.py), the planted-fault test of that check and
+# of the functional bench (tests/pex/test_faults.py), and the functional proof on the
+# extracted netlists against the Verilog models (bench/func.py, corners tt and ss).
+# reports/pex.md (figures beside the kit's 1.2 V cells): `make pex-report`, not in check.
+PEX_OK := $(CELLS:%=$(B)/check/pex/%.ok) $(B)/check/pex/faults.ok
+SIM_OK := $(CELLS:%=$(B)/check/sim/%.ok)
+
+$(B)/check/pex/faults.ok: $(B)/gds/cells.tsv tests/pex/test_faults.py
+	@mkdir -p $(@D)
+	@$(PY) tests/pex/test_faults.py --jobs 2 > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/pex/%.ok: $(B)/gds/cells.tsv
+	@mkdir -p $(@D)
+	@$(PY) checks/pex.py $* --run-dir $(B)/pex/run/$* | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/sim/%.ok: $(B)/check/pex/%.ok
+	@mkdir -p $(@D)
+	@$(PY) bench/func.py $* --jobs 1 --verdict $(@:.ok=.txt)
+	@touch $@
+
+pex: $(PEX_OK)
+sim: $(SIM_OK)
+pex-report: $(CELLS:%=$(B)/check/pex/%.ok)
+	@$(PY) bench/figures.py
+
 # Damage suite: every check must fail on a damaged copy; it runs after the same checks
 # passed on the originals of the cells it damages.
 DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
@@ -109,7 +138,7 @@ xor: $(B)/check/xor.ok
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor lefpins fresh damage
+check-all: unit drc lvs xor lefpins fresh damage pex sim
 
 check: setup
 	@$(MAKE) --no-print-directory gen

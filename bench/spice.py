@@ -11,12 +11,24 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kit  # noqa: E402,F401  (re-exported for the benches)
 
 
+def prepare_dir(work):
+    """A run folder with the kit's .spiceinit copied in, plus `set num_threads=1`: ngspice
+    otherwise runs its device evaluation on OpenMP threads, and with several cells simulated
+    at once (make -j) the threads of different processes spin against each other (measured:
+    4 runs on 2 cores went from ~1 s each to minutes)."""
+    os.makedirs(work, exist_ok=True)
+    init = os.path.join(work, ".spiceinit")
+    tmp = init + ".tmp"
+    shutil.copy(kit.kit_file("libs.tech", "ngspice", ".spiceinit"), tmp)
+    with open(tmp, "a") as f:
+        f.write("\n* added by bench/spice.py: one thread per ngspice process\nset num_threads=1\n")
+    os.replace(tmp, init)
+    return work
+
+
 def workdir(*parts):
-    """build/bench/<parts>, with the kit's .spiceinit beside the decks."""
-    d = os.path.join(kit.ROOT, "build", "bench", *parts)
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(kit.kit_file("libs.tech", "ngspice", ".spiceinit"), os.path.join(d, ".spiceinit"))
-    return d
+    """build/bench/<parts>, prepared for ngspice (see prepare_dir)."""
+    return prepare_dir(os.path.join(kit.ROOT, "build", "bench", *parts))
 
 
 def corner_lib(c):

@@ -3,9 +3,11 @@
 X-form schematics, and wrap a cell in its LVS context (hvtap | cell | hvtap), matching the
 context GDS the generator writes.
 
-    cdl.py CELL OUT.cdl [--schematic FILE]
+    cdl.py CELL OUT.cdl [--schematic FILE] [--form m|x]
 
 --schematic replaces the cell's schematic (used by the damage tests on a damaged copy).
+--form x writes the X-form (subcircuit-call devices, lower-case w/l) that netgen and the
+kit's netgen setup read (checks/pex.py); the default m is the KLayout deck's M-form CDL.
 """
 import argparse
 import os
@@ -67,12 +69,26 @@ def to_m_form(tokens):
     return " ".join([name] + tokens[1:6] + params)
 
 
-def subckt_cdl(name, ports, devices):
-    body = [f".SUBCKT {name} {' '.join(ports)}"] + [to_m_form(d) for d in devices] + [f".ENDS {name}"]
+def to_x_form(tokens):
+    """XMN1 d g s b sg13_hv_nmos w=1u l=0.45u (other parameters dropped), for netgen."""
+    params = []
+    for p in tokens[6:]:
+        key, _, val = p.partition("=")
+        if key.lower() in ("w", "l"):
+            params.append(f"{key.lower()}={val}")
+    return " ".join(tokens[:6] + params)
+
+
+FORMS = {"m": to_m_form, "x": to_x_form}
+
+
+def subckt_cdl(name, ports, devices, form="m"):
+    conv = FORMS[form]
+    body = [f".SUBCKT {name} {' '.join(ports)}"] + [conv(d) for d in devices] + [f".ENDS {name}"]
     return "\n".join(body) + "\n"
 
 
-def context_cdl(cell, schematic=None, ctx_file=None):
+def context_cdl(cell, schematic=None, ctx_file=None, form="m"):
     """The LVS reference of CELL in its context: the instances tuffgen placed (listed in
     build/drc/CELL.ctx), each cell's own schematic, joined by pin name."""
     kit.cell_entry(cell)  # unknown names fail here
@@ -90,7 +106,9 @@ def context_cdl(cell, schematic=None, ctx_file=None):
         subckts[name] = sch[name]
     ports = subckts[cell][0]
     out = ["* LVS reference, derived by checks/cdl.py from the hand-written schematics"]
-    out += [subckt_cdl(n, *subckts[n]) for n in subckts]
+    if form not in FORMS:
+        raise kit.CheckError(f"unknown netlist form '{form}' (want m or x)")
+    out += [subckt_cdl(n, *subckts[n], form=form) for n in subckts]
     lines = [f"X{i} {' '.join(subckts[n][0])} {n}" for i, n in enumerate(insts)]
     out.append(f".SUBCKT {cell}_ctx {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ENDS {cell}_ctx\n")
     return "\n".join(out)
@@ -101,9 +119,10 @@ def main():
     ap.add_argument("cell")
     ap.add_argument("out")
     ap.add_argument("--schematic")
+    ap.add_argument("--form", choices=sorted(FORMS), default="m")
     a = ap.parse_args()
     try:
-        text = context_cdl(a.cell, a.schematic)
+        text = context_cdl(a.cell, a.schematic, form=a.form)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     tmp = a.out + ".tmp"

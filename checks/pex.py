@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Magic extraction of a cell in its row context and netgen LVS of it against the
+schematic context.
+
+    pex.py CELL [--gds FILE] [--schematic FILE] [--run-dir DIR] [--no-publish]
+
+Steps, all under the run folder (default build/pex/run/CELL):
+  1. Magic (kit magicrc, checks/magic_extract.tcl) flattens CELL_ctx of build/drc/CELL.gds
+     and extracts it twice: devices only (LVS) and with device junction parameters, every
+     wire R and C (ext2spice cthresh 0 rthresh 0, extresist).
+  2. netgen (kit setup ihp-sg13g2_setup.tcl) compares the device netlist with the X-form
+     context netlist built by checks/cdl.py from the hand-written schematics. Passes only on
+     "Circuits match uniquely" AND no "Property errors" AND no pin mismatch.
+  3. The extracted port names must be exactly the schematic's pins.
+  4. Fill and tap cells: the cell alone (build/gds/CELL.gds) is extracted too and must
+     hold no device at all.
+Unless --no-publish (used by the damage tests), the netlists are published as
+build/pex/CELL.spice (R and C), build/pex/CELL.lvs.spice (devices only) and, for fill and
+tap cells, build/pex/CELL.alone.spice (the cell alone), written under
+a temporary name and renamed.
+
+Exit 0 match, 1 mismatch, 2 error. One verdict line on stdout.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cdl  # noqa: E402
+import kit  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TCL = os.path.join(HERE, "magic_extract.tcl")
+UNIQUE = "Final result: Circuits match uniquely."
+
+
+def magic_rc():
+    return kit.kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+
+def netgen_setup():
+    return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
+
+
+def magic_extract(gds, top, dut, run_dir, mode):
+    """Run checks/magic_extract.tcl; return the path of the netlist it wrote."""
+    if not os.path.exists(gds):
+        raise kit.CheckError(f"layout missing: {gds} (run make first)")
+    os.makedirs(run_dir, exist_ok=True)
+    env = dict(os.environ, PEX_GDS=os.path.abspath(gds), PEX_TOP=top, PEX_DUT=dut,
+               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode)
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), TCL]
+    p = subprocess.run(cmd, cwd=run_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, timeout=600)
+    with open(os.path.join(run_dir, f"magic_{top}_{mode}.log"), "w") as f:
+        f.write(p.stdout)
+    m = re.search(r"^PEX-ERROR: (.*)$", p.stdout, re.M)
+    if m:
+        raise kit.CheckError(f"magic: {m.group(1)}")
+    out = os.path.join(run_dir, f"{top}.{mode}.spice")
+    if "PEX-DONE" not in p.stdout or not os.path.exists(out):
+        raise kit.CheckError(f"magic extraction of {top} ({mode}) failed, see {run_dir}")
+    return out
+
+
+def read_netlist(path):
+    """(subckt name, ports, device lines, R count, C count) of a one-subckt extracted file."""
+    name, ports, devs, nr, nc = None, None, [], 0, 0
+    text = open(path).read().replace("\n+", " ")
+    for line in text.splitlines():
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            if name is not None:
+                raise kit.CheckError(f"{path}: more than one .subckt")
+            name, ports = t[1], t[2:]
+        elif k[0] == "x" or k[0] == "m":
+            devs.append(t)
+        elif k[0] == "r":
+            nr += 1
+        elif k[0] == "c":
+            nc += 1
+    if name is None:
+        raise kit.CheckError(f"{path}: malformed netlist, no .subckt")
+    return name, ports, devs, nr, nc
+
+
+def netgen_lvs(layout, lay_cell, schem, sch_cell, run_dir):
+    """Returns (ok, reason, report path)."""
+    out = os.path.join(run_dir, "netgen.out")
+    cmd = ["netgen", "-batch", "lvs", f"{layout} {lay_cell}", f"{schem} {sch_cell}", netgen_setup(), out]
+    p = subprocess.run(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                       timeout=600)
+    with open(os.path.join(run_dir, "netgen.log"), "w") as f:
+        f.write(p.stdout)
+    if not os.path.exists(out):
+        raise kit.CheckError(f"netgen wrote no report ({run_dir}/netgen.log)")
+    text = open(out).read() + p.stdout
+    if UNIQUE not in text:
+        return False, "netlists do not match uniquely", out
+    if "Property errors were found" in text:
+        return False, "match uniquely but with property errors (W/L)", out
+    if re.search(r"failed pin matching|Netlists do not match|Mismatch", text, re.I):
+        return False, "pin or net mismatch", out
+    return True, "unique match, no property errors", out
+
+
+def publish(src, dst):
+    tmp = dst + ".tmp"
+    shutil.copyfile(src, tmp)
+    os.replace(tmp, dst)
+
+
+def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
+    """Returns (ok, verdict text)."""
+    entry = kit.cell_entry(cell)
+    gds = os.path.abspath(gds or os.path.join(kit.ROOT, "build", "drc", cell + ".gds"))
+    run_dir = os.path.abspath(run_dir or os.path.join(kit.ROOT, "build", "pex", "run", cell))
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    top = cell + "_ctx"
+    dut = cell + "_0"
+    lvs_net = magic_extract(gds, top, dut, run_dir, "lvs")
+    rc_net = magic_extract(gds, top, dut, run_dir, "rc")
+    _, lports, ldevs, _, _ = read_netlist(lvs_net)
+    _, rports, rdevs, nr, nc = read_netlist(rc_net)
+
+    sch_text = cdl.context_cdl(cell, schematic, form="x")
+    sch = os.path.join(run_dir, top + ".sch.spice")
+    with open(sch, "w") as f:
+        f.write(sch_text)
+    sch_ports = cdl.read_subckts(schematic or kit.family_file(entry, ".spice"))[cell][0]
+    problems = []
+    if sorted(lports) != sorted(sch_ports) or sorted(rports) != sorted(sch_ports):
+        problems.append(f"extracted ports {lports} differ from schematic pins {sch_ports}")
+    if len(rdevs) != len(ldevs):
+        problems.append(f"R-C netlist has {len(rdevs)} devices, LVS netlist {len(ldevs)}")
+    ok, reason, report = netgen_lvs(lvs_net, top + "_flat", sch, top, run_dir)
+    if not ok:
+        problems.append(f"netgen: {reason}")
+
+    single, one = "", None
+    if entry["kind"] in ("fill", "tap"):
+        one = magic_extract(os.path.join(kit.ROOT, "build", "gds", cell + ".gds"), cell, "",
+                            os.path.join(run_dir, "single"), "lvs")
+        _, _, sdevs, _, _ = read_netlist(one)
+        single = f", cell alone: {len(sdevs)} devices"
+        if sdevs:
+            problems.append(f"{cell} alone holds {len(sdevs)} devices, wants none")
+
+    if publish_out and not problems:
+        d = os.path.join(kit.ROOT, "build", "pex")
+        publish(rc_net, os.path.join(d, cell + ".spice"))
+        publish(lvs_net, os.path.join(d, cell + ".lvs.spice"))
+        if one:
+            publish(one, os.path.join(d, cell + ".alone.spice"))
+    if publish_out and problems:
+        for ext in (".spice", ".lvs.spice", ".alone.spice"):
+            stale = os.path.join(kit.ROOT, "build", "pex", cell + ext)
+            if os.path.exists(stale):
+                os.remove(stale)
+    summary = f"{len(ldevs)} devices, {nr} R, {nc} C{single}"
+    if problems:
+        return False, f"pex {cell}: MISMATCH: {'; '.join(problems)} ({summary}; {run_dir})"
+    return True, f"pex {cell}: {reason} ({summary})"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("--gds")
+    ap.add_argument("--schematic")
+    ap.add_argument("--run-dir")
+    ap.add_argument("--no-publish", action="store_true")
+    a = ap.parse_args()
+    try:
+        kit.cell_entry(a.cell)
+        if a.schematic and not os.path.exists(a.schematic):
+            raise kit.CheckError(f"schematic missing: {a.schematic}")
+        ok, text = run_pex(a.cell, a.gds, a.schematic, a.run_dir, not a.no_publish)
+    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+        kit.die(str(e))
+    print(text)
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()
