@@ -17,7 +17,7 @@ CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean pex sim pex-report
+.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures
 
 all: gen
 
@@ -94,7 +94,8 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(VIEWS:%=lib/%)
 # against the schematic context (checks/pex.py), the planted-fault test of that check and
 # of the functional bench (tests/pex/test_faults.py), and the functional proof on the
 # extracted netlists against the Verilog models (bench/func.py, corners tt and ss).
-# reports/pex.md (figures beside the kit's 1.2 V cells): `make pex-report`, not in check.
+# The figures beside the kit's 1.2 V cells (bench/figures.py -> build/figures.md, merged
+# into reports/cells.md by checks/report.py).
 PEX_OK := $(CELLS:%=$(B)/check/pex/%.ok) $(B)/check/pex/faults.ok
 SIM_OK := $(CELLS:%=$(B)/check/sim/%.ok)
 
@@ -116,8 +117,12 @@ $(B)/check/sim/%.ok: $(B)/check/pex/%.ok
 
 pex: $(PEX_OK)
 sim: $(SIM_OK)
-pex-report: $(CELLS:%=$(B)/check/pex/%.ok)
-	@$(PY) bench/figures.py
+$(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok)
+	@mkdir -p $(@D)
+	@$(PY) bench/figures.py --jobs $(NPROC) > $(@:.ok=.log)
+	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
+	@touch $@
+figures: $(B)/check/figures.ok
 
 # Damage suite: every check must fail on a damaged copy; it runs after the same checks
 # passed on the originals of the cells it damages.
@@ -138,7 +143,7 @@ xor: $(B)/check/xor.ok
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor lefpins fresh damage pex sim
+check-all: unit drc lvs xor lefpins fresh damage pex sim figures
 
 check: setup
 	@$(MAKE) --no-print-directory gen

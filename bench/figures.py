@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Post-layout figures of the logic cells (and the DC figures of tie and decap cells) from the Magic R-C netlists (build/pex/<cell>.spice),
-beside the kit's 1.2 V cells read from the kit's Liberty, written to reports/pex.md.
+beside the kit's 1.2 V cells read from the kit's Liberty, written to build/figures.md
+(checks/report.py puts them into reports/cells.md).
 
-    figures.py [--out reports/pex.md] [--corner NAME ...] [--jobs N]
+    figures.py [--out build/figures.md] [--corner NAME ...] [--jobs N]
 
 Per cell (kind logic or storage) and corner of tech/corners.tsv, one ngspice run of the same
 input walk as bench/func.py (every single-input transition from every reachable state;
@@ -340,7 +341,7 @@ def write_report(results, kits, corners, out_path, argv, other=()):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--out", default=os.path.join(kit.ROOT, "reports", "pex.md"))
+    ap.add_argument("--out", default=os.path.join(kit.ROOT, "build", "figures.md"))
     ap.add_argument("--corner", action="append")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()

@@ -51,6 +51,12 @@ def main():
             " hand-written schematic (converted to M-form CDL by `checks/cdl.py`); verdict read from the log.",
             "- XOR: `python3 checks/xor_kit.py --self-test build/gds/*.gds` (Activ, GatPoly, Metal1; 8 orientations;"
             " the self-test plants a mirrored copy of sg13g2_inv_1 and must catch it).", ""]
+    fig = os.path.join(B, "figures.md")
+    if os.path.exists(fig):
+        body = open(fig).read().split("\n", 1)[1]  # drop its title
+        out += ["## Post-layout figures", "", body.strip(), ""]
+    else:
+        out += ["## Post-layout figures", "", "not run (`make figures`)", ""]
     path = os.path.join(kit.ROOT, "reports", "cells.md")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:

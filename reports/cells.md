@@ -24,7 +24,7 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 
-Generator: `tuffgen: 17 cells built in 96.7 ms, 35 files written in 75.4 ms`
+Generator: `tuffgen: 17 cells built in 180.5 ms, 35 files written in 181.8 ms`
 
 How each figure was made:
 
@@ -32,3 +32,119 @@ How each figure was made:
 - DRC: `python3 checks/drc.py build/drc/<cell>.gds` = the kit's `run_drc.py --no_density` (full deck) on the cell between hvtap cells (device-less cells between hvdecap_8 cells); the array: `python3 checks/drc.py build/gds/abut_array.gds`.
 - LVS: `python3 checks/lvs.py <cell>` = the kit's `run_lvs.py` on the same context against the hand-written schematic (converted to M-form CDL by `checks/cdl.py`); verdict read from the log.
 - XOR: `python3 checks/xor_kit.py --self-test build/gds/*.gds` (Activ, GatPoly, Metal1; 8 orientations; the self-test plants a mirrored copy of sg13g2_inv_1 and must catch it).
+
+## Post-layout figures
+
+Written by `python3 bench/figures.py --jobs 8` from measurements; do not edit. Every figure below comes from that command:
+the cell's extracted netlist `build/pex/<cell>.spice` (made by `python3 checks/pex.py <cell>`:
+Magic with the kit's magicrc, flattened context, `ext2spice cthresh 0 rthresh 0`, `extresist`,
+device junction areas and perimeters) simulated by ngspice in `build/bench/figures/<cell>/<corner>/fig.sp`;
+kit figures read from the kit's Liberty by the same script.
+
+Conditions: input edges 100 ps 10-90 % (ideal linear source), 10 fF on every output to VSS, the
+input walk of `bench/func.py` (every single-input transition from every reachable state).
+Delay 50 %-50 %; per arc the mean of output rise and fall. C_in = charge from the input source
+in 5 ns after its edge / VDD, mean over rising and falling edges. Leakage = VDD x DC supply
+current at the operating point of each distinct (input vector, model state) of the walk, mean
+over them ('states': how many of them settled in the model's state / how many; each starts
+at the model state by .nodeset, but a bistable cell may settle in its other state, and a
+floating output (C-element holding) settles where its leakage balances, which may be mid-rail). Energy = VDD x charge from VDD in the 10 ns after an
+output-switching edge (load included), mean of output rise and fall.
+
+Corners (tech/corners.tsv): tt (mos_tt, 3.3 V, 27 C), ss (mos_ss, 3.0 V, 125 C), ff (mos_ff, 3.6 V, -40 C).
+
+## Our cells
+
+| cell | corner | arc | delay rise / fall (ps) | delay mean | C_in | leakage | states | energy / transition |
+|---|---|---|---|---|---|---|---|---|
+| hvinv_x1 | tt | A -> Y | 68.6 / 79.3 | 73.9 ps | A 11.5 fF | 1.62 pW | 2/2 | 83 fJ |
+| hvinv_x1 | ss | A -> Y | 91.7 / 107.3 | 99.5 ps | A 11 fF | 103 pW | 2/2 | 68.1 fJ |
+| hvinv_x1 | ff | A -> Y | 53.7 / 64.0 | 58.9 ps | A 12 fF | 11.1 pW | 2/2 | 104 fJ |
+| hvinv_x4 | tt | A -> Y | 43.0 / 48.8 | 45.9 ps | A 45.5 fF | 6.26 pW | 2/2 | 156 fJ |
+| hvinv_x4 | ss | A -> Y | 58.4 / 65.6 | 62 ps | A 44 fF | 409 pW | 2/2 | 117 fJ |
+| hvinv_x4 | ff | A -> Y | 33.7 / 38.6 | 36.2 ps | A 47.9 fF | 44.4 pW | 2/2 | 229 fJ |
+| hvbuf_x2 | tt | A -> Y | 153.0 / 152.3 | 153 ps | A 11.3 fF | 4.86 pW | 2/2 | 251 fJ |
+| hvbuf_x2 | ss | A -> Y | 211.4 / 217.7 | 215 ps | A 11 fF | 308 pW | 2/2 | 202 fJ |
+| hvbuf_x2 | ff | A -> Y | 120.7 / 117.8 | 119 ps | A 11.8 fF | 33.5 pW | 2/2 | 325 fJ |
+| hvtinv_x1 | tt | A -> Y | 134.9 / 157.5 | 146 ps | A 10.6 fF, E 2.34 fF, EN 5.65 fF | 0.397 pW | 4/4 | 129 fJ |
+| hvtinv_x1 | ss | A -> Y | 197.6 / 235.3 | 216 ps | A 10.2 fF, E 2.29 fF, EN 5.49 fF | 79.1 pW | 4/4 | 107 fJ |
+| hvtinv_x1 | ff | A -> Y | 97.1 / 117.1 | 107 ps | A 11.2 fF, E 2.4 fF, EN 5.85 fF | 0.512 pW | 4/4 | 157 fJ |
+| hvtg_x1 | tt | A -> Y | 43.0 / 45.2 | 44.1 ps | A 9.84 fF, C 2.34 fF, CN 4.63 fF | 0.434 pW | 4/4 | 0.661 fJ |
+| hvtg_x1 | ss | A -> Y | 63.2 / 65.9 | 64.5 ps | A 9.8 fF, C 2.34 fF, CN 4.49 fF | 37.8 pW | 4/4 | -0.126 fJ |
+| hvtg_x1 | ff | A -> Y | 29.4 / 30.6 | 30 ps | A 9.92 fF, C 2.43 fF, CN 4.73 fF | 4.03 pW | 4/4 | 0.769 fJ |
+| hvcel2_x1 | tt | A -> Y | 120.3 / 106.1 | 113 ps | A 10.4 fF, B 9.03 fF | 0.707 pW | 4/6 | 100 fJ |
+| hvcel2_x1 | tt | B -> Y | 123.6 / 150.5 | 137 ps | A 10.4 fF, B 9.03 fF | 0.707 pW | 4/6 | 113 fJ |
+| hvcel2_x1 | ss | A -> Y | 177.0 / 158.1 | 168 ps | A 10 fF, B 8.71 fF | 36.3 pW | 4/6 | 84.6 fJ |
+| hvcel2_x1 | ss | B -> Y | 176.7 / 216.3 | 197 ps | A 10 fF, B 8.71 fF | 36.3 pW | 4/6 | 91.8 fJ |
+| hvcel2_x1 | ff | A -> Y | 86.1 / 77.3 | 81.7 ps | A 11 fF, B 9.4 fF | 3.78 pW | 2/6 | 118 fJ |
+| hvcel2_x1 | ff | B -> Y | 90.2 / 114.3 | 102 ps | A 11 fF, B 9.4 fF | 3.78 pW | 2/6 | 136 fJ |
+| hvdcb_x2 | tt | CLK -> CKA | 199.9 / 195.4 | 198 ps | CLK 25.4 fF | 6.35 pW | 2/2 | 501 fJ |
+| hvdcb_x2 | tt | CLK -> CKAN | 96.5 / 112.8 | 105 ps | CLK 25.4 fF | 6.35 pW | 2/2 | 501 fJ |
+| hvdcb_x2 | tt | CLK -> CKB | 197.6 / 190.9 | 194 ps | CLK 25.4 fF | 6.35 pW | 2/2 | 501 fJ |
+| hvdcb_x2 | tt | CLK -> CKBN | 97.7 / 114.7 | 106 ps | CLK 25.4 fF | 6.35 pW | 2/2 | 501 fJ |
+| hvdcb_x2 | ss | CLK -> CKA | 284.1 / 284.7 | 284 ps | CLK 24.4 fF | 412 pW | 2/2 | 417 fJ |
+| hvdcb_x2 | ss | CLK -> CKAN | 135.2 / 153.7 | 144 ps | CLK 24.4 fF | 412 pW | 2/2 | 417 fJ |
+| hvdcb_x2 | ss | CLK -> CKB | 279.8 / 278.4 | 279 ps | CLK 24.4 fF | 412 pW | 2/2 | 417 fJ |
+| hvdcb_x2 | ss | CLK -> CKBN | 137.3 / 156.4 | 147 ps | CLK 24.4 fF | 412 pW | 2/2 | 417 fJ |
+| hvdcb_x2 | ff | CLK -> CKA | 152.4 / 147.3 | 150 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
+| hvdcb_x2 | ff | CLK -> CKAN | 75.5 / 90.6 | 83 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
+| hvdcb_x2 | ff | CLK -> CKB | 151.2 / 143.7 | 147 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
+| hvdcb_x2 | ff | CLK -> CKBN | 76.4 / 92.1 | 84.2 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
+| hvdff_tg | tt | CLK -> Q | 388.5 / 390.8 | 390 ps | CLK 11.3 fF, D 12.1 fF | 11.8 pW | 5/10 | 557 fJ |
+| hvdff_tg | ss | CLK -> Q | 562.3 / 576.5 | 569 ps | CLK 10.9 fF, D 11.8 fF | 755 pW | 5/10 | 443 fJ |
+| hvdff_tg | ff | CLK -> Q | 290.3 / 288.8 | 290 ps | CLK 11.9 fF, D 12.5 fF | 92.3 pW | 9/10 | 704 fJ |
+
+## Beside the kit's 1.2 V cells
+
+Kit columns: Liberty `libs.ref/sg13g2_stdcell/lib/<lib>`, tables interpolated (bilinear) at
+75 ps input transition (20-80 %) and 10 fF; leakage = `cell_leakage_power`; C_in = pin `capacitance`. Ratio = ours / kit.
+
+| ours | kit | corner / kit lib | delay ours | delay kit | ratio | C_in ours | C_in kit | ratio | leakage ours | leakage kit | ratio | energy ours | energy kit | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hvinv_x1 A->Y | sg13g2_inv_1 A->Y | tt / sg13g2_stdcell_typ_1p20V_25C | 73.9 ps | 64.9 ps | 1.14 | 11.5 fF | 2.87 fF | 4.00 | 1.62 pW | 63 pW | 0.0258 | 83 fJ | 8.81 fJ | 9.41 |
+| hvinv_x1 A->Y | sg13g2_inv_1 A->Y | ss / sg13g2_stdcell_slow_1p08V_125C | 99.5 ps | 90.5 ps | 1.10 | 11 fF | 2.7 fF | 4.08 | 103 pW | 307 pW | 0.336 | 68.1 fJ | 7.18 fJ | 9.49 |
+| hvinv_x1 A->Y | sg13g2_inv_1 A->Y | ff / sg13g2_stdcell_fast_1p32V_m40C | 58.9 ps | 47.1 ps | 1.25 | 12 fF | 3.06 fF | 3.92 | 11.1 pW | 118 pW | 0.0941 | 104 fJ | 10.8 fJ | 9.62 |
+| hvinv_x4 A->Y | sg13g2_inv_4 A->Y | tt / sg13g2_stdcell_typ_1p20V_25C | 45.9 ps | 35.4 ps | 1.30 | 45.5 fF | 11.2 fF | 4.06 | 6.26 pW | 252 pW | 0.0249 | 156 fJ | 12.3 fJ | 12.65 |
+| hvinv_x4 A->Y | sg13g2_inv_4 A->Y | ss / sg13g2_stdcell_slow_1p08V_125C | 62 ps | 49.4 ps | 1.25 | 44 fF | 10.6 fF | 4.17 | 409 pW | 1.23e+03 pW | 0.334 | 117 fJ | 9.86 fJ | 11.88 |
+| hvinv_x4 A->Y | sg13g2_inv_4 A->Y | ff / sg13g2_stdcell_fast_1p32V_m40C | 36.2 ps | 24.9 ps | 1.45 | 47.9 fF | 12 fF | 3.99 | 44.4 pW | 474 pW | 0.0937 | 229 fJ | 16.2 fJ | 14.07 |
+| hvbuf_x2 A->Y | sg13g2_buf_2 A->X | tt / sg13g2_stdcell_typ_1p20V_25C | 153 ps | 98.3 ps | 1.55 | 11.3 fF | 2.62 fF | 4.30 | 4.86 pW | 182 pW | 0.0268 | 251 fJ | 16.8 fJ | 14.98 |
+| hvbuf_x2 A->Y | sg13g2_buf_2 A->X | ss / sg13g2_stdcell_slow_1p08V_125C | 215 ps | 139 ps | 1.55 | 11 fF | 2.45 fF | 4.48 | 308 pW | 882 pW | 0.349 | 202 fJ | 13.4 fJ | 15.04 |
+| hvbuf_x2 A->Y | sg13g2_buf_2 A->X | ff / sg13g2_stdcell_fast_1p32V_m40C | 119 ps | 70.9 ps | 1.68 | 11.8 fF | 2.82 fF | 4.20 | 33.5 pW | 339 pW | 0.0988 | 325 fJ | 20.9 fJ | 15.52 |
+| hvtinv_x1 A->Y | sg13g2_einvn_2 A->Z | tt / sg13g2_stdcell_typ_1p20V_25C | 146 ps | 48 ps | 3.05 | 10.6 fF | 4.08 fF | 2.60 | 0.397 pW | 240 pW | 0.00165 | 129 fJ | 9.83 fJ | 13.10 |
+| hvtinv_x1 A->Y | sg13g2_einvn_2 A->Z | ss / sg13g2_stdcell_slow_1p08V_125C | 216 ps | 69.7 ps | 3.11 | 10.2 fF | 4.01 fF | 2.54 | 79.1 pW | 698 pW | 0.113 | 107 fJ | 7.95 fJ | 13.44 |
+| hvtinv_x1 A->Y | sg13g2_einvn_2 A->Z | ff / sg13g2_stdcell_fast_1p32V_m40C | 107 ps | 33.5 ps | 3.20 | 11.2 fF | 4.27 fF | 2.61 | 0.512 pW | 660 pW | 0.000776 | 157 fJ | 12.4 fJ | 12.70 |
+
+## Cells without logic
+
+Same command, same extracted netlists, the DC tests of `bench/func.py`: tie cells with 1 MOhm
+to the opposite rail and 10 fF on the output (operating point after 100 ns); decaps: C between
+VDD and VSS from an AC run at 1 MHz (C = -Im I(Vdd) / 2 pi f) and DC leakage, beside the same
+measurement on the cell's schematic.
+
+| cell | kind | corner | measured |
+|---|---|---|---|
+| hvtiehi | tie | tt | HI = 3.2917 V (8.26 mV from the rail, 1 MOhm load) |
+| hvtiehi | tie | ss | HI = 2.9878 V (12.22 mV from the rail, 1 MOhm load) |
+| hvtiehi | tie | ff | HI = 3.5940 V (6.00 mV from the rail, 1 MOhm load) |
+| hvtielo | tie | tt | LO = 0.0050 V (4.96 mV from the rail, 1 MOhm load) |
+| hvtielo | tie | ss | LO = 0.0070 V (7.00 mV from the rail, 1 MOhm load) |
+| hvtielo | tie | ff | LO = 0.0039 V (3.86 mV from the rail, 1 MOhm load) |
+| hvdecap_8 | decap | tt | C = 37.01 fF (schematic 32.49 fF), leakage -0.024 pA = -0.080 pW at 3.3 V |
+| hvdecap_8 | decap | ss | C = 35.81 fF (schematic 31.30 fF), leakage 0.005 pA = 0.015 pW at 3.0 V |
+| hvdecap_8 | decap | ff | C = 38.26 fF (schematic 33.72 fF), leakage -0.011 pA = -0.040 pW at 3.6 V |
+| hvdecap_16 | decap | tt | C = 83.04 fF (schematic 74.26 fF), leakage 0.004 pA = 0.014 pW at 3.3 V |
+| hvdecap_16 | decap | ss | C = 80.14 fF (schematic 71.38 fF), leakage -0.023 pA = -0.070 pW at 3.0 V |
+| hvdecap_16 | decap | ff | C = 85.99 fF (schematic 77.20 fF), leakage -0.018 pA = -0.065 pW at 3.6 V |
+
+Notes:
+
+- hvtinv_x1 / hvtg_x1: only the data arc (A -> Y, enabled) is a 0 <-> 1 output change; enable
+  edges move the output between driven and Z and are not delays. sg13g2_einvn_2 is drive 2,
+  hvtinv_x1 drive 1.
+- hvtg_x1 draws (almost) nothing from VDD: its switching energy comes from the source driving A,
+  so its energy column is near zero; its delay is that of an ideal source through the gate.
+- hvdcb_x2: one CLK edge switches all four outputs (4 x 10 fF); the energy is per CLK edge and
+  is the same figure on each of its arcs.
+- Leakage of thick-oxide cells is small (pA at tt); values within a few pW of zero are near
+  ngspice's numerical resolution.
+- Energies include the 10 fF load's share 0.5 C V^2 per transition: tt 54.4 fJ, ss 45.0 fJ, ff 64.8 fJ; the kit's figures include it at their own supply (sg13g2_stdcell_fast_1p32V_m40C 8.7 fJ, sg13g2_stdcell_slow_1p08V_125C 5.8 fJ, sg13g2_stdcell_typ_1p20V_25C 7.2 fJ).
