@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <array>
+#include <deque>
 #include <functional>
 #include <map>
 #include <set>
@@ -176,18 +177,52 @@ class Builder {
         v.push_back(s);
         continue;
       }
-      const Device* d = sch_.device(t);
-      if (!d) d = sch_.device("X" + t);
-      if (!d) throw std::runtime_error(where(rc_) + "device " + t + " is not in " + sch_.file);
+      // NAME*K: the device drawn as K fingers of W/K, side by side, sharing diffusion.
+      std::string name = t;
+      int fingers = 1;
+      auto star = t.find('*');
+      if (star != std::string::npos) {
+        name = t.substr(0, star);
+        try {
+          fingers = std::stoi(t.substr(star + 1));
+        } catch (...) {
+          fingers = 0;
+        }
+        if (fingers < 1) throw std::runtime_error(where(rc_) + "bad finger count in '" + t + "'");
+      }
+      const Device* d = sch_.device(name);
+      if (!d) d = sch_.device("X" + name);
+      if (!d) throw std::runtime_error(where(rc_) + "device " + name + " is not in " + sch_.file);
       if (d->pmos != pmos)
         throw std::runtime_error(where(rc_) + "device " + t + " is " + (d->pmos ? "PMOS" : "NMOS") + " but sits on the " + (pmos ? "p" : "n") + " line");
       if (!used.insert(d->name).second) throw std::runtime_error(where(rc_) + "device " + t + " placed twice");
       Coord lmin = pmos ? r_.l_p : r_.l_n;
       if (d->l < lmin || d->l < r_.l_n) throw std::runtime_error(where(rc_) + "device " + t + " L below the 3.3 V minimum");
-      s.dev = d;
-      v.push_back(s);
+      if (d->w % (fingers * kit_.grid())) throw std::runtime_error(where(rc_) + name + ": W does not split into " + std::to_string(fingers) + " fingers on the grid");
+      for (int f = 0; f < fingers; ++f) {
+        const Device* fd = d;
+        if (fingers > 1) {
+          fingers_.push_back(*d);
+          fingers_.back().w = d->w / fingers;
+          fingers_.back().name = d->name + "." + std::to_string(f + 1);
+          fd = &fingers_.back();
+        }
+        Slot fs = s;
+        fs.brk = f == 0 ? s.brk : false;
+        fs.dev = fd;
+        v.push_back(fs);
+      }
     }
     return v;
+  }
+
+  // The recipe's `gate` line for a device, by its schematic name with or without the
+  // leading X (fingers share their device's line).
+  std::map<std::string, char>::const_iterator gate_track(const Device* d) const {
+    std::string n = d->name.substr(0, d->name.find('.'));
+    auto it = rc_.gate_track.find(n);
+    if (it == rc_.gate_track.end() && !n.empty() && n[0] == 'X') it = rc_.gate_track.find(n.substr(1));
+    return it;
   }
 
   // Choose each device's orientation so that neighbours in a run share their diffusion net.
@@ -399,8 +434,8 @@ class Builder {
         (void)p0;
         put(Layer::GatPoly, {x[i] - dn->l / 2, n0 - r_.gat_ext, x[i] + dn->l / 2, p1 + r_.gat_ext}, net);
         char t = 'n';
-        auto it = rc_.gate_track.find(dn->name);
-        if (it == rc_.gate_track.end()) it = rc_.gate_track.find(dp->name);
+        auto it = gate_track(dn);
+        if (it == rc_.gate_track.end()) it = gate_track(dp);
         if (it != rc_.gate_track.end()) t = it->second;
         gate_contact(x[i], t == 'p' ? row_.gate_y_p : row_.gate_y_n, net);
         continue;
@@ -647,6 +682,7 @@ class Builder {
   std::vector<std::pair<Rect, int>> rails_;
   std::vector<Terminal> terms_;
   std::vector<Coord> grid_x_, grid_y_;
+  std::deque<Device> fingers_;  // finger copies of schematic devices (stable addresses)
 };
 
 }  // namespace

@@ -4,7 +4,8 @@
 //   cell hvinv_x1        start a cell
 //   sites 4              minimum width in sites (optional)
 //   row 0                row index (0 = bottom; 1 = the flipped row above, for double height)
-//   n MN1 MN2 | MN3      NMOS left to right; '|' breaks the diffusion; '.' leaves a slot empty
+//   n MN1 MN2 | MN3      NMOS left to right; '|' breaks the diffusion; '.' leaves a slot empty;
+//                        MN4*2 draws MN4 as two fingers of half its W, sharing diffusion
 //   p MP1 MP2 MP3        PMOS, slot for slot under the same gate columns
 //   gate MN1 p           put a shared gate's contact at the P gate track (default: N track)
 //   contacts 2           at most this many contacts per diffusion column (default: as many as
