@@ -8,6 +8,8 @@
 #   PEX_DIR   run folder: .ext files and the netlists are written here
 #   PEX_MODE  "lvs" (devices only, for netgen) or "rc" (devices with their junction
 #             parameters, every wire resistance and capacitance: cthresh 0, rthresh 0)
+#   PEX_PORTS the cell's pin names (its schematic's); its other labels (storage nodes)
+#             only name their nets
 #
 # The context is flattened first (Magic's R extraction is only reliable flat). Flattening
 # prefixes every label with its instance ("hvinv_x1_0.A"); the labels are re-written
@@ -17,7 +19,7 @@
 #
 # Output: $PEX_DIR/$PEX_TOP.$PEX_MODE.spice; the last line printed is "PEX-DONE".
 
-foreach v {PEX_GDS PEX_TOP PEX_DUT PEX_DIR PEX_MODE} {
+foreach v {PEX_GDS PEX_TOP PEX_DUT PEX_DIR PEX_MODE PEX_PORTS} {
     if {![info exists env($v)]} { puts "PEX-ERROR: $v not set"; quit -noprompt }
 }
 set gds $env(PEX_GDS)
@@ -25,6 +27,7 @@ set top $env(PEX_TOP)
 set dut $env(PEX_DUT)
 set dir $env(PEX_DIR)
 set mode $env(PEX_MODE)
+set pins $env(PEX_PORTS)
 set flat ${top}_flat
 
 gds read $gds
@@ -63,7 +66,7 @@ foreach r $recs {
     }
     box values {*}$b
     label $pin c $layer
-    if {$isdut} {
+    if {$isdut && [lsearch -exact $pins $pin] >= 0} {
         incr nport
         port make $nport
         lappend ports $pin

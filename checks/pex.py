@@ -45,13 +45,14 @@ def netgen_setup():
     return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
 
 
-def magic_extract(gds, top, dut, run_dir, mode):
-    """Run checks/magic_extract.tcl; return the path of the netlist it wrote."""
+def magic_extract(gds, top, dut, run_dir, mode, ports):
+    """Run checks/magic_extract.tcl; return the path of the netlist it wrote. `ports`: the
+    schematic's pin names; other labels of the cell (its storage nodes) only name nets."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     os.makedirs(run_dir, exist_ok=True)
     env = dict(os.environ, PEX_GDS=os.path.abspath(gds), PEX_TOP=top, PEX_DUT=dut,
-               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode)
+               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode, PEX_PORTS=" ".join(ports))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), TCL]
     p = subprocess.run(cmd, cwd=run_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                        text=True, timeout=600)
@@ -125,8 +126,9 @@ def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
     os.makedirs(run_dir)
     top = cell + "_ctx"
     dut = cell + "_0"
-    lvs_net = magic_extract(gds, top, dut, run_dir, "lvs")
-    rc_net = magic_extract(gds, top, dut, run_dir, "rc")
+    sch_ports = cdl.read_subckts(schematic or kit.family_file(entry, ".spice"))[cell][0]
+    lvs_net = magic_extract(gds, top, dut, run_dir, "lvs", sch_ports)
+    rc_net = magic_extract(gds, top, dut, run_dir, "rc", sch_ports)
     _, lports, ldevs, _, _ = read_netlist(lvs_net)
     _, rports, rdevs, nr, nc = read_netlist(rc_net)
 
@@ -134,7 +136,6 @@ def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
     sch = os.path.join(run_dir, top + ".sch.spice")
     with open(sch, "w") as f:
         f.write(sch_text)
-    sch_ports = cdl.read_subckts(schematic or kit.family_file(entry, ".spice"))[cell][0]
     problems = []
     if sorted(lports) != sorted(sch_ports) or sorted(rports) != sorted(sch_ports):
         problems.append(f"extracted ports {lports} differ from schematic pins {sch_ports}")
@@ -147,7 +148,7 @@ def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
     single, one = "", None
     if entry["kind"] in ("fill", "tap"):
         one = magic_extract(os.path.join(kit.ROOT, "build", "gds", cell + ".gds"), cell, "",
-                            os.path.join(run_dir, "single"), "lvs")
+                            os.path.join(run_dir, "single"), "lvs", sch_ports)
         _, _, sdevs, _, _ = read_netlist(one)
         single = f", cell alone: {len(sdevs)} devices"
         if sdevs:

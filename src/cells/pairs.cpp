@@ -69,4 +69,27 @@ std::vector<PairResult> check_pairs(const CellGeom& c, const std::vector<NodePai
   return out;
 }
 
+std::vector<std::string> read_nodes(const std::string& path) {
+  std::vector<std::string> v;
+  if (!std::ifstream(path)) return v;
+  tech::for_each_line(path, "cannot read " + path, [&](std::istringstream& is, const std::string&, int) {
+    std::string n;
+    is >> n;
+    v.push_back(n);
+  });
+  return v;
+}
+
+void label_nodes(CellGeom& c, const std::vector<std::string>& nodes) {
+  for (const auto& n : nodes) {
+    const geom::Shape* best = nullptr;
+    for (const auto& s : c.shapes)
+      if (s.layer == geom::Layer::Metal1 && s.net >= 0 && c.nets[s.net] == n &&
+          (!best || s.r.w() * s.r.h() > best->r.w() * best->r.h()))
+        best = &s;
+    if (!best) throw std::runtime_error("cell " + c.name + ": storage node " + n + " has no Metal1 to label");
+    c.labels.push_back({geom::Layer::Metal1, (best->r.x0 + best->r.x1) / 2, (best->r.y0 + best->r.y1) / 2, n});
+  }
+}
+
 }  // namespace cells

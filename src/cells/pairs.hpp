@@ -29,4 +29,12 @@ struct PairResult {
 // Measure every pair on the built cell.
 std::vector<PairResult> check_pairs(const CellGeom& c, const std::vector<NodePair>& pairs);
 
+// Storage nodes of a cell (cells/<family>/nodes: the node name first on each line); an
+// absent file means none.
+std::vector<std::string> read_nodes(const std::string& path);
+
+// Label each storage node on its largest Metal1 shape, so that extraction keeps its name
+// (it is not a pin). Throws when a node has no Metal1 in the cell.
+void label_nodes(CellGeom& c, const std::vector<std::string>& nodes);
+
 }  // namespace cells

@@ -96,6 +96,7 @@ int run(int argc, char** argv) {
     std::string pairs_file = root + "/cells/" + e.family + "/pairs";
     for (const auto& pr : cells::check_pairs(g, cells::read_pairs(pairs_file)))
       if (!pr.problem.empty()) throw std::runtime_error(pairs_file + ":" + std::to_string(pr.pair.line) + ": cell " + e.name + ": " + pr.problem);
+    cells::label_nodes(g, cells::read_nodes(root + "/cells/" + e.family + "/nodes"));
     return g;
   };
 

@@ -24,7 +24,7 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 
-Generator: `tuffgen: 17 cells built in 180.5 ms, 35 files written in 181.8 ms`
+Generator: `tuffgen: 17 cells built in 117.5 ms, 35 files written in 138.0 ms`
 
 How each figure was made:
 
@@ -90,9 +90,9 @@ Corners (tech/corners.tsv): tt (mos_tt, 3.3 V, 27 C), ss (mos_ss, 3.0 V, 125 C),
 | hvdcb_x2 | ff | CLK -> CKAN | 75.5 / 90.6 | 83 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
 | hvdcb_x2 | ff | CLK -> CKB | 151.2 / 143.7 | 147 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
 | hvdcb_x2 | ff | CLK -> CKBN | 76.4 / 92.1 | 84.2 ps | CLK 26.6 fF | 44.5 pW | 2/2 | 618 fJ |
-| hvdff_tg | tt | CLK -> Q | 388.5 / 390.8 | 390 ps | CLK 11.3 fF, D 12.1 fF | 11.8 pW | 5/10 | 557 fJ |
-| hvdff_tg | ss | CLK -> Q | 562.3 / 576.5 | 569 ps | CLK 10.9 fF, D 11.8 fF | 755 pW | 5/10 | 443 fJ |
-| hvdff_tg | ff | CLK -> Q | 290.3 / 288.8 | 290 ps | CLK 11.9 fF, D 12.5 fF | 92.3 pW | 9/10 | 704 fJ |
+| hvdff_tg | tt | CLK -> Q | 401.8 / 404.8 | 403 ps | CLK 11.3 fF, D 13.4 fF | 11.9 pW | 8/10 | 585 fJ |
+| hvdff_tg | ss | CLK -> Q | 582.3 / 599.1 | 591 ps | CLK 10.9 fF, D 13.1 fF | 796 pW | 6/10 | 467 fJ |
+| hvdff_tg | ff | CLK -> Q | 299.6 / 297.4 | 298 ps | CLK 11.9 fF, D 13.8 fF | 88.5 pW | 4/10 | 743 fJ |
 
 ## Beside the kit's 1.2 V cells
 
