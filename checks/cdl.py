@@ -4,8 +4,10 @@ X-form schematics, and wrap a cell in its LVS context (hvtap | cell | hvtap), ma
 context GDS the generator writes.
 
     cdl.py CELL OUT.cdl [--schematic FILE] [--form m|x]
+    cdl.py --library OUT.cdl [--form m|x]
 
 --schematic replaces the cell's schematic (used by the damage tests on a damaged copy).
+--library writes every shipped cell of cells/cells.list (the masters of a routed block).
 --form x writes the X-form (subcircuit-call devices, lower-case w/l) that netgen and the
 kit's netgen setup read (checks/pex.py); the default m is the KLayout deck's M-form CDL.
 """
@@ -114,15 +116,35 @@ def context_cdl(cell, schematic=None, ctx_file=None, form="m"):
     return "\n".join(out)
 
 
+def library_cdl(form="m"):
+    """Every shipped cell's schematic, for the LVS of a block built from the library."""
+    out = ["* tuffslice cells, derived by checks/cdl.py from the hand-written schematics"]
+    cache = {}
+    for e in kit.read_cell_list():
+        if not e["shipped"]:
+            continue
+        path = kit.family_file(e, ".spice")
+        sch = cache.setdefault(path, read_subckts(path))
+        if e["name"] not in sch:
+            raise kit.CheckError(f"no subcircuit {e['name']} in {path}")
+        out.append(subckt_cdl(e["name"], *sch[e["name"]], form=form))
+    return "\n".join(out)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("out", nargs="?")
+    ap.add_argument("--library", metavar="OUT")
     ap.add_argument("--schematic")
     ap.add_argument("--form", choices=sorted(FORMS), default="m")
     a = ap.parse_args()
+    if a.library:
+        a.out = a.library
+    elif not (a.cell and a.out):
+        ap.error("want CELL OUT.cdl, or --library OUT.cdl")
     try:
-        text = context_cdl(a.cell, a.schematic, form=a.form)
+        text = library_cdl(a.form) if a.library else context_cdl(a.cell, a.schematic, form=a.form)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     tmp = a.out + ".tmp"

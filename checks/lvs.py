@@ -20,18 +20,21 @@ import kit  # noqa: E402
 PASS = "Comparison mode: PASS (netlists match)"
 
 
-def run_lvs(cell, gds, schematic, run_dir, topcell=None):
-    """Returns (matched, log_text)."""
+def run_lvs(cell, gds, schematic, run_dir, topcell=None, netlist=None, mode="flat"):
+    """Returns (matched, log_text). `netlist` replaces the cell's context CDL (a routed
+    block's netlist); `mode` is the deck's run mode (deep for large layouts)."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
-    net = os.path.join(run_dir, cell + ".cdl")
-    with open(net, "w") as f:
-        f.write(cdl.context_cdl(cell, schematic))
+    net = netlist
+    if net is None:
+        net = os.path.join(run_dir, cell + ".cdl")
+        with open(net, "w") as f:
+            f.write(cdl.context_cdl(cell, schematic))
     deck = kit.kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     cmd = [kit.PYTHON_EDA, deck, f"--layout={gds}", f"--netlist={net}", f"--run_dir={run_dir}",
-           f"--topcell={topcell or cell + '_ctx'}"]
+           f"--topcell={topcell or cell + '_ctx'}", f"--run_mode={mode}"]
     p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     logs = sorted(glob.glob(os.path.join(run_dir, "lvs_run_*.log")))
     text = open(logs[-1]).read() if logs else p.stdout
