@@ -17,7 +17,7 @@ CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/cells.list)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures
+.PHONY: all setup gen views check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3
 
 all: gen
 
@@ -124,6 +124,14 @@ $(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok)
 	@touch $@
 figures: $(B)/check/figures.ok
 
+# The paper's Table 3 for our flip-flops (bench/table3.py -> build/table3.md -> reports/cells.md).
+FFS := $(filter hvdff_%,$(CELLS))
+$(B)/check/table3.ok: $(FFS:%=$(B)/check/pex/%.ok) bench/table3.py
+	@mkdir -p $(@D)
+	@$(PY) bench/table3.py | tee $(@:.ok=.txt)
+	@touch $@
+table3: $(B)/check/table3.ok
+
 # Damage suite: every check must fail on a damaged copy; it runs after the same checks
 # passed on the originals of the cells it damages.
 DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
@@ -143,7 +151,7 @@ xor: $(B)/check/xor.ok
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor lefpins fresh damage pex sim figures
+check-all: unit drc lvs xor lefpins fresh damage pex sim figures table3
 
 check: setup
 	@$(MAKE) --no-print-directory gen

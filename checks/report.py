@@ -57,6 +57,9 @@ def main():
         out += ["## Post-layout figures", "", body.strip(), ""]
     else:
         out += ["## Post-layout figures", "", "not run (`make figures`)", ""]
+    t3 = os.path.join(B, "table3.md")
+    out += ["## Flip-flops: the paper's Table 3", ""]
+    out += [open(t3).read().split("\n", 1)[1].strip(), ""] if os.path.exists(t3) else ["not run (`make table3`)", ""]
     path = os.path.join(kit.ROOT, "reports", "cells.md")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:
