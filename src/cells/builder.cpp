@@ -530,7 +530,7 @@ class Builder {
     std::vector<route::Net> nets;
     for (auto& [id, gs] : groups) {
       if (gs.size() < 2) continue;
-      nets.push_back({id, g_.nets[id], gs});
+      nets.push_back({id, g_.nets[id], gs, {}});
     }
     std::vector<Shape> wires;
     try {
@@ -656,43 +656,7 @@ class Builder {
       Coord w = l == Layer::Metal1 ? r_.m1_w : r_.m2_w;
       Coord space = l == Layer::Metal1 ? r_.m1_s : r_.m2_s;
       Coord edge = l == Layer::Metal1 ? row_.metal_edge : kit_.snap_up(r_.m2_s / 2);
-      auto fits = [&](const Rect& c, int net) {
-        if (c.x0 < edge || c.x1 > g_.width - edge) return false;
-        for (const auto& s : g_.shapes)
-          if (s.layer == l && s.net != net && geom::distance(s.r, c) < static_cast<double>(space)) return false;
-        return true;
-      };
-      for (size_t i = 0; i < g_.shapes.size(); ++i)
-        for (size_t j = i + 1; j < g_.shapes.size(); ++j) {
-          Shape& a = g_.shapes[i];
-          Shape& b = g_.shapes[j];
-          if (a.layer != l || b.layer != l || a.net < 0 || a.net != b.net) continue;
-          Coord ox = std::min(a.r.x1, b.r.x1) - std::max(a.r.x0, b.r.x0);
-          Coord oy = std::min(a.r.y1, b.r.y1) - std::max(a.r.y0, b.r.y0);
-          if (ox < 0 || oy < 0 || ox >= w || oy >= w) continue;
-          // Candidates: a or b stretched along y (or x) so the two share w along it, kept
-          // within the other's span.
-          std::vector<std::pair<Shape*, Rect>> cand;
-          for (auto [p, q] : {std::pair<Shape*, Shape*>{&a, &b}, {&b, &a}}) {
-            Rect r = p->r;
-            if (r.y0 < q->r.y0) r.y1 = std::max(r.y1, std::min(q->r.y1, q->r.y0 + w));
-            else r.y0 = std::min(r.y0, std::max(q->r.y0, q->r.y1 - w));
-            cand.push_back({p, r});
-            r = p->r;
-            if (r.x0 < q->r.x0) r.x1 = std::max(r.x1, std::min(q->r.x1, q->r.x0 + w));
-            else r.x0 = std::min(r.x0, std::max(q->r.x0, q->r.x1 - w));
-            cand.push_back({p, r});
-          }
-          for (auto& [p, r] : cand) {
-            Shape* q = p == &a ? &b : &a;
-            Coord nx = std::min(r.x1, q->r.x1) - std::max(r.x0, q->r.x0);
-            Coord ny = std::min(r.y1, q->r.y1) - std::max(r.y0, q->r.y0);
-            if (nx < w && ny < w) continue;
-            if (!fits(r, p->net)) continue;
-            p->r = r;
-            break;
-          }
-        }
+      geom::widen_jogs(g_.shapes, l, w, space, edge, g_.width - edge, nullptr);
     }
   }
 

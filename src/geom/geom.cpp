@@ -102,4 +102,47 @@ std::vector<double> piece_areas_um2(const std::vector<Rect>& rects) {
   return a;
 }
 
+void widen_jogs(std::vector<Shape>& shapes, Layer l, Coord w, Coord space, Coord x_lo, Coord x_hi, const std::vector<Shape>* others) {
+  auto clear_of = [&](const std::vector<Shape>& v, const Rect& c, int net) {
+    for (const auto& s : v)
+      if (s.layer == l && s.net != net && distance(s.r, c) < static_cast<double>(space)) return false;
+    return true;
+  };
+  auto fits = [&](const Rect& c, int net) {
+    if (c.x0 < x_lo || c.x1 > x_hi) return false;
+    return clear_of(shapes, c, net) && (!others || clear_of(*others, c, net));
+  };
+  for (size_t i = 0; i < shapes.size(); ++i)
+    for (size_t j = i + 1; j < shapes.size(); ++j) {
+      Shape& a = shapes[i];
+      Shape& b = shapes[j];
+      if (a.layer != l || b.layer != l || a.net < 0 || a.net != b.net) continue;
+      Coord ox = std::min(a.r.x1, b.r.x1) - std::max(a.r.x0, b.r.x0);
+      Coord oy = std::min(a.r.y1, b.r.y1) - std::max(a.r.y0, b.r.y0);
+      if (ox < 0 || oy < 0 || ox >= w || oy >= w) continue;
+      // Candidates: a or b stretched along y (or x) so the two share w along it, kept
+      // within the other's span.
+      std::vector<std::pair<Shape*, Rect>> cand;
+      for (auto [p, q] : {std::pair<Shape*, Shape*>{&a, &b}, {&b, &a}}) {
+        Rect r = p->r;
+        if (r.y0 < q->r.y0) r.y1 = std::max(r.y1, std::min(q->r.y1, q->r.y0 + w));
+        else r.y0 = std::min(r.y0, std::max(q->r.y0, q->r.y1 - w));
+        cand.push_back({p, r});
+        r = p->r;
+        if (r.x0 < q->r.x0) r.x1 = std::max(r.x1, std::min(q->r.x1, q->r.x0 + w));
+        else r.x0 = std::min(r.x0, std::max(q->r.x0, q->r.x1 - w));
+        cand.push_back({p, r});
+      }
+      for (auto& [p, r] : cand) {
+        Shape* q = p == &a ? &b : &a;
+        Coord nx = std::min(r.x1, q->r.x1) - std::max(r.x0, q->r.x0);
+        Coord ny = std::min(r.y1, q->r.y1) - std::max(r.y0, q->r.y0);
+        if (nx < w && ny < w) continue;
+        if (!fits(r, p->net)) continue;
+        p->r = r;
+        break;
+      }
+    }
+}
+
 }  // namespace geom

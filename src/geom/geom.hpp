@@ -54,4 +54,10 @@ std::vector<Rect> close_gaps(const std::vector<Rect>& rects, Coord d);
 // Area of the union of rectangles, per connected piece.
 std::vector<double> piece_areas_um2(const std::vector<Rect>& rects);
 
+// Diagonal jogs: two same-net shapes on layer l that overlap by less than the width w both
+// along x and along y (their joint is narrower than w). One of the two is stretched along y
+// (or x) until they share w, where the stretched shape stays within x_lo..x_hi and keeps
+// `space` from every other net's shape on l in `shapes` (and in `others`, when given).
+void widen_jogs(std::vector<Shape>& shapes, Layer l, Coord w, Coord space, Coord x_lo, Coord x_hi, const std::vector<Shape>* others);
+
 }  // namespace geom

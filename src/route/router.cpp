@@ -11,6 +11,11 @@
 namespace route {
 
 namespace {
+// Elements per grid node: 0 Metal1 +x, 1 +y on the node's layer, 2 Via1 up (Metal1 pad
+// along x), 3 Via1 up with the Metal1 pad along y (Params::via_yx only). Shapes per element:
+// at most 3 (a via's cut and its two pads).
+constexpr int kDirs = 4, kSlots = 3;
+bool is_via(int e) { return e % kDirs >= 2; }
 // Negotiation schedule, chosen by measurement (the fewest A* expansions over the library's
 // hardened cells, mirrored and row-swapped variants of them and tests/cases/big): the
 // present price of a conflict starts at 4 (the first round already keeps nets apart) and
@@ -69,6 +74,21 @@ void Router::add_fixed(const Shape& s) { fixed_.push_back(s); }
 
 void Router::forbid_via(int net, const Rect& r) { via_blocks_.push_back({net, r}); }
 
+void Router::add_pair(int a, int b, Coord min) {
+  if (a == b || min <= 0) throw std::runtime_error("router: a pair needs two different nets and a positive minimum");
+  pairs_.push_back({a, b, min});
+  pair_max_ = std::max(pair_max_, min);
+}
+
+void Router::name_nets(std::vector<std::string> names) { names_ = std::move(names); }
+
+Coord Router::pair_min(int a, int b) const {
+  Coord m = 0;
+  for (const auto& p : pairs_)
+    if ((p.a == a && p.b == b) || (p.a == b && p.b == a)) m = std::max(m, p.min);
+  return m;
+}
+
 Rect Router::wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const {
   Coord h = (l == Layer::Metal1 ? p_.m1_w : p_.m2_w) / 2;
   return {std::min(xa, xb) - h, std::min(ya, yb) - h, std::max(xa, xb) + h, std::max(ya, yb) + h};
@@ -76,18 +96,20 @@ Rect Router::wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const {
 
 // The shapes that using grid element `e` lays down (net left at -1); n = 0 when the
 // element does not exist (off the grid edge, Metal2 horizontal, via up from Metal2).
-void Router::element_shapes(int e, Shape out[3], int& n) const {
+void Router::element_shapes(int e, Shape* out, int& n) const {
   n = 0;
-  int i = e / 3, dir = e % 3;
+  int i = e / kDirs, dir = e % kDirs;
   int z = i / (NX * NY), rem = i % (NX * NY), y = rem / NX, x = rem % NX;
-  if (dir == 2) {
-    if (z != 0) return;
-    // Metal1 runs horizontally into a via, Metal2 vertically: each pad has its end
-    // enclosure along its wire and its side enclosure across it.
+  if (dir >= 2) {
+    if (z != 0 || (dir == 3 && !p_.via_yx)) return;
+    // Metal1 runs horizontally into a via (dir 2; dir 3: the Metal1 pad turned, for a
+    // vertical Metal1 pin), Metal2 vertically: each pad has its end enclosure along its
+    // wire and its side enclosure across it.
     Coord hv = p_.via / 2, cx = xs_[x], cy = ys_[y];
     Coord m2w = std::max(hv + p_.via_m2_side, p_.m2_w / 2);
+    Coord m1x = hv + (dir == 2 ? p_.via_m1_end : p_.via_m1_side), m1y = hv + (dir == 2 ? p_.via_m1_side : p_.via_m1_end);
     out[0] = {Layer::Via1, {cx - hv, cy - hv, cx + hv, cy + hv}, -1};
-    out[1] = {Layer::Metal1, {cx - hv - p_.via_m1_end, cy - hv - p_.via_m1_side, cx + hv + p_.via_m1_end, cy + hv + p_.via_m1_side}, -1};
+    out[1] = {Layer::Metal1, {cx - m1x, cy - m1y, cx + m1x, cy + m1y}, -1};
     out[2] = {Layer::Metal2, {cx - m2w, cy - hv - p_.via_m2_end, cx + m2w, cy + hv + p_.via_m2_end}, -1};
     n = 3;
     return;
@@ -131,7 +153,7 @@ void Router::prepare() {
   NX = static_cast<int>(xs_.size());
   NY = static_cast<int>(ys_.size());
   N = 2 * NX * NY;
-  E = 3 * N;
+  E = kDirs * N;
   stats_ = {};
   stats_.grid_x = NX;
   stats_.grid_y = NY;
@@ -147,7 +169,7 @@ void Router::prepare() {
     if (fixed_[i].layer == Layer::Metal1 || fixed_[i].layer == Layer::Metal2 || fixed_[i].layer == Layer::Via1)
       fixed_bins_.add(fixed_[i].r, static_cast<int>(i));
 
-  eshape_.assign(static_cast<size_t>(E) * 3, Shape{Layer::Metal1, {}, -1});
+  eshape_.assign(static_cast<size_t>(E) * kSlots, Shape{Layer::Metal1, {}, -1});
   nshape_.assign(E, 0);
   legal_.assign(E, -2);
   len_.assign(E, 0.0);
@@ -155,28 +177,59 @@ void Router::prepare() {
   const double m2 = static_cast<double>(p_.m2_cost_num) / p_.m2_cost_den;
   for (int e = 0; e < E; ++e) {
     int n;
-    element_shapes(e, &eshape_[static_cast<size_t>(e) * 3], n);
+    element_shapes(e, &eshape_[static_cast<size_t>(e) * kSlots], n);
     nshape_[e] = static_cast<uint8_t>(n);
     if (!n) continue;
     int v = -1;
     for (int s = 0; s < n && v != -2; ++s) {
-      int w = fixed_verdict(eshape_[static_cast<size_t>(e) * 3 + s]);
+      int w = fixed_verdict(eshape_[static_cast<size_t>(e) * kSlots + s]);
       if (w == -1) continue;
       if (w == -2 || (v >= 0 && v != w)) v = -2;
       else v = w;
     }
     legal_[e] = v;
-    int i = e / 3, dir = e % 3;
+    int i = e / kDirs, dir = e % kDirs;
     int z = i / (NX * NY), rem = i % (NX * NY), y = rem / NX, x = rem % NX;
-    len_[e] = dir == 2 ? unit : dir == 0 ? static_cast<double>(xs_[x + 1] - xs_[x]) : (z ? m2 : 1.0) * static_cast<double>(ys_[y + 1] - ys_[y]);
+    len_[e] = dir >= 2 ? unit : dir == 0 ? static_cast<double>(xs_[x + 1] - xs_[x]) : (z ? m2 : 1.0) * static_cast<double>(ys_[y + 1] - ys_[y]);
   }
 
   hot_.assign(E, Hot{});
   for (int e = 0; e < E; ++e) hot_[e] = {len_[e], legal_[e], 0, 0, 0};
+  // Pairs: every element within a pair's minimum of a fixed shape (any layer) of one net
+  // is forbidden to the other.
+  pforbid_.assign(E, {});
+  preach_.assign(E, {});
+  preach_done_.assign(E, 0);
+  pnear_.assign(E, {});
+  if (!pairs_.empty()) {
+    std::vector<int> pf;
+    for (size_t i = 0; i < fixed_.size(); ++i)
+      for (const auto& p : pairs_)
+        if (fixed_[i].net == p.a || fixed_[i].net == p.b) { pf.push_back(static_cast<int>(i)); break; }
+    Bins pb;
+    pb.init(area.grown(pair_max_), std::max<Coord>(pair_max_, 1));
+    for (int i : pf) pb.add(fixed_[i].r, i);
+    for (int e = 0; e < E; ++e) {
+      if (!nshape_[e] || legal_[e] == -2) continue;
+      for (int s = 0; s < nshape_[e]; ++s) {
+        const Rect& r = eshape_[static_cast<size_t>(e) * kSlots + s].r;
+        pb.query(r.grown(pair_max_), [&](int id) {
+          const Shape& f = fixed_[id];
+          for (const auto& p : pairs_) {
+            int other = f.net == p.a ? p.b : f.net == p.b ? p.a : -1;
+            if (other < 0 || !closer(r, f.r, p.min)) continue;
+            auto& v = pforbid_[e];
+            if (std::find(v.begin(), v.end(), other) == v.end()) { v.push_back(other); ++stats_.pair_forbidden; }
+          }
+        });
+      }
+      if (!pforbid_[e].empty()) hot_[e].pforbid = 1;
+    }
+  }
   blocked_.clear();
   for (const auto& [net, r] : via_blocks_)
-    for (int e = 2; e < E; e += 3)
-      if (nshape_[e] && geom::overlaps(eshape_[static_cast<size_t>(e) * 3].r, r)) {
+    for (int e = 0; e < E; ++e)
+      if (is_via(e) && nshape_[e] && geom::overlaps(eshape_[static_cast<size_t>(e) * kSlots].r, r)) {
         blocked_.push_back({e, net});
         hot_[e].blocked = 1;
       }
@@ -185,7 +238,7 @@ void Router::prepare() {
   emask_.assign(E, 0);
   for (int e = 0; e < E; ++e)
     for (int s = 0; s < nshape_[e]; ++s) {
-      const Shape& sh = eshape_[static_cast<size_t>(e) * 3 + s];
+      const Shape& sh = eshape_[static_cast<size_t>(e) * kSlots + s];
       ebox_[e] = s == 0 ? sh.r : geom::bounding(ebox_[e], sh.r);
       emask_[e] |= sh.layer == Layer::Metal1 ? 1 : sh.layer == Layer::Metal2 ? 2 : 4;
     }
@@ -235,17 +288,17 @@ const std::vector<int>& Router::conflicts(int e) {
   const int m = emask_[e];
   for (int z = 0; z < 2; ++z) {
     if (z == 1 && !(m & 2)) break;
-    int d0 = z == 1 ? 1 : (m & 5) ? 0 : 2, d1 = z == 1 ? 1 : 2;
+    int d0 = z == 1 ? 1 : (m & 5) ? 0 : 2, d1 = z == 1 ? 1 : kDirs - 1;
     for (int y = ya; y < yb; ++y)
       for (int x = xa; x < xb; ++x)
         for (int dir = d0; dir <= d1; ++dir) {
-          int o = ((z * NY + y) * NX + x) * 3 + dir;
+          int o = ((z * NY + y) * NX + x) * kDirs + dir;
           if (o == e || legal_[o] == -2 || !(m & emask_[o]) || !geom::overlaps(qb, ebox_[o])) continue;
           int f = 0;
           for (int s = 0; s < nshape_[e]; ++s)
             for (int t = 0; t < nshape_[o]; ++t) {
-              const Shape& a = eshape_[static_cast<size_t>(e) * 3 + s];
-              const Shape& b = eshape_[static_cast<size_t>(o) * 3 + t];
+              const Shape& a = eshape_[static_cast<size_t>(e) * kSlots + s];
+              const Shape& b = eshape_[static_cast<size_t>(o) * kSlots + t];
               if (a.layer != b.layer) continue;
               if (a.layer == Layer::Via1) {
                 if (closer(a.r, b.r, p_.via_s)) f |= 3;  // another via (the same one is e): overlapping or too close
@@ -257,6 +310,37 @@ const std::vector<int>& Router::conflicts(int e) {
         }
   }
   stats_.conflicts += static_cast<long>(out.size());
+  return out;
+}
+
+// Elements whose shapes lie within the largest pair minimum of e's shapes, any layer, with
+// the least squared distance between the two elements' shapes (e itself at 0). Worked out
+// when a net of a pair first takes e.
+const std::vector<std::pair<int, long long>>& Router::pair_reach(int e) {
+  auto& out = preach_[e];
+  if (preach_done_[e]) return out;
+  preach_done_[e] = 1;
+  const Coord hv = p_.via / 2;
+  const Coord reach = std::max({p_.m1_w / 2, p_.m2_w / 2, hv + p_.via_m1_end, hv + p_.via_m1_side, hv + p_.via_m2_end,
+                                std::max(hv + p_.via_m2_side, p_.m2_w / 2)});
+  Rect q = ebox_[e].grown(pair_max_ + reach);
+  int xa = std::max(0, static_cast<int>(std::lower_bound(xs_.begin(), xs_.end(), q.x0) - xs_.begin()) - 1);
+  int xb = static_cast<int>(std::upper_bound(xs_.begin(), xs_.end(), q.x1) - xs_.begin());
+  int ya = std::max(0, static_cast<int>(std::lower_bound(ys_.begin(), ys_.end(), q.y0) - ys_.begin()) - 1);
+  int yb = static_cast<int>(std::upper_bound(ys_.begin(), ys_.end(), q.y1) - ys_.begin());
+  const long long lim = static_cast<long long>(pair_max_) * pair_max_;
+  for (int z = 0; z < 2; ++z)
+    for (int y = ya; y < yb; ++y)
+      for (int x = xa; x < xb; ++x)
+        for (int dir = 0; dir < kDirs; ++dir) {
+          int o = ((z * NY + y) * NX + x) * kDirs + dir;
+          if (!nshape_[o] || legal_[o] == -2) continue;
+          long long best = std::numeric_limits<long long>::max();
+          for (int s = 0; s < nshape_[e]; ++s)
+            for (int t = 0; t < nshape_[o]; ++t)
+              best = std::min(best, dist2(eshape_[static_cast<size_t>(e) * kSlots + s].r, eshape_[static_cast<size_t>(o) * kSlots + t].r));
+          if (best < lim) out.push_back({o, best});
+        }
   return out;
 }
 
@@ -287,6 +371,11 @@ double Router::cost(int e, int k, int fights) const {
     for (const auto& [m, n] : near_[e]) fights += m != k;
   if (h.near_self)
     for (const auto& [m, n] : near_self_[e]) fights += m == k;
+  if (h.pforbid)
+    for (int net : pforbid_[e])
+      if (net == id) return -1.0;
+  if (h.pnear)
+    for (const auto& pn : pnear_[e]) fights += pn.j == k;
   return h.base * (1.0 + fights * pres_);
 }
 
@@ -300,6 +389,22 @@ void Router::occupy(int e, int k) {
     hot_[o].near = bump(near_[o], k, 1);
     if (c & 1) hot_[o].near_self = bump(near_self_[o], k, 1);
   }
+  pair_mark(e, k, 1);
+}
+
+// Net k takes (d = 1) or leaves (d = -1) element e: the elements within the pair minimum of
+// each partner of k learn (or forget) that k is there.
+void Router::pair_mark(int e, int k, int d) {
+  if (partners_[k].empty()) return;
+  for (const auto& [o, d2] : pair_reach(e))
+    for (const auto& [j, min] : partners_[k]) {
+      if (d2 >= static_cast<long long>(min) * min) continue;
+      auto& v = pnear_[o];
+      auto it = std::find_if(v.begin(), v.end(), [&](const PNear& p) { return p.k == k && p.j == j; });
+      if (it == v.end()) v.push_back({k, j, d});
+      else if ((it->n += d) == 0) v.erase(it);
+      hot_[o].pnear = v.empty() ? 0 : 1;
+    }
 }
 
 void Router::release(int k) {
@@ -310,6 +415,7 @@ void Router::release(int k) {
       hot_[o].near = bump(near_[o], k, -1);
       if (c & 1) hot_[o].near_self = bump(near_self_[o], k, -1);
     }
+    pair_mark(e, k, -1);
   }
   routes_[k].clear();
 }
@@ -317,7 +423,7 @@ void Router::release(int k) {
 // Route net k from nothing (ripping up what it had): join its terminal groups one by one,
 // nearest first, by A* from the tree built so far (group 0 and what joined it) to any node
 // of a group not yet joined. `terms` lists (node, group).
-bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, int>>& terms) {
+int Router::route_one(int k, const Net& net, const std::vector<std::pair<int, int>>& terms) {
   release(k);
   const int G = static_cast<int>(net.terminals.size());
   ++gst_;
@@ -337,9 +443,9 @@ bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, i
     b = {std::min(b[0], x), std::min(b[1], y), std::max(b[2], x), std::max(b[3], y)};
     if (g == 0 && tree_[node] != tst_) { tree_[node] = tst_; tree.push_back(node); }
   }
-  if (tree.empty()) return false;
+  if (tree.empty()) return 0;
   for (int g = 0; g < G; ++g)
-    if (box[g][0] > box[g][2]) return false;  // a group with no reachable node
+    if (box[g][0] > box[g][2]) return g;  // a group with no reachable node
   joined[0] = 1;
   // Unjoined groups' boxes, compacted as groups join.
   std::vector<std::array<Coord, 4>> open;
@@ -357,7 +463,7 @@ bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, i
       Coord dx = std::max<Coord>({0, b[0] - x, x - b[2]}), dy = std::max<Coord>({0, b[1] - y, y - b[3]});
       best = std::min(best, dx + dy);
     }
-    return static_cast<double>(best + (i >= NX * NY ? unit : 0));
+    return static_cast<double>(best + (i >= NX * NY && !m2_terms_[k] ? unit : 0));
   };
   // Smallest f first; among equal f the deepest (largest g).
   auto worse = [](const QE& a, const QE& b) { return a.f > b.f || (a.f == b.f && a.g < b.g); };
@@ -395,9 +501,9 @@ bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, i
         // A via too close to the path's previous via (up and straight down again) is a
         // conflict of the path with itself: priced like one with another net.
         int lv = lastvia_[i], own = 0;
-        if (e % 3 == 2) {
+        if (is_via(e)) {
           if (lv >= 0 && lv != e &&
-              closer(eshape_[static_cast<size_t>(lv) * 3].r, eshape_[static_cast<size_t>(e) * 3].r, p_.via_s))
+              closer(eshape_[static_cast<size_t>(lv) * kSlots].r, eshape_[static_cast<size_t>(e) * kSlots].r, p_.via_s))
             own = 1;
           lv = e;
         }
@@ -413,15 +519,19 @@ bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, i
         push({nd + h(j), nd, j});
       };
       if (z == 0) {
-        if (x + 1 < NX) relax(i + 1, i * 3 + 0);
-        if (x > 0) relax(i - 1, (i - 1) * 3 + 0);
+        if (x + 1 < NX) relax(i + 1, i * kDirs + 0);
+        if (x > 0) relax(i - 1, (i - 1) * kDirs + 0);
       }
-      if (y + 1 < NY) relax(i + NX, i * 3 + 1);
-      if (y > 0) relax(i - NX, (i - NX) * 3 + 1);
+      if (y + 1 < NY) relax(i + NX, i * kDirs + 1);
+      if (y > 0) relax(i - NX, (i - NX) * kDirs + 1);
       int base = z == 0 ? i : i - NX * NY;
-      relax(z == 0 ? i + NX * NY : base, base * 3 + 2);
+      relax(z == 0 ? i + NX * NY : base, base * kDirs + 2);
+      if (p_.via_yx) relax(z == 0 ? i + NX * NY : base, base * kDirs + 3);
     }
-    if (hit < 0) return false;
+    if (hit < 0) {
+      for (int g = 0; g < G; ++g)
+        if (!joined[g]) return g;
+    }
     int g = group_[hit];
     joined[g] = 1;
     refresh();
@@ -433,7 +543,62 @@ bool Router::route_one(int k, const Net& net, const std::vector<std::pair<int, i
         if (tree_[n] != tst_) { tree_[n] = tst_; tree.push_back(n); }
     }
   }
-  return true;
+  return -1;
+}
+
+// What keeps net k (index) out of the places around terminal group `group`: for every
+// element at the group's terminal nodes (or, when the group has none, inside its
+// rectangles), the nets of the fixed shapes too close to it and the pair partners whose
+// fixed shapes forbid it.
+std::string Router::blockers(int k, const std::vector<std::pair<int, int>>& terms, int group) const {
+  const int id = net_id_[k];
+  auto name = [&](int net) {
+    return net >= 0 && net < static_cast<int>(names_.size()) ? names_[net] : net < 0 ? std::string("no net") : "net " + std::to_string(net);
+  };
+  std::vector<std::string> why;
+  auto note = [&](const std::string& w) {
+    if (std::find(why.begin(), why.end(), w) == why.end()) why.push_back(w);
+  };
+  auto look = [&](int e) {
+    if (e < 0 || e >= E || !nshape_[e]) return;
+    if (std::getenv("TUFF_DEBUG_ROUTE")) {
+      int i = e / kDirs;
+      std::fprintf(stderr, "  element %d dir %d at (%lld, %lld) z %d: legal %d, %zu pair-forbidden\n", e, e % kDirs, (long long)nodex_[i],
+                   (long long)nodey_[i], i / (NX * NY), legal_[e], pforbid_[e].size());
+    }
+    for (int s = 0; s < nshape_[e]; ++s) {
+      const Shape& sh = eshape_[static_cast<size_t>(e) * kSlots + s];
+      Coord sp = sh.layer == Layer::Via1 ? p_.via_s : sh.layer == Layer::Metal1 ? p_.m1_s : p_.m2_s;
+      fixed_bins_.query(sh.r.grown(sp), [&](int fid) {
+        const Shape& f = fixed_[fid];
+        if (f.layer == sh.layer && f.net != id && closer(sh.r, f.r, sp)) note(std::string(geom::kit_name(f.layer)) + " of " + name(f.net));
+      });
+    }
+    for (int net : pforbid_[e])
+      if (net == id)
+        for (const auto& p : pairs_)
+          if (p.a == id || p.b == id)
+            note("the pair minimum " + std::to_string(p.min / 1000.0).substr(0, 5) + " um to " + name(p.a == id ? p.b : p.a));
+  };
+  int nodes = 0;
+  for (auto [node, g] : terms) {
+    if (g != group) continue;
+    ++nodes;
+    int z = node / (NX * NY), rem = node % (NX * NY), y = rem / NX, x = rem % NX;
+    int base = z == 0 ? node : node - NX * NY;
+    look(node * kDirs);
+    look(node * kDirs + 1);
+    if (x > 0) look((node - 1) * kDirs);
+    if (y > 0) look((node - NX) * kDirs + 1);
+    look(base * kDirs + 2);
+    look(base * kDirs + 3);
+  }
+  std::string out = nodes ? std::to_string(nodes) + " grid node(s) in the terminal" : "no grid node in the terminal is free for the net";
+  if (!why.empty()) {
+    out += "; blocked by";
+    for (size_t i = 0; i < why.size(); ++i) out += (i ? ", " : " ") + why[i];
+  }
+  return out;
 }
 
 std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
@@ -450,22 +615,43 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
   routes_.assign(K, {});
   hist_.assign(E, 0.0);
   pres_ = kPresStart;
-  // Terminal nodes of each net: Metal1 grid nodes inside a terminal where a Metal1 point
-  // of the net may sit.
+  partners_.assign(K, {});
+  for (const auto& p : pairs_) {
+    int ia = -1, ib = -1;
+    for (int k = 0; k < K; ++k) {
+      if (nets[k].id == p.a) ia = k;
+      if (nets[k].id == p.b) ib = k;
+    }
+    if (ia >= 0 && ib >= 0) {
+      partners_[ia].push_back({ib, p.min});
+      partners_[ib].push_back({ia, p.min});
+    }
+  }
+  // Terminal nodes of each net: grid nodes inside a terminal (Metal1, and Metal2 where the
+  // net gives Metal2 rects) where a point of the net on that layer may sit.
   std::vector<std::vector<std::pair<int, int>>> terms(K);
-  for (int k = 0; k < K; ++k)
-    for (size_t g = 0; g < nets[k].terminals.size(); ++g)
-      for (const auto& r : nets[k].terminals[g]) {
-        auto xa = std::lower_bound(xs_.begin(), xs_.end(), r.x0) - xs_.begin();
-        auto xb = std::upper_bound(xs_.begin(), xs_.end(), r.x1) - xs_.begin();
-        auto ya = std::lower_bound(ys_.begin(), ys_.end(), r.y0) - ys_.begin();
-        auto yb = std::upper_bound(ys_.begin(), ys_.end(), r.y1) - ys_.begin();
-        for (auto x = xa; x < xb; ++x)
-          for (auto y = ya; y < yb; ++y) {
-            int v = fixed_verdict({Layer::Metal1, wire(Layer::Metal1, xs_[x], ys_[y], xs_[x], ys_[y]), nets[k].id});
-            if (v == -1 || v == nets[k].id) terms[k].push_back({static_cast<int>(y * NX + x), static_cast<int>(g)});
-          }
+  m2_terms_.assign(K, 0);
+  auto add_terms = [&](int k, int g, const Rect& r, int z) {
+    Layer l = z ? Layer::Metal2 : Layer::Metal1;
+    auto xa = std::lower_bound(xs_.begin(), xs_.end(), r.x0) - xs_.begin();
+    auto xb = std::upper_bound(xs_.begin(), xs_.end(), r.x1) - xs_.begin();
+    auto ya = std::lower_bound(ys_.begin(), ys_.end(), r.y0) - ys_.begin();
+    auto yb = std::upper_bound(ys_.begin(), ys_.end(), r.y1) - ys_.begin();
+    for (auto x = xa; x < xb; ++x)
+      for (auto y = ya; y < yb; ++y) {
+        int v = fixed_verdict({l, wire(l, xs_[x], ys_[y], xs_[x], ys_[y]), nets[k].id});
+        if (v == -1 || v == nets[k].id) terms[k].push_back({static_cast<int>((z * NY + y) * NX + x), g});
       }
+  };
+  for (int k = 0; k < K; ++k) {
+    for (size_t g = 0; g < nets[k].terminals.size(); ++g)
+      for (const auto& r : nets[k].terminals[g]) add_terms(k, static_cast<int>(g), r, 0);
+    for (size_t g = 0; g < nets[k].terminals_m2.size() && g < nets[k].terminals.size(); ++g)
+      for (const auto& r : nets[k].terminals_m2[g]) {
+        add_terms(k, static_cast<int>(g), r, 1);
+        m2_terms_[k] = 1;
+      }
+  }
   std::vector<int> order(K);
   for (int i = 0; i < K; ++i) order[i] = i;
   // Nets with few terminal groups first (measured: fewer rounds than the reverse order or
@@ -479,7 +665,21 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
     // Rip up and route again the nets in conflict (all of them in the first round).
     for (int k : order) {
       if (nets[k].terminals.size() < 2 || !dirty[k]) continue;
-      if (!route_one(k, nets[k], terms[k])) throw std::runtime_error("router: net " + nets[k].name + " has a terminal no path can reach");
+      int g = route_one(k, nets[k], terms[k]);
+      if (g >= 0) {
+        // The search from the terminals joined so far (terminal 1 and what joined it) found
+        // none of the others: say what surrounds terminal 1 and the first one not reached.
+        auto at = [&](int gg) {
+          const Rect& r = nets[k].terminals[gg].front();
+          char b[120];
+          std::snprintf(b, sizeof b, "terminal %d of %zu (at %.3f, %.3f um): ", gg + 1, nets[k].terminals.size(), (r.x0 + r.x1) / 2000.0,
+                        (r.y0 + r.y1) / 2000.0);
+          return std::string(b) + blockers(k, terms[k], gg);
+        };
+        std::string msg = "router: net " + nets[k].name + ": no path joins its terminals; " + at(g);
+        if (g != 0) msg += "; from " + at(0);
+        throw std::runtime_error(msg);
+      }
     }
     stats_.rounds = round + 1;
     if (round == 0) stats_.first_round_searches = stats_.searches, stats_.first_round_expansions = stats_.expansions;
@@ -505,6 +705,12 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
             dirty[k] = 1;
             if (stuck.empty()) stuck = "Via1 spacing of " + nets[k].name;
           }
+        for (const auto& pn : pnear_[e])
+          if (pn.j == k) {  // a partner's wire within the pair minimum
+            fight(e);
+            dirty[k] = 1;
+            if (stuck.empty()) stuck = "pair minimum of " + nets[k].name + "/" + nets[pn.k].name;
+          }
       }
     if (fought.empty()) {
       std::vector<int> by_id(K);
@@ -514,7 +720,7 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
       for (int k : by_id)
         for (int e : routes_[k])
           for (int s = 0; s < nshape_[e]; ++s) {
-            Shape sh = eshape_[static_cast<size_t>(e) * 3 + s];
+            Shape sh = eshape_[static_cast<size_t>(e) * kSlots + s];
             sh.net = nets[k].id;
             all.push_back(sh);
           }
@@ -538,7 +744,7 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
       for (int k = 0; k < K; ++k)
         for (int e : routes_[k])
           for (int s = 0; s < nshape_[e]; ++s) {
-            const Shape& sh = eshape_[static_cast<size_t>(e) * 3 + s];
+            const Shape& sh = eshape_[static_cast<size_t>(e) * kSlots + s];
             std::fprintf(f, "R %d %d %lld %lld %lld %lld\n", static_cast<int>(sh.layer), nets[k].id, (long long)sh.r.x0, (long long)sh.r.y0,
                          (long long)sh.r.x1, (long long)sh.r.y1);
           }

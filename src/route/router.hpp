@@ -15,6 +15,13 @@
 // the first round only the nets still in conflict are ripped up and routed again; the
 // present price multiplies length plus history, so a place fought over for rounds ends up
 // dearer than a detour and the rounds converge.
+//
+// Net pairs (add_pair): two nets that must keep a minimum distance between every shape of
+// the one and every shape of the other, on any layer, measured in the plane (a Metal1 wire
+// of one over a Metal2 wire of the other is distance 0). A fixed shape of one net forbids
+// the other net every element within the minimum (hard: never priced, never relaxed); two
+// routed elements of a pair within the minimum are a conflict, negotiated like a spacing
+// conflict, and route() returns only when none is left (else it throws).
 #pragma once
 #include <cstdint>
 #include <map>
@@ -37,12 +44,16 @@ struct Params {
   Coord via_m2_end = 0, via_m2_side = 0;  // Metal2 enclosure of Via1: end (along y), side (along x)
   Rect m1_region, m2_region;                // metal must stay inside these
   Coord via_cost = 0, m2_cost_num = 3, m2_cost_den = 1, turn_cost = 0;
+  bool via_yx = false;  // also Via1 with its Metal1 pad turned along y (for vertical Metal1 pins)
 };
 
 struct Net {
   int id = -1;
   std::string name;
   std::vector<std::vector<Rect>> terminals;  // each group: Metal1 rects already connected
+  // Optional, by the same group index: Metal2 rects of the group (a cell pin's own Metal2),
+  // where the net may join on Metal2.
+  std::vector<std::vector<Rect>> terminals_m2;
 };
 
 // What one route() call did (for tests and the generator's timing report).
@@ -53,6 +64,7 @@ struct Stats {
   long first_round_searches = 0, first_round_expansions = 0;
   int grid_x = 0, grid_y = 0;
   long conflicts = 0;        // conflict entries worked out (elements some net took)
+  long pair_forbidden = 0;   // (element, net) pairs forbidden by a fixed shape of a partner net
   double prepare_ms = 0, negotiate_ms = 0;
 };
 
@@ -63,14 +75,20 @@ class Router {
   void add_fixed(const Shape& s);
   // No Via1 of net `net` (a Net::id) may overlap r.
   void forbid_via(int net, const Rect& r);
+  // Nets a and b (Net::id) keep at least `min` apart on every shape (see the header).
+  void add_pair(int a, int b, Coord min);
+  // Names of net ids (index = id), for error messages about fixed shapes' nets.
+  void name_nets(std::vector<std::string> names);
   // Route all nets; returns the new shapes. Throws std::runtime_error naming a conflict
-  // left after the last round, or a terminal that no path reaches.
+  // left after the last round, or a net whose terminal no path reaches, with what blocks
+  // the places around that terminal (other nets' shapes, the pair minimum to a net).
   std::vector<Shape> route(const std::vector<Net>& nets, int rounds = 400);
   const Stats& stats() const { return stats_; }
 
  private:
-  // Grid: node i = (z * NY + y) * NX + x; element e = i * 3 + dir (0 = +x on Metal1,
-  // 1 = +y on the node's layer, 2 = Via1 up from a Metal1 node).
+  // Grid: node i = (z * NY + y) * NX + x; element e = i * 4 + dir (0 = +x on Metal1,
+  // 1 = +y on the node's layer, 2 = Via1 up from a Metal1 node, 3 = the same Via1 with its
+  // Metal1 pad along y, only with Params::via_yx).
   // Uniform bins of rectangles for neighbourhood queries.
   struct Bins {
     Coord x0 = 0, y0 = 0, size = 1;
@@ -83,11 +101,16 @@ class Router {
   };
   void prepare();
   int fixed_verdict(const Shape& s) const;  // -1 any net, -2 none, k only the net of id k
-  void element_shapes(int e, Shape out[3], int& n) const;
+  void element_shapes(int e, Shape* out, int& n) const;
   Rect wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const;
   const std::vector<int>& conflicts(int e);
+  const std::vector<std::pair<int, long long>>& pair_reach(int e);  // elements near e, squared distance
+  Coord pair_min(int a, int b) const;  // 0 when nets a, b (ids) are no pair
+  std::string blockers(int k, const std::vector<std::pair<int, int>>& terms, int group) const;
   double cost(int e, int k, int fights) const;  // fights: conflicts of the path with itself
-  bool route_one(int k, const Net& net, const std::vector<std::pair<int, int>>& terms);
+  // -1 when every group joined, else a terminal group that no path reached.
+  int route_one(int k, const Net& net, const std::vector<std::pair<int, int>>& terms);
+  void pair_mark(int e, int k, int d);
   void occupy(int e, int k);
   void release(int k);
 
@@ -96,6 +119,24 @@ class Router {
   std::vector<Shape> fixed_;
   std::vector<std::pair<int, Rect>> via_blocks_;
   std::vector<std::pair<int, int>> blocked_;  // (via element, net id) pairs from forbid_via
+  struct Pair {
+    int a, b;
+    Coord min;
+  };
+  std::vector<Pair> pairs_;
+  std::vector<std::string> names_;
+  std::vector<char> m2_terms_;  // by net index: the net has Metal2 terminals (A* adds no via to reach one)
+  Coord pair_max_ = 0;                          // largest pair minimum
+  std::vector<std::vector<int>> pforbid_;       // per element: net ids a fixed partner shape forbids
+  std::vector<std::vector<std::pair<int, long long>>> preach_;  // pair_reach, lazy
+  std::vector<char> preach_done_;
+  // Per element: routed elements of pair nets near it, as (occupying net index, partner net
+  // index, count): the partner may not take the element without a conflict.
+  struct PNear {
+    int k, j, n;
+  };
+  std::vector<std::vector<PNear>> pnear_;
+  std::vector<std::vector<std::pair<int, Coord>>> partners_;  // by net index: (partner index, min)
   Bins fixed_bins_;
   Stats stats_;
 
@@ -121,7 +162,7 @@ class Router {
   struct Hot {
     double base = 0;
     int legal = -2;
-    uint8_t near = 0, near_self = 0, blocked = 0;
+    uint8_t near = 0, near_self = 0, blocked = 0, pforbid = 0, pnear = 0;
   };
   std::vector<Hot> hot_;
   double pres_ = 0;

@@ -1,8 +1,13 @@
 // tuffgen: generate tuffslice cells as GDS from their schematics and recipes.
 //
 //   tuffgen [--root DIR] [--out DIR] [--times] [CELL ...]
+//   tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]
 //
-// With no CELL, every cell of cells/cells.list plus the abutment array. Everything is
+// With no CELL, every cell of cells/cells.list plus the abutment array. With --slice, the
+// slice NAME of slices/slices.list, tiled and routed (src/tile/slice.hpp):
+// OUT/slice/NAME.gds, OUT/slice/NAME_abut.gds (two slices abutted) and OUT/slice/NAME.tsv
+// (its figures); with --no-pair-constraint (the planted fault of the pair check) the
+// router is not given the slice's pairs and only OUT/slice/NAME_nopair.gds is written. Everything is
 // built in memory first; files are written only when all cells built, each through a
 // temporary name. Errors are one line on stderr and exit status 1.
 #include <sys/stat.h>
@@ -26,6 +31,7 @@
 #include "gds/gds_writer.hpp"
 #include "tech/row.hpp"
 #include "tech/tech.hpp"
+#include "tile/slice.hpp"
 
 namespace {
 
@@ -45,16 +51,22 @@ int run(int argc, char** argv) {
   auto t0 = std::chrono::steady_clock::now();
   std::string root = ".", out = "build";
   std::vector<std::string> want;
-  bool print_row = false, times = false, show_pairs = false;
+  bool print_row = false, times = false, show_pairs = false, no_pairs = false;
+  std::string slice;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--row") print_row = true;
     else if (a == "--times") times = true;
     else if (a == "--pairs") show_pairs = true;
+    else if (a == "--no-pair-constraint") no_pairs = true;
+    else if (a == "--slice" && i + 1 < argc) slice = argv[++i];
     else if (a == "--root" && i + 1 < argc) root = argv[++i];
     else if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "-h" || a == "--help") {
       std::cout << "usage: tuffgen [--root DIR] [--out DIR] [--row] [--times] [--pairs] [CELL ...]\n"
+                   "       tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]\n"
+                   "  --slice NAME  tile and route slice NAME of slices/slices.list into OUT/slice/\n"
+                   "  --no-pair-constraint  route without the slice's pairs (the planted fault): OUT/slice/NAME_nopair.gds\n"
                    "  --row    print the row template derived from the kit's rules and tech/row.cfg, and stop\n"
                    "  --times  print the time each cell took to build (milliseconds)\n"
                    "  --pairs  print every node pair's halves and distance as measured by the generator\n";
@@ -62,6 +74,8 @@ int run(int argc, char** argv) {
     } else if (!a.empty() && a[0] == '-') throw std::runtime_error("unknown option " + a);
     else want.push_back(a);
   }
+  if (no_pairs && slice.empty()) throw std::runtime_error("--no-pair-constraint goes with --slice");
+  if (!slice.empty() && !want.empty()) throw std::runtime_error("--slice takes no cell names");
   auto list = cells::read_cell_list(root + "/cells/cells.list");
   std::vector<cells::CellEntry> sel;
   if (want.empty()) sel = list;
@@ -139,6 +153,76 @@ int run(int argc, char** argv) {
     cells::label_nodes(g, nodes);
     return g;
   };
+
+  if (!slice.empty()) {
+    std::string list_path = root + "/slices/slices.list";
+    auto slices = tile::read_slice_list(list_path);
+    const tile::SliceEntry& se = tile::find_slice(slices, slice, list_path);
+    std::map<std::string, cells::CellGeom> cache;
+    tile::Library lib;
+    lib.cell_of = [&](const std::string& name) -> const cells::CellGeom& {
+      auto it = cache.find(name);
+      if (it == cache.end()) it = cache.emplace(name, build(cells::find_cell(list, name))).first;
+      return it->second;
+    };
+    for (const auto& c : list) {
+      if (c.kind == cells::Kind::Tap && lib.tap.empty()) lib.tap = c.name;
+      if (c.kind == cells::Kind::Fill) lib.fills.push_back(c.name);
+    }
+    if (lib.tap.empty()) throw std::runtime_error("cells/cells.list has no tap cell");
+    tile::Options opt;
+    opt.pair_constraint = !no_pairs;
+    std::printf("tiler: slice %s from slices/%s\n", se.name.c_str(), se.folder.c_str());
+    std::fflush(stdout);
+    tile::Slice s = tile::build_slice(kit, row, root, se, lib, opt);
+    std::set<std::string> used;
+    for (const auto& p : s.placed) used.insert(p.cell->name);
+    std::vector<gds::Structure> ss;
+    for (const auto& n : used)
+      if (n != s.edge.name) ss.push_back(cells::to_structure(cache.at(n), kit));
+    for (auto& t : tile::slice_structures(s, kit)) ss.push_back(t);
+    gds::Library one;
+    one.structures = ss;
+    std::vector<std::pair<std::string, gds::Library>> files;
+    std::string base = out + "/slice/" + s.name;
+    files.push_back({base + (no_pairs ? "_nopair.gds" : ".gds"), one});
+    if (!no_pairs) {
+      gds::Library two = one;
+      two.structures.push_back(tile::abut_pair(s));
+      files.push_back({base + "_abut.gds", two});
+    }
+    for (const auto& f : files) gds::serialise(f.second);  // fail before writing
+    mkdirs(out + "/slice");
+    for (const auto& f : files) gds::write_file(f.second, f.first);
+    int cells_n = 0, taps = 0, fills = 0;
+    for (const auto& p : s.placed) {
+      if (!p.inst.empty()) ++cells_n;
+      else if (p.cell->kind == cells::Kind::Tap) ++taps;
+      else ++fills;
+    }
+    double w = s.width / 1000.0, h = s.height / 1000.0;
+    std::printf("tiler: %s %.3f x %.3f um (%d rows), %d cells, %d taps, %d fill and edge pieces, utilisation %.1f %%\n", s.name.c_str(), w, h, s.rows,
+                cells_n, taps, fills, 100.0 * s.cell_area_um2 / (w * h));
+    std::printf("router: %d nets, grid %d x %d, %d rounds, %ld searches, %ld expansions, %.1f ms%s\n", s.routed_nets, s.stats.grid_x,
+                s.stats.grid_y, s.stats.rounds, s.stats.searches, s.stats.expansions, s.route_ms,
+                no_pairs ? " (pair constraint OFF: planted fault)" : "");
+    if (!no_pairs) {
+      std::string tsv = base + ".tsv";
+      std::ofstream t(tsv + ".tmp");
+      t << "# figure\tvalue (tuffgen --slice " << s.name << ")\n"
+        << "width_um\t" << w << "\nheight_um\t" << h << "\narea_um2\t" << w * h << "\nrows\t" << s.rows << "\ncells\t" << cells_n
+        << "\ntaps\t" << taps << "\nfill_pieces\t" << fills << "\ncell_area_um2\t" << s.cell_area_um2 << "\nutilisation_pct\t"
+        << 100.0 * s.cell_area_um2 / (w * h) << "\nedge_strip_um\t" << s.strip / 1000.0 << "\nrouted_nets\t" << s.routed_nets << "\ngrid\t"
+        << s.stats.grid_x << "x" << s.stats.grid_y << "\nrounds\t" << s.stats.rounds << "\nsearches\t" << s.stats.searches << "\nexpansions\t"
+        << s.stats.expansions << "\nfirst_round_expansions\t" << s.stats.first_round_expansions << "\npair_forbidden\t" << s.stats.pair_forbidden
+        << "\nroute_ms\t" << s.route_ms << "\n";
+      for (const auto& l : s.pair_lines) t << "pair\t" << l << "\n";
+      t.close();
+      if (!t || std::rename((tsv + ".tmp").c_str(), tsv.c_str()) != 0) throw std::runtime_error("cannot write " + tsv);
+    }
+    for (const auto& f : files) std::printf("tuffgen: wrote %s\n", f.first.c_str());
+    return 0;
+  }
 
   std::vector<cells::CellGeom> built;
   for (const auto& e : sel) {
