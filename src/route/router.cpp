@@ -175,6 +175,7 @@ void Router::prepare() {
   len_.assign(E, 0.0);
   const double unit = static_cast<double>(p_.via_cost);
   const double m2 = static_cast<double>(p_.m2_cost_num) / p_.m2_cost_den;
+  const double m1y = static_cast<double>(p_.m1y_cost_num) / p_.m1y_cost_den;
   for (int e = 0; e < E; ++e) {
     int n;
     element_shapes(e, &eshape_[static_cast<size_t>(e) * kSlots], n);
@@ -190,7 +191,7 @@ void Router::prepare() {
     legal_[e] = v;
     int i = e / kDirs, dir = e % kDirs;
     int z = i / (NX * NY), rem = i % (NX * NY), y = rem / NX, x = rem % NX;
-    len_[e] = dir >= 2 ? unit : dir == 0 ? static_cast<double>(xs_[x + 1] - xs_[x]) : (z ? m2 : 1.0) * static_cast<double>(ys_[y + 1] - ys_[y]);
+    len_[e] = dir >= 2 ? unit : dir == 0 ? static_cast<double>(xs_[x + 1] - xs_[x]) : (z ? m2 : m1y) * static_cast<double>(ys_[y + 1] - ys_[y]);
   }
 
   hot_.assign(E, Hot{});
@@ -665,7 +666,9 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
     // Rip up and route again the nets in conflict (all of them in the first round).
     for (int k : order) {
       if (nets[k].terminals.size() < 2 || !dirty[k]) continue;
+      long before = stats_.expansions;
       int g = route_one(k, nets[k], terms[k]);
+      if (std::getenv("TUFF_DEBUG_ROUTE")) std::fprintf(stderr, "router: round %d net %s: %ld expansions\n", round + 1, nets[k].name.c_str(), stats_.expansions - before);
       if (g >= 0) {
         // The search from the terminals joined so far (terminal 1 and what joined it) found
         // none of the others: say what surrounds terminal 1 and the first one not reached.

@@ -44,6 +44,9 @@ struct Params {
   Coord via_m2_end = 0, via_m2_side = 0;  // Metal2 enclosure of Via1: end (along y), side (along x)
   Rect m1_region, m2_region;                // metal must stay inside these
   Coord via_cost = 0, m2_cost_num = 3, m2_cost_den = 1, turn_cost = 0;
+  // Price of a Metal1 step along y per nm (Metal1's x steps cost 1); at least 1, so that the
+  // A* distance (x + y, both at 1) stays a lower bound.
+  Coord m1y_cost_num = 1, m1y_cost_den = 1;
   bool via_yx = false;  // also Via1 with its Metal1 pad turned along y (for vertical Metal1 pins)
 };
 

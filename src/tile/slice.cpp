@@ -506,6 +506,11 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   p.m2_region = {R.m2_s, kit.snap_up(R.m2_s / 2), W - R.m2_s, s.height - kit.snap_up(R.m2_s / 2)};
   p.via_cost = 2 * row.m1_pitch;
   p.via_yx = true;  // the cells' vertical Metal1 pins take a Via1 with its Metal1 pad along y
+  // The kit's directions: Metal1 horizontal, Metal2 vertical. Between the cells Metal2 is the
+  // vertical layer at the price of Metal1's x steps; a Metal1 step along y costs as a Metal2
+  // step does in the cells (3).
+  p.m2_cost_num = 1;
+  p.m1y_cost_num = 3;
   std::vector<Coord> xs, ys;
   for (Coord xx = m2x0; xx < W; xx += row.m2_pitch) xs.push_back(xx);
   for (Coord yy = 0; yy <= s.height; yy += row.m1_pitch) ys.push_back(yy);
@@ -515,9 +520,9 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
     if (gs.size() < 2) continue;
     nets.push_back({id, s.nets[id], gs, groups_m2[id]});
     if (id == vdd || id == vss) continue;  // rails: any grid node on them
-    // Grid lines through each pin: its centre, and (Metal1) the via centres that put a
-    // Via1's Metal1 pad flush with the pin's ends, for both pad orientations: a pin
-    // narrower than the pad may take a via only off its centre line.
+    // Grid lines through each pin: its centre, and where a Metal1 pin is narrower than a
+    // Via1's Metal1 pad (either orientation), the via centres that put the pad flush with
+    // the pin's ends: such a pin may take a via only off its centre line.
     const Coord up = kit.grid() - 1;
     for (const auto* gg : {&gs, &groups_m2[id]})
       for (const auto& g : *gg)
@@ -526,10 +531,14 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
           ys.push_back(on_grid((r.y0 + r.y1) / 2));
           if (gg != &gs) continue;
           for (Coord h : {hv + R.v1_end, hv + R.v1_side}) {
-            xs.push_back(on_grid(r.x0 + h + up));
-            xs.push_back(on_grid(r.x1 - h));
-            ys.push_back(on_grid(r.y0 + h + up));
-            ys.push_back(on_grid(r.y1 - h));
+            if (r.w() < 2 * h) {
+              xs.push_back(on_grid(r.x0 + h + up));
+              xs.push_back(on_grid(r.x1 - h));
+            }
+            if (r.h() < 2 * h) {
+              ys.push_back(on_grid(r.y0 + h + up));
+              ys.push_back(on_grid(r.y1 - h));
+            }
           }
         }
   }

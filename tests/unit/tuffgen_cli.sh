@@ -30,6 +30,29 @@ check pair_same_half "CKA and CKAN are in the same half" "$gen" --root "$tmp" hv
 echo "CKA CKB 50" > "$tmp/cells/hvdcb_x2/pairs"
 check pair_too_close "below 50" "$gen" --root "$tmp" hvdcb_x2
 rm -rf "$tmp"
+# Slices (issue 11): bad input names the file and line, an unroutable net names the net and
+# what blocked it; nothing is written.
+check unknown_slice "unknown slice 'nope'" "$gen" --slice nope
+check nopair_alone "--no-pair-constraint goes with --slice" "$gen" --no-pair-constraint
+tmp=$(mktemp -d)
+cp -r "$src/cells" "$src/tech" "$src/slices" "$tmp/"
+sl="$tmp/slices/hvslice_cfg2"
+cp "$sl/floorplan" "$tmp/fp"
+echo "shelf 3" >> "$sl/floorplan"
+check slice_floorplan "floorplan:$(wc -l < "$sl/floorplan"): unknown statement 'shelf'" "$gen" --root "$tmp" --slice hvslice_cfg2
+cp "$tmp/fp" "$sl/floorplan"
+sed -i 's/^column Xs1$/column Xs1 Xm1/' "$sl/floorplan"
+check slice_column "a double-height instance (Xs1) fills its column alone" "$gen" --root "$tmp" --slice hvslice_cfg2
+cp "$tmp/fp" "$sl/floorplan"
+cp "$sl/hvslice_cfg2.spice" "$tmp/sp"
+sed -i 's/ hvbuf_x2$/ hvnope_x2/' "$sl/hvslice_cfg2.spice"
+check slice_cell "hvslice_cfg2.spice:$(grep -n hvnope_x2 "$sl/hvslice_cfg2.spice" | cut -d: -f1): instance Xso: unknown cell 'hvnope_x2'" "$gen" --root "$tmp" --slice hvslice_cfg2
+cp "$tmp/sp" "$sl/hvslice_cfg2.spice"
+echo "CKA CKB 50" > "$sl/pairs"
+check slice_unroutable "the pair minimum 50.00 um to CK" "$gen" --root "$tmp" --slice hvslice_cfg2
+echo "CKA NOPE 2" > "$sl/pairs"
+check slice_pair_net "pairs:1: net NOPE is not a net of" "$gen" --root "$tmp" --slice hvslice_cfg2
+rm -rf "$tmp"
 # Cross lines (a pass device between the halves): the cases of tests/cases/pairs/cross_*.pairs,
 # shared with checks/pair_spacing.py --self-test. First line "# cell CELL expect TEXT" (the
 # generator must refuse with TEXT) or "# cell CELL pass TEXT" (it must build, TEXT in its

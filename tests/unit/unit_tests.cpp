@@ -18,6 +18,7 @@
 #include "geom/geom.hpp"
 #include "route/router.hpp"
 #include "tech/tech.hpp"
+#include "tile/slice.hpp"
 
 #ifndef TUFF_SOURCE_DIR
 #error "TUFF_SOURCE_DIR must point at the repository"
@@ -491,5 +492,113 @@ BOOST_AUTO_TEST_CASE(pairs_file_cross_line) {
     BOOST_CHECK_EXCEPTION(cells::read_pairs(f), std::runtime_error,
                           [](const std::runtime_error& x) { return std::string(x.what()).find(":1: want: cross NODE_P NODE_Q") != std::string::npos; });
   }
+  std::filesystem::remove_all(dir);
+}
+
+// ---------------------------------------------------------------- slices (issue 11)
+static double min_pair_distance(const std::vector<geom::Shape>& shapes, int a, int b) {
+  double best = 1e18;
+  for (const auto& s : shapes)
+    for (const auto& t : shapes)
+      if (s.net == a && t.net == b) best = std::min(best, geom::distance(s.r, t.r));
+  return best;
+}
+
+BOOST_AUTO_TEST_CASE(router_keeps_a_pair_apart) {
+  // Nets A and B run left-right 1 um apart when nothing keeps them apart; as a pair with a
+  // 1.2 um minimum, every shape of the one keeps 1.2 um from every shape of the other (A
+  // goes round B's pins), on any layer, routed and fixed shapes alike.
+  using geom::Layer;
+  using geom::Rect;
+  auto pad = [](tech::Coord x, tech::Coord y) { return Rect{x - 80, y - 80, x + 80, y + 80}; };
+  auto run = [&](bool pair) {
+    route::Params p = test_params();
+    std::vector<tech::Coord> g;
+    for (tech::Coord v = 500; v <= 4500; v += 250) g.push_back(v);
+    route::Router r(p, g, g);
+    std::vector<route::Net> nets{{0, "A", {{pad(500, 2000)}, {pad(4500, 2000)}}, {}}, {1, "B", {{pad(1750, 3000)}, {pad(3250, 3000)}}, {}}};
+    std::vector<geom::Shape> fixed;
+    for (const auto& n : nets)
+      for (const auto& t : n.terminals) fixed.push_back({Layer::Metal1, t[0], n.id});
+    for (const auto& f : fixed) r.add_fixed(f);
+    if (pair) r.add_pair(0, 1, 1200);
+    auto shapes = r.route(nets);
+    check_routed(fixed, shapes, p, {"A", "B"});
+    shapes.insert(shapes.end(), fixed.begin(), fixed.end());
+    return min_pair_distance(shapes, 0, 1);
+  };
+  double loose = run(false), kept = run(true);
+  BOOST_TEST(loose < 1200.0);  // the case is not trivially apart
+  BOOST_TEST(kept >= 1200.0);
+}
+
+BOOST_AUTO_TEST_CASE(router_pair_too_close_is_an_error_naming_the_net) {
+  // B's terminal lies within the pair minimum of A's fixed pin: no element at B's terminal
+  // may be taken, so the router fails and says which net, where, and that the pair blocks it.
+  using geom::Layer;
+  using geom::Rect;
+  route::Params p = test_params();
+  std::vector<tech::Coord> g;
+  for (tech::Coord v = 500; v <= 4000; v += 500) g.push_back(v);
+  route::Router r(p, g, g);
+  auto pad = [](tech::Coord x, tech::Coord y) { return Rect{x - 80, y - 80, x + 80, y + 80}; };
+  std::vector<route::Net> nets{{0, "A", {{pad(500, 500)}, {pad(4000, 500)}}, {}}, {1, "B", {{pad(1000, 1000)}, {pad(4000, 4000)}}, {}}};
+  for (const auto& n : nets)
+    for (const auto& t : n.terminals) r.add_fixed({Layer::Metal1, t[0], n.id});
+  r.add_pair(0, 1, 1000);
+  r.name_nets({"A", "B"});
+  std::string e = error_of([&] { r.route(nets); });
+  // A's first pin and B's first pin lie within the minimum of each other: whichever net the
+  // router takes first is named, with the pair minimum to the other.
+  BOOST_TEST_MESSAGE(e);
+  BOOST_TEST((e.find("net A: no path") != std::string::npos || e.find("net B: no path") != std::string::npos));
+  BOOST_TEST((e.find("the pair minimum 1.000 um to B") != std::string::npos || e.find("the pair minimum 1.000 um to A") != std::string::npos));
+  BOOST_TEST(error_of([&] { r.add_pair(0, 0, 100); }).find("two different nets") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(pad_width_from_the_io_lef) {
+  auto k = tech::Kit::load_from(FAKE);
+  BOOST_TEST(tile::pad_width(k) == 60000);  // tests/cases/fakekit's IO LEF: 60 um pads
+  // Pads of two widths: an error naming the file.
+  auto dir = std::filesystem::temp_directory_path() / ("tuff_io_" + std::to_string(::getpid()));
+  std::filesystem::remove_all(dir);
+  std::filesystem::copy(FAKE, dir, std::filesystem::copy_options::recursive);
+  {
+    std::ofstream f(dir / "libs.ref/sg13g2_io/lef/sg13g2_io.lef", std::ios::app);
+    f << "MACRO sg13g2_IOPadWide\n  SIZE 70 BY 120 ;\nEND sg13g2_IOPadWide\n";
+  }
+  auto k2 = tech::Kit::load_from(dir.string());
+  std::string e = error_of([&] { tile::pad_width(k2); });
+  BOOST_TEST(e.find("IO pad widths differ") != std::string::npos);
+  std::filesystem::remove(dir / "libs.ref/sg13g2_io/lef/sg13g2_io.lef");
+  e = error_of([&] { tile::pad_width(k2); });
+  BOOST_TEST(e.find("sg13g2_io.lef") != std::string::npos);
+  std::filesystem::remove_all(dir);
+}
+
+BOOST_AUTO_TEST_CASE(slice_readers_name_file_and_line) {
+  auto dir = std::filesystem::temp_directory_path() / ("tuff_slice_" + std::to_string(::getpid()));
+  std::filesystem::create_directories(dir);
+  auto write = [&](const std::string& name, const std::string& text) {
+    std::ofstream(dir / name) << text;
+    return (dir / name).string();
+  };
+  auto nl = tile::read_netlist(write("ok.spice", "* ok\n.subckt s A B VDD VSS\nX1 A B VDD VSS hvbuf_x2\n+\n.ends\n"), "s");
+  BOOST_TEST(nl.insts.size() == 1u);
+  BOOST_TEST(nl.insts[0].cell == "hvbuf_x2");
+  std::string e = error_of([&] { tile::read_netlist(write("m.spice", ".subckt s A\nM1 A A A A nmos\n.ends\n"), "s"); });
+  BOOST_TEST(e.find("m.spice:2:") != std::string::npos);
+  e = error_of([&] { tile::read_netlist(write("p.spice", ".subckt s A\nX1 A hvinv_x1 w=1u\n.ends\n"), "s"); });
+  BOOST_TEST(e.find("p.spice:2:") != std::string::npos);
+  e = error_of([&] { tile::read_netlist(write("n.spice", ".subckt s A\nX1 A B hvinv_x1\n"), "s"); });
+  BOOST_TEST(e.find("no .ends") != std::string::npos);
+  e = error_of([&] { tile::read_floorplan(write("fp1", "rows 2\ncolumn X1\nport A sideways 1\n")); });
+  BOOST_TEST(e.find("fp1:3:") != std::string::npos);
+  e = error_of([&] { tile::read_floorplan(write("fp2", "rows 2\nchannel 2\ncolumn X1\n")); });
+  BOOST_TEST(e.find("channel row 2") != std::string::npos);
+  e = error_of([&] { tile::read_floorplan(write("fp3", "rows 2\ncolumn X1\nbogus 1\n")); });
+  BOOST_TEST(e.find("fp3:3: unknown statement") != std::string::npos);
+  e = error_of([&] { tile::read_slice_list(write("list", "a f\na g\n")); });
+  BOOST_TEST(e.find("list:2: slice a listed twice") != std::string::npos);
   std::filesystem::remove_all(dir);
 }
