@@ -102,10 +102,10 @@ module hvdcb_x2 (input CLK, output CKA, output CKAN, output CKB, output CKBN);
   assign CKBN = ~CLK;
   assign CKB = CLK;
   specify
-    (CLK +=> CKA) = (0.225, 0.222);
-    (CLK -=> CKAN) = (0.116, 0.131);
-    (CLK +=> CKB) = (0.224, 0.218);
-    (CLK -=> CKBN) = (0.117, 0.133);
+    (CLK +=> CKA) = (0.217, 0.213);
+    (CLK -=> CKAN) = (0.114, 0.128);
+    (CLK +=> CKB) = (0.217, 0.213);
+    (CLK -=> CKBN) = (0.114, 0.128);
   endspecify
 endmodule
 

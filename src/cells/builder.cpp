@@ -272,9 +272,13 @@ class Builder {
       bands[1].slots = parse_line(rr.p, true, used);
       size_t ns = std::max(bands[0].slots.size(), bands[1].slots.size());
       for (auto& b : bands) b.slots.resize(ns);  // a missing tail is empty slots
+      // A slot empty in both lines is an empty gate column (spacing between devices, e.g.
+      // between the two halves of a node pair): only between slots that hold a device.
       for (size_t i = 0; i < ns; ++i)
-        if (!bands[0].slots[i].dev && !bands[1].slots[i].dev)
-          throw std::runtime_error(where(rc_) + "row " + std::to_string(rr.index) + " slot " + std::to_string(i) + " is empty in both lines");
+        if (!bands[0].slots[i].dev && !bands[1].slots[i].dev && (i == 0 || i + 1 == ns))
+          throw std::runtime_error(where(rc_) + "row " + std::to_string(rr.index) + " slot " + std::to_string(i) +
+                                   " is empty in both lines at the " + (i == 0 ? "left" : "right") +
+                                   " end (an empty column only parts devices; use 'sites' to widen)");
       for (auto& b : bands) orient(b);
       rows.push_back(bands);
     }
@@ -305,9 +309,11 @@ class Builder {
       auto& bands = rows[k];
       size_t ns = bands[0].slots.size();
       std::vector<Coord> L(ns, 0), x(ns, 0);
-      for (size_t i = 0; i < ns; ++i)
+      for (size_t i = 0; i < ns; ++i) {
         for (const auto& b : bands)
           if (b.slots[i].dev) L[i] = std::max(L[i], b.slots[i].dev->l);
+        if (!L[i]) L[i] = r_.l_n;  // an empty column: as wide as a gate of the least 3.3 V L
+      }
       for (size_t i = 0; i < ns; ++i) {
         Coord xi = 0;
         if (i > 0) xi = x[i - 1] + (L[i - 1] + L[i]) / 2 + r_.gat_s;

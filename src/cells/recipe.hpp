@@ -9,7 +9,10 @@
 //                        against the other's, e.g. to part the diffusions of a node pair)
 //   n MN1 MN2 | MN3      NMOS left to right; '|' breaks the diffusion; '.' leaves a slot empty;
 //                        MN4*2 draws MN4 as two fingers of half its W, sharing diffusion
-//   p MP1 MP2 MP3        PMOS, slot for slot under the same gate columns
+//   p MP1 MP2 MP3        PMOS, slot for slot under the same gate columns; a slot empty in
+//                        both lines is an empty gate column (nothing drawn, one gate pitch:
+//                        the least 3.3 V L plus the poly space Gat.b), allowed only between
+//                        slots that hold devices, e.g. to part the two halves of a node pair
 //   gate MN1 p           put a shared gate's contact at the P gate track (default: N track)
 //   contacts 2           at most this many contacts per diffusion column (default: as many as
 //                        fit), placed where the net leaves: at the rail for rail nets, at the

@@ -29,6 +29,10 @@ echo "CKA CKAN 0.5" >> "$tmp/cells/hvdcb_x2/pairs"
 check pair_same_half "CKA and CKAN are in the same half" "$gen" --root "$tmp" hvdcb_x2
 echo "CKA CKB 50" > "$tmp/cells/hvdcb_x2/pairs"
 check pair_too_close "below 50" "$gen" --root "$tmp" hvdcb_x2
+# An empty gate column (a slot empty in both lines) only parts devices: not at a row's end.
+cp "$src/cells/hvdcb_x2/pairs" "$tmp/cells/hvdcb_x2/pairs"
+sed -i 's/^\(  [np] \)/\1. /' "$tmp/cells/hvdcb_x2/hvdcb_x2.recipe"
+check empty_column_at_end "is empty in both lines at the left end" "$gen" --root "$tmp" hvdcb_x2
 rm -rf "$tmp"
 # Cross lines (a pass device between the halves): the cases of tests/cases/pairs/cross_*.pairs,
 # shared with checks/pair_spacing.py --self-test. First line "# cell CELL expect TEXT" (the

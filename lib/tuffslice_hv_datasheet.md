@@ -27,7 +27,7 @@ Placing the cells: rows of the LEF site; double-height cells span a row and the 
 | [hvtinv_x1](#hvtinv_x1) | logic | 3.3 V tristate inverter. Y = !A while E = 1 and EN = 0; Y is released (Z) while E = 0 and EN = 1. Any other enable pair is an error (X). | 2.40 x 6.30 | 15.12 | 4 | 0.348 pW / 79.1 pW / 0.454 pW |
 | [hvtg_x1](#hvtg_x1) | logic | 3.3 V transmission gate. A passes to Y while C = 1 and CN = 0; open (Y released, Z) while C = 0 and CN = 1; any other control pair is an error (X). The device is bidirectional; this model drives Y from A, the direction the library uses it in. | 1.44 x 6.30 | 9.07 | 2 | 0.397 pW / 37.7 pW / 3.96 pW |
 | [hvcel2_x1](#hvcel2_x1) | logic | two-input inverting C-element. Y = !A when A == B; Y holds while A != B. | 2.40 x 6.30 | 15.12 | 4 | 4.74 pW / 97.8 pW / 11.1 pW |
-| [hvdcb_x2](#hvdcb_x2) | logic | dual clock buffer. Two independent chains from CLK: CKA = CLK, CKAN = !CLK (chain A); CKB = CLK, CKBN = !CLK (chain B). | 4.80 x 6.30 | 30.24 | 8 | 6.35 pW / 412 pW / 44.4 pW |
+| [hvdcb_x2](#hvdcb_x2) | logic | dual clock buffer. Two independent chains from CLK: CKA = CLK, CKAN = !CLK (chain A); CKB = CLK, CKBN = !CLK (chain B). | 6.24 x 6.30 | 39.31 | 8 | 6.35 pW / 412 pW / 44.4 pW |
 | [hvtiehi](#hvtiehi) | tie | constant 1 at the 3.3 V supply. | 1.44 x 6.30 | 9.07 | 2 | 0 / 0 / 0 |
 | [hvtielo](#hvtielo) | tie | constant 0. | 1.44 x 6.30 | 9.07 | 2 | 0 / 0 / 0 |
 | [hvdecap_8](#hvdecap_8) | decap | decoupling capacitors; no logic. | 3.84 x 6.30 | 24.19 | 8 | 0 / 0 / 0 |
@@ -234,11 +234,11 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 
 dual clock buffer. Two independent chains from CLK: CKA = CLK, CKAN = !CLK (chain A); CKB = CLK, CKBN = !CLK (chain B).
 
-Size 4.80 x 6.30 um (10 sites, 1 row), 8 devices. Layout picture: `make datasheet` writes `build/views/datasheet/hvdcb_x2.png`.
+Size 6.24 x 6.30 um (13 sites, 1 row), 8 devices. Layout picture: `make datasheet` writes `build/views/datasheet/hvdcb_x2.png`.
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| CLK | input | | 25.3 / 24.4 / 26.4 |
+| CLK | input | | 24.2 / 23.3 / 25.3 |
 | CKA | output | CLK | |
 | CKAN | output | !CLK | |
 | CKB | output | CLK | |
@@ -246,10 +246,10 @@ Size 4.80 x 6.30 um (10 sites, 1 row), 8 devices. Layout picture: `make datashee
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> CKA | positive unate | 225 / 222; 317 / 317; 174 / 170 | 122 / 123; 185 / 185; 87 / 92 | 40 / 108; 32 / 86; 54 / 137 |
-| CLK -> CKAN | negative unate | 116 / 131; 155 / 176; 93 / 107 | 159 / 177; 229 / 245; 121 / 146 | 108 / 40; 86 / 32; 137 / 54 |
-| CLK -> CKB | positive unate | 224 / 218; 314 / 312; 173 / 167 | 120 / 119; 182 / 179; 86 / 88 | 40 / 108; 32 / 86; 54 / 137 |
-| CLK -> CKBN | negative unate | 117 / 133; 157 / 178; 94 / 108 | 167 / 191; 244 / 266; 126 / 157 | 108 / 40; 86 / 32; 137 / 54 |
+| CLK -> CKA | positive unate | 217 / 213; 304 / 304; 168 / 164 | 116 / 117; 178 / 175; 83 / 87 | 36 / 101; 28 / 81; 49 / 130 |
+| CLK -> CKAN | negative unate | 114 / 128; 152 / 172; 91 / 104 | 157 / 176; 227 / 244; 120 / 146 | 101 / 36; 81 / 28; 130 / 49 |
+| CLK -> CKB | positive unate | 217 / 213; 304 / 304; 168 / 164 | 116 / 117; 178 / 175; 83 / 87 | 36 / 101; 28 / 81; 49 / 130 |
+| CLK -> CKBN | negative unate | 114 / 128; 152 / 172; 91 / 104 | 157 / 176; 227 / 244; 120 / 146 | 101 / 36; 81 / 28; 130 / 49 |
 
 ## hvtiehi
 
