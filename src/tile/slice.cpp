@@ -237,7 +237,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
                   const Library& lib, const Options& opt) {
   const CellSource& cell_of = lib.cell_of;
   const std::string dir = root + "/slices/" + e.folder + "/";
-  Netlist nl = read_netlist(dir + e.name + ".spice", e.name);
+  Netlist nl = read_netlist(dir + e.folder + ".spice", e.name);
   Floorplan fp = read_floorplan(dir + "floorplan");
   const std::string pairs_path = dir + "pairs";
   auto pairs = cells::read_pairs(pairs_path);

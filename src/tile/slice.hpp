@@ -2,7 +2,7 @@
 // pad pitch and routed by our router with the slice's pair constraint.
 //
 //   slices/slices.list              the one list of slices: "NAME FOLDER" a line
-//   slices/<folder>/<name>.spice    hand-written structural netlist (.subckt of X instances of
+//   slices/<folder>/<folder>.spice  hand-written structural netlist (.subckt of X instances of
 //                                   our cells): the LVS reference, never derived from layout
 //   slices/<folder>/pairs           slice nets that must stay apart: "NET_A NET_B MIN_UM"
 //   slices/<folder>/floorplan       the tiler's input (below)
