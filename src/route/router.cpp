@@ -199,9 +199,6 @@ void Router::prepare() {
   // Pairs: every element within a pair's minimum of a fixed shape (any layer) of one net
   // is forbidden to the other.
   pforbid_.assign(E, {});
-  preach_.assign(E, {});
-  preach_done_.assign(E, 0);
-  pnear_.assign(E, {});
   if (!pairs_.empty()) {
     std::vector<int> pf;
     for (size_t i = 0; i < fixed_.size(); ++i)
@@ -314,35 +311,20 @@ const std::vector<int>& Router::conflicts(int e) {
   return out;
 }
 
-// Elements whose shapes lie within the largest pair minimum of e's shapes, any layer, with
-// the least squared distance between the two elements' shapes (e itself at 0). Worked out
-// when a net of a pair first takes e.
-const std::vector<std::pair<int, long long>>& Router::pair_reach(int e) {
-  auto& out = preach_[e];
-  if (preach_done_[e]) return out;
-  preach_done_[e] = 1;
-  const Coord hv = p_.via / 2;
-  const Coord reach = std::max({p_.m1_w / 2, p_.m2_w / 2, hv + p_.via_m1_end, hv + p_.via_m1_side, hv + p_.via_m2_end,
-                                std::max(hv + p_.via_m2_side, p_.m2_w / 2)});
-  Rect q = ebox_[e].grown(pair_max_ + reach);
-  int xa = std::max(0, static_cast<int>(std::lower_bound(xs_.begin(), xs_.end(), q.x0) - xs_.begin()) - 1);
-  int xb = static_cast<int>(std::upper_bound(xs_.begin(), xs_.end(), q.x1) - xs_.begin());
-  int ya = std::max(0, static_cast<int>(std::lower_bound(ys_.begin(), ys_.end(), q.y0) - ys_.begin()) - 1);
-  int yb = static_cast<int>(std::upper_bound(ys_.begin(), ys_.end(), q.y1) - ys_.begin());
-  const long long lim = static_cast<long long>(pair_max_) * pair_max_;
-  for (int z = 0; z < 2; ++z)
-    for (int y = ya; y < yb; ++y)
-      for (int x = xa; x < xb; ++x)
-        for (int dir = 0; dir < kDirs; ++dir) {
-          int o = ((z * NY + y) * NX + x) * kDirs + dir;
-          if (!nshape_[o] || legal_[o] == -2) continue;
-          long long best = std::numeric_limits<long long>::max();
-          for (int s = 0; s < nshape_[e]; ++s)
-            for (int t = 0; t < nshape_[o]; ++t)
-              best = std::min(best, dist2(eshape_[static_cast<size_t>(e) * kSlots + s].r, eshape_[static_cast<size_t>(o) * kSlots + t].r));
-          if (best < lim) out.push_back({o, best});
-        }
-  return out;
+// Does element e, taken by a net whose partner net (index j) keeps `min` from it, come
+// within min of an element that j has taken? Looked up in j's bins of taken elements.
+bool Router::pair_near(int e, int j, Coord min) const {
+  const Bins& b = pbins_[j];
+  if (b.cells.empty()) return false;
+  const long long lim = static_cast<long long>(min) * min;
+  bool hit = false;
+  b.query(ebox_[e].grown(min), [&](int o) {
+    if (hit) return;
+    for (int s = 0; s < nshape_[e] && !hit; ++s)
+      for (int t = 0; t < nshape_[o] && !hit; ++t)
+        hit = dist2(eshape_[static_cast<size_t>(e) * kSlots + s].r, eshape_[static_cast<size_t>(o) * kSlots + t].r) < lim;
+  });
+  return hit;
 }
 
 // ---------------------------------------------------------------- negotiation
@@ -375,8 +357,7 @@ double Router::cost(int e, int k, int fights) const {
   if (h.pforbid)
     for (int net : pforbid_[e])
       if (net == id) return -1.0;
-  if (h.pnear)
-    for (const auto& pn : pnear_[e]) fights += pn.j == k;
+  for (const auto& [j, min] : partners_[k]) fights += pair_near(e, j, min);
   return h.base * (1.0 + fights * pres_);
 }
 
@@ -390,22 +371,7 @@ void Router::occupy(int e, int k) {
     hot_[o].near = bump(near_[o], k, 1);
     if (c & 1) hot_[o].near_self = bump(near_self_[o], k, 1);
   }
-  pair_mark(e, k, 1);
-}
-
-// Net k takes (d = 1) or leaves (d = -1) element e: the elements within the pair minimum of
-// each partner of k learn (or forget) that k is there.
-void Router::pair_mark(int e, int k, int d) {
-  if (partners_[k].empty()) return;
-  for (const auto& [o, d2] : pair_reach(e))
-    for (const auto& [j, min] : partners_[k]) {
-      if (d2 >= static_cast<long long>(min) * min) continue;
-      auto& v = pnear_[o];
-      auto it = std::find_if(v.begin(), v.end(), [&](const PNear& p) { return p.k == k && p.j == j; });
-      if (it == v.end()) v.push_back({k, j, d});
-      else if ((it->n += d) == 0) v.erase(it);
-      hot_[o].pnear = v.empty() ? 0 : 1;
-    }
+  if (!partners_[k].empty()) pbins_[k].add(ebox_[e], e);
 }
 
 void Router::release(int k) {
@@ -416,8 +382,9 @@ void Router::release(int k) {
       hot_[o].near = bump(near_[o], k, -1);
       if (c & 1) hot_[o].near_self = bump(near_self_[o], k, -1);
     }
-    pair_mark(e, k, -1);
   }
+  if (!partners_[k].empty())
+    for (auto& c : pbins_[k].cells) c.clear();
   routes_[k].clear();
 }
 
@@ -617,6 +584,7 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
   hist_.assign(E, 0.0);
   pres_ = kPresStart;
   partners_.assign(K, {});
+  pbins_.assign(K, Bins{});
   for (const auto& p : pairs_) {
     int ia = -1, ib = -1;
     for (int k = 0; k < K; ++k) {
@@ -628,6 +596,11 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
       partners_[ib].push_back({ia, p.min});
     }
   }
+  // Elements taken by each net of a pair, in bins of the largest pair minimum, so that a
+  // partner's search finds the ones near a step at once.
+  Rect all{xs_.front(), ys_.front(), xs_.back(), ys_.back()};
+  for (int k = 0; k < K; ++k)
+    if (!partners_[k].empty()) pbins_[k].init(all.grown(pair_max_ + p_.via), std::max<Coord>(pair_max_, 1));
   // Terminal nodes of each net: grid nodes inside a terminal (Metal1, and Metal2 where the
   // net gives Metal2 rects) where a point of the net on that layer may sit.
   std::vector<std::vector<std::pair<int, int>>> terms(K);
@@ -708,11 +681,11 @@ std::vector<Shape> Router::route(const std::vector<Net>& nets, int rounds) {
             dirty[k] = 1;
             if (stuck.empty()) stuck = "Via1 spacing of " + nets[k].name;
           }
-        for (const auto& pn : pnear_[e])
-          if (pn.j == k) {  // a partner's wire within the pair minimum
+        for (const auto& [j, min] : partners_[k])
+          if (pair_near(e, j, min)) {  // a partner's wire within the pair minimum
             fight(e);
             dirty[k] = 1;
-            if (stuck.empty()) stuck = "pair minimum of " + nets[k].name + "/" + nets[pn.k].name;
+            if (stuck.empty()) stuck = "pair minimum of " + nets[k].name + "/" + nets[j].name;
           }
       }
     if (fought.empty()) {

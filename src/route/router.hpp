@@ -56,7 +56,7 @@ struct Net {
   std::vector<std::vector<Rect>> terminals;  // each group: Metal1 rects already connected
   // Optional, by the same group index: Metal2 rects of the group (a cell pin's own Metal2),
   // where the net may join on Metal2.
-  std::vector<std::vector<Rect>> terminals_m2;
+  std::vector<std::vector<Rect>> terminals_m2 = {};
 };
 
 // What one route() call did (for tests and the generator's timing report).
@@ -107,13 +107,12 @@ class Router {
   void element_shapes(int e, Shape* out, int& n) const;
   Rect wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const;
   const std::vector<int>& conflicts(int e);
-  const std::vector<std::pair<int, long long>>& pair_reach(int e);  // elements near e, squared distance
+  bool pair_near(int e, int j, Coord min) const;  // e within min of an element net j took
   Coord pair_min(int a, int b) const;  // 0 when nets a, b (ids) are no pair
   std::string blockers(int k, const std::vector<std::pair<int, int>>& terms, int group) const;
   double cost(int e, int k, int fights) const;  // fights: conflicts of the path with itself
   // -1 when every group joined, else a terminal group that no path reached.
   int route_one(int k, const Net& net, const std::vector<std::pair<int, int>>& terms);
-  void pair_mark(int e, int k, int d);
   void occupy(int e, int k);
   void release(int k);
 
@@ -131,15 +130,8 @@ class Router {
   std::vector<char> m2_terms_;  // by net index: the net has Metal2 terminals (A* adds no via to reach one)
   Coord pair_max_ = 0;                          // largest pair minimum
   std::vector<std::vector<int>> pforbid_;       // per element: net ids a fixed partner shape forbids
-  std::vector<std::vector<std::pair<int, long long>>> preach_;  // pair_reach, lazy
-  std::vector<char> preach_done_;
-  // Per element: routed elements of pair nets near it, as (occupying net index, partner net
-  // index, count): the partner may not take the element without a conflict.
-  struct PNear {
-    int k, j, n;
-  };
-  std::vector<std::vector<PNear>> pnear_;
   std::vector<std::vector<std::pair<int, Coord>>> partners_;  // by net index: (partner index, min)
+  std::vector<Bins> pbins_;  // by net index: elements a net of a pair has taken
   Bins fixed_bins_;
   Stats stats_;
 
@@ -165,7 +157,7 @@ class Router {
   struct Hot {
     double base = 0;
     int legal = -2;
-    uint8_t near = 0, near_self = 0, blocked = 0, pforbid = 0, pnear = 0;
+    uint8_t near = 0, near_self = 0, blocked = 0, pforbid = 0;
   };
   std::vector<Hot> hot_;
   double pres_ = 0;

@@ -514,31 +514,42 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   std::vector<Coord> xs, ys;
   for (Coord xx = m2x0; xx < W; xx += row.m2_pitch) xs.push_back(xx);
   for (Coord yy = 0; yy <= s.height; yy += row.m1_pitch) ys.push_back(yy);
+  const std::vector<Coord> track_x = xs, track_y = ys;
   auto on_grid = [&](Coord v) { return v - v % kit.grid(); };
   std::vector<route::Net> nets;
   for (auto& [id, gs] : groups) {
     if (gs.size() < 2) continue;
     nets.push_back({id, s.nets[id], gs, groups_m2[id]});
     if (id == vdd || id == vss) continue;  // rails: any grid node on them
-    // Grid lines through each pin: its centre, and where a Metal1 pin is narrower than a
-    // Via1's Metal1 pad (either orientation), the via centres that put the pad flush with
-    // the pin's ends: such a pin may take a via only off its centre line.
+    // Grid lines through a pin that no track crosses or that is narrower than a Via1's Metal1
+    // pad: its centre, and for a narrow Metal1 pin the via centres that put the pad (either
+    // orientation) flush with the pin's ends (it may take a via only off its centre line).
+    // Each line runs the whole slice, so only these are added.
     const Coord up = kit.grid() - 1;
+    auto crossed = [](const std::vector<Coord>& tracks, Coord lo, Coord hi) {
+      auto it = std::lower_bound(tracks.begin(), tracks.end(), lo);
+      return it != tracks.end() && *it <= hi;
+    };
     for (const auto* gg : {&gs, &groups_m2[id]})
       for (const auto& g : *gg)
         for (const auto& r : g) {
-          xs.push_back(on_grid((r.x0 + r.x1) / 2));
-          ys.push_back(on_grid((r.y0 + r.y1) / 2));
-          if (gg != &gs) continue;
-          for (Coord h : {hv + R.v1_end, hv + R.v1_side}) {
-            if (r.w() < 2 * h) {
-              xs.push_back(on_grid(r.x0 + h + up));
-              xs.push_back(on_grid(r.x1 - h));
-            }
-            if (r.h() < 2 * h) {
-              ys.push_back(on_grid(r.y0 + h + up));
-              ys.push_back(on_grid(r.y1 - h));
-            }
+          bool m1 = gg == &gs;
+          const Coord pad = 2 * (hv + R.v1_end);  // the longer side of a Via1's Metal1 pad
+          if (!crossed(track_x, r.x0, r.x1) || (m1 && r.w() < pad)) {
+            xs.push_back(on_grid((r.x0 + r.x1) / 2));
+            for (Coord h : {hv + R.v1_end, hv + R.v1_side})
+              if (m1 && r.w() < 2 * h) {
+                xs.push_back(on_grid(r.x0 + h + up));
+                xs.push_back(on_grid(r.x1 - h));
+              }
+          }
+          if (!crossed(track_y, r.y0, r.y1) || (m1 && r.h() < pad)) {
+            ys.push_back(on_grid((r.y0 + r.y1) / 2));
+            for (Coord h : {hv + R.v1_end, hv + R.v1_side})
+              if (m1 && r.h() < 2 * h) {
+                ys.push_back(on_grid(r.y0 + h + up));
+                ys.push_back(on_grid(r.y1 - h));
+              }
           }
         }
   }

@@ -217,6 +217,10 @@ int run(int argc, char** argv) {
         << s.stats.expansions << "\nfirst_round_expansions\t" << s.stats.first_round_expansions << "\npair_forbidden\t" << s.stats.pair_forbidden
         << "\nroute_ms\t" << s.route_ms << "\n";
       for (const auto& l : s.pair_lines) t << "pair\t" << l << "\n";
+      for (const auto& p : s.placed)
+        if (!p.inst.empty()) t << "place\t" << p.inst << "\t" << p.cell->name << "\t" << p.x / 1000.0 << "\t" << p.row << "\n";
+      for (const auto& p : s.placed)  // tap columns, by their place on the first cell row
+        if (p.inst.empty() && p.cell->kind == cells::Kind::Tap && p.row == s.placed.front().row) t << "tap\t" << p.x / 1000.0 << "\n";
       t.close();
       if (!t || std::rename((tsv + ".tmp").c_str(), tsv.c_str()) != 0) throw std::runtime_error("cannot write " + tsv);
     }
