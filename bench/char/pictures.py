@@ -3,6 +3,7 @@
 with the kit's layer properties (sg13g2.lyp), into build/views/datasheet/<cell>.png.
 
     pictures.py [CELL ...] [--px N]
+    pictures.py --gds FILE --out-dir DIR [--px N]     (the top cell of another layout: a slice)
 
 Default: every shipped cell; N pixels per um (default 60). The pictures are not committed.
 """
@@ -18,9 +19,10 @@ from cellspec import kit  # noqa: E402
 OUT = os.path.join(kit.ROOT, "build", "views", "datasheet")
 
 
-def picture(cell, px):
+def picture(cell, px, gds=None, out_dir=OUT):
+    """<out_dir>/<cell>.png of the top cell of `gds` (default build/gds/<cell>.gds)."""
     import klayout.lay as lay
-    gds = os.path.join(kit.ROOT, "build", "gds", cell + ".gds")
+    gds = gds or os.path.join(kit.ROOT, "build", "gds", cell + ".gds")
     if not os.path.exists(gds):
         raise kit.CheckError(f"{gds} missing (run make gen)")
     view = lay.LayoutView()
@@ -32,8 +34,8 @@ def picture(cell, px):
     view.set_config("text-visible", "true")
     box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
     w, h = int(box.width() * px), int(box.height() * px)
-    os.makedirs(OUT, exist_ok=True)
-    out = os.path.join(OUT, cell + ".png")
+    os.makedirs(out_dir, exist_ok=True)
+    out = os.path.join(out_dir, cell + ".png")
     tmp = out + ".tmp.png"
     view.zoom_box(box)
     view.save_image_with_options(tmp, w, h, 0, 0, 0, box, False)
@@ -45,8 +47,17 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--px", type=int, default=60)
+    ap.add_argument("--gds")
+    ap.add_argument("--out-dir")
     a = ap.parse_args()
+    if bool(a.gds) != bool(a.out_dir) or (a.gds and a.cells):
+        ap.error("--gds and --out-dir go together, without cell names")
     try:
+        if a.gds:
+            name = os.path.splitext(os.path.basename(a.gds))[0]
+            out, w, h = picture(name, a.px, a.gds, a.out_dir)
+            print(f"pictures: {os.path.relpath(out, kit.ROOT)} ({w} x {h} px)", flush=True)
+            return
         cells = a.cells or cellspec.shipped_cells()
         for c in cells:
             cellspec.Spec(c)  # unknown or unshipped cells fail here
