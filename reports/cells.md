@@ -15,7 +15,7 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 | hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
 | hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtg_x1) | distinct from all 130 kit cells |
 | hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
-| hvdcb_x2 | logic | 4.80 x 6.30 | 30.24 | 8 | clean | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
+| hvdcb_x2 | logic | 6.24 x 6.30 | 39.31 | 8 | clean | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
 | hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtiehi) | distinct from all 130 kit cells |
 | hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtielo) | distinct from all 130 kit cells |
 | hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean | match (build/lvs/hvdecap_8) | distinct from all 130 kit cells |
@@ -49,8 +49,10 @@ Check: pass (6 cells, self-test 11 cases (damaged caught, passing passed)).
 
 | cell | pair | halves | judged on | distance (um) | minimum (um) | all shapes, same layer (um) | verdict |
 |---|---|---|---|---|---|---|---|
-| hvdcb_x2 | CKA / CKB | A / B | drains | 1.830 | 1 | 1.830 | ok |
-| hvdcb_x2 | CKAN / CKBN | A / B | drains | 1.830 | 1 | 0.700 | ok |
+| hvdcb_x2 | CKA / CKB | A / B | drains | 5.260 | 2 | 5.260 | ok |
+| hvdcb_x2 | CKAN / CKBN | A / B | drains | 2.020 | 2 | 2.020 | ok |
+| hvdcb_x2 | CKA / CKBN | A / B | drains | 3.640 | 2 | 3.640 | ok |
+| hvdcb_x2 | CKAN / CKB | A / B | drains | 3.640 | 2 | 3.640 | ok |
 | hvseila_imp | X1 / X2 | A / B | drains | 2.275 | 2 | 0.180 | ok |
 | hvseila_imp | Y / Z | A / B | drains | 3.587 | 2 | 0.190 | ok |
 | hvseila_imp | X1 / Z | A / B | drains | 5.292 | 2 | 0.235 | ok |
@@ -182,18 +184,18 @@ Corners (tech/corners.tsv): tt (mos_tt, 3.3 V, 27 C), ss (mos_ss, 3.0 V, 125 C),
 | hvcel2_x1 | ss | B -> Y | 176.7 / 216.3 | 197 ps | A 10 fF, B 8.71 fF | 36.2 pW | 4/6 | 91.8 fJ |
 | hvcel2_x1 | ff | A -> Y | 86.1 / 77.3 | 81.7 ps | A 11 fF, B 9.4 fF | 3.71 pW | 2/6 | 118 fJ |
 | hvcel2_x1 | ff | B -> Y | 90.2 / 114.3 | 102 ps | A 11 fF, B 9.4 fF | 3.71 pW | 2/6 | 136 fJ |
-| hvdcb_x2 | tt | CLK -> CKA | 200.0 / 195.4 | 198 ps | CLK 25.3 fF | 6.35 pW | 2/2 | 502 fJ |
-| hvdcb_x2 | tt | CLK -> CKAN | 96.5 / 112.9 | 105 ps | CLK 25.3 fF | 6.35 pW | 2/2 | 502 fJ |
-| hvdcb_x2 | tt | CLK -> CKB | 198.2 / 191.5 | 195 ps | CLK 25.3 fF | 6.35 pW | 2/2 | 502 fJ |
-| hvdcb_x2 | tt | CLK -> CKBN | 97.7 / 114.7 | 106 ps | CLK 25.3 fF | 6.35 pW | 2/2 | 502 fJ |
-| hvdcb_x2 | ss | CLK -> CKA | 284.2 / 284.7 | 284 ps | CLK 24.4 fF | 412 pW | 2/2 | 418 fJ |
-| hvdcb_x2 | ss | CLK -> CKAN | 135.3 / 153.8 | 145 ps | CLK 24.4 fF | 412 pW | 2/2 | 418 fJ |
-| hvdcb_x2 | ss | CLK -> CKB | 280.8 / 279.4 | 280 ps | CLK 24.4 fF | 412 pW | 2/2 | 418 fJ |
-| hvdcb_x2 | ss | CLK -> CKBN | 137.2 / 156.4 | 147 ps | CLK 24.4 fF | 412 pW | 2/2 | 418 fJ |
-| hvdcb_x2 | ff | CLK -> CKA | 152.5 / 147.1 | 150 ps | CLK 26.6 fF | 44.4 pW | 2/2 | 619 fJ |
-| hvdcb_x2 | ff | CLK -> CKAN | 75.3 / 90.6 | 83 ps | CLK 26.6 fF | 44.4 pW | 2/2 | 619 fJ |
-| hvdcb_x2 | ff | CLK -> CKB | 151.7 / 144.0 | 148 ps | CLK 26.6 fF | 44.4 pW | 2/2 | 619 fJ |
-| hvdcb_x2 | ff | CLK -> CKBN | 76.2 / 92.1 | 84.1 ps | CLK 26.6 fF | 44.4 pW | 2/2 | 619 fJ |
+| hvdcb_x2 | tt | CLK -> CKA | 191.6 / 187.1 | 189 ps | CLK 24.3 fF | 6.35 pW | 2/2 | 481 fJ |
+| hvdcb_x2 | tt | CLK -> CKAN | 95.2 / 110.3 | 103 ps | CLK 24.3 fF | 6.35 pW | 2/2 | 481 fJ |
+| hvdcb_x2 | tt | CLK -> CKB | 191.6 / 187.1 | 189 ps | CLK 24.3 fF | 6.35 pW | 2/2 | 481 fJ |
+| hvdcb_x2 | tt | CLK -> CKBN | 95.2 / 110.3 | 103 ps | CLK 24.3 fF | 6.35 pW | 2/2 | 481 fJ |
+| hvdcb_x2 | ss | CLK -> CKA | 271.7 / 271.3 | 272 ps | CLK 23.3 fF | 412 pW | 2/2 | 398 fJ |
+| hvdcb_x2 | ss | CLK -> CKAN | 131.8 / 150.6 | 141 ps | CLK 23.3 fF | 412 pW | 2/2 | 398 fJ |
+| hvdcb_x2 | ss | CLK -> CKB | 271.7 / 271.3 | 272 ps | CLK 23.3 fF | 412 pW | 2/2 | 398 fJ |
+| hvdcb_x2 | ss | CLK -> CKBN | 131.8 / 150.6 | 141 ps | CLK 23.3 fF | 412 pW | 2/2 | 398 fJ |
+| hvdcb_x2 | ff | CLK -> CKA | 146.6 / 140.5 | 144 ps | CLK 25.3 fF | 44.4 pW | 2/2 | 592 fJ |
+| hvdcb_x2 | ff | CLK -> CKAN | 73.9 / 88.6 | 81.3 ps | CLK 25.3 fF | 44.4 pW | 2/2 | 592 fJ |
+| hvdcb_x2 | ff | CLK -> CKB | 146.6 / 140.5 | 144 ps | CLK 25.3 fF | 44.4 pW | 2/2 | 592 fJ |
+| hvdcb_x2 | ff | CLK -> CKBN | 73.9 / 88.6 | 81.3 ps | CLK 25.3 fF | 44.4 pW | 2/2 | 592 fJ |
 | hvdff_tg | tt | CLK -> Q | 408.6 / 414.0 | 411 ps | CLK 11.3 fF, D 12.7 fF | 11.9 pW | 10/10 | 582 fJ |
 | hvdff_tg | ss | CLK -> Q | 592.4 / 612.8 | 603 ps | CLK 10.9 fF, D 12.4 fF | 785 pW | 10/10 | 461 fJ |
 | hvdff_tg | ff | CLK -> Q | 305.8 / 304.2 | 305 ps | CLK 11.9 fF, D 13.1 fF | 92.3 pW | 10/10 | 735 fJ |
