@@ -19,10 +19,10 @@ CORNERS := $(shell awk '!/^\#/ && NF {print $$1}' tech/corners.tsv)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
-	arc leakage sta specify model block seu seu-check pairs topology
+.PHONY: all setup gen slice slice-report slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
+	arc leakage sta specify model block seu seu-check pairs topology slice-check
 
-all: gen $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
+all: gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
 
 # ---------------------------------------------------------------- set-up and build
 $(B)/setup.ok: scripts/setup.sh
@@ -42,6 +42,38 @@ $(B)/gds/cells.tsv: $(GEN) $(CELL_SRC)
 	@$(GEN) --out $(B) | tee $(B)/tuffgen.log
 
 gen: $(B)/gds/cells.tsv
+
+# Slices (issue 11): every slice of slices/slices.list tiled and routed by the generator
+# (src/tile, src/route): $(B)/slice/<slice>.gds, the two slices abutted <slice>_abut.gds,
+# its figures <slice>.tsv; <slice>_nopair.gds is the planted fault (routed without the
+# pair constraint) that the pair check must catch. Their checks: "Slices" below.
+SLICES := $(shell awk '!/^\#/ && NF {print $$1}' slices/slices.list)
+SLICE_INPUTS := $(shell find slices -type f)
+$(B)/slice/%.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
+	@mkdir -p $(@D)
+	@$(GEN) --out $(B) --slice $* > $(B)/slice/$*.gen.txt || { cat $(B)/slice/$*.gen.txt; exit 1; }
+	@grep -E "^(tiler|router):" $(B)/slice/$*.gen.txt
+$(B)/slice/%_abut.gds: $(B)/slice/%.gds ;
+$(B)/slice/%.tsv: $(B)/slice/%.gds ;
+$(B)/slice/%_nopair.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
+	@mkdir -p $(@D)
+	@$(GEN) --out $(B) --slice $* --no-pair-constraint > $(B)/slice/$*.nopair.txt || { cat $(B)/slice/$*.nopair.txt; exit 1; }
+	@grep -E "^router:" $(B)/slice/$*.nopair.txt
+$(B)/slice/%.png: $(B)/slice/%.gds bench/char/pictures.py
+	@$(PY) bench/char/pictures.py --gds $< --out-dir $(B)/slice --px 25
+slice: gen $(SLICES:%=$(B)/slice/%.gds) $(SLICES:%=$(B)/slice/%_nopair.gds) $(SLICES:%=$(B)/slice/%.png)
+# The slice report (checks/slice_report.py): build/slice/slice.md, written by make check;
+# slice-report installs it as reports/slice.md (committed). slice-bench: the router's time
+# as a benchmark (the generator run SLICE_BENCH_RUNS times per slice, its own clock), which
+# the report quotes when present.
+SLICE_BENCH_RUNS := 7
+slice-report:
+	@$(PY) checks/slice_report.py --out reports/slice.md
+slice-bench: slice
+	@for s in $(SLICES); do rm -f $(B)/slice/$$s.bench.tsv; \
+	  for i in $$(seq $(SLICE_BENCH_RUNS)); do $(GEN) --out $(B)/slice-bench --slice $$s | \
+	    awk '/^router:/ { for (i = 1; i <= NF; i++) if ($$i == "ms") print $$(i - 1) }' >> $(B)/slice/$$s.bench.tsv; done; \
+	  echo "slice-bench $$s: route ms $$(sort -n $(B)/slice/$$s.bench.tsv | tr '\n' ' ')"; done
 
 # Views: written into build/views by the build; `make views` installs them into lib/, the
 # committed copies (make check proves lib/ equals a fresh build). The LEF comes from the
@@ -287,6 +319,66 @@ lvs: $(LVS_OK)
 xor: $(B)/check/xor.ok
 pairs: $(B)/check/pairs.ok
 
+# ---------------------------------------------------------------- Slices (issue 11)
+# A slice (slices/slices.list: name, folder) is a configuration-register block for one IO pad
+# built from our cells; the generator's `make slice` writes $(B)/slice/<slice>.gds, the two
+# slices abutted <slice>_abut.gds and the planted fault <slice>_nopair.gds (routed without
+# the pair constraint). Each check leaves its verdict line in build/check/slice/<kind>/<name>.txt
+# and, when it passed, a .ok stamp (its log beside it, printed on failure); every check has its
+# own run folder under build/slice/<slice>/, so make -j is safe.
+#   drc    the kit's full deck (checks/drc.py) on the slice and on the abutted pair
+#   lvs    the kit's KLayout LVS against the slice's structural netlist at device level, and
+#          the same against a damaged copy, which must mismatch (checks/slice_lvs.py --self-test)
+#   pex    Magic extraction with R and C, netgen against the structural netlist (bench/slice_sim.py)
+#   sim    the shift test on the extraction, one stamp per corner; faults: the bench fails on a
+#          damaged netlist and passes on the original (tests/slice/test_faults.py)
+#   pairs  the slice-net pairs measured on the GDS, with its self-test: the synthetic cases of
+#          tests/cases/slice_pairs/, the _nopair slice and a pair list one grid step too tight
+#          must fail (checks/pair_spacing.py --slice); figures into build/slice/<slice>/pairs.tsv
+#   xor    the slice against every kit cell (checks/xor_kit.py)
+SLICE_CORNERS := tt ss
+SLICE_SRC := $(SLICE_INPUTS) checks/slices.py checks/kit.py checks/cdl.py $(CELL_SRC)
+SLICE_LOG = @mkdir -p $(@D); { $(1) ; } > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }; \
+	tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt); touch $@
+
+SLICE_OK := $(foreach s,$(SLICES),$(B)/check/slice/drc/$(s).ok $(B)/check/slice/drc/$(s)_abut.ok \
+	$(B)/check/slice/lvs/$(s).ok $(B)/check/slice/pex/$(s).ok \
+	$(SLICE_CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok) $(B)/check/slice/faults/$(s).ok \
+	$(B)/check/slice/pairs/$(s).ok $(B)/check/slice/xor/$(s).ok)
+
+$(B)/check/slice/drc/%_abut.ok: $(B)/slice/%_abut.gds checks/drc.py
+	$(call SLICE_LOG,$(PY) checks/drc.py $< --topcell $*_abut --run-dir $(B)/slice/$*/drc_abut)
+
+$(B)/check/slice/drc/%.ok: $(B)/slice/%.gds checks/drc.py
+	$(call SLICE_LOG,$(PY) checks/drc.py $< --topcell $* --run-dir $(B)/slice/$*/drc)
+
+$(B)/check/slice/lvs/%.ok: $(B)/slice/%.gds checks/slice_lvs.py checks/lvs.py $(SLICE_SRC)
+	$(call SLICE_LOG,$(PY) checks/slice_lvs.py $* --self-test --run-dir $(B)/slice/$*/lvs)
+
+$(B)/check/slice/pex/%.ok: $(B)/slice/%.gds bench/slice_sim.py checks/pex.py checks/magic_extract.tcl $(SLICE_SRC)
+	$(call SLICE_LOG,$(PY) bench/slice_sim.py $* --extract-only)
+
+# one stamp per slice and corner: $(B)/check/slice/sim/<slice>_<corner>.ok
+define SLICE_SIM_RULE
+$(B)/check/slice/sim/$(1)_$(2).ok: $(B)/check/slice/pex/$(1).ok bench/slice_sim.py bench/func.py bench/spice.py \
+		tests/cases/slice/shift.pattern tech/corners.tsv
+	$$(call SLICE_LOG,$(PY) bench/slice_sim.py $(1) --no-extract --corner $(2))
+endef
+$(foreach s,$(SLICES),$(foreach c,$(SLICE_CORNERS),$(eval $(call SLICE_SIM_RULE,$(s),$(c)))))
+
+$(B)/check/slice/faults/%.ok: tests/slice/test_faults.py bench/slice_sim.py bench/func.py $(wildcard tests/cases/slice/*) $(SLICE_SRC)
+	$(call SLICE_LOG,$(PY) tests/slice/test_faults.py $* --jobs 1)
+
+$(B)/check/slice/pairs/%.ok: $(B)/slice/%.gds $(B)/slice/%_nopair.gds checks/pair_spacing.py tests/slice/draw_pairs.py \
+		$(wildcard tests/cases/slice_pairs/*) $(SLICE_SRC)
+	$(call SLICE_LOG,$(PY) checks/pair_spacing.py --slice $* --self-test --tsv $(B)/slice/$*/pairs.tsv)
+
+$(B)/check/slice/xor/%.ok: $(B)/slice/%.gds checks/xor_kit.py
+	$(call SLICE_LOG,$(PY) checks/xor_kit.py $< --all-cells --self-test)
+
+slice-check: $(SLICE_OK)
+# ---------------------------------------------------------------- end of Slices (issue 11)
+
 # The test block (issue 6, flow/): every shipped cell placed and routed by
 # OpenROAD-flow-scripts with our LEF, Liberty and GDS, signed off with the kit's DRC and LVS,
 # STA at every corner; writes reports/block.md (see flow/Makefile). About 3 min alone on 2
@@ -304,12 +396,12 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor pairs lefpins fresh damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check
+check-all: unit drc lvs xor pairs lefpins fresh damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
 
 check: setup
 	@$(MAKE) --no-print-directory gen
 	@$(MAKE) --no-print-directory -k -j$(NPROC) --output-sync=line check-all; rc=$$?; \
-	  $(PY) checks/report.py; \
+	  $(PY) checks/report.py; $(PY) checks/slice_report.py; \
 	  if [ $$rc -ne 0 ]; then echo "make check: FAILED"; exit $$rc; fi; echo "make check: all passed"
 
 clean:

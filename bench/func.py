@@ -213,9 +213,10 @@ def hold_tail(kind, ins, vars_, seq):
     return tail
 
 
-def run_model(cell, inputs, outputs, vecs, work):
-    """Iverilog on the cell's own model with the same vectors; [{out: '0'|'1'|'z'|'x'}]."""
-    model = kit.family_file(kit.cell_entry(cell), ".v")
+def run_model(cell, inputs, outputs, vecs, work, model=None):
+    """Iverilog on the cell's own model (or `model`, a file holding module `cell`) with the
+    same vectors; [{out: '0'|'1'|'z'|'x'}]."""
+    model = model or kit.family_file(kit.cell_entry(cell), ".v")
     tb = os.path.join(work, f"tb_{cell}.v")
     lines = ["`timescale 1ns/1ps", "module tb;"]
     lines += [f"  reg {p};" for p in inputs] + [f"  wire {o};" for o in outputs]

@@ -10,6 +10,11 @@
 #             parameters, every wire resistance and capacitance: cthresh 0, rthresh 0)
 #   PEX_PORTS the cell's pin names (its schematic's); its other labels (storage nodes)
 #             only name their nets
+#   PEX_SUBLABELS (optional) "keep" (default) or "drop": with "drop" the labels of the
+#             subcells (prefixed by flattening) are erased, and only the top cell's own
+#             labels name nets. A slice (checks/slices.py) holds several cells whose
+#             internal labels share names (S1, CKA ...): kept without their prefix they
+#             would give unconnected nets one name, which Magic merges.
 #
 # The context is flattened first (Magic's R extraction is only reliable flat). Flattening
 # prefixes every label with its instance ("hvinv_x1_0.A"); the labels are re-written
@@ -28,6 +33,12 @@ set dut $env(PEX_DUT)
 set dir $env(PEX_DIR)
 set mode $env(PEX_MODE)
 set pins $env(PEX_PORTS)
+set sublabels keep
+if {[info exists env(PEX_SUBLABELS)]} { set sublabels $env(PEX_SUBLABELS) }
+if {$sublabels ne "keep" && $sublabels ne "drop"} {
+    puts "PEX-ERROR: PEX_SUBLABELS is '$sublabels', want keep or drop"
+    quit -noprompt
+}
 set flat ${top}_flat
 
 gds read $gds
@@ -59,6 +70,7 @@ set ports {}
 foreach r $recs {
     lassign $r name layer b
     if {[regexp {^([^./]+)[./](.+)$} $name -> inst pin]} {
+        if {$sublabels eq "drop"} { continue }
         set isdut [expr {$inst eq $dut}]
     } else {
         set pin $name
@@ -67,9 +79,19 @@ foreach r $recs {
     box values {*}$b
     label $pin c $layer
     if {$isdut && [lsearch -exact $pins $pin] >= 0} {
-        incr nport
-        port make $nport
-        lappend ports $pin
+        if {$sublabels eq "drop"} {
+            # a slice's rail label spans the rail, over other nets' labels: name the label
+            # (one port per name; its other labels only name the net)
+            if {[lsearch -exact $ports $pin] < 0} {
+                incr nport
+                port $pin make $nport
+                lappend ports $pin
+            }
+        } else {
+            incr nport
+            port make $nport
+            lappend ports $pin
+        }
     }
 }
 puts "PEX-PORTS: $ports"

@@ -5,6 +5,7 @@ between the two nodes' drain diffusions, the half of the cell each lies in, and 
 distance between any two shapes of the two nets on one conducting layer.
 
     pair_spacing.py [CELL ...] [--gds FILE] [--pairs FILE] [--tsv FILE] [--self-test]
+    pair_spacing.py --slice SLICE [--gds FILE] [--pairs FILE] [--tsv FILE] [--self-test]
 
 With no CELL: every cell of cells/cells.list that has a non-empty pair list.
 The layout is build/gds/CELL.gds (the cell alone), read with klayout.db independently of the
@@ -32,6 +33,19 @@ The same rule is the generator's (src/cells/pairs.cpp).
 --tsv writes the figures (one row per pair) for reports/cells.md. --self-test first runs the
 cases of tests/cases/pairs/ (each damaged one must fail for its stated reason, each passing
 one pass; a case may damage the cell's recipe, judged on a layout generated from it).
+Slice mode (--slice): the pairs of slices/<folder>/pairs ("NET_A NET_B MIN_UM", slice nets)
+measured on the slice GDS (default build/slice/SLICE.gds, top cell SLICE; nothing else the
+generator writes is read). Each net is traced from the top cell's own labels (Metal1.text or
+Metal2.text, each on a shape of its own metal; the cells' labels name nothing) through
+diffusion, GatPoly, Cont, Metal1, Via1 and Metal2 of the whole hierarchy (flattened in memory).
+Judged: the least distance in the plane between ALL shapes of the two nets on all those
+layers, across layers (a Metal2 wire of one net against the diffusion of the other counts),
+with the layers and the place where it is reached. A pair fails below its minimum, or when a
+net has no top-level label or its labels sit on no shape. --self-test (slice mode): the
+synthetic cases of tests/cases/slice_pairs/ are measured exactly, build/slice/SLICE_nopair.gds
+(routed without the pair constraint) must fail, the true list must pass and, for each pair,
+a list with that pair's minimum at its measured distance plus one manufacturing grid step
+(MANUFACTURINGGRID of the kit's tech LEF) must fail on that pair (slice_self_test).
 Exit 0 pass, 1 a pair failed, 2 error. Progress: one line per pair, one verdict per cell.
 """
 import argparse
@@ -73,6 +87,31 @@ def pairs_file(cell):
     return os.path.join(os.path.dirname(kit.family_file(kit.cell_entry(cell), "")), "pairs")
 
 
+TRACED = ("diff", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
+CONNECT = (("diff", "Cont.drawing"), ("GatPoly.drawing", "Cont.drawing"), ("Cont.drawing", "Metal1.drawing"),
+           ("Metal1.drawing", "Via1.drawing"), ("Via1.drawing", "Metal2.drawing"))
+
+
+def trace_layers(ly, top, idx):
+    """A flat LayoutToNetlist of everything below `top` with the conducting layers connected
+    (diffusion = Activ minus GatPoly -- Cont -- GatPoly; Cont -- Metal1 -- Via1 -- Metal2),
+    not yet extracted. `idx`: kit layer name -> layer index (None: absent). Returns (l2n,
+    {TRACED name: Region})."""
+    import klayout.db as db
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    regs = {}
+    for n in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing"):
+        regs[n] = l2n.make_layer(idx[n], n) if idx.get(n) is not None else l2n.make_layer(n)
+    diff = regs["Activ.drawing"] - regs["GatPoly.drawing"]
+    l2n.register(diff, "diff")
+    layers = dict(regs, diff=diff)
+    for n in TRACED:
+        l2n.connect(layers[n])
+    for a, b in CONNECT:
+        l2n.connect(layers[a], layers[b])
+    return l2n, layers
+
+
 def net_shapes(gds, cell):
     """{net name: [{layer: Region}]} of the labelled nets, the cell's box (dbu), the dbu and
     the cell's whole diffusion (Activ minus GatPoly) and gates (GatPoly over Activ), merged."""
@@ -91,20 +130,8 @@ def net_shapes(gds, cell):
     missing = [n for n in ("Metal1.drawing", "Metal1.text", "prBoundary.drawing") if idx[n] is None]
     if missing:
         raise kit.CheckError(f"{gds}: cell {cell} has no {', '.join(missing)}")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
-    regs = {}
-    for n in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing"):
-        regs[n] = l2n.make_layer(idx[n], n) if idx[n] is not None else l2n.make_layer(n)
+    l2n, layers = trace_layers(ly, top, idx)
     text = l2n.make_text_layer(idx["Metal1.text"], "Metal1.text")
-    diff = regs["Activ.drawing"] - regs["GatPoly.drawing"]
-    l2n.register(diff, "diff")
-    conn = [("diff", "Cont.drawing"), ("GatPoly.drawing", "Cont.drawing"), ("Cont.drawing", "Metal1.drawing"),
-            ("Metal1.drawing", "Via1.drawing"), ("Via1.drawing", "Metal2.drawing")]
-    layers = dict(regs, diff=diff)
-    for n in ("diff", "GatPoly.drawing", "Metal1.drawing", "Metal2.drawing", "Cont.drawing", "Via1.drawing"):
-        l2n.connect(layers[n])
-    for a, b in conn:
-        l2n.connect(layers[a], layers[b])
     l2n.connect(layers["Metal1.drawing"], text)
     l2n.extract_netlist()
     activ = db.Region(top.begin_shapes_rec(idx["Activ.drawing"])) if idx["Activ.drawing"] is not None else db.Region()
@@ -438,6 +465,348 @@ def self_test():
     return caught == len(cases), len(cases)
 
 
+# ------------------------------------------------------------------ slice mode
+SLICE_CASES = os.path.join(kit.ROOT, "tests", "cases", "slice_pairs")
+LABELS = (("Metal1.text", "Metal1.drawing"), ("Metal2.text", "Metal2.drawing"))
+
+
+def top_labels(gds, top_name):
+    """Read a layout and trace it: (layout, l2n, {TRACED layer: Region}, [(text, label layer,
+    Point)] of the top cell's own labels on Metal1.text / Metal2.text, dbu)."""
+    import klayout.db as db
+    if not os.path.exists(gds):
+        raise kit.CheckError(f"layout missing: {gds}")
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(top_name)
+    if top is None:
+        raise kit.CheckError(f"{gds}: no cell {top_name}")
+    lay = kit.kit_layers()
+    names = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
+    idx = {n: ly.find_layer(*lay[n]) for n in names + tuple(t for t, _ in LABELS)}
+    labels = []
+    for tl, _ in LABELS:
+        if idx[tl] is None:
+            continue
+        for sh in top.shapes(idx[tl]).each():
+            if sh.is_text():
+                t = sh.text
+                labels.append((t.string, tl, db.Point(t.trans.disp.x, t.trans.disp.y)))
+    # The top cell's own labels are read above; the copy in memory is then flattened so that
+    # every net is one net of the top circuit, in top coordinates (the cells' labels are not
+    # traced: they name nothing here).
+    top.flatten(True)
+    l2n, layers = trace_layers(ly, top, idx)
+    l2n.extract_netlist()
+    return ly, l2n, layers, labels, ly.dbu
+
+
+def slice_net_shapes(l2n, layers, labels, want):
+    """{net name: (Region of all its shapes on every traced layer, merged in the plane,
+    {layer: Region}, note)} for each name of `want`, traced from the top-level labels of that
+    name (each label probes the net of the shape it sits on, on its own layer: Metal1.text on
+    Metal1, Metal2.text on Metal2). A name without a label is absent from the result; a
+    label on no shape gives an empty region and says so in the note."""
+    import klayout.db as db
+    out = {}
+    for name in want:
+        mine = [(tl, p) for t, tl, p in labels if t == name]
+        if not mine:
+            continue
+        per, notes, nets = {n: db.Region() for n in TRACED}, [], []
+        for tl, p in mine:
+            metal = dict(LABELS)[tl]
+            net = l2n.probe_net(layers[metal], p)
+            if net is None:
+                notes.append(f"label {name} at ({p.x / 1000:g}, {p.y / 1000:g}) on {tl} sits on no {metal} shape")
+                continue
+            if any(net.cluster_id == n.cluster_id for n in nets):
+                continue
+            nets.append(net)
+            for n in TRACED:
+                per[n] += l2n.shapes_of_net(net, layers[n], True)
+        if len(nets) > 1:
+            notes.append(f"{name}: {len(nets)} unconnected nets carry the label (all their shapes count)")
+        allr = db.Region()
+        for n in TRACED:
+            per[n].merge()
+            allr += per[n]
+        out[name] = (allr.merged(), per, "; ".join(notes))
+    return out
+
+
+def _poly_dist(pa, pb):
+    """(least distance (dbu) between two polygons, 0 when they touch or overlap; a point of pa
+    where it is reached)."""
+    import klayout.db as db
+    common = db.Region(pa) & db.Region(pb)
+    if not common.is_empty():
+        return 0.0, common.bbox().center()
+    # apart or touching: touching edges meet, and seg_dist gives them 0
+    best, where = None, None
+    for a in pa.each_edge():
+        for b in pb.each_edge():
+            d = seg_dist(a, b)
+            if best is None or d < best:
+                best, where = d, _near_point(a, b)
+    return best, where
+
+
+def _near_point(a, b):
+    """The point of edge a nearest to edge b (for the report)."""
+    import klayout.db as db
+    cands = [(_pt_seg(a.p1, b), a.p1), (_pt_seg(a.p2, b), a.p2)]
+    for p in (b.p1, b.p2):
+        x1, y1, x2, y2 = a.p1.x, a.p1.y, a.p2.x, a.p2.y
+        dx, dy = x2 - x1, y2 - y1
+        L = dx * dx + dy * dy
+        t = 0.0 if L == 0 else max(0.0, min(1.0, ((p.x - x1) * dx + (p.y - y1) * dy) / L))
+        q = db.Point(round(x1 + t * dx), round(y1 + t * dy))
+        cands.append((((p.x - x1 - t * dx) ** 2 + (p.y - y1 - t * dy) ** 2) ** 0.5, q))
+    return min(cands, key=lambda c: c[0])[1]
+
+
+def _box_gap(a, b):
+    dx = max(0, a.left - b.right, b.left - a.right)
+    dy = max(0, a.bottom - b.top, b.bottom - a.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def plane_dist(ra, rb, where=False):
+    """Least distance (dbu) between two regions in the plane, exact (the same edge-to-edge
+    measure as region_dist), polygon pairs visited in the order of their bounding-box gap
+    and left off once that gap exceeds the best distance found. None if one is empty. With
+    where: (distance, a point of ra where it is reached)."""
+    pa, pb = list(ra.each()), list(rb.each())
+    if not pa or not pb:
+        return (None, None) if where else None
+    cand = sorted((_box_gap(a.bbox(), b.bbox()), i, j) for i, a in enumerate(pa) for j, b in enumerate(pb))
+    best, at = None, None
+    for gap, i, j in cand:
+        if best is not None and gap > best:
+            break
+        d, p = _poly_dist(pa[i], pb[j])
+        if best is None or d < best:
+            best, at = d, p
+            if best == 0:
+                break
+    return (best, at) if where else best
+
+
+def measure_slice(gds, top, plist):
+    """[(a, b, min_um, dist_um, closest, problem)] for each pair (a, b, min_um, line) of plist."""
+    _, l2n, layers, labels, dbu = top_labels(gds, top)
+    want = sorted({n for a, b, _, _ in plist for n in (a, b)})
+    nets = slice_net_shapes(l2n, layers, labels, want)
+    rows = []
+    for a, b, mn, _ in plist:
+        problem, dist, closest = "", None, "-"
+        for n in (a, b):
+            if n not in nets:
+                problem = f"{a}/{b}: net {n} has no top-level label in {top}"
+            elif nets[n][0].is_empty():
+                problem = f"{a}/{b}: net {n} has no shapes ({nets[n][2] or 'its label is on no shape'})"
+            if problem:
+                break
+        if not problem:
+            d, at = plane_dist(nets[a][0], nets[b][0], where=True)
+            dist = d * dbu
+            # which layers come closest: every layer pair at the least distance
+            near = []
+            for la in TRACED:
+                for lb in TRACED:
+                    ra, rb = nets[a][1][la], nets[b][1][lb]
+                    if ra.is_empty() or rb.is_empty():
+                        continue
+                    x = plane_dist(ra, rb)
+                    if x is not None and abs(x - d) < 1e-6:
+                        near.append(f"{la.split('.')[0]}/{lb.split('.')[0]}")
+            closest = ",".join(near) + f" at ({at.x * dbu:.3f}, {at.y * dbu:.3f})"
+            if dist + 1e-9 < mn:
+                problem = f"{a}/{b} {dist:.3f} um apart ({closest}), below {mn:g}"
+        rows.append((a, b, mn, dist, closest, problem))
+    return rows, {n: v[2] for n, v in nets.items() if v[2]}
+
+
+def check_slice(name, gds=None, pairs=None, top=None, quiet=False):
+    """Returns (ok, rows, verdict line, per-pair text)."""
+    import slices
+    slices.slice_entry(name)
+    gds = gds or slices.gds(name)
+    pairs = pairs or slices.slice_file(name, "pairs")
+    return _judge(name, top or name, gds, pairs, quiet)
+
+
+def _judge(label, top, gds, pairs, quiet):
+    plist = read_pairs(pairs)
+    if not plist:
+        raise kit.CheckError(f"{pairs}: no pairs")
+    if any(mn is None for _, _, mn, _ in plist):
+        raise kit.CheckError(f"{pairs}: cross lines are for cells, not slices")
+    rows, notes = measure_slice(gds, top, plist)
+    text = []
+    for a, b, mn, dist, closest, problem in rows:
+        text.append(f"pair {label} {a}/{b}: all shapes {fmt(dist)} um apart in the plane (closest layers "
+                    f"{closest}), min {mn:g}: {problem or 'ok'}")
+        if not quiet:
+            print(text[-1], flush=True)
+    for n, note in notes.items():
+        text.append(f"note {label} {n}: {note}")
+        if not quiet:
+            print(text[-1], flush=True)
+    bad = [r for r in rows if r[5]]
+    if bad:
+        line = f"pairs {label}: FAIL: " + "; ".join(r[5] for r in bad)
+    else:
+        margin = min(r[3] - r[2] for r in rows)
+        line = f"pairs {label}: pass ({len(rows)} pairs, every shape of the two nets, least margin {margin:.3f} um)"
+    return not bad, rows, line, text
+
+
+def manufacturing_grid():
+    """MANUFACTURINGGRID (um) of the kit's tech LEF."""
+    path = kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    for n, line in enumerate(open(path), 1):
+        t = line.split("#", 1)[0].replace(";", " ").split()
+        if t and t[0] == "MANUFACTURINGGRID":
+            try:
+                return float(t[1])
+            except (IndexError, ValueError):
+                raise kit.CheckError(f"{path}:{n}: unreadable MANUFACTURINGGRID")
+    raise kit.CheckError(f"{path}: no MANUFACTURINGGRID")
+
+
+def read_slice_case(path):
+    """A synthetic case of tests/cases/slice_pairs/: (top, pair (a, b), exact distance um,
+    [(min_um, 'pass'|'fail', TEXT)]); its geometry is drawn by tests/slice/draw_pairs.py."""
+    top, pair, dist, checks = None, None, None, []
+    for n, line in enumerate(open(path), 1):
+        t = line.split("#", 1)[0].split()
+        if not t:
+            continue
+        try:
+            if t[0] == "top":
+                top = t[1]
+            elif t[0] == "pair":
+                pair = (t[1], t[2])
+            elif t[0] == "distance":
+                dist = None if t[1] == "-" else float(t[1])
+            elif t[0] == "check":
+                if t[2] not in ("pass", "fail"):
+                    raise ValueError
+                checks.append((float(t[1]), t[2], " ".join(t[3:])))
+            elif t[0] not in ("box", "label", "place"):
+                raise ValueError
+        except (IndexError, ValueError):
+            raise kit.CheckError(f"{path}:{n}: want: top NAME | pair A B | distance UM|- | "
+                                 f"check MIN pass|fail [TEXT] | box | label | place")
+    if not (top and pair and checks) or (dist is None and any(k == "pass" for _, k, _ in checks)):
+        raise kit.CheckError(f"{path}: a case wants top, pair, distance and at least one check")
+    return top, pair, dist, checks
+
+
+def slice_self_test(name, gds, pairs):
+    """The slice mode must be able to fail: (a) the slice routed without the pair constraint
+    (build/slice/<name>_nopair.gds) fails; (b) the true pair list passes and a copy with one
+    pair's minimum raised to its measured distance plus one manufacturing grid step (kit tech
+    LEF) fails (each pair in turn, written to build/slice/<name>/pairs/); (c) each synthetic
+    case of tests/cases/slice_pairs/ (drawn into build/slice/<name>/pairs/cases/ by
+    tests/slice/draw_pairs.py) measures its stated distance exactly and passes or fails each
+    of its minima as stated. Returns (ok, summary)."""
+    import slices
+    ok_all, parts = synthetic_cases(slices.run_dir(name, "pairs", "cases"))
+    parts = [parts]
+    # (a) the slice without the pair constraint
+    nopair = slices.gds(name, "_nopair")
+    ok, _, line, _ = check_slice(name, nopair, pairs, quiet=True)
+    caught = not ok
+    ok_all &= caught
+    print(f"self-test {name} _nopair: {'caught' if caught else 'MISSED'} ({line})", flush=True)
+    parts.append("_nopair " + ("caught" if caught else "MISSED"))
+    # (b) the true list passes; each pair raised by one grid step fails
+    grid = manufacturing_grid()
+    ok, rows, line, _ = check_slice(name, gds, pairs, quiet=True)
+    ok_all &= ok
+    print(f"self-test {name} true list: {'passed' if ok else 'FAILED'} ({line})", flush=True)
+    d = slices.run_dir(name, "pairs")
+    os.makedirs(d, exist_ok=True)
+    tight = 0
+    for i, (a, b, mn, dist, _, _) in enumerate(rows):
+        if dist is None:
+            continue
+        pf = os.path.join(d, f"tight_{a}_{b}.pairs")
+        with open(pf + ".tmp", "w") as f:
+            f.write(f"# {name}: the pair list with {a}/{b}'s minimum at its measured distance {dist:.3f} um "
+                    f"+ one manufacturing grid step ({grid:g} um)\n")
+            for j, (x, y, m, _, _, _) in enumerate(rows):
+                f.write(f"{x} {y} {round(dist + grid, 6) if j == i else m:g}\n")
+        os.replace(pf + ".tmp", pf)
+        _, rows_t, _, _ = check_slice(name, gds, pf, quiet=True)
+        why = rows_t[i][5]
+        hit = bool(why) and "below" in why
+        tight += hit
+        print(f"self-test {name} {a}/{b} min {dist + grid:.3f}: {'caught: ' + why if hit else 'MISSED'}", flush=True)
+    ok_all &= tight == len(rows)
+    parts.append(f"{tight}/{len(rows)} pairs raised by one grid step ({grid:g} um) caught")
+    return ok_all, ", ".join(parts)
+
+
+def synthetic_cases(out=None):
+    """Each case of tests/cases/slice_pairs/, drawn into `out` (default
+    build/tests/slice_pairs/) by tests/slice/draw_pairs.py: the stated distance measured
+    exactly, each minimum passed or failed as stated. Returns (ok, summary)."""
+    import glob
+    sys.path.insert(0, os.path.join(kit.ROOT, "tests", "slice"))
+    import draw_pairs
+    cases = sorted(glob.glob(os.path.join(SLICE_CASES, "*.case")))
+    if not cases:
+        raise kit.CheckError(f"no synthetic cases in {SLICE_CASES}")
+    out = out or os.path.join(kit.ROOT, "build", "tests", "slice_pairs")
+    os.makedirs(out, exist_ok=True)
+    good = 0
+    for path in cases:
+        top, (a, b), dist, checks = read_slice_case(path)
+        base = os.path.join(out, os.path.splitext(os.path.basename(path))[0])
+        draw_pairs.draw(path, base + ".gds")
+        fine = True
+        for k, (mn, want, text) in enumerate(checks):
+            pf = f"{base}.{k}.pairs"
+            with open(pf, "w") as f:
+                f.write(f"{a} {b} {mn:g}\n")
+            ok, rows, line, _ = _judge(os.path.basename(base), top, base + ".gds", pf, True)
+            got = rows[0][3]
+            exact = dist is None and got is None or (dist is not None and got is not None and abs(got - dist) < 1e-9)
+            hit = exact and (ok if want == "pass" else (not ok and text in line))
+            fine &= hit
+            print(f"self-test {os.path.basename(path)} min {mn:g}: {'as stated' if hit else 'WRONG'} "
+                  f"(measured {fmt(got)} um, stated {fmt(dist)}; want {want}{' ' + text if text else ''}: {line})",
+                  flush=True)
+        good += fine
+    return good == len(cases), f"{good}/{len(cases)} synthetic cases exact"
+
+
+def slice_main(a):
+    import slices
+    slices.slice_entry(a.slice)
+    gds = a.gds or slices.gds(a.slice)
+    pairs = a.pairs or slices.slice_file(a.slice, "pairs")
+    summary = ""
+    ok_self = True
+    if a.self_test:
+        ok_self, summary = slice_self_test(a.slice, gds, pairs)
+    ok, rows, line, _ = check_slice(a.slice, gds, pairs)
+    if a.tsv:
+        with open(a.tsv + ".tmp", "w") as f:
+            f.write("# slice\tnet_a\tnet_b\tmin_um\tdistance_um\tclosest_layers\tverdict\n")
+            for x, y, mn, dist, closest, problem in rows:
+                f.write(f"{a.slice}\t{x}\t{y}\t{mn:g}\t{fmt(dist)}\t{closest}\t{problem or 'ok'}\n")
+        os.replace(a.tsv + ".tmp", a.tsv)
+    if a.self_test:
+        line += f"; self-test {'pass' if ok_self else 'FAIL'} ({summary})"
+    print(line)
+    return ok and ok_self
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("cells", nargs="*")
@@ -445,7 +814,16 @@ def main():
     ap.add_argument("--pairs")
     ap.add_argument("--tsv")
     ap.add_argument("--self-test", action="store_true")
+    ap.add_argument("--slice")
     a = ap.parse_args()
+    if a.slice:
+        if a.cells:
+            ap.error("--slice takes no CELL")
+        try:
+            ok = slice_main(a)
+        except (kit.CheckError, OSError) as e:
+            kit.die(str(e))
+        sys.exit(0 if ok else 1)
     try:
         if (a.gds or a.pairs) and len(a.cells) != 1:
             raise kit.CheckError("--gds and --pairs take one cell")

@@ -45,17 +45,19 @@ def netgen_setup():
     return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
 
 
-def magic_extract(gds, top, dut, run_dir, mode, ports):
+def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep", timeout=600):
     """Run checks/magic_extract.tcl; return the path of the netlist it wrote. `ports`: the
-    schematic's pin names; other labels of the cell (its storage nodes) only name nets."""
+    schematic's pin names; other labels of the cell (its storage nodes) only name nets.
+    sublabels "drop": only the top cell's own labels name nets (a slice of several cells)."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     os.makedirs(run_dir, exist_ok=True)
     env = dict(os.environ, PEX_GDS=os.path.abspath(gds), PEX_TOP=top, PEX_DUT=dut,
-               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode, PEX_PORTS=" ".join(ports))
+               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode, PEX_PORTS=" ".join(ports),
+               PEX_SUBLABELS=sublabels)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), TCL]
     p = subprocess.run(cmd, cwd=run_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=600)
+                       text=True, timeout=timeout)
     with open(os.path.join(run_dir, f"magic_{top}_{mode}.log"), "w") as f:
         f.write(p.stdout)
     m = re.search(r"^PEX-ERROR: (.*)$", p.stdout, re.M)

@@ -66,7 +66,7 @@ def verdict(kind, name):
     path = os.path.join(B, "check", "slice", kind, name + ".txt")
     if not os.path.exists(path) or not os.path.getsize(path):
         return "not run"
-    return open(path).read().strip().splitlines()[-1]
+    return open(path).read().strip().splitlines()[-1].replace(kit.ROOT + os.sep, "")
 
 
 def lef_sizes():

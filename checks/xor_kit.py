@@ -3,10 +3,12 @@
 sg13g2_stdcell and sg13g2_io libraries, in all eight orientations, aligned on the bounding
 box: a pair with an empty XOR on all three layers is a copy, and fails the check.
 
-    xor_kit.py GDS... [--self-test]
+    xor_kit.py GDS... [--self-test] [--all-cells]
 
 --self-test also plants a renamed, mirrored copy of a kit cell and requires the check to
-catch it (a check that cannot fail proves nothing). Exit 0 distinct, 1 a copy found, 2 error.
+catch it (a check that cannot fail proves nothing). --all-cells checks every cell of each
+file, not only its top cell (a slice GDS: its cells and the structures the generator adds
+for it). Exit 0 distinct, 1 a copy found, 2 error.
 """
 import argparse
 import os
@@ -72,24 +74,28 @@ def kit_signatures(nums):
     return sigs
 
 
-def check_files(paths, sigs, nums):
+def check_files(paths, sigs, nums, all_cells=False):
+    """The top cell of each file (every cell of it with all_cells: a slice holds our cells and
+    the structures its generator adds) against every kit cell; returns the copies."""
     import klayout.db as db
     copies = []
     for p in paths:
         ly = db.Layout()
         ly.read(p)
         ids = layer_ids(ly, nums)
-        top = ly.top_cell()
-        ours = signature(ly, top, ids)
-        hits = [f"{lib}:{name}" for lib, name, s in sigs if equal(ours, s)]
-        print(f"xor {top.name}: {'COPY of ' + ', '.join(hits) if hits else f'distinct from all {len(sigs)} kit cells'}")
-        if hits:
-            copies.append(top.name)
+        for top in (list(ly.each_cell()) if all_cells else [ly.top_cell()]):
+            ours = signature(ly, top, ids)
+            hits = [f"{lib}:{name}" for lib, name, s in sigs if equal(ours, s)]
+            print(f"xor {top.name}: {'COPY of ' + ', '.join(hits) if hits else f'distinct from all {len(sigs)} kit cells'}")
+            if hits:
+                copies.append(top.name)
     return copies
 
 
-def self_test(sigs, nums, out_dir):
-    """Plant a mirrored, renamed copy of a kit cell; the check must call it a copy."""
+def self_test(sigs, nums, out_dir, all_cells=False):
+    """Plant a mirrored, renamed copy of a kit cell; the check must call it a copy. With
+    all_cells the copy is a subcell, placed in a top cell of its own (only the check of
+    every cell can see it)."""
     import klayout.db as db
     src = db.Layout()
     src.read(kit.kit_file(*KIT_LIBS[0]))
@@ -101,27 +107,40 @@ def self_test(sigs, nums, out_dir):
         si, di = src.find_layer(l, d), dst.layer(l, d)
         if si is not None:
             top.shapes(di).insert(db.Region(cell.begin_shapes_rec(si)).transformed(db.Trans(db.Trans.M90)))
+    name = "planted_copy"
+    if all_cells:
+        name = "planted_sub"
+        wrap = dst.create_cell("planted_top")
+        wrap.insert(db.CellInstArray(top.cell_index(), db.Trans(5000, 0)))
+        wrap.shapes(dst.layer(*nums[2])).insert(db.Box(0, 0, 400, 400))
     os.makedirs(out_dir, exist_ok=True)
-    path = os.path.join(out_dir, "planted_copy.gds")
+    path = os.path.join(out_dir, name + ".gds")
     dst.write(path)
-    return bool(check_files([path], sigs, nums))
+    return bool(check_files([path], sigs, nums, all_cells))
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("gds", nargs="*")
     ap.add_argument("--self-test", action="store_true")
+    ap.add_argument("--all-cells", action="store_true", help="every cell of each file, not only its top cell")
     a = ap.parse_args()
     try:
         layers = kit.kit_layers()
         nums = [layers[n] for n in LAYERS]
         sigs = kit_signatures(nums)
-        copies = check_files(a.gds, sigs, nums)
+        copies = check_files(a.gds, sigs, nums, a.all_cells)
+        caught = True
         if a.self_test:
-            caught = self_test(sigs, nums, os.path.join(kit.ROOT, "build", "xor"))
-            print(f"xor self-test: planted copy of sg13g2_inv_1 {'caught' if caught else 'MISSED'}")
-            if not caught:
-                sys.exit(1)
+            caught = self_test(sigs, nums, os.path.join(kit.ROOT, "build", "xor"), a.all_cells)
+            print(f"xor self-test: planted copy of sg13g2_inv_1{' as a subcell' if a.all_cells else ''} "
+                  f"{'caught' if caught else 'MISSED'}")
+        if a.all_cells:
+            print(f"xor: {'COPY: ' + ', '.join(copies) if copies else 'distinct'} (every cell of {len(a.gds)} file(s) "
+                  f"against all {len(sigs)} kit cells)"
+                  f"{'; self-test ' + ('caught' if caught else 'MISSED') + ' a planted subcell copy' if a.self_test else ''}")
+        if not caught:
+            sys.exit(1)
     except (kit.CheckError, OSError, KeyError) as e:
         kit.die(str(e))
     sys.exit(1 if copies else 0)

@@ -210,20 +210,26 @@ Rect place(const Rect& a, Coord x, Coord y0, Coord h, bool flip) {
   return {a.x0 + x, y0 + h - a.y1, a.x1 + x, y0 + h - a.y0};
 }
 
-// The edge strip: a fill cell's rails and wells narrowed to width w (its shapes' edges lie
-// on or outside its boundary; an edge inside it would not survive narrowing).
-cells::CellGeom narrow_fill(const cells::CellGeom& fill, Coord w, const std::string& name) {
+// A fill cell resized to width w: the edge strip (rails and wells narrowed to the part of
+// the pad width that is no whole site) and, with rails_only, a channel row's rails (a row of
+// no device needs no well: a well there would be tied to nothing). The fill's shapes have
+// their edges on or outside its boundary; an edge inside it would not survive resizing.
+cells::CellGeom resize_fill(const cells::CellGeom& fill, Coord w, const std::string& name, bool rails_only) {
   cells::CellGeom g = fill;
   g.name = name;
   g.width = w;
   g.labels.clear();
   g.pins.clear();
+  if (rails_only)
+    g.shapes.erase(std::remove_if(g.shapes.begin(), g.shapes.end(),
+                                  [](const Shape& s) { return s.layer != Layer::Metal1 && s.layer != Layer::PrBoundary; }),
+                   g.shapes.end());
   Coord d = fill.width - w;
   for (auto& s : g.shapes) {
     auto map = [&](Coord x) {
       if (x <= 0) return x;
       if (x >= fill.width) return x - d;
-      throw std::runtime_error("fill cell " + fill.name + " has a shape edge inside its boundary: it cannot be narrowed into the edge strip");
+      throw std::runtime_error("fill cell " + fill.name + " has a shape edge inside its boundary: it cannot be resized into " + name);
     };
     s.r.x0 = map(s.r.x0);
     s.r.x1 = map(s.r.x1);
@@ -380,10 +386,14 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   }
   if (x > E || *std::max_element(cursor.begin(), cursor.end()) > E)
     throw std::runtime_error(fp.file + ": the columns need more than the pad width of " + std::to_string(W / 1000.0) + " um");
-  for (int r = 0; r < fp.rows; ++r) fill_to(r, E);
+  for (int r : cell_rows) fill_to(r, E);
   if (s.strip > 0) {
-    s.edge = narrow_fill(*fills.back(), s.strip, s.name + "_edge");
-    for (int r = 0; r < fp.rows; ++r) s.placed.push_back({&s.edge, "", E, r, flipped(r)});
+    s.edge = resize_fill(*fills.back(), s.strip, s.name + "_edge", false);
+    for (int r : cell_rows) s.placed.push_back({&s.edge, "", E, r, flipped(r)});
+  }
+  if (!fp.channels.empty()) {
+    s.channel = resize_fill(*fills.back(), W, s.name + "_channel", true);
+    for (int r : fp.channels) s.placed.push_back({&s.channel, "", 0, r, flipped(r)});
   }
 
   // ---- fixed shapes, with slice net ids
@@ -622,6 +632,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
 std::vector<gds::Structure> slice_structures(const Slice& s, const tech::Kit& kit) {
   std::vector<gds::Structure> out;
   if (s.strip > 0) out.push_back(cells::to_structure(s.edge, kit));
+  if (!s.channel.name.empty()) out.push_back(cells::to_structure(s.channel, kit));
   gds::Structure top;
   top.name = s.name;
   for (const auto& p : s.placed) {

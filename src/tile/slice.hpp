@@ -18,11 +18,13 @@
 //   port NET bottom|top T  a Metal2 stub from the slice edge on Metal2 track T (from the left)
 //                          to the nearest channel track, where it lands on Metal1
 // The cell rows (those not in a channel) must be two adjacent rows: a double-height band.
-// Tap policy: an hvtap on every row at the left edge, again wherever the next column would
-// take the run from the last tap past the row's tap spacing, and in the trailing fill so
-// that the next slice's first tap (at the right edge) is within the spacing too. Every
-// other site is hvfill (widest first); the part of the pad width that is not a whole site
-// is an edge strip (the fill's rails and wells, narrowed) at the right edge.
+// Tap policy: an hvtap on every cell row at the left edge, again wherever the next column
+// would take the run from the last tap past the row's tap spacing, and in the trailing fill
+// so that the next slice's first tap (at the right edge) is within the spacing too. Every
+// other site of a cell row is hvfill (widest first); the part of the pad width that is not
+// a whole site is an edge strip (the fill's rails and wells, narrowed) at the right edge.
+// A channel row holds no device: it gets the fill's rails across the whole width and no
+// well (a well there would be tied to nothing).
 #pragma once
 #include <functional>
 #include <string>
@@ -100,6 +102,7 @@ struct Slice {
   std::vector<geom::Shape> pins;          // port pin shapes
   std::vector<geom::Label> labels;        // one per slice net on a shape of it
   cells::CellGeom edge;                   // the edge strip (rails and wells only)
+  cells::CellGeom channel;                // a channel row: its rails only
   route::Stats stats;
   double route_ms = 0;
   int routed_nets = 0;

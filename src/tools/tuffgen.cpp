@@ -179,7 +179,7 @@ int run(int argc, char** argv) {
     for (const auto& p : s.placed) used.insert(p.cell->name);
     std::vector<gds::Structure> ss;
     for (const auto& n : used)
-      if (n != s.edge.name) ss.push_back(cells::to_structure(cache.at(n), kit));
+      if (n != s.edge.name && n != s.channel.name) ss.push_back(cells::to_structure(cache.at(n), kit));
     for (auto& t : tile::slice_structures(s, kit)) ss.push_back(t);
     gds::Library one;
     one.structures = ss;

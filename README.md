@@ -15,8 +15,8 @@ On a fresh machine of this kind (IHP SG13G2 in `$PDK_ROOT`, default `/opt/pdk`):
 `make` installs what is missing (`scripts/setup.sh`: Python packages the benches import,
 checked against the kit and tools it needs, with a clear error naming what is absent),
 builds the generator, writes every cell's GDS, its DRC/LVS context and the abutment array,
-and the views (LEF, Liberty per corner, timed Verilog, datasheet with layout pictures) into
-`build/views/`.
+every slice of `slices/slices.list` tiled and routed (`build/slice/`), and the views (LEF,
+Liberty per corner, timed Verilog, datasheet with layout pictures) into `build/views/`.
 
 `make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
 --no_density`, full deck) in context and on the abutment array; the kit's KLayout LVS
@@ -26,8 +26,12 @@ in Icarus; the node-pair spacing of the hardened cells; XOR against every kit ce
 pins against the GDS; freshness of the committed views in `lib/`; one arc per cell
 re-simulated against the Liberty; the leakage benches on the DC netlist of an extraction
 (`tests/views/test_leakage.py`); OpenSTA on every Liberty; the timed Verilog in Icarus;
-the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); the SEU
-assertions (bench/seu) and the damage suite that proves each check can fail.
+the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); for every
+slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS against its
+hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
+model, the pair distances on its GDS (with the planted faults that must fail), the XOR
+against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
+suite that proves each check can fail.
 
 ## Other targets
 
@@ -37,6 +41,10 @@ assertions (bench/seu) and the damage suite that proves each check can fail.
 | `make datasheet` | the datasheet and its layout pictures (`build/views/datasheet/<cell>.png`, not committed; `make` draws them too) | seconds |
 | `make char` | characterise every shipped cell at every corner on its extracted netlist (`bench/char/README.md`); then `make views` | hours: the 17 single-height cells and hvdff_tg took 18.5 min on 2 cores; hvdff_rh1 + hvdff_rh2 alone took 71 min with 6 workers on a shared 8-core machine (their setup/hold searches dominate); hvnand2_x1 + hvnor2_x1 13 s, hvinv_x2 + hvbuf_x4 7 s and hvmux2_x1 26 s with 6 workers |
 | `make block` | the OpenROAD-flow-scripts test block (`flow/`), `reports/block.md` | about 5 min |
+| `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>_nopair.gds` (routed without the pair constraint: the planted fault), `<slice>.tsv` (figures), `<slice>.png` | seconds |
+| `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
+| `make slice-report` | `reports/slice.md` from the last `make check` (the report `make check` writes into `build/slice/slice.md`, with a plot of the pair nets) | seconds |
+| `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `reports/seu.md` with plots in `build/seu/plots` | see `reports/seu.md` |
 | `make damage` | the damage suite alone | |
 | `make drc` / `lvs` / `pex` / `sim` / `xor` / `pairs` / `seu-check` ... | one kind of check | |
@@ -54,16 +62,18 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 |---|---|
 | `cells/cells.list` | the cell list: every cell, its family folder, kind, rows, shipped or not |
 | `cells/<family>/` | hand-written schematic `<family>.spice` (the LVS reference), Verilog model `<family>.v`, layout recipe `<family>.recipe` |
+| `slices/slices.list` | the slice list; `slices/<slice>/`: hand-written structural netlist `<slice>.spice` (the LVS reference), Verilog model `<slice>.v`, pair list `pairs`, the tiler's `floorplan` (its language: `src/tile/slice.hpp`) |
 | `tech/row.cfg` | our row choices (height, rails, band split, tap spacing); rule values come from the kit |
 | `tech/corners.tsv` | the simulation corners every bench reads |
-| `src/` | C++17: `gds/` GDS writer, `tech/` kit readers and row template, `geom/` geometry (Boost.Polygon), `cells/` builder, connectivity check (Boost.Graph), assembly, `route/` in-cell router, `tools/tuffgen` |
+| `src/` | C++17: `gds/` GDS writer, `tech/` kit readers and row template, `geom/` geometry (Boost.Polygon), `cells/` builder, connectivity check (Boost.Graph), assembly, `route/` the negotiated A* router (in the cells and between them, with net pairs kept apart), `tile/` the slice tiler, `tools/tuffgen` |
 | `checks/` | DRC, LVS (with the CDL derived from our schematics), XOR against kit cells, report |
 | `bench/` | ngspice benches: `func.py` (functional, after extraction), `figures.py`, `table3.py`, `char/` (Liberty), `seu/` (upset proof), `topology/` |
 | `flow/` | the OpenROAD test block and its checks |
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
-| `reports/` | `row.md` (the row and why), `cells.md` (written by `make check`), `topology.md` (the hardened circuits), `seu.md`, `block.md` |
+| `reports/` | `row.md` (the row and why), `cells.md` (written by `make check`), `topology.md` (the hardened circuits), `seu.md`, `block.md`, `slice.md` (`make slice-report`) |
 | `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs |
 
+One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2 [--no-pair-constraint]`.
 One generator run: `build/cmake/tuffgen [--out build] [CELL ...]` writes `build/gds/<cell>.gds`,
 the cell in its DRC/LVS context `build/drc/<cell>.gds` (between hvtap cells), and with no
 cell named, `build/gds/abut_array.gds`. `tuffgen --row` prints the row template.

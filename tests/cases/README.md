@@ -23,3 +23,14 @@
   also run through the generator by `tests/unit/tuffgen_cli.sh`.
 - `big/`: a synthetic 66-device double-height cell (not a library cell) that
   `tests/unit/gen_budget.py` generates to measure how the generator and router scale.
+- `slice/shift.pattern`: the bits `bench/slice_sim.py` shifts into a slice through SI (16 bits:
+  0->1, 1->0, runs 00, 000, 11, 111). `slice/bad_pins.spice`: a structural netlist of
+  hvslice_cfg2 with a pin count wrong on line 9 (hvbuf_x2 given three nets); the slice bench
+  and LVS must refuse it with one line naming the file and line (`tests/slice/test_faults.py`).
+- `slice_pairs/*.case`: synthetic layouts for the slice mode of `checks/pair_spacing.py`
+  (drawn into build/slice/<slice>/pairs/cases/ by `tests/slice/draw_pairs.py`; not cells): two
+  labelled nets at a stated distance, measured exactly across layers and hierarchy (Metal1 vs
+  Metal2 in a subcell; diffusion vs GatPoly corner to corner through Cont, Metal1, Via1,
+  Metal2; a rotated subcell 1.995 um away, just past 2.0; a Metal1/Metal2 crossing, 0), each
+  with minima just met and one grid step past; and nets that must fail as missing (no label,
+  a label only inside a subcell, a label on no shape of its layer).
