@@ -336,6 +336,9 @@ pairs: $(B)/check/pairs.ok
 #          tests/cases/slice_pairs/, the _nopair slice and a pair list one grid step too tight
 #          must fail (checks/pair_spacing.py --slice); figures into build/slice/<slice>/pairs.tsv
 #   xor    the slice against every kit cell (checks/xor_kit.py)
+#   width  the slice's boundary as wide as the kit's IO pad cells (read from the kit's
+#          sg13g2_io LEF here, not by the generator), the abutted pair one pad width apart;
+#          pads one grid step wider or narrower must fail (checks/slice_width.py --self-test)
 SLICE_CORNERS := tt ss
 SLICE_SRC := $(SLICE_INPUTS) checks/slices.py checks/kit.py checks/cdl.py $(CELL_SRC)
 SLICE_LOG = @mkdir -p $(@D); { $(1) ; } > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }; \
@@ -344,7 +347,7 @@ SLICE_LOG = @mkdir -p $(@D); { $(1) ; } > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.l
 SLICE_OK := $(foreach s,$(SLICES),$(B)/check/slice/drc/$(s).ok $(B)/check/slice/drc/$(s)_abut.ok \
 	$(B)/check/slice/lvs/$(s).ok $(B)/check/slice/pex/$(s).ok \
 	$(SLICE_CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok) $(B)/check/slice/faults/$(s).ok \
-	$(B)/check/slice/pairs/$(s).ok $(B)/check/slice/xor/$(s).ok)
+	$(B)/check/slice/pairs/$(s).ok $(B)/check/slice/xor/$(s).ok $(B)/check/slice/width/$(s).ok)
 
 $(B)/check/slice/drc/%_abut.ok: $(B)/slice/%_abut.gds checks/drc.py
 	$(call SLICE_LOG,$(PY) checks/drc.py $< --topcell $*_abut --run-dir $(B)/slice/$*/drc_abut)
@@ -375,6 +378,9 @@ $(B)/check/slice/pairs/%.ok: $(B)/slice/%.gds $(B)/slice/%_nopair.gds checks/pai
 
 $(B)/check/slice/xor/%.ok: $(B)/slice/%.gds checks/xor_kit.py
 	$(call SLICE_LOG,$(PY) checks/xor_kit.py $< --all-cells --self-test)
+
+$(B)/check/slice/width/%.ok: $(B)/slice/%.gds $(B)/slice/%_abut.gds checks/slice_width.py
+	$(call SLICE_LOG,$(PY) checks/slice_width.py $* --self-test)
 
 slice-check: $(SLICE_OK)
 # ---------------------------------------------------------------- end of Slices (issue 11)

@@ -30,7 +30,8 @@ CHECKS = (("drc", "", "the kit's DRC (run_drc.py --no_density, full deck) on the
           ("sim", "_ss", "the shift test on the extraction, ss"),
           ("faults", "", "the shift test fails on damaged netlists"),
           ("pairs", "", "pair distances on the GDS; the planted faults fail"),
-          ("xor", "", "XOR against every kit cell"))
+          ("xor", "", "XOR against every kit cell"),
+          ("width", "", "the slice as wide as the kit's IO pads (their LEF), the abutted pair one pad apart"))
 COLOURS = ("#d62728", "#1f77b4", "#ff7f0e", "#17becf", "#2ca02c", "#9467bd")
 
 

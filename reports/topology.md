@@ -529,8 +529,10 @@ one of the two latches is transparent and only follows).
 Spacing: one figure, 2.0 um, for every pair including the clock pairs: charge from one strike
 spreads mostly by diffusion over about 1-2 um around the struck drain in bulk CMOS of this
 generation, and the thick-oxide junctions collect from deeper; 2.0 um is a design choice, not
-a measured figure. `cells/hvdcb_x2/pairs` (not mine) still says 1.0 um for the same clock
-pairs: the lead should align it.
+a measured figure. `cells/hvdcb_x2/pairs` now asks the same 2.0 um of the dual clock
+buffer's chains (its 13-site layout keeps every shape of chain A 2.02 um or more from every
+shape of chain B), and the slice keeps its routed clock nets as far apart
+(`slices/hvslice_cfg2/pairs`, `reports/slice.md`).
 
 ## 7. Open or doubtful
 * Schematic level only; no recipe exists for these cells in this work. The sizing leans on
