@@ -9,19 +9,21 @@ namespace cells {
 using geom::Layer;
 using geom::Rect;
 
+void add_boundaries(gds::Structure& s, const tech::Kit& kit, const std::string& kit_layer, const std::vector<Rect>& rs) {
+  tech::LayerNum ln = kit.layer(kit_layer);
+  for (const auto& poly : geom::merge(rs)) {
+    gds::Boundary b;
+    b.layer = ln.layer;
+    b.datatype = ln.datatype;
+    for (const auto& [x, y] : poly) b.pts.push_back({x, y});
+    s.boundaries.push_back(b);
+  }
+}
+
 gds::Structure to_structure(const CellGeom& c, const tech::Kit& kit) {
   gds::Structure s;
   s.name = c.name;
-  auto emit = [&](const std::string& kit_layer, const std::vector<Rect>& rs) {
-    tech::LayerNum ln = kit.layer(kit_layer);
-    for (const auto& poly : geom::merge(rs)) {
-      gds::Boundary b;
-      b.layer = ln.layer;
-      b.datatype = ln.datatype;
-      for (const auto& [x, y] : poly) b.pts.push_back({x, y});
-      s.boundaries.push_back(b);
-    }
-  };
+  auto emit = [&](const std::string& kit_layer, const std::vector<Rect>& rs) { add_boundaries(s, kit, kit_layer, rs); };
   for (int li = 0; li < static_cast<int>(Layer::Count); ++li) {
     Layer l = static_cast<Layer>(li);
     std::vector<Rect> rs;

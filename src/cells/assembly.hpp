@@ -11,6 +11,10 @@ namespace cells {
 
 gds::Structure to_structure(const CellGeom& c, const tech::Kit& kit);
 
+// Rectangles of one kit layer ("Metal1.drawing", "Metal1.pin" ...), merged into polygons, as
+// boundaries of structure s.
+void add_boundaries(gds::Structure& s, const tech::Kit& kit, const std::string& kit_layer, const std::vector<geom::Rect>& rs);
+
 // Top cell "<name>_ctx": the cell as it sits in a row, for DRC and LVS. A cell with
 // devices sits between hvtap cells on each of its rows (flipped rows alternate). A cell
 // without devices (tap, fill) sits between two `probe` cells (which have devices and

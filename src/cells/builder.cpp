@@ -514,17 +514,7 @@ class Builder {
     for (const auto& t : terms_)
       if (!t.on_rail) groups[t.net].push_back({t.r});
     // Rails of one net: a single group when only one rail carries it.
-    route::Params p;
-    p.m1_w = r_.m1_w;
-    p.m1_s = r_.m1_s;
-    p.m2_w = r_.m2_w;
-    p.m2_s = r_.m2_s;
-    p.via = r_.v1;
-    p.via_s = r_.v1_s;
-    p.via_m1_end = r_.v1_end;
-    p.via_m1_side = r_.v1_side;
-    p.via_m2_end = r_.m2_end;
-    p.via_m2_side = r_.m2_side;
+    route::Params p = route::kit_params(kit_);
     p.m1_region = {row_.metal_edge, -row_.rail_w / 2, g_.width - row_.metal_edge, g_.height + row_.rail_w / 2};
     Coord m2e = kit_.snap_up(r_.m2_s / 2);
     p.m2_region = {m2e, m2e, g_.width - m2e, g_.height - m2e};

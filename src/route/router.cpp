@@ -70,6 +70,21 @@ Router::Router(Params p, std::vector<Coord> xs, std::vector<Coord> ys) : p_(p), 
   ys_.erase(std::unique(ys_.begin(), ys_.end()), ys_.end());
 }
 
+Params kit_params(const tech::Kit& k) {
+  Params p;
+  p.m1_w = k.rule("M1_a");
+  p.m1_s = k.rule("M1_b");
+  p.m2_w = k.rule("Mn_a");
+  p.m2_s = k.rule("Mn_b");
+  p.via = k.rule("V1_a");
+  p.via_s = k.rule("V1_b");
+  p.via_m1_end = k.rule("V1_c1");
+  p.via_m1_side = k.rule("V1_c");
+  p.via_m2_end = k.lef_enclosure("Via1", true, true);
+  p.via_m2_side = k.lef_enclosure("Via1", true, false);
+  return p;
+}
+
 void Router::add_fixed(const Shape& s) { fixed_.push_back(s); }
 
 void Router::forbid_via(int net, const Rect& r) { via_blocks_.push_back({net, r}); }

@@ -50,6 +50,12 @@ struct Params {
   bool via_yx = false;  // also Via1 with its Metal1 pad turned along y (for vertical Metal1 pins)
 };
 
+// The widths, spaces and Via1 enclosures of Params from the kit's files: Metal1 M1.a/M1.b,
+// Metal2 Mn.a/Mn.b, Via1 V1.a/V1.b, Metal1 enclosure V1.c1 (end) and V1.c (side) from the
+// rule deck; Metal2's from the tech LEF's Via1 ENCLOSURE ABOVE. Regions and prices are the
+// caller's.
+Params kit_params(const tech::Kit& kit);
+
 struct Net {
   int id = -1;
   std::string name;

@@ -196,14 +196,6 @@ Coord pad_width(const tech::Kit& kit) {
 // ---------------------------------------------------------------- tiling and routing
 namespace {
 
-struct Rules {
-  Coord m1_w, m1_s, m2_w, m2_s, v1, v1_s, v1_end, v1_side, m2_end, m2_side;
-  explicit Rules(const tech::Kit& k)
-      : m1_w(k.rule("M1_a")), m1_s(k.rule("M1_b")), m2_w(k.rule("Mn_a")), m2_s(k.rule("Mn_b")), v1(k.rule("V1_a")),
-        v1_s(k.rule("V1_b")), v1_end(k.rule("V1_c1")), v1_side(k.rule("V1_c")), m2_end(k.lef_enclosure("Via1", true, true)),
-        m2_side(k.lef_enclosure("Via1", true, false)) {}
-};
-
 // A shape of a cell placed at x in row `r` (flipped rows mirrored about their centre line).
 Rect place(const Rect& a, Coord x, Coord y0, Coord h, bool flip) {
   if (!flip) return a.moved(x, y0);
@@ -247,7 +239,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   Floorplan fp = read_floorplan(dir + "floorplan");
   const std::string pairs_path = dir + "pairs";
   auto pairs = cells::read_pairs(pairs_path);
-  const Rules R(kit);
+  const route::Params R = route::kit_params(kit);
   Slice s;
   s.name = e.name;
   s.rows = fp.rows;
@@ -439,7 +431,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   }
   std::sort(tracks.begin(), tracks.end());
   const Coord m2x0 = row.site / 2;  // Metal2 tracks at the sites' centres
-  const Coord hv = R.v1 / 2;
+  const Coord hv = R.via / 2;
   for (const auto& p : fp.ports) {
     std::string where = fp.file + ":" + std::to_string(p.line) + ": port " + p.net + ": ";
     if (std::find(nl.ports.begin(), nl.ports.end(), p.net) == nl.ports.end())
@@ -462,11 +454,11 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
       if ((bottom && !fp.is_channel(0)) || (!bottom && !fp.is_channel(fp.rows - 1)))
         throw std::runtime_error(where + "the row at that edge is not a channel");
       Coord y = bottom ? tracks.front() : tracks.back();
-      Coord m2w = std::max(hv + R.m2_side, R.m2_w / 2);
-      Rect stub = bottom ? Rect{xc - R.m2_w / 2, 0, xc + R.m2_w / 2, y + hv + R.m2_end} : Rect{xc - R.m2_w / 2, y - hv - R.m2_end, xc + R.m2_w / 2, s.height};
+      Coord m2w = std::max(hv + R.via_m2_side, R.m2_w / 2);
+      Rect stub = bottom ? Rect{xc - R.m2_w / 2, 0, xc + R.m2_w / 2, y + hv + R.via_m2_end} : Rect{xc - R.m2_w / 2, y - hv - R.via_m2_end, xc + R.m2_w / 2, s.height};
       Rect via{xc - hv, y - hv, xc + hv, y + hv};
-      Rect pad{xc - hv - R.v1_end, y - hv - R.v1_side, xc + hv + R.v1_end, y + hv + R.v1_side};
-      Rect land{xc - m2w, y - hv - R.m2_end, xc + m2w, y + hv + R.m2_end};
+      Rect pad{xc - hv - R.via_m1_end, y - hv - R.via_m1_side, xc + hv + R.via_m1_end, y + hv + R.via_m1_side};
+      Rect land{xc - m2w, y - hv - R.via_m2_end, xc + m2w, y + hv + R.via_m2_end};
       s.wires.push_back({Layer::Via1, via, id});
       s.wires.push_back({Layer::Metal1, pad, id});
       s.wires.push_back({Layer::Metal2, land, id});
@@ -499,17 +491,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   }
 
   // ---- route
-  route::Params p;
-  p.m1_w = R.m1_w;
-  p.m1_s = R.m1_s;
-  p.m2_w = R.m2_w;
-  p.m2_s = R.m2_s;
-  p.via = R.v1;
-  p.via_s = R.v1_s;
-  p.via_m1_end = R.v1_end;
-  p.via_m1_side = R.v1_side;
-  p.via_m2_end = R.m2_end;
-  p.via_m2_side = R.m2_side;
+  route::Params p = R;
   // Routed metal keeps a whole space from the left and right edges (a neighbour's port stub
   // may touch its edge) and half a space from the top and bottom (rails are shared there).
   p.m1_region = {R.m1_s, -row.rail_w / 2, W - R.m1_s, s.height + row.rail_w / 2};
@@ -544,10 +526,10 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
       for (const auto& g : *gg)
         for (const auto& r : g) {
           bool m1 = gg == &gs;
-          const Coord pad = 2 * (hv + R.v1_end);  // the longer side of a Via1's Metal1 pad
+          const Coord pad = 2 * (hv + R.via_m1_end);  // the longer side of a Via1's Metal1 pad
           if (!crossed(track_x, r.x0, r.x1) || (m1 && r.w() < pad)) {
             xs.push_back(on_grid((r.x0 + r.x1) / 2));
-            for (Coord h : {hv + R.v1_end, hv + R.v1_side})
+            for (Coord h : {hv + R.via_m1_end, hv + R.via_m1_side})
               if (m1 && r.w() < 2 * h) {
                 xs.push_back(on_grid(r.x0 + h + up));
                 xs.push_back(on_grid(r.x1 - h));
@@ -555,7 +537,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
           }
           if (!crossed(track_y, r.y0, r.y1) || (m1 && r.h() < pad)) {
             ys.push_back(on_grid((r.y0 + r.y1) / 2));
-            for (Coord h : {hv + R.v1_end, hv + R.v1_side})
+            for (Coord h : {hv + R.via_m1_end, hv + R.via_m1_side})
               if (m1 && r.h() < 2 * h) {
                 ys.push_back(on_grid(r.y0 + h + up));
                 ys.push_back(on_grid(r.y1 - h));
@@ -642,17 +624,7 @@ std::vector<gds::Structure> slice_structures(const Slice& s, const tech::Kit& ki
     ref.at = {p.x, p.flip ? (p.row + 1) * (s.height / s.rows) : p.row * (s.height / s.rows)};
     top.refs.push_back(ref);
   }
-  auto emit = [&](const std::string& layer, const std::vector<Rect>& rs) {
-    if (rs.empty()) return;
-    tech::LayerNum ln = kit.layer(layer);
-    for (const auto& poly : geom::merge(rs)) {
-      gds::Boundary b;
-      b.layer = ln.layer;
-      b.datatype = ln.datatype;
-      for (const auto& [x, y] : poly) b.pts.push_back({x, y});
-      top.boundaries.push_back(b);
-    }
-  };
+  auto emit = [&](const std::string& layer, const std::vector<Rect>& rs) { cells::add_boundaries(top, kit, layer, rs); };
   for (Layer l : {Layer::Metal1, Layer::Via1, Layer::Metal2}) {
     std::vector<Rect> rs;
     for (const auto& w : s.wires)
