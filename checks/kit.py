@@ -74,6 +74,19 @@ def kit_layers():
     return out
 
 
+def read_layout(gds, top_name):
+    """(klayout.db.Layout, its cell top_name) of a GDS; errors name the file."""
+    import klayout.db as db
+    if not os.path.exists(gds):
+        raise CheckError(f"layout missing: {gds} (run make first)")
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(top_name)
+    if top is None:
+        raise CheckError(f"{gds}: no cell {top_name}")
+    return ly, top
+
+
 def read_corners(path=None):
     """Rows of tech/corners.tsv: name, section, vdd, temp."""
     path = path or os.path.join(ROOT, "tech", "corners.tsv")

@@ -116,13 +116,7 @@ def net_shapes(gds, cell):
     """{net name: [{layer: Region}]} of the labelled nets, the cell's box (dbu), the dbu and
     the cell's whole diffusion (Activ minus GatPoly) and gates (GatPoly over Activ), merged."""
     import klayout.db as db
-    if not os.path.exists(gds):
-        raise kit.CheckError(f"layout missing: {gds} (run make first)")
-    ly = db.Layout()
-    ly.read(gds)
-    top = ly.cell(cell)
-    if top is None:
-        raise kit.CheckError(f"{gds}: no cell {cell}")
+    ly, top = kit.read_layout(gds, cell)
     lay = kit.kit_layers()
     idx = {n: ly.find_layer(*lay[n]) for n in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
                                                "Metal1.text", "Via1.drawing", "Metal2.drawing", "prBoundary.drawing")}
@@ -474,13 +468,7 @@ def top_labels(gds, top_name):
     """Read a layout and trace it: (layout, l2n, {TRACED layer: Region}, [(text, label layer,
     Point)] of the top cell's own labels on Metal1.text / Metal2.text, dbu)."""
     import klayout.db as db
-    if not os.path.exists(gds):
-        raise kit.CheckError(f"layout missing: {gds}")
-    ly = db.Layout()
-    ly.read(gds)
-    top = ly.cell(top_name)
-    if top is None:
-        raise kit.CheckError(f"{gds}: no cell {top_name}")
+    ly, top = kit.read_layout(gds, top_name)
     lay = kit.kit_layers()
     names = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
     idx = {n: ly.find_layer(*lay[n]) for n in names + tuple(t for t, _ in LABELS)}

@@ -49,13 +49,7 @@ def layout_facts(gds, top):
     """(box of the top cell's own prBoundary in um as (x0, y0, x1, y1) or None, [x of each
     instance the top cell places, um])."""
     import klayout.db as db
-    if not os.path.exists(gds):
-        raise kit.CheckError(f"layout missing: {gds} (run make slice)")
-    ly = db.Layout()
-    ly.read(gds)
-    cell = ly.cell(top)
-    if cell is None:
-        raise kit.CheckError(f"{gds}: no cell {top}")
+    ly, cell = kit.read_layout(gds, top)
     li = ly.find_layer(*kit.kit_layers()["prBoundary.drawing"])
     box = db.Region(cell.shapes(li)).bbox() if li is not None else db.Box()  # its own, not its cells'
     own = None if box.empty() else (box.left * ly.dbu, box.bottom * ly.dbu, box.right * ly.dbu, box.top * ly.dbu)
