@@ -159,13 +159,13 @@ def floorplan_text(path, fig):
             ports.append(f"{t[1]} {t[2]} (track {t[3]})")
     cell_rows = [r for r in range(rows) if r not in chans]
     return [f"Tiler's choices (`{os.path.relpath(path, kit.ROOT)}`): {rows} rows; rows "
-            + ", ".join(map(str, chans)) + " are routing channels (fill only: their Metal1 tracks carry the "
-            "router's horizontal runs), rows " + ", ".join(map(str, cell_rows)) + " the cells' double-height "
+            + ", ".join(map(str, chans)) + " are routing channels (the rails only, no device and no well: "
+            "their Metal1 tracks carry the router's horizontal runs), rows " + ", ".join(map(str, cell_rows)) + " the cells' double-height "
             f"band. Columns left to right: {', '.join(cols)}, {gap} fill sites between two columns (room for "
             "the router's Metal2). Taps: an hvtap on every cell row at the left edge, again wherever the next "
             "column would take the run from the last tap past the row's tap spacing (`tech/row.cfg`), and in the "
             "trailing fill so that the next slice's first tap, at the right edge, is within the spacing too. "
-            "Fill: hvfill, widest first, in every site left; the part of the pad width that is no whole site "
+            "Fill: hvfill, widest first, in every site of the cell rows left; the part of the pad width that is no whole site "
             f"({float(fig.get('edge_strip_um', 0)):g} um) is an edge strip of the fill's rails and wells. "
             "Rails and wells reach both edges. Ports: " + ", ".join(ports) + ". The router uses Metal1, Via1 "
             "and Metal2 only (no layer above Metal2), every width, space, enclosure and pitch read from the "
@@ -218,6 +218,15 @@ def section(name, draw):
     else:
         lines.append("not measured")
     lines.append("")
+    nopair = slices.gds(name, "_nopair")
+    if os.path.exists(nopair):
+        import pair_spacing
+        rows, _ = pair_spacing.measure_slice(nopair, name, pair_spacing.read_pairs(slices.slice_file(name, "pairs")))
+        lines += ["The planted fault: the same slice routed without the pair constraint (`tuffgen --slice " + name
+                  + " --no-pair-constraint`), measured the same way (`python3 checks/pair_spacing.py --slice " + name
+                  + f" --gds build/slice/{name}_nopair.gds`): "
+                  + "; ".join(f"{a}/{b} {d:.3f} um ({'below' if d is not None and d + 1e-9 < mn else 'not below'} {mn:g})"
+                              for a, b, mn, d, _, _ in rows if d is not None) + ".", ""]
     png = os.path.join(B, "slice", name + "_pairs.png")
     if draw:
         plot(name, fig, png)
@@ -242,6 +251,9 @@ def main():
                 "command that made it.", ""]
         for e in slices.read_slice_list():
             text += section(e["name"], not a.no_plot)
+        ci = os.path.join(B, "ci-time.txt")
+        text += ["## CI budget", "", open(ci).read().strip() if os.path.exists(ci) else
+                 "`make check` on 2 cores: not measured (write the measured figure and its command into build/ci-time.txt).", ""]
     except (kit.CheckError, OSError) as ex:
         kit.die(str(ex))
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
