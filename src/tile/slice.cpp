@@ -392,7 +392,6 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
   std::vector<Shape> fixed;
   // Terminal groups per net: one per instance pin (all Metal1 of the cell's port net).
   std::map<int, std::vector<std::vector<Rect>>> groups, groups_m2;  // Metal1 and Metal2 of each group
-  std::map<int, std::vector<std::string>> group_what;
   for (const auto& p : s.placed) {
     const cells::CellGeom& g = *p.cell;
     const Instance* in = p.inst.empty() ? nullptr : nl.find(p.inst);
@@ -418,7 +417,6 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
     for (auto& [net, rs] : m1) {
       groups[net].push_back(rs);
       groups_m2[net].push_back(m2[net]);
-      group_what[net].push_back(p.inst);
     }
   }
 
@@ -470,7 +468,6 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
     s.labels.push_back({pin.layer, (pin.r.x0 + pin.r.x1) / 2, (pin.r.y0 + pin.r.y1) / 2, p.net});
     groups[id].push_back(term);
     groups_m2[id].push_back({});
-    group_what[id].push_back("port " + p.net);
   }
   for (const auto& w : s.wires) fixed.push_back(w);
 
@@ -483,7 +480,6 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
     int net = (flipped(r) == at_bottom) ? vdd : vss;
     groups[net].push_back({Rect{0, y - row.rail_w / 2, W, y + row.rail_w / 2}});
     groups_m2[net].push_back({});
-    group_what[net].push_back("rail at y " + std::to_string(y / 1000.0).substr(0, 6));
     if (b <= 1) {  // a pin and a label for each power net, on the two rails of row 0
       s.pins.push_back({Layer::Metal1, groups[net].back().front(), net});
       s.labels.push_back({Layer::Metal1, W / 2, y, s.nets[net]});
