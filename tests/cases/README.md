@@ -2,7 +2,8 @@
 
 - `fakekit/`: a tiny stand-in for the kit's three data files (rules JSON, layer
   properties, tech LEF) with values of our own, so unit tests of the kit readers do not
-  depend on (or retype) the real kit's numbers.
+  depend on (or retype) the real kit's numbers; and an IO LEF of our own
+  (`libs.ref/sg13g2_io/lef/sg13g2_io.lef`, 60 um pads) for the tiler's pad-width reader.
 - `bad_*.spice`, `bad_*.recipe`: malformed inputs that must give a clear `file:line` error.
 - `sta/tuffslice_sta.v`: a hand-written netlist for OpenSTA (`checks/sta.py`): clock
   buffer, flip-flops, a three-state bus; shipped cells only (checked).
