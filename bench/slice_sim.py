@@ -23,8 +23,9 @@ extraction; --schematic does so with slices/<folder>/<folder>.spice.
 
 Shift test, per corner (default tt and ss, from tech/corners.tsv): the bits of
 tests/cases/slice/shift.pattern (or --pattern), three steps per bit: SI takes the bit (CLK
-low), CLK rises, CLK falls; every step lasts bench/func.py's STEP (20 ns), so CLK's period
-is 3 STEP with a high phase of one STEP. Input edges, loads and thresholds are
+low), CLK rises, CLK falls; every step lasts STEP (10 ns: the slowest output settles in
+1.4 ns at ss, and every output is read 0.1 ns before the next step), so CLK's period is 3
+STEP with a high phase of one STEP. Input edges, loads and thresholds are
 bench/func.py's (100 ps 10-90 % edges from ideal sources, 10 fF on every output; a 1 reads
 >= 90 % VDD, a 0 <= 10 % VDD, 0.1 ns before the next step), its deck and its reading of the
 model (func.walk_deck, func.run_model, func.check_walk): an X of the model is accepted only
@@ -53,6 +54,7 @@ from spice import kit  # noqa: E402
 
 PATTERN = os.path.join(kit.ROOT, "tests", "cases", "slice", "shift.pattern")
 MIN_BITS = 8
+STEP = 10e-9
 INPUTS = ("SI", "CLK")
 OUTPUTS = ("Q0", "Q1", "SO")
 MAGIC_TIMEOUT = 3600
@@ -238,7 +240,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     bits = read_pattern(pattern)
     vecs = vectors(bits)
     exp = func.run_model(name, ins, outs, vecs, work, model=model)
-    step = func.STEP
+    step = STEP
     meas_text, keys = delay_meas(outs, exp, step, vdd)
     extra = meas_text + "\n.width out=256\n.print tran " + " ".join(f"v({s})" for s in list(INPUTS) + list(OUTPUTS))
     floating = floating_nodes(netlist, subckt)
