@@ -97,13 +97,6 @@ void Router::add_pair(int a, int b, Coord min) {
 
 void Router::name_nets(std::vector<std::string> names) { names_ = std::move(names); }
 
-Coord Router::pair_min(int a, int b) const {
-  Coord m = 0;
-  for (const auto& p : pairs_)
-    if ((p.a == a && p.b == b) || (p.a == b && p.b == a)) m = std::max(m, p.min);
-  return m;
-}
-
 Rect Router::wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const {
   Coord h = (l == Layer::Metal1 ? p_.m1_w : p_.m2_w) / 2;
   return {std::min(xa, xb) - h, std::min(ya, yb) - h, std::max(xa, xb) + h, std::max(ya, yb) + h};
@@ -544,11 +537,6 @@ std::string Router::blockers(int k, const std::vector<std::pair<int, int>>& term
   };
   auto look = [&](int e) {
     if (e < 0 || e >= E || !nshape_[e]) return;
-    if (std::getenv("TUFF_DEBUG_ROUTE")) {
-      int i = e / kDirs;
-      std::fprintf(stderr, "  element %d dir %d at (%lld, %lld) z %d: legal %d, %zu pair-forbidden\n", e, e % kDirs, (long long)nodex_[i],
-                   (long long)nodey_[i], i / (NX * NY), legal_[e], pforbid_[e].size());
-    }
     for (int s = 0; s < nshape_[e]; ++s) {
       const Shape& sh = eshape_[static_cast<size_t>(e) * kSlots + s];
       Coord sp = sh.layer == Layer::Via1 ? p_.via_s : sh.layer == Layer::Metal1 ? p_.m1_s : p_.m2_s;

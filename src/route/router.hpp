@@ -114,7 +114,6 @@ class Router {
   Rect wire(Layer l, Coord xa, Coord ya, Coord xb, Coord yb) const;
   const std::vector<int>& conflicts(int e);
   bool pair_near(int e, int j, Coord min) const;  // e within min of an element net j took
-  Coord pair_min(int a, int b) const;  // 0 when nets a, b (ids) are no pair
   std::string blockers(int k, const std::vector<std::pair<int, int>>& terms, int group) const;
   double cost(int e, int k, int fights) const;  // fights: conflicts of the path with itself
   // -1 when every group joined, else a terminal group that no path reached.
