@@ -393,7 +393,7 @@ def golden_run(sess, dut, corner, state, sources):
     for i, n in enumerate(allnames):
         a, b, c = r.get(f"a{i}"), r.get(f"b{i}"), r.get(f"c{i}")
         if None in (a, b, c) or "_fail" in r:
-            errs.append(f"{tag}: golden run failed (no value of {n}; see {sess.path[:-3]}.log)")
+            errs.append(f"{tag}: golden run failed (no value of {n}; see {os.path.relpath(sess.path[:-3] + '.log', kit.ROOT)})")
             return None, errs
         lv[n] = logic(a, vdd)
         want = None

@@ -81,7 +81,7 @@ BOOST_AUTO_TEST_CASE(gds_write_is_atomic) {
   s.name = "bad";
   s.boundaries.push_back({1, 0, {{0, 0}, {1, 1}}});  // two points: invalid
   lib.structures.push_back(s);
-  std::string path = "/tmp/tuff_unit_bad.gds";
+  std::string path = (std::filesystem::temp_directory_path() / "tuff_unit_bad.gds").string();
   std::remove(path.c_str());
   BOOST_CHECK_THROW(gds::write_file(lib, path), std::runtime_error);
   FILE* f = std::fopen(path.c_str(), "rb");

@@ -63,7 +63,7 @@ Picture: `build/flow/tuff_slice.png` (not committed).
   on VDD). A tap has no metal but its rails, so a stack there shorts nothing. For a chip
   team: connect our rails upward only over hvtap cells; a grid with stacks anywhere on the
   rails can short any double-height cell.
-- Fill: hvfill_1/2/4/8 only. Decaps as filler, measured: `make -C flow W=/tmp/blk_fillexp
+- Fill: hvfill_1/2/4/8 only. Decaps as filler, measured: `make -C flow W=<scratch>/blk_fillexp
   FILL_CELLS="hvdecap_16 hvdecap_8 hvfill_8 hvfill_4 hvfill_2 hvfill_1"` put 36 hvdecap_16
   and 27 hvdecap_8 into the routed block and `checks/drc.py` found 5 x M2.b: filler goes
   in after detailed routing, and our decaps hold Metal2 (LEF OBS) that the router never saw.
@@ -128,7 +128,7 @@ diffusion), so CKA (MN6/MP2) and CKAN (MN2/MP6) each have one straight shared ga
 follows through `like`. Cell checks: `make build/check/{drc,lvs,pex,sim}/hvseila_{imp,ref}.ok`
 clean / match / pass, `checks/pair_spacing.py hvseila_imp hvseila_ref` pass (least margin
 0.141 um, unchanged pairs), `build/check/drc/abut_array.ok` clean, unit 4/4.
-Trial (`make -C flow W=/tmp/pinv_nrev/flow TUFF_BUILD=/tmp/pinv_nrev/build
+Trial (`make -C flow W=<scratch>/pinv_nrev/flow TUFF_BUILD=<scratch>/pinv_nrev/build
 TUFF_VIEWS=<its LEF + lib/*.lib>`): `block: passed: cells ok, DRC clean, LVS match, timing met`.
 A `sites 17` variant of the old order, run the same way, also routed, DRC clean, LVS match. The
 DRC (M2.b, M2.d, a 0.01 um TGO.e sliver) and LVS mismatch seen in an earlier 17-site trial

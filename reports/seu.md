@@ -63,14 +63,14 @@ Over every case of the run (all struck nodes, hits, states, pulses, corners). `h
 
 ## Bench errors
 
-* hvdff_tg_clock tt d0c1: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
-* hvdff_tg_clock tt d1c1: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
-* hvdff_tg_clock tt d1c0: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
-* hvdff_tg_clock tt d0c0: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
-* hvdff_tg_clock ss d0c1: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
-* hvdff_tg_clock ss d1c1: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
-* hvdff_tg_clock ss d1c0: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
-* hvdff_tg_clock ss d0c0: golden run failed (no value of M1; see /work/main/build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
+* hvdff_tg_clock tt d0c1: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
+* hvdff_tg_clock tt d1c1: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
+* hvdff_tg_clock tt d1c0: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
+* hvdff_tg_clock tt d0c0: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/tt/golden/deck.log)
+* hvdff_tg_clock ss d0c1: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
+* hvdff_tg_clock ss d1c1: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
+* hvdff_tg_clock ss d1c0: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
+* hvdff_tg_clock ss d0c0: golden run failed (no value of M1; see build/seu/full/runs/hvdff_tg_clock/ss/golden/deck.log)
 
 ## Ceiling
 
