@@ -1,13 +1,14 @@
 # tuffslice: soft-error-hardened 3.3 V cells for IHP SG13G2.
 #
 #   make         set up what is missing, build the generator, generate every cell and view
-#   make check   every test (unit tests, the kit's DRC and LVS, XOR against the kit cells)
+#   make check   every test (unit tests, the kit's DRC and LVS, XOR against the kit cells);
+#                its reports go to build/reports/ (`make reports` copies them into reports/)
 #
-# Everything generated goes to build/ (never committed).
+# Everything generated goes to build/ (never committed). PDK_ROOT, PYTHON_EXE and FLOW_HOME
+# come from the environment (scripts/setup.sh names any that is missing).
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DEFAULT_GOAL := all
-PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 B := build
 NPROC := $(shell nproc)
@@ -19,19 +20,20 @@ CORNERS := $(shell awk '!/^\#/ && NF {print $$1}' tech/corners.tsv)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen slice slice-report slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
+.PHONY: all setup gen slice reports release ci-bench check-selftest slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
 	arc leakage sta specify model block seu seu-check pairs topology slice-check
 
-all: gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
+all: setup
+	@$(MAKE) --no-print-directory SETUP_RAN=1 gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
 
 # ---------------------------------------------------------------- set-up and build
-$(B)/setup.ok: scripts/setup.sh
-	@mkdir -p $(B)
-	@scripts/setup.sh
-	@touch $@
-setup: $(B)/setup.ok
+# Every run of make and make check: install what is missing, name what cannot be installed
+# (a kit or tool that went away since the last build too). No stamp: it is quick; the
+# sub-makes of `all` and `check` are told it ran (SETUP_RAN=1).
+setup:
+	@$(if $(SETUP_RAN),true,scripts/setup.sh)
 
-$(B)/cmake/Makefile: CMakeLists.txt | $(B)/setup.ok
+$(B)/cmake/Makefile: CMakeLists.txt | setup
 	@cmake -S . -B $(B)/cmake -Wno-dev -DCMAKE_BUILD_TYPE=Release >/dev/null
 
 $(GEN): $(B)/cmake/Makefile $(CXX_SRC)
@@ -62,13 +64,11 @@ $(B)/slice/%_nopair.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
 $(B)/slice/%.png: $(B)/slice/%.gds bench/char/pictures.py
 	@$(PY) bench/char/pictures.py --gds $< --out-dir $(B)/slice --px 25
 slice: gen $(SLICES:%=$(B)/slice/%.gds) $(SLICES:%=$(B)/slice/%_nopair.gds) $(SLICES:%=$(B)/slice/%.png)
-# The slice report (checks/slice_report.py): build/slice/slice.md, written by make check;
-# slice-report installs it as reports/slice.md (committed). slice-bench: the router's time
-# as a benchmark (the generator run SLICE_BENCH_RUNS times per slice, its own clock), which
-# the report quotes when present.
+# The slice report (checks/slice_report.py) is written by make check into build/reports/;
+# `make reports` copies it into reports/. slice-bench: the router's time as a benchmark (the
+# generator run SLICE_BENCH_RUNS times per slice, its own clock), which the report quotes
+# when present.
 SLICE_BENCH_RUNS := 7
-slice-report:
-	@$(PY) checks/slice_report.py --out reports/slice.md
 slice-bench: slice
 	@for s in $(SLICES); do rm -f $(B)/slice/$$s.bench.tsv; \
 	  for i in $$(seq $(SLICE_BENCH_RUNS)); do $(GEN) --out $(B)/slice-bench --slice $$s | \
@@ -256,7 +256,8 @@ model: $(B)/check/model.ok
 #               of a stalled ngspice run down engine.LADDER) and the assertions of
 #               bench/seu/check.py on the check plan (bench/seu/seu.py --plan check ->
 #               build/seu/check/results.json): baseline, ref, hold, fault1, fault2, clock
-#   make seu:   the full matrix (build/seu/full) and reports/seu.md with one plot per cell
+#   make seu:   the full matrix (build/seu/full) and build/reports/seu.md with one plot per cell
+#               (make reports copies it into reports/)
 #   make topology: the schematic-level topology runs of reports/topology.md on the same engine
 #               (bench/topology/Makefile: strike tables and their assertions, then misc.py)
 SEU_SRC := $(wildcard bench/seu/*.py) bench/spice.py
@@ -296,7 +297,7 @@ seu-check: $(SEU_OK)
 
 seu: $(SEU_PEX)
 	@$(PY) bench/seu/seu.py --plan full --jobs $(NPROC) --out $(B)/seu/full
-	@$(PY) bench/seu/report.py --results $(B)/seu/full/results.json --out reports/seu.md --plots $(B)/seu/plots
+	@$(PY) bench/seu/report.py --results $(B)/seu/full/results.json --out $(B)/reports/seu.md --plots $(B)/seu/plots
 
 topology: setup
 	@$(MAKE) --no-print-directory -C bench/topology all JOBS=$(NPROC)
@@ -399,16 +400,81 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt | tee $(@:.ok=.txt)
 	@touch $@
 
+# ---------------------------------------------------------------- make check, reports, release
+# Every check's stamp; check-all makes them all. make check runs it with -k, so every check
+# runs, and then checks/summary.py names each failed check, writes build/reports/ (check.md,
+# cells.md, slice.md; the block writes block.md) and prints the list of figures not yet met
+# (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
+CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
+	$(B)/check/fresh.ok $(B)/check/damage.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
+	$(B)/check/arc.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
+	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(B)/check/ci/notmet.ok $(B)/check/ci/failreport.ok
+check-all: $(CHECK_STAMPS)
+
+# $(1): the stamps to make, $(2): the folder of the make log and the reports, $(3): options of
+# checks/summary.py, $(4): goals made first, alone (the generator: a failure there is reported
+# the same way).
+RUN_CHECKS = mkdir -p $(2); rc=0; { { $(if $(4),$(MAKE) --no-print-directory SETUP_RAN=1 $(4) &&) \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) --output-sync=line SETUP_RAN=1 $(1); } 2>&1 | tee $(2)/make.log; } || rc=$$?; \
+	$(PY) checks/summary.py --status $$rc --make-log $(2)/make.log --out $(2) $(3) $(1)
+
+check: setup
+	@$(call RUN_CHECKS,$(CHECK_STAMPS),$(B)/reports,--reports,gen)
+
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor pairs lefpins fresh damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
+# The reports make check wrote into build/reports/, copied into reports/ (committed). seu.md
+# comes from make seu, ci.md from make ci-bench; each is copied when it is there.
+REPORTS := cells.md slice.md block.md seu.md ci.md
+reports:
+	@for r in $(REPORTS); do if [ -f $(B)/reports/$$r ]; then cp $(B)/reports/$$r reports/$$r.tmp && mv reports/$$r.tmp reports/$$r; \
+	  echo "reports: reports/$$r from $(B)/reports/$$r"; else echo "reports: no $(B)/reports/$$r (its target has not run)"; fi; done
 
-check: setup
-	@$(MAKE) --no-print-directory gen
-	@$(MAKE) --no-print-directory -k -j$(NPROC) --output-sync=line check-all; rc=$$?; \
-	  $(PY) checks/report.py; $(PY) checks/slice_report.py; \
-	  if [ $$rc -ne 0 ]; then echo "make check: FAILED"; exit $$rc; fi; echo "make check: all passed"
+# A release: refused while tech/not-met.tsv holds a row, while the work tree has changes, and
+# without a passing make check of this very commit; then the views, README and reports packed
+# into build/release/.
+NOT_MET ?= tech/not-met.tsv
+release:
+	@$(PY) checks/not_met.py release --list $(NOT_MET)
+	@[ -z "$$(git status --porcelain)" ] || { echo "release: refused: the work tree has changes (a release is cut from a commit)" >&2; exit 1; }
+	@grep -qxF "Commit $$(git rev-parse HEAD): all passed." $(B)/reports/check.md 2>/dev/null || \
+	  { echo "release: refused: no passing make check of commit $$(git rev-parse --short HEAD) in $(B)/reports/check.md" >&2; exit 1; }
+	@v=$$(git describe --always --tags); mkdir -p $(B)/release; \
+	  tar -czf $(B)/release/tuffslice-$$v.tar.gz.tmp README.md lib reports && mv $(B)/release/tuffslice-$$v.tar.gz.tmp $(B)/release/tuffslice-$$v.tar.gz; \
+	  echo "release: wrote $(B)/release/tuffslice-$$v.tar.gz"
+
+# The not-met list is well formed, and the release gate refuses a list with one row and lets
+# an empty one pass (tests/ci/test_not_met.sh, cases in tests/cases/not_met/).
+$(B)/check/ci/notmet.ok: tests/ci/test_not_met.sh checks/not_met.py tech/not-met.tsv $(wildcard tests/cases/not_met/*)
+	@mkdir -p $(@D)
+	@tests/ci/test_not_met.sh > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
+	@touch $@
+
+# make check reports a failing check: tests/ci/test_check_fails.sh runs the same RUN_CHECKS
+# on planted stamps (check-selftest, in SELFTEST): one fails, one passes, one depends on the
+# failing one and so does not run.
+SELFTEST ?= $(B)/selftest
+$(SELFTEST)/check/planted_fail.ok:
+	@mkdir -p $(@D); echo "planted_fail: FAILED on purpose" > $(@:.ok=.txt); exit 1
+$(SELFTEST)/check/planted_pass.ok:
+	@mkdir -p $(@D); echo "planted_pass: passed" > $(@:.ok=.txt); touch $@
+$(SELFTEST)/check/planted_after.ok: $(SELFTEST)/check/planted_fail.ok
+	@touch $@
+SELFTEST_GOALS ?= $(SELFTEST)/check/planted_fail.ok $(SELFTEST)/check/planted_pass.ok $(SELFTEST)/check/planted_after.ok
+check-selftest:
+	@$(call RUN_CHECKS,$(SELFTEST_GOALS),$(SELFTEST)/reports,--check-dir $(SELFTEST)/check)
+$(B)/check/ci/failreport.ok: tests/ci/test_check_fails.sh checks/summary.py Makefile
+	@mkdir -p $(@D)
+	@tests/ci/test_check_fails.sh > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
+	@touch $@
+
+# The CI time as a benchmark of its own: a fresh clone of HEAD, .ci/run on 2 cores with an
+# empty HOME, timed; build/reports/ci.md (`make reports` copies it). About 40 minutes.
+ci-bench:
+	@scripts/ci_bench.sh $(B)/reports/ci.md
 
 clean:
 	rm -rf $(B)

@@ -37,7 +37,7 @@ def run_drc(gds, run_dir, topcell=None, mp=1):
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
     deck = kit.kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    cmd = [kit.PYTHON_EDA, deck, f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    cmd = [kit.python_eda(), deck, f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

@@ -9,7 +9,6 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PYTHON_EDA = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 
 
 class CheckError(Exception):
@@ -19,6 +18,14 @@ class CheckError(Exception):
 def die(msg):
     print(f"{os.path.basename(sys.argv[0])}: error: {msg}", file=sys.stderr)
     sys.exit(2)
+
+
+def python_eda():
+    """The Python that runs the kit's run_drc.py and run_lvs.py (klayout, docopt): $PYTHON_EXE."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise CheckError("PYTHON_EXE is not set: point it at the Python with klayout and docopt that runs the kit's decks")
+    return exe
 
 
 def kit_dir():

@@ -33,7 +33,7 @@ def run_lvs(cell, gds, schematic, run_dir, topcell=None, netlist=None, mode="fla
         with open(net, "w") as f:
             f.write(cdl.context_cdl(cell, schematic))
     deck = kit.kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    cmd = [kit.PYTHON_EDA, deck, f"--layout={gds}", f"--netlist={net}", f"--run_dir={run_dir}",
+    cmd = [kit.python_eda(), deck, f"--layout={gds}", f"--netlist={net}", f"--run_dir={run_dir}",
            f"--topcell={topcell or cell + '_ctx'}", f"--run_mode={mode}"]
     p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     logs = sorted(glob.glob(os.path.join(run_dir, "lvs_run_*.log")))

@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
-"""Write reports/cells.md from what the build measured: the generator's cell table
-(build/gds/cells.tsv) and the one-line verdicts of the checks (build/check/...)."""
+"""Write the cells report from what the build measured: the generator's cell table
+(build/gds/cells.tsv) and the one-line verdicts of the checks (build/check/...).
+
+    report.py [--out FILE]
+
+Default out: build/reports/cells.md (`make check` writes it; `make reports` copies it into
+reports/). No figure that changes from run to run (a wall time) is written.
+"""
+import argparse
 import os
 import sys
 
@@ -19,6 +26,9 @@ def verdict(kind, name):
 
 
 def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--out", default=os.path.join(B, "reports", "cells.md"))
+    a = ap.parse_args()
     tsv = os.path.join(B, "gds", "cells.tsv")
     if not os.path.exists(tsv):
         kit.die(f"{tsv} missing (run make first)")
@@ -30,9 +40,9 @@ def main():
             if l.startswith("xor ") and ":" in l:
                 n, v = l[4:].split(":", 1)
                 xor[n.strip()] = v.strip()
-    gen = open(os.path.join(B, "tuffgen.log")).read().strip() if os.path.exists(os.path.join(B, "tuffgen.log")) else "not run"
     out = ["# tuffslice cells", "",
-           "Written by `make check` (checks/report.py) from what the build measured; do not edit.", "",
+           "Written by `make check` (checks/report.py) from what the build measured into build/reports/cells.md;"
+           " `make reports` copies it here. Do not edit.", "",
            "| cell | kind | size (um) | area (um2) | devices | DRC in context | LVS (KLayout) | XOR vs kit |",
            "|---|---|---|---|---|---|---|---|"]
     for name, kind, w, h, area, dev in rows:
@@ -40,7 +50,6 @@ def main():
                    f"{verdict('drc', name)} | {verdict('lvs', name)} | {xor.get(name, 'not run')} |")
     out += ["", f"Abutment array (every cell beside every other, both orientations, rows flipped and not): "
             f"DRC {verdict('drc', 'abut_array')}.", "",
-            f"Generator: `{gen}`", "",
             "How each figure was made:", "",
             "- size, area, devices: `build/cmake/tuffgen --out build` (table `build/gds/cells.tsv`); devices"
             " counted from the schematic the layout was built from.",
@@ -86,7 +95,7 @@ def main():
     t3 = os.path.join(B, "table3.md")
     out += ["## Flip-flops: the paper's Table 3", ""]
     out += [open(t3).read().split("\n", 1)[1].strip(), ""] if os.path.exists(t3) else ["not run (`make table3`)", ""]
-    path = os.path.join(kit.ROOT, "reports", "cells.md")
+    path = os.path.abspath(a.out)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:
         f.write("\n".join(out))

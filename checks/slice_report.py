@@ -8,9 +8,10 @@ made it.
 
     slice_report.py [--out FILE] [--no-plot]
 
-Default out: build/slice/slice.md (`make slice-report` writes reports/slice.md). A figure
-whose command has not run is written as "not measured", never guessed. Exit 0, or 2 on an
-error (nothing written).
+Default out: build/reports/slice.md (`make check` writes it; `make reports` copies it into
+reports/). A figure whose command has not run is written as "not measured", never guessed; no
+wall time but the router benchmark of its own target (`make slice-bench`). Exit 0, or 2 on
+an error (nothing written).
 """
 import argparse
 import os
@@ -193,7 +194,6 @@ def section(name, draw):
               f"| edge strip | {float(fig.get('edge_strip_um', 0)):g} um (the pad width less whole sites) |",
               f"| router | {fig.get('routed_nets', '?')} nets, grid {fig.get('grid', '?')}, {fig.get('rounds', '?')} rounds, "
               f"{fig.get('searches', '?')} A* searches, {fig['expansions']} expansions |",
-              f"| router time | {float(fig['route_ms']):.0f} ms in that run (the router's own clock; see the benchmark below) |",
               ""]
     lines += floorplan_text(os.path.join(kit.ROOT, folder, "floorplan"), fig)
     lines += ["Placement (`build/slice/" + name + ".tsv`): "
@@ -241,19 +241,16 @@ def section(name, draw):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--out", default=os.path.join(B, "slice", "slice.md"))
+    ap.add_argument("--out", default=os.path.join(B, "reports", "slice.md"))
     ap.add_argument("--no-plot", action="store_true")
     a = ap.parse_args()
     try:
         text = ["# Slices", "",
                 "Written by `python3 checks/slice_report.py` from the files that `make slice` and `make check` "
-                "leave in build/ (`make slice-report` writes this file into reports/). Every figure names the "
-                "command that made it.", ""]
+                "leave in build/, into build/reports/slice.md (`make reports` copies it here). Every figure names "
+                "the command that made it.", ""]
         for e in slices.read_slice_list():
             text += section(e["name"], not a.no_plot)
-        ci = os.path.join(B, "ci-time.txt")
-        text += ["## CI budget", "", open(ci).read().strip() if os.path.exists(ci) else
-                 "`make check` on 2 cores: not measured (write the measured figure and its command into build/ci-time.txt).", ""]
     except (kit.CheckError, OSError) as ex:
         kit.die(str(ex))
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)

@@ -1,20 +1,26 @@
 # tuffslice test block through OpenROAD-flow-scripts, then the kit's own sign-off:
 #   make -C flow block     place and route in build/flow, then run_drc.py (full deck, no
 #                          density) and run_lvs.py on the merged GDS, STA at every corner;
-#                          writes reports/block.md; damaged copies must fail DRC and LVS.
+#                          writes build/reports/block.md (`make reports` copies it into
+#                          reports/); damaged copies must fail DRC and LVS.
 # Variables: TUFF_VIEWS (folder of tuffslice_hv.lef and tuffslice_hv_<corner>.lib, default
 # lib/), W (work folder, default build/flow), REPORT, FLOW_THREADS, NPROC (DRC --mp).
+# FLOW_HOME (OpenROAD-flow-scripts' flow folder) comes from the environment.
 # The kit's ihp-sg13g2 platform is copied into build/flow/platform at run time with our
 # overrides appended (flow/platform/overrides.mk); nothing of the kit is committed.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
+ifeq ($(strip $(FLOW_HOME)),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder (scripts/setup.sh checks it))
+endif
+endif
 TUFF_ROOT := $(abspath ..)
 TUFF_BUILD := $(TUFF_ROOT)/build
 TUFF_FLOW := $(TUFF_ROOT)/flow
 TUFF_VIEWS ?= $(TUFF_ROOT)/lib
 TUFF_GDS := $(TUFF_BUILD)/gds
 TUFF_CDL = $(W)/tuffslice.cdl
-FLOW_HOME ?= /opt/orfs/flow
 NPROC := $(shell nproc)
 # OpenROAD threads: the block is small; more threads than free cores only spin (global
 # placement took 180 s with 8 threads on a loaded 8-core machine, 1 s with 2).
@@ -77,7 +83,7 @@ $(W)/orfs.ok: $(W)/source.ok $(W)/views.txt $(W)/platform/config.mk $(TUFF_CDL) 
 
 # Sign-off (cells, the kit's DRC and LVS, STA at every corner, picture, reports/block.md),
 # then the proof that it can fail: damaged copies of the GDS must fail DRC and LVS.
-REPORT ?= $(TUFF_ROOT)/reports/block.md
+REPORT ?= $(TUFF_BUILD)/reports/block.md
 $(W)/block.ok: $(W)/orfs.ok $(W)/views.txt $(TUFF_FLOW)/signoff.py $(TUFF_FLOW)/check_cells.py $(TUFF_FLOW)/damage.py
 	@rm -f $@
 	@python3 $(TUFF_FLOW)/signoff.py --result $(RESULT) --work $(W) --views $(TUFF_VIEWS) --mp $(NPROC) --report $(REPORT) | tee $(W)/verdict.tmp

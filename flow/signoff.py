@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sign-off of the routed tuffslice block with the kit's own decks, and reports/block.md.
+"""Sign-off of the routed tuffslice block with the kit's own decks, and its report.
 
     signoff.py --result DIR --work DIR [--views DIR] [--mp N] [--gds FILE] [--report FILE]
 
@@ -15,8 +15,10 @@ DIR holds ORFS's results (6_final.gds, 6_final.def, 6_final.cdl, 6_final.odb, 6_
   sta    OpenSTA in openroad at every corner of tech/corners.tsv with that corner's Liberty
          and ORFS's OpenRCX parasitics (6_final.spef): worst setup and hold slack, total
          power (input activity 0.1 per clock period);
-then a picture (build/flow/tuff_slice.png) and the report. --gds signs off another GDS
-(a damaged copy: the DRC and LVS only) and --report writes the report elsewhere.
+then a picture (build/flow/tuff_slice.png) and the report (default build/reports/block.md;
+`make reports` copies it into reports/), with the hand-written notes of the committed
+reports/block.md below its marker. No wall time goes into the report. --gds signs off another
+GDS (a damaged copy: the DRC and LVS only) and --report writes the report elsewhere.
 Exit 0 when every check passed, 1 when one failed, 2 on error.
 """
 import argparse
@@ -187,7 +189,9 @@ def main():
     ap.add_argument("--mp", type=int, default=os.cpu_count())
     ap.add_argument("--gds", help="sign off this GDS instead of the result's 6_final.gds (DRC and LVS only)")
     ap.add_argument("--only", choices=("drc", "lvs"), help="with --gds: run this check alone")
-    ap.add_argument("--report", default=os.path.join(kit.ROOT, "reports", "block.md"))
+    ap.add_argument("--report", default=os.path.join(kit.ROOT, "build", "reports", "block.md"))
+    ap.add_argument("--notes-from", default=os.path.join(kit.ROOT, "reports", "block.md"),
+                    help="the report whose hand-written notes (below the marker) are kept")
     a = ap.parse_args()
     t0 = time.time()
     own = a.gds is None
@@ -219,9 +223,7 @@ def main():
             bad = bool(ndrc) or not ok
             print(f"block sign-off of {gds}: {'FAILED' if bad else 'passed'}")
             sys.exit(1 if bad else 0)
-        t = time.time()
         timing = sta(a.result, a.work, a.views)
-        t_sta = time.time() - t
         for c, v in timing.items():
             print(f"block sta {c}: worst setup slack {v['wns']:.3f} ns, worst hold slack {v['whs']:.3f} ns, "
                   f"power {v['power'] * 1e3:.4f} mW", flush=True)
@@ -232,7 +234,6 @@ def main():
         picture(gds, png)
     except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
         kit.die(str(e))
-    seconds = open(os.path.join(a.work, "orfs.seconds")).read().strip() if os.path.exists(os.path.join(a.work, "orfs.seconds")) else "?"
     t_sign = time.time() - t0
     period = re.search(r"set clk_period\s+(\S+)", open(os.path.join(HERE, "block", "tuff_slice.sdc")).read())
     bad_timing = [c for c, v in timing.items() if v["wns"] < 0 or v["whs"] < 0]
@@ -255,22 +256,22 @@ def main():
         f"| LEF SIZE x count of `6_final.def`, kinds from cells/cells.list |",
         f"| utilisation (all but fill, of {core:.0f} um2 core) | {100 * (sum(cell_area.values()) - cell_area['fill']) / core:.1f} % "
         f"| same; ORFS `report_design_area` (no decap, no fill): {area:.0f} um2, {util:.0f} % |",
-        f"| DRC (kit run_drc.py, full deck, --no_density) | {drc_line} | `checks/drc.py 6_final.gds --mp {a.mp}`, {t_drc:.0f} s |",
-        f"| LVS (kit run_lvs.py, deep) | {'match' if ok else 'MISMATCH'} | against `6_final.cdl` + `6_final.def` flattened with our schematics ({n_inst} instances, {n_dev} devices), {t_lvs:.0f} s |"]
+        f"| DRC (kit run_drc.py, full deck, --no_density) | {drc_line} | `checks/drc.py 6_final.gds` |",
+        f"| LVS (kit run_lvs.py, deep) | {'match' if ok else 'MISMATCH'} | against `6_final.cdl` + `6_final.def` flattened with our schematics ({n_inst} instances, {n_dev} devices) |"]
     for c, v in timing.items():
         lines.append(f"| {c}: worst setup / hold slack | {v['wns']:.3f} / {v['whs']:.3f} ns (clock {period.group(1) if period else '?'} ns) "
                      f"| openroad STA, `tuffslice_hv_{c}.lib`, `6_final.spef`; `build/flow/sta_{c}.log` |")
     for c, v in timing.items():
         lines.append(f"| {c}: total power | {v['power'] * 1e6:.1f} uW | `report_power`, input activity {ACTIVITY} |")
-    lines += [f"| run time | flow {seconds} s, sign-off {t_sign:.0f} s (STA {t_sta:.0f} s) | `make block` on {len(os.sched_getaffinity(0))} cores (DRC --mp {a.mp}) |", "",
-              "Instances per cell: " + ", ".join(f"{k} {v}" for k, v in sorted(count.items())) + ".", "",
+    lines += ["", "Instances per cell: " + ", ".join(f"{k} {v}" for k, v in sorted(count.items())) + ".", "",
               "Picture: `build/flow/tuff_slice.png` (not committed).", ""]
     # The hand-written notes below the marker are kept.
     notes = ""
-    if os.path.exists(a.report):
-        old = open(a.report).read()
+    if os.path.exists(a.notes_from):
+        old = open(a.notes_from).read()
         if NOTES in old:
             notes = old[old.index(NOTES):]
+    os.makedirs(os.path.dirname(os.path.abspath(a.report)), exist_ok=True)
     with open(a.report + ".tmp", "w") as f:
         f.write("\n".join(lines) + ("\n" + notes if notes else ""))
     os.replace(a.report + ".tmp", a.report)

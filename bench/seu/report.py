@@ -427,6 +427,7 @@ def write(data, out, plots):
               f"processes on a {m['cpus']}-CPU machine"
               + (f", {m['cpu_s']:.0f} CPU-seconds" if m.get("cpu_s") else "")
               + (f", load average at the end {m['load']}" if m.get("load") else "") + ".", ""]
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     tmp = out + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(L))
@@ -444,7 +445,7 @@ def out_results(data):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--results", default=os.path.join(kit.ROOT, "build", "seu", "full", "results.json"))
-    ap.add_argument("--out", default=os.path.join(kit.ROOT, "reports", "seu.md"))
+    ap.add_argument("--out", default=os.path.join(kit.ROOT, "build", "reports", "seu.md"))
     ap.add_argument("--plots", default=os.path.join(kit.ROOT, "build", "seu", "plots"))
     ap.add_argument("--check-results", default=os.path.join(kit.ROOT, "build", "seu", "check", "results.json"),
                     help="the make check subset's results, whose run record is quoted if present")

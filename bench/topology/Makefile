@@ -1,7 +1,7 @@
 # Topology runs (issue 4, schematic level), on the one strike engine bench/seu.
 # Outputs go to build/topology/ only. Run from the repository root:
 #   make -C bench/topology <target>            (or: make topology, the matrix and misc)
-# Needs ngspice on PATH and PDK_ROOT (default /opt/pdk). These are the runs quoted in
+# Needs ngspice on PATH and PDK_ROOT (from the environment). These are the runs quoted in
 # reports/topology.md. Strikes: bench/seu/seu.py (--source schematic: the topology work is
 # schematic level, also for the laid-out hvdff_tg), then the assertions of bench/seu/check.py
 # on its results (exit 1 on FAIL); the experiments that are not strikes: misc.py (exit 1 on

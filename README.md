@@ -7,14 +7,17 @@ and LVS decks.
 
 ## The two commands
 
-On a fresh machine of this kind (IHP SG13G2 in `$PDK_ROOT`, default `/opt/pdk`):
+On a fresh machine of this kind (the environment names the kit, `$PDK_ROOT` holding
+`ihp-sg13g2`; the kit's Python, `$PYTHON_EXE`; OpenROAD-flow-scripts, `$FLOW_HOME`):
 
     make          # set up what is missing, build the generator, generate every cell and view into build/
     make check    # every test (below); .ci/run runs it
 
-`make` installs what is missing (`scripts/setup.sh`: Python packages the benches import,
-checked against the kit and tools it needs, with a clear error naming what is absent),
-builds the generator, writes every cell's GDS, its DRC/LVS context and the abutment array,
+Both start with `scripts/setup.sh`, every time: it installs what is missing (the Debian
+packages of its list after `apt-get update`, the pinned Python packages of
+`scripts/requirements.txt`) and checks what it cannot install (ngspice, Magic, netgen, Icarus,
+OpenROAD, OpenSTA, Yosys, the kit's files, `$PYTHON_EXE` with klayout, the flow scripts),
+one line `setup: missing ...` for each thing absent, exit 2. `make` then builds the generator, writes every cell's GDS, its DRC/LVS context and the abutment array,
 every slice of `slices/slices.list` tiled and routed (`build/slice/`), and the views (LEF,
 Liberty per corner, timed Verilog, datasheet with layout pictures) into `build/views/`.
 
@@ -31,7 +34,24 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
-suite that proves each check can fail.
+suite that proves each check can fail; the not-met list and the release gate
+(`tests/ci/test_not_met.sh`); that a failing check is reported (`tests/ci/test_check_fails.sh`).
+
+`make check` runs every check even when some fail (`make -k`), then always writes its reports
+into `build/reports/` (`check.md`: every check with its verdict; `cells.md`, `slice.md`,
+`block.md`) and prints, at its end, `make check: all passed` or `make check: FAILED` with
+each failed check named, then every row of the list of figures not yet met, and last
+`check: N passed, N failed`. It changes no committed file: `make reports` copies
+`build/reports/` into `reports/` when you mean to commit them.
+
+## Figures not yet met
+
+`tech/not-met.tsv` is the one list of figures not yet met: the figure, its target, what is
+measured today, the command that measures it and why it matters. `make check` prints it at
+its end (the rows do not fail it); nothing else anywhere is skipped, waived or loosened. A row
+leaves the list only when its command measures the target met. `make release` refuses to cut
+a release while the list holds a row (and on a work tree with changes, or without a passing
+`make check` of the same commit); `python3 checks/not_met.py print` shows the list.
 
 ## Other targets
 
@@ -43,9 +63,11 @@ suite that proves each check can fail.
 | `make block` | the OpenROAD-flow-scripts test block (`flow/`), `reports/block.md` | about 5 min |
 | `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>_nopair.gds` (routed without the pair constraint: the planted fault), `<slice>.tsv` (figures), `<slice>.png` | seconds |
 | `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
-| `make slice-report` | `reports/slice.md` from the last `make check` (the report `make check` writes into `build/slice/slice.md`, with a plot of the pair nets) | seconds |
+| `make reports` | copy the reports of the last `make check` (`build/reports/`: cells, slice, block; seu from `make seu`, ci from `make ci-bench`) into `reports/` (committed) | seconds |
+| `make release` | `build/release/tuffslice-<version>.tar.gz` (views, README, reports); refused while `tech/not-met.tsv` holds a row | seconds |
+| `make ci-bench` | the CI time as a benchmark: `.ci/run` on a fresh clone of HEAD, 2 cores, empty HOME (`build/reports/ci.md`) | about 40 min |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
-| `make seu` | the full SEU matrix (`bench/seu`), `reports/seu.md` with plots in `build/seu/plots` | see `reports/seu.md` |
+| `make seu` | the full SEU matrix (`bench/seu`), `build/reports/seu.md` (`make reports` copies it) with plots in `build/seu/plots` | see `reports/seu.md` |
 | `make damage` | the damage suite alone | |
 | `make drc` / `lvs` / `pex` / `sim` / `xor` / `pairs` / `seu-check` ... | one kind of check | |
 
@@ -70,7 +92,9 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `bench/` | ngspice benches: `func.py` (functional, after extraction), `figures.py`, `table3.py`, `char/` (Liberty), `seu/` (upset proof), `topology/` |
 | `flow/` | the OpenROAD test block and its checks |
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
-| `reports/` | `row.md` (the row and why), `cells.md` (written by `make check`), `topology.md` (the hardened circuits), `seu.md`, `block.md`, `slice.md` (`make slice-report`) |
+| `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
+| `tech/not-met.tsv` | the figures not yet met |
+| `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
 | `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs |
 
 One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2 [--no-pair-constraint]`.
