@@ -35,3 +35,8 @@
   Metal2; a rotated subcell 1.995 um away, just past 2.0; a Metal1/Metal2 crossing, 0), each
   with minima just met and one grid step past; and nets that must fail as missing (no label,
   a label only inside a subcell, a label on no shape of its layer).
+- `not_met/`: lists of figures not yet met for `tests/ci/test_not_met.sh`: `empty.tsv` (the
+  header alone: the release gate lets it pass), `one_row.tsv` (one row: the gate must refuse),
+  and malformed lists that must give one line naming the file and line, exit 2: a row with
+  four fields (`bad_fields`), an empty field (`bad_empty`), a figure listed twice
+  (`bad_twice`), no header line (`bad_header`).
