@@ -408,7 +408,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
 	$(B)/check/fresh.ok $(B)/check/damage.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
 	$(B)/check/arc.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
-	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(B)/check/ci/notmet.ok $(B)/check/ci/failreport.ok
+	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)
 check-all: $(CHECK_STAMPS)
 
 # $(1): the stamps to make, $(2): the folder of the make log and the reports, $(3): options of
@@ -444,17 +444,21 @@ release:
 	  tar -czf $(B)/release/tuffslice-$$v.tar.gz.tmp README.md lib reports && mv $(B)/release/tuffslice-$$v.tar.gz.tmp $(B)/release/tuffslice-$$v.tar.gz; \
 	  echo "release: wrote $(B)/release/tuffslice-$$v.tar.gz"
 
-# The not-met list is well formed, and the release gate refuses a list with one row and lets
-# an empty one pass (tests/ci/test_not_met.sh, cases in tests/cases/not_met/).
-$(B)/check/ci/notmet.ok: tests/ci/test_not_met.sh checks/not_met.py tech/not-met.tsv $(wildcard tests/cases/not_met/*)
+# The tests of the CI itself (tests/ci/test_<name>.sh):
+#   not_met      the not-met list is well formed; the release gate refuses a list with one row
+#                and lets an empty one pass; malformed lists name file:line (tests/cases/not_met/)
+#   check_fails  make check reports a failing check: the same RUN_CHECKS on planted stamps
+#                (check-selftest, in SELFTEST): one fails, one passes, one depends on the failing
+#                one and so does not run
+#   setup        scripts/setup.sh (and make, make check) name a kit gone, a variable unset
+CI_TESTS := not_met check_fails setup
+$(B)/check/ci/%.ok: tests/ci/test_%.sh checks/not_met.py checks/summary.py scripts/setup.sh tech/not-met.tsv Makefile \
+		$(wildcard tests/cases/not_met/*)
 	@mkdir -p $(@D)
-	@tests/ci/test_not_met.sh > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@$< > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
 	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
 	@touch $@
 
-# make check reports a failing check: tests/ci/test_check_fails.sh runs the same RUN_CHECKS
-# on planted stamps (check-selftest, in SELFTEST): one fails, one passes, one depends on the
-# failing one and so does not run.
 SELFTEST ?= $(B)/selftest
 $(SELFTEST)/check/planted_fail.ok:
 	@mkdir -p $(@D); echo "planted_fail: FAILED on purpose" > $(@:.ok=.txt); exit 1
@@ -465,11 +469,6 @@ $(SELFTEST)/check/planted_after.ok: $(SELFTEST)/check/planted_fail.ok
 SELFTEST_GOALS ?= $(SELFTEST)/check/planted_fail.ok $(SELFTEST)/check/planted_pass.ok $(SELFTEST)/check/planted_after.ok
 check-selftest:
 	@$(call RUN_CHECKS,$(SELFTEST_GOALS),$(SELFTEST)/reports,--check-dir $(SELFTEST)/check)
-$(B)/check/ci/failreport.ok: tests/ci/test_check_fails.sh checks/summary.py Makefile
-	@mkdir -p $(@D)
-	@tests/ci/test_check_fails.sh > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
 
 # The CI time as a benchmark of its own: a fresh clone of HEAD, .ci/run on 2 cores with an
 # empty HOME, timed; build/reports/ci.md (`make reports` copies it). About 40 minutes.
