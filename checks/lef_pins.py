@@ -15,6 +15,9 @@ cut in the LEF (DRT-0073 No access point for hvseila_imp CKAN, reports/block.md)
 fails: a signal pin's PORT rectangle copied into OBS, a Via1 of a pin's own net (from
 the GDS) added to OBS, and a Metal2 OBS strip over the whole cell added to a cell whose
 signal pins are only Metal1.
+The LEF is read strictly (read_lef_library, the one reader of our LEF: flow/check_cells.py,
+bench/char/cellspec.py and checks/slice_report.py use it too): a file cut short or a
+malformed statement stops with one line naming the file and line.
 Exit 0 when all holds, 1 otherwise, 2 on error.
 """
 import argparse
@@ -26,52 +29,173 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
 
-def read_lef(path):
-    """MACRO name -> {'size': (w, h), 'pins': {pin: [(layer, x0, y0, x1, y1)]},
-    'obs': [(layer, x0, y0, x1, y1)]}"""
-    macros, cur, pin, layer, obs = {}, None, None, None, False
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+BLOCK_WORDS = ("END", "MACRO", "PIN", "PORT", "OBS")  # never inside a statement: a ';' is missing
+NAMED_BLOCKS = ("SITE", "LAYER", "VIA", "VIARULE")  # closed by END <name>
+KEYWORD_BLOCKS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING")  # closed by END <keyword>
+
+
+def lef_tokens(path):
+    """[(token, line)] of a LEF file: '#' starts a comment, a quoted string is one token."""
+    out = []
     for n, line in enumerate(open(path), 1):
-        t = line.split("#", 1)[0].split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            cur = macros.setdefault(t[1], {"size": None, "pins": {}, "obs": []})
-            pin, obs = None, False
-        elif cur is None:
-            continue
-        elif t[0] == "SIZE":
-            cur["size"] = (float(t[1]), float(t[3]))
-        elif t[0] == "PIN":
-            pin, obs = t[1], False
-            cur["pins"][pin] = []
-        elif t[0] == "OBS":
-            pin, obs = None, True
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT" and (pin is not None or obs):
-            try:
-                r = (layer, *map(float, t[1:5]))
-            except ValueError:
-                raise kit.CheckError(f"{path}:{n}: malformed RECT")
-            (cur["pins"][pin] if pin is not None else cur["obs"]).append(r)
-        elif t[0] == "END" and len(t) == 1 and obs:
-            obs = False
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "END" and len(t) > 1 and cur is macros.get(t[1]):
-            cur = None
-    return macros
+        for m in re.finditer(r'"[^"]*"|#.*|[^\s"#]+', line):
+            if m.group().startswith("#"):
+                break
+            out.append((m.group(), n))
+    return out
+
+
+def read_lef_library(path):
+    """The sites and macros of a LEF file, read strictly: every SITE, MACRO, PIN, PORT and
+    OBS closed, END LIBRARY present, every statement ended by ';', SIZE and RECT with the
+    right count of numbers. {'sites': {name: (w, h)}, 'macros': {name: {'size': (w, h),
+    'symmetry': [...], 'pins': {pin: [(layer, x0, y0, x1, y1)]}, 'obs': [...], 'line': n}}}.
+    Errors name the file and line."""
+    toks = lef_tokens(path)
+    pos = [0]
+
+    def err(n, msg):
+        raise kit.CheckError(f"{path}:{n}: {msg}")
+
+    def take(inside, n):
+        """The next token and its line; at the end of the file an error naming the open block."""
+        if pos[0] >= len(toks):
+            err(n, f"the file ends inside {inside}")
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def statement(kw, n):
+        """The words of a statement up to its ';' (its keyword kw already taken at line n)."""
+        words = []
+        while True:
+            t, m = take(f"the {kw} statement (no ';')", n)
+            if t == ";":
+                return words
+            if t in BLOCK_WORDS:
+                err(n, f"the {kw} statement has no ';' (line {m} goes on with {t})")
+            words.append(t)
+
+    def numbers(kw, words, count, n):
+        if len(words) != count or not all(NUMBER.match(w) for w in words):
+            err(n, f"{kw} wants {count} numbers, got '{' '.join(words)}'")
+        return [float(w) for w in words]
+
+    def size(words, n):
+        if len(words) != 3 or words[1] != "BY":
+            err(n, f"SIZE wants 'W BY H', got '{' '.join(words)}'")
+        return tuple(numbers("SIZE", [words[0], words[2]], 2, n))
+
+    def body(inside, n, name, on):
+        """Statements up to the block's END (END <name>, or a bare END when name is None);
+        on(keyword, line) handles a keyword and returns True, else it is read as a statement."""
+        while True:
+            t, m = take(inside, n)
+            if t == "END":
+                if name is not None:
+                    u, k = take(inside, n)
+                    if u != name:
+                        err(k, f"END {u} where {inside.split(' (')[0]} (line {n}) should end")
+                return
+            if not on(t, m):
+                statement(t, m)
+
+    def geometry(inside, n, rects):
+        """LAYER and RECT statements of a PORT or OBS."""
+        layer = [None]
+
+        def on(t, m):
+            if t == "LAYER":
+                words = statement(t, m)
+                if not words:
+                    err(m, "LAYER without a name")
+                layer[0] = words[0]
+            elif t == "RECT":
+                words = statement(t, m)
+                if layer[0] is None:
+                    err(m, "RECT before any LAYER")
+                if words[:1] == ["MASK"]:
+                    words = words[2:]
+                rects.append((layer[0], *numbers("RECT", words, 4, m)))
+            elif t in ("POLYGON", "VIA", "PATH"):
+                err(m, f"{t} in {inside.split(' (')[0]}: this reader takes RECT shapes only")
+            else:
+                return False
+            return True
+        body(inside, n, None, on)
+
+    def macro(name, n):
+        mac = {"size": None, "symmetry": [], "pins": {}, "obs": [], "line": n}
+
+        def on(t, m):
+            if t == "PIN":
+                pin, _ = take(f"MACRO {name} (no END {name})", n)
+                if pin in mac["pins"]:
+                    err(m, f"PIN {pin} given twice in MACRO {name}")
+                rects = mac["pins"][pin] = []
+
+                def port(u, k):
+                    if u != "PORT":
+                        return False
+                    geometry(f"a PORT of PIN {pin} (no END)", k, rects)
+                    return True
+                body(f"PIN {pin} of MACRO {name} (no END {pin})", m, pin, port)
+            elif t == "OBS":
+                geometry(f"the OBS of MACRO {name} (no END)", m, mac["obs"])
+            elif t == "SIZE":
+                mac["size"] = size(statement(t, m), m)
+            elif t == "SYMMETRY":
+                mac["symmetry"] = statement(t, m)
+            else:
+                return False
+            return True
+        body(f"MACRO {name} (no END {name})", n, name, on)
+        if mac["size"] is None:
+            err(n, f"MACRO {name} has no SIZE")
+        return mac
+
+    sites, macros = {}, {}
+    while True:
+        if pos[0] >= len(toks):
+            err(toks[-1][1] if toks else 1, "no END LIBRARY (the file ends before it)")
+        t, n = take("the library", 1)
+        if t == "END":
+            u, m = take("the library (END without LIBRARY)", n)
+            if u != "LIBRARY":
+                err(m, f"END {u} outside any block")
+            return {"sites": sites, "macros": macros}
+        if t == "MACRO":
+            name, _ = take("a MACRO without a name", n)
+            if name in macros:
+                err(n, f"MACRO {name} given twice (first at line {macros[name]['line']})")
+            macros[name] = macro(name, n)
+        elif t in NAMED_BLOCKS or t in KEYWORD_BLOCKS:
+            # other blocks: statements up to END <name> (END <keyword> for UNITS and the like);
+            # of them only a SITE's SIZE is kept
+            name = t if t in KEYWORD_BLOCKS else take(f"a {t} without a name", n)[0]
+            what = f"{t} {name}" if name != t else t
+
+            def on(u, m, t=t, name=name):
+                if t == "SITE" and u == "SIZE":
+                    sites[name] = size(statement(u, m), m)
+                    return True
+                return False
+            body(f"{what} (no END {name})", n, name, on)
+        else:
+            statement(t, n)
+
+
+def read_lef(path):
+    """MACRO name -> {'size': (w, h), 'symmetry': [...], 'pins': {pin: [(layer, x0, y0, x1, y1)]},
+    'obs': [(layer, x0, y0, x1, y1)]}, read strictly (read_lef_library)."""
+    return read_lef_library(path)["macros"]
 
 
 def net_regions(gds, cell, layers):
     """Label text -> {layer: region} of the metal net it names (Metal1, Via1, Metal2; Metal1
     and Metal2 joined by Via1)."""
     import klayout.db as db
-    ly = db.Layout()
-    ly.read(gds)
-    top = ly.cell(cell)
-    if top is None:
-        raise kit.CheckError(f"{gds} has no cell {cell}")
+    ly, top = kit.read_layout(gds, cell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     regs = {}
     for name in ("Metal1", "Metal2"):

@@ -18,6 +18,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+import lef_pins  # noqa: E402
 import slices  # noqa: E402
 
 B = os.path.join(kit.ROOT, "build")
@@ -75,14 +76,7 @@ def lef_sizes():
     path = os.path.join(B, "views", "tuffslice_hv.lef")
     if not os.path.exists(path):
         raise kit.CheckError(f"{path} missing (run make)")
-    out, cell = {}, None
-    for line in open(path):
-        t = line.split()
-        if t[:1] == ["MACRO"]:
-            cell = t[1]
-        elif t[:1] == ["SIZE"] and cell:
-            out[cell] = (float(t[1]), float(t[3]))
-    return out
+    return {name: m["size"] for name, m in lef_pins.read_lef(path).items()}
 
 
 def plot(name, fig, out):

@@ -37,7 +37,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "checks"))
 import kit  # noqa: E402
-from lef_pins import net_regions, read_lef  # noqa: E402
+from lef_pins import net_regions, read_lef, read_lef_library  # noqa: E402
 
 FLOW_ADDED = ("tap", "fill")
 RAILS = ("VDD", "VSS")
@@ -189,19 +189,14 @@ def check_placed(def_path, lef_path, cell_list, spacing):
 
 
 def check_lef(lef_path):
-    text = open(lef_path).read()
     site_h = lef_site_height(lef_path)
     faults = []
     n = 0
-    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, flags=re.M | re.S):
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
-        sym = re.search(r"SYMMETRY\s+([^;]*);", m.group(2))
-        if not size:
-            raise kit.CheckError(f"{lef_path}: MACRO {m.group(1)} has no SIZE")
-        rows = round(float(size.group(2)) / site_h)
+    for name, m in read_lef(lef_path).items():
+        rows = round(m["size"][1] / site_h)
         n += 1
-        if rows > 1 and rows % 2 == 0 and sym and "X" in sym.group(1).split():
-            faults.append(f"{m.group(1)} ({rows} rows) declares SYMMETRY {sym.group(1).strip()}: the placer would mirror it "
+        if rows > 1 and rows % 2 == 0 and "X" in m["symmetry"]:
+            faults.append(f"{name} ({rows} rows) declares SYMMETRY {' '.join(m['symmetry'])}: the placer would mirror it "
                           "onto the rows of the other rail (want SYMMETRY Y)")
     return n, faults
 
@@ -223,10 +218,10 @@ def check_lef_gds(lef_path, gds_dir):
 
 
 def lef_site_height(lef_path):
-    m = re.search(r"^SITE\s+\S+.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(lef_path).read(), flags=re.M | re.S)
-    if not m:
+    sites = read_lef_library(lef_path)["sites"]
+    if not sites:
         raise kit.CheckError(f"{lef_path}: no SITE with a SIZE")
-    return float(m.group(2))
+    return next(iter(sites.values()))[1]
 
 
 def tap_spacing():

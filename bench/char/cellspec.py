@@ -14,6 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "..", "checks"))
 import kit  # noqa: E402
+import lef_pins  # noqa: E402
 import model as modelmod  # noqa: E402
 
 PHYSICAL = ("decap", "tap", "fill")
@@ -24,16 +25,8 @@ def lef_sizes(path=None):
     path = path or os.path.join(kit.ROOT, "build", "views", "tuffslice_hv.lef")
     if not os.path.exists(path):
         raise kit.CheckError(f"LEF missing: {path} (run make first)")
-    sizes, cur = {}, None
-    for line in open(path):
-        t = line.split()
-        if t[:1] == ["MACRO"] or (t[:1] == ["SITE"] and len(t) == 2 and cur is None):
-            cur = t[1]
-        elif t[:1] == ["SIZE"] and cur:
-            sizes[cur] = (float(t[1]), float(t[3]))
-        elif t[:1] == ["END"] and len(t) > 1 and t[1] == cur:
-            cur = None
-    return sizes
+    lef = lef_pins.read_lef_library(path)
+    return {**lef["sites"], **{name: m["size"] for name, m in lef["macros"].items()}}
 
 
 def shipped_cells():
