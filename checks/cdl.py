@@ -48,6 +48,7 @@ def read_subckts(path):
                 raise kit.CheckError(f"{path}:{n}: device outside a subcircuit")
             if len(t) < 6 or t[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
                 raise kit.CheckError(f"{path}:{n}: want X-form sg13_hv_nmos/sg13_hv_pmos device")
+            check_params(t, f"{path}:{n}")
             out[cur][1].append(t)
         elif k.startswith("."):
             continue
@@ -56,6 +57,26 @@ def read_subckts(path):
     if cur is not None:
         raise kit.CheckError(f"{path}: subcircuit {cur} has no .ends")
     return out
+
+
+def check_params(tokens, where):
+    """Every parameter of a device line key=value with a SPICE number, each key once, w and l
+    present: a malformed one (l0.45u) would otherwise be dropped and LVS see no length."""
+    seen = set()
+    for p in tokens[6:]:
+        key, eq, val = p.partition("=")
+        if not eq or not key:
+            raise kit.CheckError(f"{where}: device {tokens[0]}: parameter '{p}' is not key=value")
+        try:
+            kit.spice_number(val)
+        except ValueError as e:
+            raise kit.CheckError(f"{where}: device {tokens[0]}: {key}={val}: {e}")
+        if key.lower() in seen:
+            raise kit.CheckError(f"{where}: device {tokens[0]}: {key} given twice")
+        seen.add(key.lower())
+    for key in ("w", "l"):
+        if key not in seen:
+            raise kit.CheckError(f"{where}: device {tokens[0]}: no {key}=")
 
 
 def to_m_form(tokens):
@@ -145,12 +166,12 @@ def main():
         ap.error("want CELL OUT.cdl, or --library OUT.cdl")
     try:
         text = library_cdl(a.form) if a.library else context_cdl(a.cell, a.schematic, form=a.form)
+        tmp = a.out + ".tmp"
+        with open(tmp, "w") as f:
+            f.write(text)
+        os.replace(tmp, a.out)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, a.out)
 
 
 if __name__ == "__main__":

@@ -65,6 +65,19 @@ def family_file(entry, ext):
     return os.path.join(ROOT, "cells", entry["family"], entry["family"] + ext)
 
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(m)?$", re.I)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """The value of a SPICE number: a number, a scale suffix (t g meg k m u n p f, any case)
+    and an optional unit m (metres: 0.45um). ValueError if it is none."""
+    m = SPICE_NUMBER.match(text)
+    if not m:
+        raise ValueError(f"'{text}' is not a number")
+    return float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
 def kit_layers():
     """Kit layer name -> (layer, datatype), from the kit's sg13g2.lyp."""
     text = open(kit_file("libs.tech", "klayout", "tech", "sg13g2.lyp")).read()

@@ -94,12 +94,7 @@ class DutError(kit.CheckError):
 
 
 # ------------------------------------------------------------------ netlists
-def si(text):
-    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", text)
-    if not m:
-        raise ValueError(text)
-    mult = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(m.group(1)) * mult[m.group(2).lower()]
+si = kit.spice_number  # a SPICE number with its scale suffix
 
 
 def read_netlist(path, subckt=None):
