@@ -39,8 +39,10 @@ def kit_file(*parts):
 
 
 def read_cell_list(path=None):
-    """Rows of cells/cells.list as dicts: name, family, kind, rows, shipped."""
+    """Rows of cells/cells.list as dicts: name, family, kind, rows, shipped, and where
+    ("<list>:<line>", for errors about the cell's files)."""
     path = path or os.path.join(ROOT, "cells", "cells.list")
+    shown = os.path.relpath(path, ROOT) if os.path.abspath(path).startswith(ROOT + os.sep) else path
     out = []
     with open(path) as f:
         for n, line in enumerate(f, 1):
@@ -48,9 +50,12 @@ def read_cell_list(path=None):
             if not line:
                 continue
             if len(line) != 5:
-                raise CheckError(f"{path}:{n}: want: name family kind rows shipped")
+                raise CheckError(f"{shown}:{n}: want: name family kind rows shipped")
             name, family, kind, rows, shipped = line
-            out.append(dict(name=name, family=family, kind=kind, rows=int(rows), shipped=shipped == "yes"))
+            if not rows.isdigit():
+                raise CheckError(f"{shown}:{n}: rows '{rows}' is not a count")
+            out.append(dict(name=name, family=family, kind=kind, rows=int(rows), shipped=shipped == "yes",
+                            where=f"{shown}:{n}"))
     return out
 
 
@@ -62,7 +67,17 @@ def cell_entry(name):
 
 
 def family_file(entry, ext):
-    return os.path.join(ROOT, "cells", entry["family"], entry["family"] + ext)
+    """cells/<family>/<family><ext> of a cell-list entry; the folder (and, ext given, the
+    file) must exist, else the error names the cell-list line."""
+    fam = entry["family"]
+    folder = os.path.join(ROOT, "cells", fam)
+    path = os.path.join(folder, fam + ext)
+    where = entry["where"] + ": " if entry.get("where") else ""
+    if not os.path.isdir(folder):
+        raise CheckError(f"{where}cell {entry['name']}: no folder cells/{fam}")
+    if ext and not os.path.isfile(path):
+        raise CheckError(f"{where}cell {entry['name']}: no file cells/{fam}/{fam}{ext}")
+    return path
 
 
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(m)?$", re.I)

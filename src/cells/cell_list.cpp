@@ -1,5 +1,7 @@
 #include "cells/cell_list.hpp"
 
+#include <sys/stat.h>
+
 #include <stdexcept>
 
 #include "tech/lines.hpp"
@@ -32,11 +34,22 @@ std::vector<CellEntry> read_cell_list(const std::string& path) {
     if (e.rows != 1 && e.rows != 2) throw std::runtime_error(where + "rows must be 1 or 2");
     if (shipped != "yes" && shipped != "no") throw std::runtime_error(where + "shipped must be yes or no");
     e.shipped = shipped == "yes";
+    e.where = where;
     for (const auto& o : v)
       if (o.name == e.name) throw std::runtime_error(where + "cell " + e.name + " listed twice");
     v.push_back(e);
   });
   return v;
+}
+
+std::string family_file(const std::string& root, const CellEntry& e, const std::string& ext) {
+  std::string rel = "cells/" + e.family, path = root + "/" + rel + "/" + e.family + ext;
+  struct stat st;
+  if (::stat((root + "/" + rel).c_str(), &st) != 0 || !S_ISDIR(st.st_mode))
+    throw std::runtime_error(e.where + "cell " + e.name + ": no folder " + rel);
+  if (::stat(path.c_str(), &st) != 0 || !S_ISREG(st.st_mode))
+    throw std::runtime_error(e.where + "cell " + e.name + ": no file " + rel + "/" + e.family + ext);
+  return path;
 }
 
 const CellEntry& find_cell(const std::vector<CellEntry>& list, const std::string& name) {

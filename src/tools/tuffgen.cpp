@@ -104,8 +104,8 @@ int run(int argc, char** argv) {
   std::map<std::string, std::map<std::string, cells::Recipe>> rec;
   auto build = [&](const cells::CellEntry& e) {
     std::string dir = root + "/cells/" + e.family + "/" + e.family;
-    if (!sch.count(e.family)) sch[e.family] = cells::read_spice(dir + ".spice");
-    if (!rec.count(e.family)) rec[e.family] = cells::read_recipes(dir + ".recipe");
+    if (!sch.count(e.family)) sch[e.family] = cells::read_spice(cells::family_file(root, e, ".spice"));
+    if (!rec.count(e.family)) rec[e.family] = cells::read_recipes(cells::family_file(root, e, ".recipe"));
     auto s = sch[e.family].find(e.name);
     if (s == sch[e.family].end()) throw std::runtime_error(dir + ".spice: no subcircuit " + e.name);
     auto r = rec[e.family].find(e.name);
@@ -118,7 +118,7 @@ int run(int argc, char** argv) {
         if (c.name == recipe.like) o = &c;
       if (!o) throw std::runtime_error(recipe.file + ":" + std::to_string(recipe.line) + ": cell " + e.name + ": 'like " + recipe.like + "' names no cell of the cell list");
       std::string odir = root + "/cells/" + o->family + "/" + o->family;
-      if (!rec.count(o->family)) rec[o->family] = cells::read_recipes(odir + ".recipe");
+      if (!rec.count(o->family)) rec[o->family] = cells::read_recipes(cells::family_file(root, *o, ".recipe"));
       auto orc = rec[o->family].find(o->name);
       if (orc == rec[o->family].end()) throw std::runtime_error(odir + ".recipe: no recipe for " + o->name);
       recipe = cells::resolve_like(recipe, orc->second);
@@ -241,7 +241,7 @@ int run(int argc, char** argv) {
     std::vector<views::LefCell> lc;
     for (size_t i = 0; i < sel.size(); ++i) {
       if (!sel[i].shipped) continue;
-      std::string v = root + "/cells/" + sel[i].family + "/" + sel[i].family + ".v";
+      std::string v = cells::family_file(root, sel[i], ".v");
       lc.push_back({&built[i], &sch[sel[i].family].at(sel[i].name), views::verilog_directions(v, sel[i].name)});
     }
     lef = views::lef_text(lc, row);

@@ -34,6 +34,24 @@ cp "$src/cells/hvdcb_x2/pairs" "$tmp/cells/hvdcb_x2/pairs"
 sed -i 's/^\(  [np] \)/\1. /' "$tmp/cells/hvdcb_x2/hvdcb_x2.recipe"
 check empty_column_at_end "is empty in both lines at the left end" "$gen" --root "$tmp" hvdcb_x2
 rm -rf "$tmp"
+# A cell-list line whose family folder or file is missing: the error names the list line
+# (issue 12). Just inside: the folder renamed to the family the line names builds.
+tmp=$(mktemp -d)
+cp -r "$src/cells" "$src/tech" "$tmp/"
+awk '$1 == "hvinv_x2" { $2 = "hvnope" } { print }' "$src/cells/cells.list" > "$tmp/cells/cells.list"
+n=$(grep -n "^hvinv_x2 " "$tmp/cells/cells.list" | cut -d: -f1)
+check list_no_folder "cells/cells.list:$n: cell hvinv_x2: no folder cells/hvnope" "$gen" --root "$tmp"
+mkdir "$tmp/cells/hvnope"
+for f in "$tmp"/cells/hvinv_x2/hvinv_x2.*; do cp "$f" "$tmp/cells/hvnope/hvnope.${f##*.}"; done
+rm "$tmp/cells/hvnope/hvnope.recipe"
+check list_no_recipe "cells/cells.list:$n: cell hvinv_x2: no file cells/hvnope/hvnope.recipe" "$gen" --root "$tmp" hvinv_x2
+cp "$tmp/cells/hvinv_x2/hvinv_x2.recipe" "$tmp/cells/hvnope/hvnope.recipe"
+if out=$("$gen" --root "$tmp" --out "$tmp/build" hvinv_x2 2>&1) && [ -f "$tmp/build/gds/hvinv_x2.gds" ]; then
+  echo "ok   list_folder_renamed: built from cells/hvnope"
+else
+  echo "FAIL list_folder_renamed: $out"; fail=1
+fi
+rm -rf "$tmp"
 # Slices (issue 11): bad input names the file and line, an unroutable net names the net and
 # what blocked it; nothing is written.
 check unknown_slice "unknown slice 'nope'" "$gen" --slice nope
