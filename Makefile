@@ -20,7 +20,7 @@ CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
 .PHONY: all setup gen slice slice-report slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
-	arc leakage sta specify model block seu seu-check pairs topology slice-check
+	arc leakage sta specify model block seu seu-check pairs topology slice-check badinput
 
 all: gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
 
@@ -115,54 +115,47 @@ char: gen $(SHIPPED_PEX)
 # ---------------------------------------------------------------- checks
 # Each check leaves its one-line verdict in build/check/<kind>/<cell>.txt and, when it
 # passed, a .ok stamp; reports/cells.md is written from those lines.
+# $(call CHECK_LOG,command[,filter]): the command's output (stdout and stderr) goes to
+# <stamp>.log; the old verdict is removed first and the new one written only from a finished
+# run, through a .tmp renamed: when it passed, the log through the filter (default: its last
+# line), printed; when it failed, the whole log is printed and its last non-blank line (the
+# failed verdict, or the error that stopped the check) is the verdict.
+CHECK_LOG = @mkdir -p $(@D); rm -f $(@:.ok=.txt); \
+	if ( $(1) ) > $(@:.ok=.log) 2>&1; then $(or $(2),tail -n 1) < $(@:.ok=.log) > $(@:.ok=.txt).tmp; \
+	else cat $(@:.ok=.log); awk 'NF { l = $$0 } END { if (l != "") print l }' $(@:.ok=.log) > $(@:.ok=.txt).tmp; \
+	  mv $(@:.ok=.txt).tmp $(@:.ok=.txt); exit 1; fi; \
+	mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt); touch $@
 DRC_OK := $(CELLS:%=$(B)/check/drc/%.ok) $(B)/check/drc/abut_array.ok
 LVS_OK := $(CELLS:%=$(B)/check/lvs/%.ok)
 
 $(B)/check/drc/abut_array.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array --mp $(NPROC) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array --mp $(NPROC))
 
 $(B)/check/drc/%.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/drc.py $(B)/drc/$*.gds --run-dir $(B)/drc_runs/$* | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/drc/$*.gds --run-dir $(B)/drc_runs/$*)
 
 $(B)/check/lvs/%.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/lvs.py $* --run-dir $(B)/lvs/$* | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/lvs.py $* --run-dir $(B)/lvs/$*)
 
 $(B)/check/xor.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/xor_kit.py --self-test $(CELLS:%=$(B)/gds/%.gds) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/xor_kit.py --self-test $(CELLS:%=$(B)/gds/%.gds),cat)
 
 # Node pairs (cells/<family>/pairs) measured on the GDS with klayout.db, independently of
 # the generator's own check; the self-test first proves the check fails on the damaged
 # cases of tests/cases/pairs/. Figures into build/pairs.tsv -> reports/cells.md.
 $(B)/check/pairs.ok: $(B)/gds/cells.tsv checks/pair_spacing.py $(wildcard tests/cases/pairs/*)
-	@mkdir -p $(@D)
-	@$(PY) checks/pair_spacing.py --self-test --tsv $(B)/pairs.tsv > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/pair_spacing.py --self-test --tsv $(B)/pairs.tsv)
 
 $(B)/check/unit.ok: $(GEN)
-	@mkdir -p $(@D)
-	@ctest --test-dir $(B)/cmake --output-on-failure | tail -n 3 | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,ctest --test-dir $(B)/cmake --output-on-failure,tail -n 3)
 
 $(B)/check/lefpins.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/lef_pins.py $(B)/views/tuffslice_hv.lef --self-test | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/lef_pins.py $(B)/views/tuffslice_hv.lef --self-test,cat)
 
 $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(B)/views/libviews.ok $(VIEWS:%=lib/%)
-	@mkdir -p $(@D)
-	@for v in $(VIEWS); do \
+	$(call CHECK_LOG,for v in $(VIEWS); do \
 	  if cmp -s lib/$$v $(B)/views/$$v; then echo "fresh $$v: lib/ equals the regenerated view"; \
-	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done | tee $(@:.ok=.txt)
-	@touch $@
+	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done,cat)
 
 # Post-layout (issue 3): Magic extraction of every cell context with R and C, netgen LVS
 # against the schematic context (checks/pex.py), the planted-fault test of that check and
@@ -174,15 +167,10 @@ PEX_OK := $(CELLS:%=$(B)/check/pex/%.ok) $(B)/check/pex/faults.ok
 SIM_OK := $(CELLS:%=$(B)/check/sim/%.ok)
 
 $(B)/check/pex/faults.ok: $(B)/gds/cells.tsv tests/pex/test_faults.py
-	@mkdir -p $(@D)
-	@$(PY) tests/pex/test_faults.py --jobs 2 > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/pex/test_faults.py --jobs 2)
 
 $(B)/check/pex/%.ok: $(B)/gds/cells.tsv
-	@mkdir -p $(@D)
-	@$(PY) checks/pex.py $* --run-dir $(B)/pex/run/$* | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/pex.py $* --run-dir $(B)/pex/run/$*)
 
 $(B)/check/sim/%.ok: $(B)/check/pex/%.ok
 	@mkdir -p $(@D)
@@ -192,18 +180,13 @@ $(B)/check/sim/%.ok: $(B)/check/pex/%.ok
 pex: $(PEX_OK)
 sim: $(SIM_OK)
 $(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok)
-	@mkdir -p $(@D)
-	@$(PY) bench/figures.py --jobs $(NPROC) > $(@:.ok=.log)
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) bench/figures.py --jobs $(NPROC))
 figures: $(B)/check/figures.ok
 
 # The paper's Table 3 for our flip-flops (bench/table3.py -> build/table3.md -> reports/cells.md).
 FFS := $(filter hvdff_%,$(CELLS))
 $(B)/check/table3.ok: $(FFS:%=$(B)/check/pex/%.ok) bench/table3.py
-	@mkdir -p $(@D)
-	@$(PY) bench/table3.py | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) bench/table3.py,cat)
 table3: $(B)/check/table3.ok
 
 # Library views (issue 6): one arc per shipped cell per corner re-simulated from scratch
@@ -211,36 +194,22 @@ table3: $(B)/check/table3.ok
 # Liberty file with a netlist of every shipped cell (checks/sta.py); Icarus runs the timed
 # Verilog (tests/views/test_specify.py).
 $(B)/check/arc.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/arc.py $(CHAR_SRC)
-	@mkdir -p $(@D)
-	@$(PY) checks/arc.py --jobs $(NPROC) > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/arc.py --jobs $(NPROC))
 
 $(B)/check/sta.ok: $(B)/gds/cells.tsv $(LIBS:%=lib/%) checks/sta.py tests/cases/sta/tuffslice_sta.v $(CHAR_SRC)
-	@mkdir -p $(@D)
-	@$(PY) checks/sta.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/sta.py)
 
 $(B)/check/specify.ok: $(B)/gds/cells.tsv lib/tuffslice_hv.v tests/views/test_specify.py $(CHAR_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/views/test_specify.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/views/test_specify.py)
 
 $(B)/check/model.ok: tests/views/test_model.py $(wildcard tests/cases/views/*.v) $(CHAR_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/views/test_model.py | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/views/test_model.py,cat)
 
 # The leakage benches (tests/views/test_leakage.py): the DC netlist of an extraction and the
 # statement of a leakage figure, on a test case and on two real extractions.
 $(B)/check/leakage.ok: $(B)/check/pex/hvdecap_16.ok $(B)/check/pex/hvbuf_x2.ok tests/views/test_leakage.py \
 		tests/cases/views/dcnet.spice $(CHAR_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/views/test_leakage.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/views/test_leakage.py)
 
 arc: $(B)/check/arc.ok
 leakage: $(B)/check/leakage.ok
@@ -265,22 +234,13 @@ SEU_OK := $(B)/check/seu/pulses.ok $(B)/check/seu/faultgen.ok $(B)/check/seu/lad
 SEU_PEX := $(CELLS:%=$(B)/check/pex/%.ok)
 
 $(B)/check/seu/pulses.ok: tests/seu/test_pulses.py $(SEU_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/seu/test_pulses.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/seu/test_pulses.py)
 
 $(B)/check/seu/faultgen.ok: tests/seu/test_faults.py $(SEU_SRC) $(CELL_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/seu/test_faults.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/seu/test_faults.py)
 
 $(B)/check/seu/ladder.ok: tests/seu/test_ladder.py $(SEU_SRC)
-	@mkdir -p $(@D)
-	@$(PY) tests/seu/test_ladder.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) tests/seu/test_ladder.py)
 
 $(B)/seu/check/results.json: $(SEU_PEX) $(SEU_SRC) $(CELL_SRC)
 	@mkdir -p $(B)/check/seu
@@ -306,10 +266,15 @@ topology: setup
 DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
 $(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
 		$(B)/check/arc.ok checks/damage.py
-	@mkdir -p $(@D)
-	@$(PY) checks/damage.py --jobs $(NPROC) | tee $(@:.ok=.txt)
-	@touch $@
+	$(call CHECK_LOG,$(PY) checks/damage.py --jobs $(NPROC),cat)
 
+# Bad input (issue 12): cut LEF files, malformed device parameters, a cell-list line naming
+# a missing folder, empty or missing verdicts (tests/input/test_bad_input.py, tests/cases/bad/).
+$(B)/check/badinput.ok: $(B)/gds/cells.tsv tests/input/test_bad_input.py $(wildcard tests/cases/bad/*) \
+		checks/kit.py checks/lef_pins.py checks/cdl.py checks/lvs.py checks/report.py flow/check_cells.py Makefile
+	$(call CHECK_LOG,$(PY) tests/input/test_bad_input.py)
+
+badinput: $(B)/check/badinput.ok
 damage: $(B)/check/damage.ok
 unit: $(B)/check/unit.ok
 lefpins: $(B)/check/lefpins.ok
@@ -341,8 +306,7 @@ pairs: $(B)/check/pairs.ok
 #          pads one grid step wider or narrower must fail (checks/slice_width.py --self-test)
 SLICE_CORNERS := tt ss
 SLICE_SRC := $(SLICE_INPUTS) checks/slices.py checks/kit.py checks/cdl.py $(CELL_SRC)
-SLICE_LOG = @mkdir -p $(@D); { $(1) ; } > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }; \
-	tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt); touch $@
+SLICE_LOG = $(call CHECK_LOG,$(1))
 
 SLICE_OK := $(foreach s,$(SLICES),$(B)/check/slice/drc/$(s).ok $(B)/check/slice/drc/$(s)_abut.ok \
 	$(B)/check/slice/lvs/$(s).ok $(B)/check/slice/pex/$(s).ok \
@@ -394,15 +358,15 @@ block: gen
 	@$(MAKE) --no-print-directory -C flow block
 
 $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*)
-	@mkdir -p $(@D)
+	@mkdir -p $(@D); rm -f $(@:.ok=.txt)
 	@$(MAKE) --no-print-directory -C flow block NPROC=$(NPROC) > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
-	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt | tee $(@:.ok=.txt)
+	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt > $(@:.ok=.txt).tmp; mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt)
 	@touch $@
 
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor pairs lefpins fresh damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
+check-all: unit drc lvs xor pairs lefpins fresh badinput damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
 
 check: setup
 	@$(MAKE) --no-print-directory gen

@@ -91,8 +91,10 @@ def extract(name, gds):
     _, lports, ldevs, _, _ = pex.read_netlist(lvs_net)
     _, rports, rdevs, nr, nc = pex.read_netlist(rc_net)
     sch = os.path.join(work, name + ".sch.spice")
-    with open(sch, "w") as f:
-        f.write(slices.hier_cdl(name, form="x"))
+    text = slices.hier_cdl(name, form="x")
+    with open(sch + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(sch + ".tmp", sch)
     say(f"slice_sim {name}: netgen, extracted devices against the structural netlist ({t2 - t1:.0f} s for R and C)")
     problems = []
     if sorted(lports) != sorted(ports) or sorted(rports) != sorted(ports):

@@ -25,13 +25,15 @@ def run_lvs(cell, gds, schematic, run_dir, topcell=None, netlist=None, mode="fla
     block's netlist); `mode` is the deck's run mode (deep for large layouts)."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
+    text = cdl.context_cdl(cell, schematic) if netlist is None else None  # errors before anything is written
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
     net = netlist
     if net is None:
         net = os.path.join(run_dir, cell + ".cdl")
-        with open(net, "w") as f:
-            f.write(cdl.context_cdl(cell, schematic))
+        with open(net + ".tmp", "w") as f:
+            f.write(text)
+        os.replace(net + ".tmp", net)
     deck = kit.kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     cmd = [kit.PYTHON_EDA, deck, f"--layout={gds}", f"--netlist={net}", f"--run_dir={run_dir}",
            f"--topcell={topcell or cell + '_ctx'}", f"--run_mode={mode}"]

@@ -136,8 +136,9 @@ def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
 
     sch_text = cdl.context_cdl(cell, schematic, form="x")
     sch = os.path.join(run_dir, top + ".sch.spice")
-    with open(sch, "w") as f:
+    with open(sch + ".tmp", "w") as f:
         f.write(sch_text)
+    os.replace(sch + ".tmp", sch)
     problems = []
     if sorted(lports) != sorted(sch_ports) or sorted(rports) != sorted(sch_ports):
         problems.append(f"extracted ports {lports} differ from schematic pins {sch_ports}")

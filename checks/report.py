@@ -10,11 +10,20 @@ import kit  # noqa: E402
 B = os.path.join(kit.ROOT, "build")
 
 
+NO_VERDICT = "no verdict (the check failed before writing one)"
+
+
 def verdict(kind, name):
+    """The last line of a check's verdict file, without its "<check> <cell>:" head. An empty
+    verdict, or none beside the log of a run, reads NO_VERDICT; none and no log: not run."""
     p = os.path.join(B, "check", kind, name + ".txt") if kind else os.path.join(B, "check", name + ".txt")
-    if not os.path.exists(p):
-        return "not run"
-    line = open(p).read().strip().splitlines()[-1]
+    try:
+        lines = open(p, errors="replace").read().strip().splitlines()
+    except OSError:
+        return NO_VERDICT if os.path.exists(p[:-4] + ".log") else "not run"
+    if not lines:
+        return NO_VERDICT
+    line = lines[-1]
     return line.split(":", 1)[1].strip() if ":" in line else line
 
 

@@ -66,8 +66,9 @@ def lvs_netlist(result, path):
     cannot match; the kit's deck flattens the layout cells that have no schematic
     counterpart. Returns (instances, devices)."""
     tmp = path + ".lib.cdl"
+    lib_text = cdl.library_cdl("x")  # errors before the file is opened
     with open(tmp, "w") as f:
-        f.write(cdl.library_cdl("x"))
+        f.write(lib_text)
     lib = cdl.read_subckts(tmp)
     text = re.sub(r"\n\+", " ", open(os.path.join(result, "6_final.cdl")).read())
     head = re.search(rf"^\.SUBCKT\s+{DESIGN}\s+(.*)$", text, re.M | re.I)

@@ -31,7 +31,9 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
-suite that proves each check can fail.
+suite that proves each check can fail; the bad-input cases (`tests/input/test_bad_input.py`:
+cut LEF files, malformed device parameters, a cell-list line naming a missing folder, empty
+verdicts).
 
 ## Other targets
 

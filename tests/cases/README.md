@@ -5,6 +5,14 @@
   depend on (or retype) the real kit's numbers; and an IO LEF of our own
   (`libs.ref/sg13g2_io/lef/sg13g2_io.lef`, 60 um pads) for the tiler's pad-width reader.
 - `bad_*.spice`, `bad_*.recipe`: malformed inputs that must give a clear `file:line` error.
+- `bad/`: the bad-input cases of `tests/input/test_bad_input.py` (issue 12), each one edit from
+  an input that must pass. `lef_ok.lef`: a complete LEF of two made-up macros (not cells);
+  `lef_cut_boundary.lef` is it without its last line (ends after `END hvbad_b`, no
+  `END LIBRARY`), `lef_cut_macro.lef` cut inside MACRO hvbad_b (after `END Y`),
+  `lef_cut_number.lef` cut inside a number (`SIZE 4.`), `lef_rect3.lef` a RECT with three
+  numbers (line 52). `cdl_ok.spice`: hvinv_x1's devices as the LVS reference reads them;
+  `cdl_noeq.spice` line 3 `l0.45u`, `cdl_nonumber.spice` line 4 `w=3.5x`, `cdl_now.spice`
+  line 3 without `w=`.
 - `sta/tuffslice_sta.v`: a hand-written netlist for OpenSTA (`checks/sta.py`): clock
   buffer, flip-flops, a three-state bus; shipped cells only (checked).
 - `views/*.v`: test models for the model explorer of bench/char (`tests/views/test_model.py`):
