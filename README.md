@@ -34,8 +34,11 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
-suite that proves each check can fail; the not-met list and the release gate
-(`tests/ci/test_not_met.sh`); that a failing check is reported (`tests/ci/test_check_fails.sh`).
+suite that proves each check can fail; the bad-input cases (`tests/input/test_bad_input.py`:
+cut LEF files, malformed device parameters, a cell-list line naming a missing folder, empty
+verdicts); the not-met list and the release gate (`tests/ci/test_not_met.sh`); that a failing
+check is reported (`tests/ci/test_check_fails.sh`); that set-up names a kit gone or a variable
+unset (`tests/ci/test_setup.sh`).
 
 `make check` runs every check even when some fail (`make -k`), then always writes its reports
 into `build/reports/` (`check.md`: every check with its verdict; `cells.md`, `slice.md`,
