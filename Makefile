@@ -301,11 +301,12 @@ seu: $(SEU_PEX)
 topology: setup
 	@$(MAKE) --no-print-directory -C bench/topology all JOBS=$(NPROC)
 
-# Damage suite: every check must fail on a damaged copy; it runs after the same checks
-# passed on the originals of the cells it damages.
-DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
+# Damage suite: every check must fail on a damaged copy, damaged as the committed rows of
+# tests/cases/damage/cells.tsv say; it runs after the same checks passed on the originals
+# of the cells it damages.
+DAMAGED := $(shell awk '!/^\#/ && NF {print $$2}' tests/cases/damage/cells.tsv | sort -u)
 $(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
-		$(B)/check/arc.ok checks/damage.py
+		$(B)/check/arc.ok checks/damage.py tests/cases/damage/cells.tsv
 	@mkdir -p $(@D)
 	@$(PY) checks/damage.py --jobs $(NPROC) | tee $(@:.ok=.txt)
 	@touch $@
@@ -393,7 +394,7 @@ slice-check: $(SLICE_OK)
 block: gen
 	@$(MAKE) --no-print-directory -C flow block
 
-$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*)
+$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*) tests/cases/damage/block.tsv
 	@mkdir -p $(@D)
 	@$(MAKE) --no-print-directory -C flow block NPROC=$(NPROC) > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
 	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt | tee $(@:.ok=.txt)

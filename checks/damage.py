@@ -1,23 +1,41 @@
 #!/usr/bin/env python3
-"""Damage suite: prove that each check can fail. Every damage kind makes a copy in
-build/damage/ (sources are never touched), damages it, runs the matching check on the
-copy, and counts as passed only if the check fails on the copy. That the same check
-passes on the original is what `make check` proved before this runs (the Makefile makes
-the damage suite depend on those verdicts).
+"""Damage suite: prove that each check can fail. Every damage run makes a copy in
+build/damage/ (sources are never touched), damages it as one row of the committed case
+file says, runs the matching check on the copy, and counts as passed only if the check
+fails on the copy. That the same check passes on the original is what `make check` proved
+before this runs (the Makefile makes the damage suite depend on those verdicts).
 
-    damage.py [--seed N] [--jobs N]
+    damage.py [--cases FILE] [--jobs N] [--kind KIND ...] [--out DIR] [--apply-only]
+    damage.py --pick OUT      maintenance: write a fresh case file to OUT
 
-Kinds (each on one single-height and one double-height cell):
-  spacing   move a Metal1 shape toward another net's below M1.b -> the kit's DRC reports M1.b
-  contact   remove the only contact of a node (a gate contact)   -> LVS fails
-  swap      swap two inputs of a device in the schematic copy     -> LVS fails
-  cut       break a wire of an internal net                       -> LVS fails
-  lefpin    move a LEF pin off its shape                          -> the LEF-against-GDS check fails
-  libdelay  halve the sampled delay of the typical Liberty copy    -> the one-arc re-simulation fails
-The choice of shape, contact, device and pin comes from a seeded random generator and is
-printed. Output: one line per damage run, then "N passed, N failed". Exit 1 if any was missed.
+The case file (default tests/cases/damage/cells.tsv) has one row per damage run: the kind,
+the cell, then what is changed and where, in um in the cell's own coordinates:
+  spacing  CELL X Y DX        the Metal1 shape containing (X, Y) moved DX in x; it must end
+                              below M1.b from a Metal1 shape not joined to it
+                              -> the kit's DRC reports M1.b
+  contact  CELL X Y           the Cont containing (X, Y), the only contact of its GatPoly,
+                              removed -> LVS fails
+  swap     CELL DEV1 DEV2     the gate nets of two devices of one model swapped in a copy of
+                              the schematic -> LVS fails
+  cut      CELL X0 Y0 X1 Y1   the Metal1 in that box carved away; a device net must fall in
+                              two (our own extraction, not the LVS under test) and no port's
+                              metal be touched -> LVS fails
+  lefpin   CELL PIN K DX      the K-th RECT (from 1) of signal pin PIN of the cell's MACRO
+                              moved DX in x in a copy of the LEF -> the LEF-against-GDS check fails
+  libdelay CELL PIN RELATED TABLE I J
+                              value [I][J] of TABLE (cell_rise or cell_fall) of the arc
+                              PIN <- RELATED halved in a copy of the typical Liberty file; it
+                              must be the value the one-arc check samples -> that check fails
+A malformed row (column count, kind, number) or one that no longer applies to today's cells
+(no shape at that point, a device not in the schematic, a cut that splits no net, ...) is an
+error naming the file and line (exit 2) before any check runs; nothing is skipped or
+re-picked. --apply-only damages the copies (into --out) and stops. --pick chooses afresh for
+when the cells change (a seeded generator, the seed and cells of the committed file) and
+writes a case file to OUT, never over the committed one unless OUT names it. Output: one
+line per damage run, then "N passed, N failed". Exit 1 if any was missed.
 """
 import argparse
+import collections
 import os
 import random
 import re
@@ -32,6 +50,56 @@ import kit  # noqa: E402
 B = os.path.join(kit.ROOT, "build")
 D = os.path.join(B, "damage")
 HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(kit.ROOT, "tests", "cases", "damage", "cells.tsv")
+
+# The columns after kind and cell; a name in NUM is a number in um, in INT a whole number.
+COLS = {"spacing": ("X", "Y", "DX"), "contact": ("X", "Y"), "swap": ("DEV1", "DEV2"),
+        "cut": ("X0", "Y0", "X1", "Y1"), "lefpin": ("PIN", "K", "DX"),
+        "libdelay": ("PIN", "RELATED", "TABLE", "I", "J")}
+NUM = {"X", "Y", "DX", "X0", "Y0", "X1", "Y1"}
+INT = {"K", "I", "J"}
+TABLES = ("cell_rise", "cell_fall")
+Case = collections.namedtuple("Case", "where tag kind cell args")
+
+
+class Stale(kit.CheckError):
+    """A case row that does not apply to today's cells (named with its file and line)."""
+
+
+def read_cases(path):
+    """The rows of a case file as Cases; a malformed row raises naming file:line."""
+    cells = {e["name"] for e in kit.read_cell_list()}
+    out = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            t = line.split("#", 1)[0].split()
+            if not t:
+                continue
+            where = f"{kit.shown(path)}:{n}"
+            if t[0] not in COLS:
+                raise kit.CheckError(f"{where}: unknown kind '{t[0]}' (want one of {', '.join(COLS)})")
+            kind, cols = t[0], COLS[t[0]]
+            if len(t) != 2 + len(cols):
+                raise kit.CheckError(f"{where}: want: {kind} CELL {' '.join(cols)} ({2 + len(cols)} columns, got {len(t)})")
+            if t[1] not in cells:
+                raise kit.CheckError(f"{where}: unknown cell '{t[1]}' (not in cells/cells.list)")
+            args = {}
+            for name, v in zip(cols, t[2:]):
+                try:
+                    args[name] = float(v) if name in NUM else int(v) if name in INT else v
+                except ValueError:
+                    raise kit.CheckError(f"{where}: bad number '{v}' for {name}") from None
+            a = args
+            for wrong, msg in ((kind in ("spacing", "lefpin") and a["DX"] == 0, "DX is 0 (nothing moves)"),
+                               (kind == "swap" and a["DEV1"] == a["DEV2"], "DEV1 and DEV2 are one device"),
+                               (kind == "cut" and not (a["X0"] < a["X1"] and a["Y0"] < a["Y1"]), "want X0 < X1 and Y0 < Y1"),
+                               (kind == "lefpin" and a["K"] < 1, "K counts from 1"),
+                               (kind == "libdelay" and a["TABLE"] not in TABLES, f"TABLE is one of {', '.join(TABLES)}"),
+                               (kind == "libdelay" and min(a["I"], a["J"]) < 0, "I and J count from 0")):
+                if wrong:
+                    raise kit.CheckError(f"{where}: {msg}")
+            out.append(Case(where, f"{kind}_{t[1]}_{n}", kind, t[1], args))
+    return out
 
 
 def py(*args):
@@ -40,10 +108,7 @@ def py(*args):
 
 
 def load(cell):
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(os.path.join(B, "drc", cell + ".gds"))
-    return ly
+    return kit.read_layout(os.path.join(B, "drc", cell + ".gds"), cell)[0]
 
 
 def flat_cell(ly, cell):
@@ -59,14 +124,88 @@ def rule_um(name):
     return rules["drc_rules"][name]
 
 
+def dbu(ly, v, name):
+    """A length in um as database units of ly; off the layout's grid is stale."""
+    d = round(v / ly.dbu)
+    if abs(d * ly.dbu - v) > ly.dbu * 1e-6:
+        raise Stale(f"{name} {v:g} is off the layout's {ly.dbu:g} um grid")
+    return d
+
+
+def um(ly, d):
+    """Database units of ly as um text for a case row."""
+    return f"{d * ly.dbu:.3f}"
+
+
+def write_gds(ly, path):
+    tmp = path[:-len(".gds")] + ".tmp.gds"
+    ly.write(tmp)
+    os.replace(tmp, path)
+
+
+def write_text(path, text):
+    with open(path + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(path + ".tmp", path)
+
+
+def shape_at(ly, c, layer, name, x, y):
+    """The one shape of layer in c that contains the point (x, y) um."""
+    import klayout.db as db
+    p = db.Point(dbu(ly, x, "X"), dbu(ly, y, "Y"))
+    hit = [s for s in c.shapes(layer).each() if (s.is_polygon() or s.is_box() or s.is_path()) and s.polygon.inside(p)]
+    if len(hit) != 1:
+        raise Stale(f"{len(hit) or 'no'} {name} shape{'s' if len(hit) > 1 else ''} of {c.name} at ({x:g}, {y:g}) um"
+                    + (" (want one)" if hit else ""))
+    return hit[0]
+
+
 # ------------------------------------------------------------------ damage kinds
-def spacing(cell, rng, tag):
-    """Move one Metal1 shape of the cell sideways until it is half of M1.b from another net's."""
+# Each kind: apply(case, tag) damages a copy as the row says into files named tag.* (Stale
+# when the row does not apply) and returns (what, check, argv of the check on the copy,
+# the exit that means caught); pick(cell, rng) chooses a row for --pick (the columns after
+# kind and cell).
+def spacing_moved(c, m1, s, move, space):
+    """The shape s moved by move in x must end closer than space to Metal1 not joined to it,
+    without touching it; returns that distance."""
+    import klayout.db as db
+    moved = db.Region(s.polygon.moved(move, 0))
+    others = db.Region([o.polygon for o in c.shapes(m1).each() if o != s]).merged().not_interacting(db.Region(s.polygon))
+    if not moved.interacting(others).is_empty():
+        raise Stale("the moved shape touches another Metal1 shape (a short, not a spacing fault)")
+    close = moved.separation_check(others, space)
+    if close.is_empty():
+        raise Stale(f"the moved shape ends no closer than M1.b ({space / 1000:g} um) to another Metal1 shape")
+    return min(ep.distance() for ep in close.each())
+
+
+def spacing(case, tag):
+    """Move one Metal1 shape of the cell sideways below M1.b from another net's."""
+    ly = load(case.cell)
+    c = flat_cell(ly, case.cell)
+    m1 = ly.layer(*kit.kit_layers()["Metal1.drawing"])
+    space = round(rule_um("M1_b") / ly.dbu)
+    s = shape_at(ly, c, m1, "Metal1", case.args["X"], case.args["Y"])
+    box, move = s.bbox(), dbu(ly, case.args["DX"], "DX")
+    gap = spacing_moved(c, m1, s, move, space)
+    poly = s.polygon.moved(move, 0)
+    c.shapes(m1).erase(s)
+    c.shapes(m1).insert(poly)
+    path = tag + ".gds"
+    write_gds(ly, path)
+    what = f"Metal1 {box} moved {move / 1000:+.3f} um, {gap / 1000:.3f} um from another"
+    return what, "drc M1.b", [os.path.join(HERE, "drc.py"), path, "--topcell", case.cell + "_ctx",
+                              "--run-dir", tag + "_drc", "--expect", "M1.b"], 0
+
+
+def pick_spacing(cell, rng):
+    """The first shape in a shuffled order with a neighbour on one side farther than half
+    of M1.b: moved to half of M1.b from it."""
     import klayout.db as db
     ly = load(cell)
     c = flat_cell(ly, cell)
     m1 = ly.layer(*kit.kit_layers()["Metal1.drawing"])
-    space = round(rule_um("M1_b") * 1000)
+    space = round(rule_um("M1_b") / ly.dbu)
     polys = [s for s in c.shapes(m1).each() if s.is_polygon() or s.is_box()]
     rng.shuffle(polys)
     for s in polys:
@@ -83,43 +222,71 @@ def spacing(cell, rng, tag):
             if gap <= space // 2:
                 continue
             move = (gap - space // 2) * dx
-            poly = s.polygon.moved(move, 0)
-            c.shapes(m1).erase(s)
-            c.shapes(m1).insert(poly)
-            path = os.path.join(D, f"{tag}.gds")
-            ly.write(path)
-            what = f"Metal1 {box} moved {move / 1000:+.3f} um"
-            rc, line = py(os.path.join(HERE, "drc.py"), path, "--topcell", cell + "_ctx",
-                          "--run-dir", os.path.join(D, tag + "_drc"), "--expect", "M1.b")
-            return what, "drc M1.b", rc == 0, line
+            try:
+                spacing_moved(c, m1, s, move, space)
+            except Stale:
+                continue
+            p = kit.inner_point(db.Region(s.polygon) - others)
+            if p is None:
+                continue
+            return [um(ly, p.x), um(ly, p.y), um(ly, move)]
     raise kit.CheckError(f"{cell}: no Metal1 shape to move")
 
 
-def contact(cell, rng, tag):
+def gate_contact(ly, c, s):
+    """Stale unless the Cont shape s is on GatPoly and the only Cont of that poly."""
+    import klayout.db as db
+    lay = kit.kit_layers()
+    cont, poly = ly.layer(*lay["Cont.drawing"]), ly.layer(*lay["GatPoly.drawing"])
+    on = db.Region(c.shapes(poly)).merged().interacting(db.Region(s.bbox()))
+    p = s.bbox().center()
+    if on.is_empty():
+        raise Stale(f"the Cont at ({um(ly, p.x)}, {um(ly, p.y)}) um is on no GatPoly (not a gate contact)")
+    rest = db.Region([o.bbox() for o in c.shapes(cont).each() if o != s])
+    if not rest.interacting(on).is_empty():
+        raise Stale(f"the Cont at ({um(ly, p.x)}, {um(ly, p.y)}) um is not the only contact of its GatPoly")
+
+
+def contact(case, tag):
     """Delete one gate contact (a gate's only contact)."""
+    ly = load(case.cell)
+    c = flat_cell(ly, case.cell)
+    cont = ly.layer(*kit.kit_layers()["Cont.drawing"])
+    s = shape_at(ly, c, cont, "Cont", case.args["X"], case.args["Y"])
+    gate_contact(ly, c, s)
+    what = f"gate contact at {s.bbox().center()} removed"
+    c.shapes(cont).erase(s)
+    path = tag + ".gds"
+    write_gds(ly, path)
+    return what, "lvs", [os.path.join(HERE, "lvs.py"), case.cell, "--gds", path, "--run-dir", tag + "_lvs"], 1
+
+
+def pick_contact(cell, rng):
     import klayout.db as db
     ly = load(cell)
     c = flat_cell(ly, cell)
     lay = kit.kit_layers()
     cont, poly = ly.layer(*lay["Cont.drawing"]), ly.layer(*lay["GatPoly.drawing"])
     polyr = db.Region(c.shapes(poly))
-    gate_conts = [s for s in c.shapes(cont).each() if not (db.Region(s.bbox()) & polyr).is_empty()]
-    s = rng.choice(gate_conts)
-    what = f"gate contact at {s.bbox().center()} removed"
-    c.shapes(cont).erase(s)
-    path = os.path.join(D, f"{tag}.gds")
-    ly.write(path)
-    rc, line = py(os.path.join(HERE, "lvs.py"), cell, "--gds", path, "--run-dir", os.path.join(D, tag + "_lvs"))
-    return what, "lvs", rc == 1, line
+    ok = []
+    for s in c.shapes(cont).each():
+        try:
+            if not (db.Region(s.bbox()) & polyr).is_empty():
+                gate_contact(ly, c, s)
+                ok.append(s)
+        except Stale:
+            pass
+    if not ok:
+        raise kit.CheckError(f"{cell}: no gate contact that is its poly's only one")
+    p = rng.choice(ok).bbox().center()
+    return [um(ly, p.x), um(ly, p.y)]
 
 
-def swap(cell, rng, tag):
-    """Swap the gate with the source of one device (or two gate nets of a series stack) in a
-    copy of the schematic."""
-    e = kit.cell_entry(cell)
-    src = kit.family_file(e, ".spice")
+def devices(cell):
+    """(schematic path, its lines, {device name: line index}) of the cell's subcircuit."""
+    src = kit.family_file(kit.cell_entry(cell), ".spice")
     lines = open(src).read().splitlines()
-    inside, devs = False, []
+    inside, devs = False, {}
     for i, l in enumerate(lines):
         t = l.split()
         if t and t[0].lower() == ".subckt":
@@ -127,23 +294,44 @@ def swap(cell, rng, tag):
         elif t and t[0].lower().startswith(".ends"):
             inside = False
         elif inside and t and t[0].upper().startswith("X"):
-            devs.append(i)
-    # Two devices of one type with different gate nets: swap their gates.
-    cands = []
-    for a in devs:
-        for b in devs:
-            ta, tb = lines[a].split(), lines[b].split()
-            if a < b and ta[5] == tb[5] and ta[2] != tb[2]:
-                cands.append((a, b))
-    a, b = rng.choice(cands)
+            devs[t[0]] = i
+    return src, lines, devs
+
+
+def swap(case, tag):
+    """Swap the gate nets of two devices of one model in a copy of the schematic."""
+    src, lines, devs = devices(case.cell)
+    names = (case.args["DEV1"], case.args["DEV2"])
+    for n in names:
+        if n not in devs:
+            raise Stale(f"no device {n} in subcircuit {case.cell} of {kit.shown(src)}")
+    a, b = devs[names[0]], devs[names[1]]
     ta, tb = lines[a].split(), lines[b].split()
+    if ta[5] != tb[5]:
+        raise Stale(f"{ta[0]} is a {ta[5]}, {tb[0]} a {tb[5]}: not one model")
+    if ta[2] == tb[2]:
+        raise Stale(f"{ta[0]} and {tb[0]} have one gate net {ta[2]}: a swap changes nothing")
     ta[2], tb[2] = tb[2], ta[2]
     lines[a], lines[b] = " ".join(ta), " ".join(tb)
-    path = os.path.join(D, f"{tag}.spice")
-    open(path, "w").write("\n".join(lines) + "\n")
+    path = tag + ".spice"
+    write_text(path, "\n".join(lines) + "\n")
     what = f"gates of {ta[0]} and {tb[0]} swapped ({tb[2]} <-> {ta[2]})"
-    rc, line = py(os.path.join(HERE, "lvs.py"), cell, "--schematic", path, "--run-dir", os.path.join(D, tag + "_lvs"))
-    return what, "lvs", rc == 1, line
+    return what, "lvs", [os.path.join(HERE, "lvs.py"), case.cell, "--schematic", path, "--run-dir", tag + "_lvs"], 1
+
+
+def pick_swap(cell, rng):
+    """Two devices of one model with different gate nets."""
+    _, lines, devs = devices(cell)
+    idx = sorted(devs.values())
+    cands = []
+    for a in idx:
+        for b in idx:
+            ta, tb = lines[a].split(), lines[b].split()
+            if a < b and ta[5] == tb[5] and ta[2] != tb[2]:
+                cands.append((ta[0], tb[0]))
+    if not cands:
+        raise kit.CheckError(f"{cell}: no two devices of one model with different gates")
+    return list(rng.choice(cands))
 
 
 def device_nets(ly, cell):
@@ -168,62 +356,102 @@ def device_nets(ly, cell):
     return n
 
 
-def cut(cell, rng, tag):
-    """Break a Metal1 wire of an internal net: carve a gap of M1.b across one straight piece
-    of its metal, kept only if a device-connected net really falls in two (checked by our
-    own extraction, independent of the LVS under test)."""
+class Metal1:
+    """The cell's merged Metal1 and the polygons that carry a port's label."""
+
+    def __init__(self, cell):
+        import klayout.db as db
+        lay = kit.kit_layers()
+        ports = set()
+        for l in open(kit.family_file(kit.cell_entry(cell), ".spice")):
+            t = l.split()
+            if t and t[0].lower() == ".subckt" and t[1] == cell:
+                ports = set(t[2:])
+        self.ly = load(cell)
+        self.c = flat_cell(self.ly, cell)
+        self.cell = cell
+        self.m1 = self.ly.layer(*lay["Metal1.drawing"])
+        txt = self.ly.layer(*lay["Metal1.text"])
+        labels = [(t.text.string, t.text.x, t.text.y) for t in self.c.shapes(txt).each()]
+        self.base = db.Region(self.c.shapes(self.m1)).merged()
+        self.port = {}
+        for poly in self.base.each():
+            for n, x, y in labels:
+                if n in ports and poly.inside(db.Point(x, y)):
+                    self.port.setdefault(n, db.Region()).insert(poly)
+        self.nets0 = device_nets(self.ly, cell)
+
+    def carve(self, box):
+        """Carve box out of the Metal1 (in place); stale unless it splits a device net."""
+        import klayout.db as db
+        r = db.Region(box)
+        if (self.base & r).is_empty():
+            raise Stale(f"no Metal1 of {self.cell} in the carve box")
+        for n, pr in sorted(self.port.items()):
+            if not pr.interacting(r).is_empty():
+                raise Stale(f"the carve box touches the metal of port {n} (not an inner net)")
+        self.c.shapes(self.m1).clear()
+        self.c.shapes(self.m1).insert(self.base - r)
+        if device_nets(self.ly, self.cell) <= self.nets0:
+            self.c.shapes(self.m1).clear()
+            self.c.shapes(self.m1).insert(self.base)
+            raise Stale(f"the carve splits no device net of {self.cell} (still joined another way)")
+
+
+def cut(case, tag):
+    """Break a Metal1 wire of an internal net: carve the box of the row out of its metal,
+    which must make a device-connected net fall in two (checked by our own extraction,
+    independent of the LVS under test)."""
     import klayout.db as db
-    lay = kit.kit_layers()
-    ports = set()
-    for l in open(kit.family_file(kit.cell_entry(cell), ".spice")):
-        t = l.split()
-        if t and t[0].lower() == ".subckt" and t[1] == cell:
-            ports = set(t[2:])
-    ly = load(cell)
-    c = flat_cell(ly, cell)
-    m1 = ly.layer(*lay["Metal1.drawing"])
-    gap = round(rule_um("M1_b") * 1000)
-    txt = ly.layer(*lay["Metal1.text"])
-    labels = [(t.text.string, t.text.x, t.text.y) for t in c.shapes(txt).each()]
-    base = db.Region(c.shapes(m1)).merged()
-    # Straight pieces of the metal, with the merged polygon each belongs to.
+    m = Metal1(case.cell)
+    a = case.args
+    box = db.Box(*(dbu(m.ly, a[k], k) for k in ("X0", "Y0", "X1", "Y1")))
+    m.carve(box)
+    path = tag + ".gds"
+    write_gds(m.ly, path)
+    return f"Metal1 {box} carved away", "lvs", \
+        [os.path.join(HERE, "lvs.py"), case.cell, "--gds", path, "--run-dir", tag + "_lvs"], 1
+
+
+def pick_cut(cell, rng):
+    """A gap of M1.b across the middle of one straight piece of an inner net's metal (the
+    first in a shuffled order whose cut splits a net)."""
+    import klayout.db as db
+    m = Metal1(cell)
+    gap = round(rule_um("M1_b") / m.ly.dbu)
+    ports = db.Region()
+    for pr in m.port.values():
+        ports += pr
     pieces = []
-    for poly in base.each():
-        if any(n in ports and poly.inside(db.Point(x, y)) for n, x, y in labels):
+    for poly in m.base.each():
+        if not ports.interacting(db.Region(poly)).is_empty():
             continue  # a port's metal is not an inner node
         for sh in db.Region(poly).decompose_convex().each():
             pieces.append(sh.bbox())
     rng.shuffle(pieces)
-    nets0 = device_nets(ly, cell)
     for b in pieces:
-        long_x = b.width() > b.height()
         if max(b.width(), b.height()) < 3 * gap:
             continue
         mid = b.center()
-        carve = db.Box(mid.x - gap // 2, b.bottom - 10, mid.x + gap // 2, b.top + 10) if long_x else \
+        carve = db.Box(mid.x - gap // 2, b.bottom - 10, mid.x + gap // 2, b.top + 10) if b.width() > b.height() else \
             db.Box(b.left - 10, mid.y - gap // 2, b.right + 10, mid.y + gap // 2)
-        after = base - db.Region(carve)
-        c.shapes(m1).clear()
-        c.shapes(m1).insert(after)
-        if device_nets(ly, cell) <= nets0:  # still joined another way: undo, try another
-            c.shapes(m1).clear()
-            c.shapes(m1).insert(base)
+        try:
+            m.carve(carve)
+        except Stale:
             continue
-        path = os.path.join(D, f"{tag}.gds")
-        ly.write(path)
-        what = f"Metal1 {b} cut at {mid}"
-        rc, line = py(os.path.join(HERE, "lvs.py"), cell, "--gds", path, "--run-dir", os.path.join(D, tag + "_lvs"))
-        return what, "lvs", rc == 1, line
+        return [um(m.ly, carve.left), um(m.ly, carve.bottom), um(m.ly, carve.right), um(m.ly, carve.top)]
     raise kit.CheckError(f"{cell}: no wire whose cut splits a net")
 
 
-def lefpin(cell, rng, tag):
-    """Move one RECT of a signal pin of the cell's MACRO by 1 um in a copy of the LEF."""
+def pin_rects(cell):
+    """(LEF path, its lines, {signal pin: [line index of each RECT]}) of the cell's MACRO."""
     src = os.path.join(B, "views", "tuffslice_hv.lef")
     lines = open(src).read().splitlines()
+    if f"MACRO {cell}" not in lines:
+        raise Stale(f"no MACRO {cell} in {kit.shown(src)}")
     start = lines.index(f"MACRO {cell}")
     end = lines.index(f"END {cell}", start)
-    rects, pin = [], None
+    rects, pin = {}, None
     for i in range(start, end):
         t = lines[i].split()
         if t[:1] == ["PIN"]:
@@ -231,20 +459,40 @@ def lefpin(cell, rng, tag):
         elif t[:1] == ["OBS"]:
             pin = None
         elif t[:1] == ["RECT"] and pin not in (None, "VDD", "VSS"):
-            rects.append((i, pin))
-    i, pin = rng.choice(rects)
-    t = lines[i].split()
-    x0, y0, x1, y1 = map(float, t[1:5])
-    lines[i] = re.sub(r"RECT .*;", f"RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;", lines[i])
-    path = os.path.join(D, f"{tag}.lef")
-    open(path, "w").write("\n".join(lines[:2] + lines[2:]) + "\n")
-    rc, line = py(os.path.join(HERE, "lef_pins.py"), path, "--cell", cell)
-    return f"pin {pin} rect moved +1 um in x", "lef_pins", rc == 1, line
+            rects.setdefault(pin, []).append(i)
+    return src, lines, rects
 
 
-def libdelay(cell, rng, tag):
-    """Halve the delay value that the one-arc check samples (the cell's first delay arc at
-    its table point, cell_rise or cell_fall) in a copy of the typical Liberty file."""
+def lefpin(case, tag):
+    """Move one RECT of a signal pin of the cell's MACRO in x in a copy of the LEF."""
+    src, lines, rects = pin_rects(case.cell)
+    pin, k, dx = case.args["PIN"], case.args["K"], case.args["DX"]
+    if pin not in rects:
+        raise Stale(f"MACRO {case.cell} of {kit.shown(src)} has no signal pin {pin}")
+    if k > len(rects[pin]):
+        raise Stale(f"pin {pin} of MACRO {case.cell} has {len(rects[pin])} RECT, not {k}")
+    i = rects[pin][k - 1]
+    x0, y0, x1, y1 = map(float, lines[i].split()[1:5])
+    lines[i] = re.sub(r"RECT .*;", f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;", lines[i])
+    path = tag + ".lef"
+    write_text(path, "\n".join(lines) + "\n")
+    return f"pin {pin} rect {k} moved {dx:+g} um in x", "lef_pins", \
+        [os.path.join(HERE, "lef_pins.py"), path, "--cell", case.cell], 1
+
+
+def pick_lefpin(cell, rng):
+    """One RECT of a signal pin, moved 1 um."""
+    _, _, rects = pin_rects(cell)
+    flat = sorted((i, pin) for pin, ii in rects.items() for i in ii)
+    if not flat:
+        raise kit.CheckError(f"{cell}: no signal pin RECT in the LEF")
+    i, pin = rng.choice(flat)
+    return [pin, str(rects[pin].index(i) + 1), "1"]
+
+
+def sampled(cell):
+    """(Liberty path, its text, pin, related, timing type, tables, i, j): what the one-arc
+    check samples of the cell in the typical Liberty file."""
     import arc as arcmod
     import liberty
     src = os.path.join(kit.ROOT, "lib", "tuffslice_hv_tt.lib")
@@ -253,59 +501,115 @@ def libdelay(cell, rng, tag):
     text = open(src).read()
     found = arcmod.chosen_arc(liberty.parse(text), cell)
     if found is None:
-        raise kit.CheckError(f"{cell}: no delay arc in {src}")
-    pin, rel, typ, _ = found
-    i, j = arcmod.point(cell)
-    table = rng.choice(["cell_rise", "cell_fall"])
-    a, b = arcmod.value_span(text, cell, pin, rel, typ, table, i, j)
-    old = float(text[a:b])
+        raise Stale(f"{cell} has no delay arc in {kit.shown(src)}")
+    return (src, text) + tuple(found) + arcmod.point(cell)
+
+
+def libdelay(case, tag):
+    """Halve the delay value that the one-arc check samples (the cell's first delay arc at
+    its table point) in a copy of the typical Liberty file."""
+    import arc as arcmod
+    import liberty
+    src, text, pin, rel, typ, tables, i, j = sampled(case.cell)
+    a = case.args
+    want = (pin, rel, i, j)
+    if (a["PIN"], a["RELATED"], a["I"], a["J"]) != want:
+        raise Stale(f"the one-arc check samples {pin} <- {rel} [{i}][{j}] of {case.cell}, "
+                    f"not {a['PIN']} <- {a['RELATED']} [{a['I']}][{a['J']}]")
+    table = a["TABLE"]
+    if table not in tables:
+        raise Stale(f"the arc {pin} <- {rel} of {case.cell} has no {table} table")
+    lo, hi = arcmod.value_span(text, case.cell, pin, rel, typ, table, i, j)
+    old = float(text[lo:hi])
     new = liberty.f5(old / 2)
-    path = os.path.join(D, f"{tag}.lib")
-    with open(path, "w") as f:
-        f.write(text[:a] + new + text[b:])
-    rc, line = py(os.path.join(HERE, "arc.py"), "--lib", path, "--cell", cell, "--jobs", "1")
-    return f"{pin} <- {rel} {table}[{i}][{j}] {old:g} -> {new} ns", "arc", rc == 1, line
+    path = tag + ".lib"
+    write_text(path, text[:lo] + new + text[hi:])
+    return f"{pin} <- {rel} {table}[{i}][{j}] {old:g} -> {new} ns", "arc", \
+        [os.path.join(HERE, "arc.py"), "--lib", path, "--cell", case.cell, "--jobs", "1"], 1
+
+
+def pick_libdelay(cell, rng):
+    _, _, pin, rel, _, _, i, j = sampled(cell)
+    return [pin, rel, rng.choice(list(TABLES)), str(i), str(j)]
+
+
+KINDS = {"spacing": (spacing, pick_spacing), "contact": (contact, pick_contact), "swap": (swap, pick_swap),
+         "cut": (cut, pick_cut), "lefpin": (lefpin, pick_lefpin), "libdelay": (libdelay, pick_libdelay)}
+# --pick only: the cells each kind damages, (single height, double height): asymmetric cells
+# for `swap`, cells with an internal routed net for `cut`; and the seed of its generator.
+PICK_CELLS = {"spacing": ("hvcel2_x1", "hvdff_tg"), "contact": ("hvcel2_x1", "hvdff_tg"),
+              "swap": ("hvcel2_x1", "hvdff_tg"), "cut": ("hvbuf_x2", "hvdff_tg"), "lefpin": ("hvtinv_x1", "hvdff_tg"),
+              "libdelay": ("hvbuf_x2", "hvdff_tg")}
+PICK_SEED = 2026
+
+
+def prepare(case):
+    """Damage a copy as the row says: (case, what, check, argv, caught exit)."""
+    try:
+        return (case,) + KINDS[case.kind][0](case, case.tag)
+    except Stale as e:
+        raise kit.CheckError(f"{case.where}: {e}") from None
 
 
 def run(job):
-    kind, cell, rng = job
-    try:
-        what, check, caught, line = KINDS[kind](cell, rng, f"{kind}_{cell}")
-    except kit.CheckError as e:
-        what, check, caught, line = str(e), "-", False, ""
-    print(f"damage {kind:8s} {cell:10s} check {check:9s} caught {'yes' if caught else 'NO '}  ({what}; {line})", flush=True)
+    case, what, check, argv, want = job
+    rc, line = py(*argv)
+    caught = rc == want
+    print(f"damage {case.kind:8s} {case.cell:10s} check {check:9s} caught {'yes' if caught else 'NO '}  "
+          f"({case.where}: {what}; {line})", flush=True)
     return caught
 
 
-KINDS = {"spacing": spacing, "contact": contact, "swap": swap, "cut": cut, "lefpin": lefpin, "libdelay": libdelay}
-# The cells each kind damages: (single height, double height). Asymmetric cells for `swap`;
-# cells with an internal routed net for `cut`.
-CELLS = {"spacing": ("hvcel2_x1", "hvdff_tg"), "contact": ("hvcel2_x1", "hvdff_tg"),
-         "swap": ("hvcel2_x1", "hvdff_tg"), "cut": ("hvbuf_x2", "hvdff_tg"), "lefpin": ("hvtinv_x1", "hvdff_tg"),
-         "libdelay": ("hvbuf_x2", "hvdff_tg")}
+def pick(job):
+    kind, cell = job
+    return [kind, cell] + KINDS[kind][1](cell, random.Random(f"{PICK_SEED}/{kind}/{cell}"))
+
+
+def write_picks(out, jobs, workers):
+    head = ["# The damage suite's cases (checks/damage.py, whose docstring says what each kind does):",
+            "# one row per damage run, kind and cell first; lengths in um in the cell's own coordinates.",
+            f"# Picked by checks/damage.py --pick (seed {PICK_SEED}); pick again or edit when the cells change.",
+            "#   spacing  CELL X Y DX           Metal1 shape containing (X, Y) moved DX in x",
+            "#   contact  CELL X Y              gate contact containing (X, Y) removed",
+            "#   swap     CELL DEV1 DEV2        gate nets of two devices swapped in the schematic",
+            "#   cut      CELL X0 Y0 X1 Y1      Metal1 in that box carved away",
+            "#   lefpin   CELL PIN K DX         K-th RECT of PIN moved DX in x in the LEF",
+            "#   libdelay CELL PIN RELATED TABLE I J   that Liberty value halved (the one arc.py samples)"]
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        rows = list(ex.map(pick, jobs))
+    write_text(out, "\n".join(head + ["\t".join(r) for r in rows]) + "\n")
+    print(f"damage suite: {len(rows)} cases picked (seed {PICK_SEED}) into {kit.shown(out)}")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--seed", type=int, default=2026)
+    ap.add_argument("--cases", default=CASES, help="the case file (default tests/cases/damage/cells.tsv)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--kind", action="append", choices=sorted(KINDS), help="run only these kinds")
+    ap.add_argument("--out", default=D, help="folder of the damaged copies (default build/damage, emptied first)")
+    ap.add_argument("--apply-only", action="store_true", help="damage the copies as the rows say, run no check")
+    ap.add_argument("--pick", metavar="OUT", help="write a freshly picked case file to OUT and stop")
     a = ap.parse_args()
     try:
-        for pair in CELLS.values():
-            for c in pair:
-                kit.cell_entry(c)
-        shutil.rmtree(D, ignore_errors=True)
-        os.makedirs(D)
-        jobs = []
-        for kind in a.kind or KINDS:
-            for cell in CELLS[kind]:
-                # One generator per run, seeded from the suite seed, the kind and the cell.
-                jobs.append((kind, cell, random.Random(f"{a.seed}/{kind}/{cell}")))
-        print(f"damage suite: seed {a.seed}")
-
-        # Separate processes: KLayout's Python module is not thread-safe.
+        if a.pick:
+            write_picks(a.pick, [(k, c) for k in a.kind or KINDS for c in PICK_CELLS[k]], a.jobs)
+            return
+        cases = [c for c in read_cases(a.cases) if not a.kind or c.kind in a.kind]
+        if not cases:
+            raise kit.CheckError(f"{kit.shown(a.cases)}: no case" + (f" of kind {', '.join(a.kind)}" if a.kind else ""))
+        shutil.rmtree(a.out, ignore_errors=True)
+        os.makedirs(a.out)
+        cases = [c._replace(tag=os.path.join(a.out, c.tag)) for c in cases]
+        print(f"damage suite: {len(cases)} cases from {kit.shown(a.cases)}", flush=True)
+        # Separate processes: KLayout's Python module is not thread-safe. Every row is applied
+        # first: a stale row stops the suite before any check runs.
         with ProcessPoolExecutor(max_workers=a.jobs) as ex:
+            jobs = list(ex.map(prepare, cases))
+            if a.apply_only:
+                for case, what, *_ in jobs:
+                    print(f"damage {case.kind:8s} {case.cell:10s} applied  ({case.where}: {what})")
+                print(f"{len(jobs)} cases applied, no check run")
+                return
             results = list(ex.map(run, jobs))
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))

@@ -87,6 +87,20 @@ def read_layout(gds, top_name):
     return ly, top
 
 
+def shown(path):
+    """path relative to the repository when it lies inside it (for messages), else absolute."""
+    path = os.path.abspath(path)
+    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+
+
+def inner_point(region):
+    """A point inside a Manhattan klayout.db.Region: the centre of its largest trapezoid
+    (None for an empty region)."""
+    traps = region.decompose_trapezoids()  # held: its shapes die with it
+    pieces = sorted((s.polygon for s in traps.each()), key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
+    return pieces[0].bbox().center() if pieces else None
+
+
 def read_corners(path=None):
     """Rows of tech/corners.tsv: name, section, vdd, temp."""
     path = path or os.path.join(ROOT, "tech", "corners.tsv")

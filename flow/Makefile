@@ -76,9 +76,11 @@ $(W)/orfs.ok: $(W)/source.ok $(W)/views.txt $(W)/platform/config.mk $(TUFF_CDL) 
 	@touch $@
 
 # Sign-off (cells, the kit's DRC and LVS, STA at every corner, picture, reports/block.md),
-# then the proof that it can fail: damaged copies of the GDS must fail DRC and LVS.
+# then the proof that it can fail: damaged copies of the GDS must fail DRC and LVS (the wires
+# damaged are named in tests/cases/damage/block.tsv).
 REPORT ?= $(TUFF_ROOT)/reports/block.md
-$(W)/block.ok: $(W)/orfs.ok $(W)/views.txt $(TUFF_FLOW)/signoff.py $(TUFF_FLOW)/check_cells.py $(TUFF_FLOW)/damage.py
+$(W)/block.ok: $(W)/orfs.ok $(W)/views.txt $(TUFF_FLOW)/signoff.py $(TUFF_FLOW)/check_cells.py $(TUFF_FLOW)/damage.py \
+		$(TUFF_ROOT)/tests/cases/damage/block.tsv
 	@rm -f $@
 	@python3 $(TUFF_FLOW)/signoff.py --result $(RESULT) --work $(W) --views $(TUFF_VIEWS) --mp $(NPROC) --report $(REPORT) | tee $(W)/verdict.tmp
 	@python3 $(TUFF_FLOW)/damage.py --result $(RESULT) --work $(W) --mp $(NPROC) | tee -a $(W)/verdict.tmp

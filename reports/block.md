@@ -174,7 +174,8 @@ copy: `make block NPROC=4` on branch `lef`. The earlier runs below used
   other checks). The same run with the block failing at its start took 7 min 15 s. Well
   inside CI's 60 min on 2 cores, so `make check` runs the block (`build/check/block.ok`).
   The checks branch `views` adds (arc, sta, specify) were not in this measurement.
-- The damage proof (`flow/damage.py`, part of `make block`): a Metal2 wire copied 0.105 um
+- The damage proof (`flow/damage.py`, part of `make block`), on the wires that
+  `tests/cases/damage/block.tsv` names by a point: a Metal2 wire copied 0.105 um
   (half of Mn_b) beside a routed one -> the kit's DRC reports M2.b; a routed Metal2 wire
   deleted -> the kit's LVS does not match. Each makes `signoff.py` exit 1. Shown once on the
   make target too: `make -C flow block` on a copy of build/flow whose 6_final.gds was the

@@ -35,3 +35,8 @@
   Metal2; a rotated subcell 1.995 um away, just past 2.0; a Metal1/Metal2 crossing, 0), each
   with minima just met and one grid step past; and nets that must fail as missing (no label,
   a label only inside a subcell, a label on no shape of its layer).
+- `damage/cells.tsv`: the damage suite's runs (`checks/damage.py`, `make damage`): one row
+  per run, kind, cell and what is changed where (um in the cell's coordinates; the columns
+  in its header). `damage/block.tsv`: the test block's damage (`flow/damage.py`): a kind and
+  a point on the routed Metal2 wire it copies or deletes. Both were picked by `--pick` with
+  the seeds the suites used before (2026, 1): they damage exactly what those seeds chose.
