@@ -303,12 +303,20 @@ topology: setup
 
 # Damage suite: every check must fail on a damaged copy, damaged as the committed rows of
 # tests/cases/damage/cells.tsv say; it runs after the same checks passed on the originals
-# of the cells it damages.
+# of the cells it damages. damage_cases: the case readers of the suite and of the block's
+# damage refuse malformed and stale rows (tests/damage/test_cases.py, no check runs).
 DAMAGED := $(shell awk '!/^\#/ && NF {print $$2}' tests/cases/damage/cells.tsv | sort -u)
 $(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
 		$(B)/check/arc.ok checks/damage.py tests/cases/damage/cells.tsv
 	@mkdir -p $(@D)
 	@$(PY) checks/damage.py --jobs $(NPROC) | tee $(@:.ok=.txt)
+	@touch $@
+
+$(B)/check/damage_cases.ok: $(B)/gds/cells.tsv tests/damage/test_cases.py checks/damage.py flow/damage.py \
+		$(wildcard tests/cases/damage/*) lib/tuffslice_hv_tt.lib $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@$(PY) tests/damage/test_cases.py > $(@:.ok=.log) || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
 	@touch $@
 
 damage: $(B)/check/damage.ok
@@ -403,7 +411,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 report: gen
 	@$(PY) checks/report.py
 
-check-all: unit drc lvs xor pairs lefpins fresh damage pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
+check-all: unit drc lvs xor pairs lefpins fresh damage $(B)/check/damage_cases.ok pex sim figures table3 arc leakage sta specify model $(B)/check/block.ok seu-check slice-check
 
 check: setup
 	@$(MAKE) --no-print-directory gen

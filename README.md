@@ -31,7 +31,8 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
-suite that proves each check can fail.
+suite that proves each check can fail (on what the committed rows of `tests/cases/damage/`
+name; `tests/damage/test_cases.py` proves their readers refuse malformed and stale rows).
 
 ## Other targets
 
@@ -46,7 +47,7 @@ suite that proves each check can fail.
 | `make slice-report` | `reports/slice.md` from the last `make check` (the report `make check` writes into `build/slice/slice.md`, with a plot of the pair nets) | seconds |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `reports/seu.md` with plots in `build/seu/plots` | see `reports/seu.md` |
-| `make damage` | the damage suite alone | |
+| `make damage` | the damage suite alone; `python3 checks/damage.py --pick OUT` (and `flow/damage.py --result DIR --pick OUT`) picks fresh cases when the cells (the block) change | |
 | `make drc` / `lvs` / `pex` / `sim` / `xor` / `pairs` / `seu-check` ... | one kind of check | |
 
 The views in `lib/`: `tuffslice_hv.lef` (site `hvsite` 0.48 x 6.30 um, double-height

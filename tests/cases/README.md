@@ -40,3 +40,13 @@
   in its header). `damage/block.tsv`: the test block's damage (`flow/damage.py`): a kind and
   a point on the routed Metal2 wire it copies or deletes. Both were picked by `--pick` with
   the seeds the suites used before (2026, 1): they damage exactly what those seeds chose.
+- `damage/bad_*.tsv`, `damage/ok_*.tsv`: rows that `tests/damage/test_cases.py` must see
+  refused with the file and the line named on the first line (`# expect LINE TEXT`) or
+  applied (`# pass TEXT`). Malformed: an unknown kind, a column missing, a bad number, a block
+  row without Y. Stale on today's cells: no Metal1 at the point, a shape moved to exactly M1.b
+  from its neighbour (`ok_cells_spacing.tsv`: one grid step closer, applied), a contact on no
+  GatPoly, a device not in the schematic, a carve that splits no net, a pin RECT beyond the
+  pin's count, a Liberty value the one-arc check does not sample. The block rows run on a
+  synthetic block the test draws from the kit's Mn_b: no Metal2 at the point, a shape under
+  2 um, a copy that would touch the neighbour (`ok_block.tsv`: the neighbour one grid step
+  clear, applied).
