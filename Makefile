@@ -262,12 +262,20 @@ seu: $(SEU_PEX)
 topology: setup
 	@$(MAKE) --no-print-directory -C bench/topology all JOBS=$(NPROC)
 
-# Damage suite: every check must fail on a damaged copy; it runs after the same checks
-# passed on the originals of the cells it damages.
-DAMAGED := hvcel2_x1 hvbuf_x2 hvtinv_x1 hvdff_tg
+# Damage suite: every check must fail on a damaged copy, damaged as the committed rows of
+# tests/cases/damage/cells.tsv say; it runs after the same checks passed on the originals
+# of the cells it damages. damage_cases: the case readers of the suite and of the block's
+# damage refuse malformed and stale rows (tests/damage/test_cases.py, no check runs).
+DAMAGED := $(shell awk '!/^\#/ && NF {print $$2}' tests/cases/damage/cells.tsv | sort -u)
 $(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
-		$(B)/check/arc.ok checks/damage.py
+		$(B)/check/arc.ok checks/damage.py tests/cases/damage/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/damage.py --jobs $(NPROC),cat)
+
+# The damage cases' readers refuse malformed and stale rows, and apply the rows just inside
+# (tests/damage/test_cases.py, tests/cases/damage/).
+$(B)/check/damage_cases.ok: $(B)/gds/cells.tsv tests/damage/test_cases.py checks/damage.py flow/damage.py \
+		$(wildcard tests/cases/damage/*) lib/tuffslice_hv_tt.lib $(CHAR_SRC)
+	$(call CHECK_LOG,$(PY) tests/damage/test_cases.py)
 
 # Bad input (issue 12): cut LEF files, malformed device parameters, a cell-list line naming
 # a missing folder, empty or missing verdicts (tests/input/test_bad_input.py, tests/cases/bad/).
@@ -358,7 +366,7 @@ slice-check: $(SLICE_OK)
 block: gen
 	@$(MAKE) --no-print-directory -C flow block
 
-$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*)
+$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*) tests/cases/damage/block.tsv
 	@mkdir -p $(@D); rm -f $(@:.ok=.txt)
 	@$(MAKE) --no-print-directory -C flow block NPROC=$(NPROC) > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
 	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt > $(@:.ok=.txt).tmp; mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt)
@@ -370,7 +378,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # cells.md, slice.md; the block writes block.md) and prints the list of figures not yet met
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
-	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
+	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
 	$(B)/check/arc.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
 	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)
 check-all: $(CHECK_STAMPS)

@@ -34,7 +34,9 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
-suite that proves each check can fail; the bad-input cases (`tests/input/test_bad_input.py`:
+suite that proves each check can fail (on what the committed rows of `tests/cases/damage/`
+name; `tests/damage/test_cases.py` proves their readers refuse malformed and stale rows); the
+bad-input cases (`tests/input/test_bad_input.py`:
 cut LEF files, malformed device parameters, a cell-list line naming a missing folder, empty
 verdicts); the not-met list and the release gate (`tests/ci/test_not_met.sh`); that a failing
 check is reported (`tests/ci/test_check_fails.sh`); that set-up names a kit gone or a variable
@@ -71,7 +73,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 | `make ci-bench` | the CI time as a benchmark: `.ci/run` on a fresh clone of HEAD, 2 cores, empty HOME (`build/reports/ci.md`) | about 40 min |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `build/reports/seu.md` (`make reports` copies it) with plots in `build/seu/plots` | see `reports/seu.md` |
-| `make damage` | the damage suite alone | |
+| `make damage` | the damage suite alone; `python3 checks/damage.py --pick OUT` (and `flow/damage.py --result DIR --pick OUT`) picks fresh cases when the cells (the block) change | |
 | `make drc` / `lvs` / `pex` / `sim` / `xor` / `pairs` / `seu-check` ... | one kind of check | |
 
 The views in `lib/`: `tuffslice_hv.lef` (site `hvsite` 0.48 x 6.30 um, double-height
