@@ -333,6 +333,9 @@ def fmt(x, unit, digits=3):
 
 
 def write_report(results, kits, corners, out_path, argv, other=()):
+    # the command as run, less --jobs (how many ngspice runs at once changes no figure, and the
+    # report must not change with the machine that wrote it)
+    argv = [a for i, a in enumerate(argv) if not (a == "--jobs" or a.startswith("--jobs=") or (i and argv[i - 1] == "--jobs"))]
     cmd = "python3 bench/figures.py" + ("" if not argv else " " + " ".join(shlex.quote(a) for a in argv))
     L = ["# tuffslice: post-layout figures (Magic R-C extraction)", "",
          f"Written by `{cmd}` from measurements; do not edit. Every figure below comes from that command:",

@@ -422,11 +422,9 @@ def write(data, out, plots):
     if ck:
         m = ck["meta"]
         n = sum(len(r["runs"]) for r in ck["results"])
+        # its cases only: its wall time is make check's, not a benchmark of this target
         L += [f"The make check subset (`{m['command']}`, `{os.path.relpath(_CHECK['path'], kit.ROOT)}`): "
-              f"{len(ck['results'])} cases, {n} transients, {m['wall_s']:.0f} s wall with {m['jobs']} ngspice "
-              f"processes on a {m['cpus']}-CPU machine"
-              + (f", {m['cpu_s']:.0f} CPU-seconds" if m.get("cpu_s") else "")
-              + (f", load average at the end {m['load']}" if m.get("load") else "") + ".", ""]
+              f"{len(ck['results'])} cases, {n} transients.", ""]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     tmp = out + ".tmp"
     with open(tmp, "w") as f:
