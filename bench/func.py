@@ -505,7 +505,7 @@ def main():
             with open(a.verdict + ".tmp", "w") as f:
                 f.write(text)
             os.replace(a.verdict + ".tmp", a.verdict)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     sys.exit(0 if ok_all else 1)
 

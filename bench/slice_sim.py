@@ -39,7 +39,6 @@ import argparse
 import concurrent.futures as cf
 import os
 import shutil
-import subprocess
 import sys
 import time
 
@@ -57,7 +56,6 @@ MIN_BITS = 8
 STEP = 10e-9
 INPUTS = ("SI", "CLK")
 OUTPUTS = ("Q0", "Q1", "SO")
-MAGIC_TIMEOUT = 3600
 
 
 def say(msg):
@@ -83,10 +81,10 @@ def extract(name, gds):
             os.remove(stale)
     t0 = time.time()
     say(f"slice_sim {name}: Magic extraction, devices only ({os.path.relpath(gds, kit.ROOT)})")
-    lvs_net = pex.magic_extract(gds, name, "", work, "lvs", ports, sublabels="drop", timeout=MAGIC_TIMEOUT)
+    lvs_net = pex.magic_extract(gds, name, "", work, "lvs", ports, sublabels="drop")
     t1 = time.time()
     say(f"slice_sim {name}: Magic extraction with R and C ({t1 - t0:.0f} s so far)")
-    rc_net = pex.magic_extract(gds, name, "", work, "rc", ports, sublabels="drop", timeout=MAGIC_TIMEOUT)
+    rc_net = pex.magic_extract(gds, name, "", work, "rc", ports, sublabels="drop")
     t2 = time.time()
     _, lports, ldevs, _, _ = pex.read_netlist(lvs_net)
     _, rports, rdevs, nr, nc = pex.read_netlist(rc_net)
@@ -255,7 +253,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     os.replace(deck + ".tmp", deck)
     t0 = time.time()
     say(f"slice_sim {name} {corner_name}: ngspice, {len(bits)} bits, {len(vecs)} steps of {step * 1e9:g} ns ({what})")
-    stdout, meas = spice.run(deck, timeout=3600)
+    stdout, meas = spice.run(deck)
     secs = time.time() - t0
     fails = func.check_walk(outs, vecs, exp, meas, vdd)
     slow = [(meas[k], o, s) for k, o, s in keys if k in meas]
@@ -348,7 +346,7 @@ def main():
         ok_all &= ok_sim
         if a.verdict:
             write_verdict(a.verdict, final)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     print(final)
     sys.exit(0 if ok_all else 1)

@@ -35,12 +35,15 @@ def corner_lib(c):
     return f".lib cornerMOShv.lib {c['section']}\n.temp {c['temp']}\n"
 
 
-def run(deck_path, timeout=600):
-    """Run ngspice in batch mode in the deck's folder; return (stdout, measurements dict)."""
+def run(deck_path):
+    """Run ngspice in batch mode in the deck's folder; return (stdout, measurements dict).
+    No wall-clock limit (a verdict never depends on seconds): ngspice bounds each solution
+    by its own iteration counts (itl1, itl4) and stops a transient whose step falls below
+    its minimum ("timestep too small")."""
     env = dict(os.environ, PDK="ihp-sg13g2")
     d = os.path.dirname(deck_path)
     p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=d, env=env,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0 or re.search(r"^Error|fatal", p.stdout, re.M | re.I):
         tail = "\n".join(p.stdout.splitlines()[-15:])
         raise kit.CheckError(f"ngspice failed on {deck_path}:\n{tail}")

@@ -18,7 +18,6 @@ One line per cell, then a verdict line. Exit 0 all within, 1 any beyond, 2 error
 import argparse
 import concurrent.futures as cf
 import os
-import subprocess
 import re
 import sys
 import zlib
@@ -190,7 +189,7 @@ def main():
                 ok, line = fu.result()
                 results[futs[fu]] = ok
                 print(line, flush=True)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     names = ", ".join(os.path.basename(p) for p, _, _ in libs)
     bad = sorted(f"{c}/{k}" for (c, k), ok in results.items() if not ok)

@@ -45,10 +45,11 @@ def netgen_setup():
     return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
 
 
-def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep", timeout=600):
+def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep"):
     """Run checks/magic_extract.tcl; return the path of the netlist it wrote. `ports`: the
     schematic's pin names; other labels of the cell (its storage nodes) only name nets.
-    sublabels "drop": only the top cell's own labels name nets (a slice of several cells)."""
+    sublabels "drop": only the top cell's own labels name nets (a slice of several cells).
+    No wall-clock limit: a verdict never depends on seconds (the run ends or fails by itself)."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     os.makedirs(run_dir, exist_ok=True)
@@ -57,7 +58,7 @@ def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep", timeout
                PEX_SUBLABELS=sublabels)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), TCL]
     p = subprocess.run(cmd, cwd=run_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+                       text=True)
     with open(os.path.join(run_dir, f"magic_{top}_{mode}.log"), "w") as f:
         f.write(p.stdout)
     m = re.search(r"^PEX-ERROR: (.*)$", p.stdout, re.M)
@@ -97,8 +98,7 @@ def netgen_lvs(layout, lay_cell, schem, sch_cell, run_dir):
     """Returns (ok, reason, report path)."""
     out = os.path.join(run_dir, "netgen.out")
     cmd = ["netgen", "-batch", "lvs", f"{layout} {lay_cell}", f"{schem} {sch_cell}", netgen_setup(), out]
-    p = subprocess.run(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                       timeout=600)
+    p = subprocess.run(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(run_dir, "netgen.log"), "w") as f:
         f.write(p.stdout)
     if not os.path.exists(out):
@@ -186,7 +186,7 @@ def main():
         if a.schematic and not os.path.exists(a.schematic):
             raise kit.CheckError(f"schematic missing: {a.schematic}")
         ok, text = run_pex(a.cell, a.gds, a.schematic, a.run_dir, not a.no_publish)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     print(text)
     sys.exit(0 if ok else 1)

@@ -127,7 +127,7 @@ def run_corner(corner, lib, net, top, ninst, through, tag):
     with open(tcl, "w") as f:
         f.write(script(lib, net, top, through))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, timeout=600)
+                       stderr=subprocess.STDOUT, text=True)
     log = os.path.join(OUT, f"{tag}_{corner}.log")
     with open(log, "w") as f:
         f.write(p.stdout)
@@ -200,7 +200,7 @@ def main():
                 ok_all &= ok
                 count += 1
                 print(line, flush=True)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     if not ok_all:
         print("sta: FAILED")

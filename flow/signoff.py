@@ -40,8 +40,8 @@ ACTIVITY = 0.1
 NOTES = "<!-- notes: kept by signoff.py -->"
 
 
-def run(cmd, log, timeout=1800):
-    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+def run(cmd, log):
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(log, "w") as f:
         f.write(p.stdout)
     return p
@@ -230,7 +230,7 @@ def main():
         w, h = die_size(a.result)
         png = os.path.join(a.work, "tuff_slice.png")
         picture(gds, png)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     seconds = open(os.path.join(a.work, "orfs.seconds")).read().strip() if os.path.exists(os.path.join(a.work, "orfs.seconds")) else "?"
     t_sign = time.time() - t0

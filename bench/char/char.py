@@ -22,7 +22,6 @@ import concurrent.futures as cf
 import json
 import os
 import shutil
-import subprocess
 import sys
 import time
 
@@ -242,7 +241,7 @@ def main():
             import liberty
             for k in corners:
                 print(liberty.write_corner(k), flush=True)
-    except (kit.CheckError, OSError, subprocess.TimeoutExpired) as e:
+    except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     print(f"char: finished in {time.time() - t0:.0f} s", flush=True)
 

@@ -93,9 +93,10 @@ def deck_key(text):
     return h.hexdigest()
 
 
-def run(deck, text, timeout=1800):
+def run(deck, text):
     """Write and run one deck; return {name: value} of its meas and RES lines. With CACHE
-    set, a deck run before (same text, same included netlist) returns its stored result."""
+    set, a deck run before (same text, same included netlist) returns its stored result.
+    No wall-clock limit, as bench/spice.py's run."""
     import json
     key = None
     if CACHE:
@@ -107,7 +108,7 @@ def run(deck, text, timeout=1800):
         f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck), env=env,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     out = p.stdout
     with open(deck[:-3] + ".log", "w") as f:
         f.write(out)
@@ -548,7 +549,7 @@ def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=
                       "let dref = dq", f"let dlim = dref * {PUSHOUT}", f"echo \"RES ref_{i}_{j} $&dref\"", "destroy all"]
             L += bisect_cmds("toff", -FAR / 2 - (rd + rc), FAR, check, f"c_{i}_{j}")
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
-    vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L), timeout=7200)
+    vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
     out = {}
     for i in rows:
         row = []

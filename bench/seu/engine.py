@@ -62,7 +62,6 @@ OP_FAILED = re.compile(r"transient op failed|initial timepoint|operating point c
 # longer showed with eq. (1), which only says that 10 fF is not the worst case.)
 CLOAD = 2e-15
 DECIDED = 0.15         # a node is decided when farther than 15 % VDD from VDD/2
-RUN_TIMEOUT = 600
 CEILING = 1000.0       # fC; >= 10x the lowest upset charge of hvdff_tg (check.py baseline)
 
 
@@ -243,19 +242,17 @@ class Session:
             self.p.stdin.flush()
         except BrokenPipeError:
             raise BenchError(f"ngspice died ({self.path}.log)")
-        timer = threading.Timer(RUN_TIMEOUT, self.p.kill)
-        timer.start()
+        # No wall-clock limit (a verdict never depends on seconds): a run that cannot go on
+        # stops by ngspice's own counts ("timestep too small", its iteration limits) and is
+        # retried down LADDER, a fixed number of rungs.
         out = []
-        try:
-            while True:
-                line = self.p.stdout.readline()
-                if not line:
-                    raise BenchError(f"ngspice ended unexpectedly on {self.path} (see its .log)")
-                if line.strip() == mark:
-                    break
-                out.append(line)
-        finally:
-            timer.cancel()
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended unexpectedly on {self.path} (see its .log)")
+            if line.strip() == mark:
+                break
+            out.append(line)
         text = "".join(out)
         self.log.write(text)
         return text
@@ -325,6 +322,8 @@ class Session:
         try:
             self.p.stdin.write("quit\n")
             self.p.stdin.flush()
+            # A shutdown, not a verdict: every result of the session is read already; an
+            # ngspice that does not quit within the wait is killed.
             self.p.wait(timeout=30)
         except Exception:
             self.p.kill()

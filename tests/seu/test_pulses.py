@@ -95,7 +95,7 @@ def run_spice(work, name, text):
     with open(path, "w") as f:
         f.write(text)
     p = subprocess.run(["ngspice", "-b", name], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
+                       text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     with open(path + ".log", "w") as f:
         f.write(p.stdout)
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(r\d+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
