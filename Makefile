@@ -19,7 +19,7 @@ CORNERS := $(shell awk '!/^\#/ && NF {print $$1}' tech/corners.tsv)
 CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
-.PHONY: all setup gen slice slice-report slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
+.PHONY: all setup gen gen-bench slice slice-report slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
 	arc leakage sta specify model block seu seu-check pairs topology slice-check
 
 all: gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
@@ -42,6 +42,12 @@ $(B)/gds/cells.tsv: $(GEN) $(CELL_SRC)
 	@$(GEN) --out $(B) | tee $(B)/tuffgen.log
 
 gen: $(B)/gds/cells.tsv
+# gen-bench: the generator's time as a benchmark, nothing decided (its gate is a count, the
+# router's expansions: tests/unit/gen_budget.py): every cell, and the synthetic hvbig_syn,
+# GEN_BENCH_RUNS runs each, min / median / max of its own clock and of its CPU time.
+GEN_BENCH_RUNS := 7
+gen-bench: $(GEN)
+	@$(PY) tests/unit/gen_budget.py $(GEN) . --bench $(GEN_BENCH_RUNS)
 
 # Slices (issue 11): every slice of slices/slices.list tiled and routed by the generator
 # (src/tile, src/route): $(B)/slice/<slice>.gds, the two slices abutted <slice>_abut.gds,
@@ -147,7 +153,7 @@ $(B)/check/pairs.ok: $(B)/gds/cells.tsv checks/pair_spacing.py $(wildcard tests/
 	@tail -n 1 $(@:.ok=.log) | tee $(@:.ok=.txt)
 	@touch $@
 
-$(B)/check/unit.ok: $(GEN)
+$(B)/check/unit.ok: $(GEN) $(shell find tests/cases/big -type f)
 	@mkdir -p $(@D)
 	@ctest --test-dir $(B)/cmake --output-on-failure | tail -n 3 | tee $(@:.ok=.txt)
 	@touch $@

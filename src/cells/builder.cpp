@@ -536,6 +536,9 @@ class Builder {
     } catch (const std::exception& e) {
       throw std::runtime_error(where(rc_) + e.what());
     }
+    g_.route_rounds = router.stats().rounds;
+    g_.route_searches = router.stats().searches;
+    g_.route_expansions = router.stats().expansions;
     g_.shapes.insert(g_.shapes.end(), wires.begin(), wires.end());
   }
 

@@ -24,6 +24,10 @@ struct CellGeom {
   std::vector<geom::Shape> shapes;
   std::vector<geom::Label> labels;
   std::vector<std::string> pins;  // port order of the schematic
+  // The in-cell router's effort (route::Stats of its route() call; 0 when nothing was left
+  // to join): counts, the same on every run (the generator's budget, tests/unit/gen_budget.py).
+  int route_rounds = 0;
+  long route_searches = 0, route_expansions = 0;
   int net(const std::string& n);  // id, added when new
 };
 

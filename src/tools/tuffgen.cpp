@@ -1,6 +1,6 @@
 // tuffgen: generate tuffslice cells as GDS from their schematics and recipes.
 //
-//   tuffgen [--root DIR] [--out DIR] [--times] [CELL ...]
+//   tuffgen [--root DIR] [--out DIR] [--times] [--counts] [CELL ...]
 //   tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]
 //
 // With no CELL, every cell of cells/cells.list plus the abutment array. With --slice, the
@@ -51,24 +51,26 @@ int run(int argc, char** argv) {
   auto t0 = std::chrono::steady_clock::now();
   std::string root = ".", out = "build";
   std::vector<std::string> want;
-  bool print_row = false, times = false, show_pairs = false, no_pairs = false;
+  bool print_row = false, times = false, counts = false, show_pairs = false, no_pairs = false;
   std::string slice;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--row") print_row = true;
     else if (a == "--times") times = true;
+    else if (a == "--counts") counts = true;
     else if (a == "--pairs") show_pairs = true;
     else if (a == "--no-pair-constraint") no_pairs = true;
     else if (a == "--slice" && i + 1 < argc) slice = argv[++i];
     else if (a == "--root" && i + 1 < argc) root = argv[++i];
     else if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "-h" || a == "--help") {
-      std::cout << "usage: tuffgen [--root DIR] [--out DIR] [--row] [--times] [--pairs] [CELL ...]\n"
+      std::cout << "usage: tuffgen [--root DIR] [--out DIR] [--row] [--times] [--counts] [--pairs] [CELL ...]\n"
                    "       tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]\n"
                    "  --slice NAME  tile and route slice NAME of slices/slices.list into OUT/slice/\n"
                    "  --no-pair-constraint  route without the slice's pairs (the planted fault): OUT/slice/NAME_nopair.gds\n"
                    "  --row    print the row template derived from the kit's rules and tech/row.cfg, and stop\n"
                    "  --times  print the time each cell took to build (milliseconds)\n"
+                   "  --counts print each cell's in-cell routing effort: rounds, A* searches, expansions\n"
                    "  --pairs  print every node pair's halves and distance as measured by the generator\n";
       return 0;
     } else if (!a.empty() && a[0] == '-') throw std::runtime_error("unknown option " + a);
@@ -234,6 +236,9 @@ int run(int argc, char** argv) {
     built.push_back(build(e));
     if (times)
       std::printf("tuffgen: %-12s %7.1f ms\n", e.name.c_str(), std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - c0).count());
+    if (counts)
+      std::printf("tuffgen: %-12s %d rounds %ld searches %ld expansions\n", built.back().name.c_str(), built.back().route_rounds,
+                  built.back().route_searches, built.back().route_expansions);
   }
   // LEF of the shipped cells (whole-library runs only), from the same geometry.
   std::string lef;

@@ -44,6 +44,7 @@ suite that proves each check can fail.
 | `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>_nopair.gds` (routed without the pair constraint: the planted fault), `<slice>.tsv` (figures), `<slice>.png` | seconds |
 | `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
 | `make slice-report` | `reports/slice.md` from the last `make check` (the report `make check` writes into `build/slice/slice.md`, with a plot of the pair nets) | seconds |
+| `make gen-bench` | the generator's time on every cell and on the synthetic 66-device cell, 7 runs each, min / median / max (a benchmark: its gate is a count, `tests/cases/big/budget.tsv`) | seconds |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `reports/seu.md` with plots in `build/seu/plots` | see `reports/seu.md` |
 | `make damage` | the damage suite alone | |

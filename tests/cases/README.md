@@ -24,6 +24,9 @@
   also run through the generator by `tests/unit/tuffgen_cli.sh`.
 - `big/`: a synthetic 66-device double-height cell (not a library cell) that
   `tests/unit/gen_budget.py` generates to measure how the generator and router scale.
+  `big/budget.tsv`: the generator's budget as counts (the router's A* expansions summed over
+  every cell, and those of the synthetic cell), each limit with why it was chosen; the test
+  also runs its gate with each limit at the measured count (must pass) and one below (must fail).
 - `slice/shift.pattern`: the bits `bench/slice_sim.py` shifts into a slice through SI (16 bits:
   0->1, 1->0, runs 00, 000, 11, 111). `slice/bad_pins.spice`: a structural netlist of
   hvslice_cfg2 with a pin count wrong on line 9 (hvbuf_x2 given three nets); the slice bench
