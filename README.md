@@ -71,6 +71,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 | `make reports` | copy the reports of the last `make check` (`build/reports/`: cells, slice, block; seu from `make seu`, ci from `make ci-bench`) into `reports/` (committed) | seconds |
 | `make release` | `build/release/tuffslice-<version>.tar.gz` (views, README, reports); refused while `tech/not-met.tsv` holds a row | seconds |
 | `make ci-bench` | the CI time as a benchmark: `.ci/run` on a fresh clone of HEAD, 2 cores, empty HOME (`build/reports/ci.md`) | about 40 min |
+| `make gen-bench` | the generator's time on every cell and on the synthetic 66-device cell, 7 runs each, min / median / max (a benchmark: its gate is a count, `tests/cases/big/budget.tsv`) | seconds |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `build/reports/seu.md` (`make reports` copies it) with plots in `build/seu/plots` | see `reports/seu.md` |
 | `make damage` | the damage suite alone; `python3 checks/damage.py --pick OUT` (and `flow/damage.py --result DIR --pick OUT`) picks fresh cases when the cells (the block) change | |
