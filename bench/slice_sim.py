@@ -102,8 +102,9 @@ def extract(name, gds):
     ok, reason, _ = pex.netgen_lvs(lvs_net, name + "_flat", sch, name, work)
     if not ok:
         problems.append(f"netgen: {reason}")
-    summary = (f"{len(ldevs)} devices, {nr} R, {nc} C; Magic {t1 - t0:.0f} s devices, {t2 - t1:.0f} s R and C, "
-               f"netgen {time.time() - t2:.0f} s")
+    # the times go to the log, not into the verdict (the report quotes the verdict)
+    say(f"slice_sim {name}: Magic {t1 - t0:.0f} s devices, {t2 - t1:.0f} s R and C, netgen {time.time() - t2:.0f} s")
+    summary = f"{len(ldevs)} devices, {nr} R, {nc} C"
     if problems:
         return False, f"pex {name}: MISMATCH: {'; '.join(problems)} ({summary}; {work})"
     pex.publish(rc_net, rc_out)
@@ -256,7 +257,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     t0 = time.time()
     say(f"slice_sim {name} {corner_name}: ngspice, {len(bits)} bits, {len(vecs)} steps of {step * 1e9:g} ns ({what})")
     stdout, meas = spice.run(deck)
-    secs = time.time() - t0
+    say(f"slice_sim {name} {corner_name}: ngspice {time.time() - t0:.0f} s")
     fails = func.check_walk(outs, vecs, exp, meas, vdd)
     slow = [(meas[k], o, s) for k, o, s in keys if k in meas]
     if len(slow) != len(keys):
@@ -271,7 +272,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     d, o, s = max(slow)
     return True, (f"sim {name} {corner_name}: pass ({what}; {len(bits)} bits, {len(vecs)} steps of "
                   f"{step * 1e9:g} ns, {changes} output changes match the model; slowest {o} "
-                  f"{d * 1e9:.2f} ns after its edge (step {s}); ngspice {secs:.0f} s)")
+                  f"{d * 1e9:.2f} ns after its edge (step {s}))")
 
 
 def main():
