@@ -70,35 +70,30 @@ def read_cases(path):
     """The rows of a case file as Cases; a malformed row raises naming file:line."""
     cells = {e["name"] for e in kit.read_cell_list()}
     out = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            t = line.split("#", 1)[0].split()
-            if not t:
-                continue
-            where = f"{kit.shown(path)}:{n}"
-            if t[0] not in COLS:
-                raise kit.CheckError(f"{where}: unknown kind '{t[0]}' (want one of {', '.join(COLS)})")
-            kind, cols = t[0], COLS[t[0]]
-            if len(t) != 2 + len(cols):
-                raise kit.CheckError(f"{where}: want: {kind} CELL {' '.join(cols)} ({2 + len(cols)} columns, got {len(t)})")
-            if t[1] not in cells:
-                raise kit.CheckError(f"{where}: unknown cell '{t[1]}' (not in cells/cells.list)")
-            args = {}
-            for name, v in zip(cols, t[2:]):
-                try:
-                    args[name] = float(v) if name in NUM else int(v) if name in INT else v
-                except ValueError:
-                    raise kit.CheckError(f"{where}: bad number '{v}' for {name}") from None
-            a = args
-            for wrong, msg in ((kind in ("spacing", "lefpin") and a["DX"] == 0, "DX is 0 (nothing moves)"),
-                               (kind == "swap" and a["DEV1"] == a["DEV2"], "DEV1 and DEV2 are one device"),
-                               (kind == "cut" and not (a["X0"] < a["X1"] and a["Y0"] < a["Y1"]), "want X0 < X1 and Y0 < Y1"),
-                               (kind == "lefpin" and a["K"] < 1, "K counts from 1"),
-                               (kind == "libdelay" and a["TABLE"] not in TABLES, f"TABLE is one of {', '.join(TABLES)}"),
-                               (kind == "libdelay" and min(a["I"], a["J"]) < 0, "I and J count from 0")):
-                if wrong:
-                    raise kit.CheckError(f"{where}: {msg}")
-            out.append(Case(where, f"{kind}_{t[1]}_{n}", kind, t[1], args))
+    for where, t in kit.table_rows(path):
+        if t[0] not in COLS:
+            raise kit.CheckError(f"{where}: unknown kind '{t[0]}' (want one of {', '.join(COLS)})")
+        kind, cols = t[0], COLS[t[0]]
+        if len(t) != 2 + len(cols):
+            raise kit.CheckError(f"{where}: want: {kind} CELL {' '.join(cols)} ({2 + len(cols)} columns, got {len(t)})")
+        if t[1] not in cells:
+            raise kit.CheckError(f"{where}: unknown cell '{t[1]}' (not in cells/cells.list)")
+        args = {}
+        for name, v in zip(cols, t[2:]):
+            try:
+                args[name] = float(v) if name in NUM else int(v) if name in INT else v
+            except ValueError:
+                raise kit.CheckError(f"{where}: bad number '{v}' for {name}") from None
+        a = args
+        for wrong, msg in ((kind in ("spacing", "lefpin") and a["DX"] == 0, "DX is 0 (nothing moves)"),
+                           (kind == "swap" and a["DEV1"] == a["DEV2"], "DEV1 and DEV2 are one device"),
+                           (kind == "cut" and not (a["X0"] < a["X1"] and a["Y0"] < a["Y1"]), "want X0 < X1 and Y0 < Y1"),
+                           (kind == "lefpin" and a["K"] < 1, "K counts from 1"),
+                           (kind == "libdelay" and a["TABLE"] not in TABLES, f"TABLE is one of {', '.join(TABLES)}"),
+                           (kind == "libdelay" and min(a["I"], a["J"]) < 0, "I and J count from 0")):
+            if wrong:
+                raise kit.CheckError(f"{where}: {msg}")
+        out.append(Case(where, f"{kind}_{t[1]}_{where.rsplit(':', 1)[1]}", kind, t[1], args))
     return out
 
 
@@ -116,12 +111,6 @@ def flat_cell(ly, cell):
     c = ly.cell(cell)
     c.flatten(True)
     return c
-
-
-def rule_um(name):
-    import json
-    rules = json.load(open(kit.kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")))
-    return rules["drc_rules"][name]
 
 
 def dbu(ly, v, name):
@@ -184,7 +173,7 @@ def spacing(case, tag):
     ly = load(case.cell)
     c = flat_cell(ly, case.cell)
     m1 = ly.layer(*kit.kit_layers()["Metal1.drawing"])
-    space = round(rule_um("M1_b") / ly.dbu)
+    space = round(kit.rule_um("M1_b") / ly.dbu)
     s = shape_at(ly, c, m1, "Metal1", case.args["X"], case.args["Y"])
     box, move = s.bbox(), dbu(ly, case.args["DX"], "DX")
     gap = spacing_moved(c, m1, s, move, space)
@@ -205,7 +194,7 @@ def pick_spacing(cell, rng):
     ly = load(cell)
     c = flat_cell(ly, cell)
     m1 = ly.layer(*kit.kit_layers()["Metal1.drawing"])
-    space = round(rule_um("M1_b") / ly.dbu)
+    space = round(kit.rule_um("M1_b") / ly.dbu)
     polys = [s for s in c.shapes(m1).each() if s.is_polygon() or s.is_box()]
     rng.shuffle(polys)
     for s in polys:
@@ -418,7 +407,7 @@ def pick_cut(cell, rng):
     first in a shuffled order whose cut splits a net)."""
     import klayout.db as db
     m = Metal1(cell)
-    gap = round(rule_um("M1_b") / m.ly.dbu)
+    gap = round(kit.rule_um("M1_b") / m.ly.dbu)
     ports = db.Region()
     for pr in m.port.values():
         ports += pr

@@ -45,24 +45,38 @@ def kit_file(*parts):
     return p
 
 
+def rule_um(name):
+    """A rule value (um) of the kit's sg13g2_tech_default.json, by its key there (M1_b, Mn_b ...)."""
+    import json
+    path = kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+    rules = json.load(open(path))["drc_rules"]
+    if name not in rules:
+        raise CheckError(f"{path}: no rule {name}")
+    return rules[name]
+
+
+def table_rows(path):
+    """(where, fields) of every row of a whitespace table with '#' comments: where is
+    "<path>:<line>" (the path relative to the repository) for the row's errors."""
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            t = line.split("#", 1)[0].split()
+            if t:
+                yield f"{shown(path)}:{n}", t
+
+
 def read_cell_list(path=None):
     """Rows of cells/cells.list as dicts: name, family, kind, rows, shipped, and where
     ("<list>:<line>", for errors about the cell's files)."""
     path = path or os.path.join(ROOT, "cells", "cells.list")
-    shown = os.path.relpath(path, ROOT) if os.path.abspath(path).startswith(ROOT + os.sep) else path
     out = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            line = line.split("#", 1)[0].split()
-            if not line:
-                continue
-            if len(line) != 5:
-                raise CheckError(f"{shown}:{n}: want: name family kind rows shipped")
-            name, family, kind, rows, shipped = line
-            if not rows.isdigit():
-                raise CheckError(f"{shown}:{n}: rows '{rows}' is not a count")
-            out.append(dict(name=name, family=family, kind=kind, rows=int(rows), shipped=shipped == "yes",
-                            where=f"{shown}:{n}"))
+    for where, line in table_rows(path):
+        if len(line) != 5:
+            raise CheckError(f"{where}: want: name family kind rows shipped")
+        name, family, kind, rows, shipped = line
+        if not rows.isdigit():
+            raise CheckError(f"{where}: rows '{rows}' is not a count")
+        out.append(dict(name=name, family=family, kind=kind, rows=int(rows), shipped=shipped == "yes", where=where))
     return out
 
 

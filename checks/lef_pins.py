@@ -251,12 +251,6 @@ def kit_vias():
     return vias
 
 
-def kit_rule(name):
-    import json
-    rules = json.load(open(kit.kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")))
-    return rules["drc_rules"][name]
-
-
 def unreachable_pins(m, vias, space):
     """Signal pins of a LEF macro with no Metal2 of their own and no Via1 landing: the via's
     cut centre on the pin's Metal1, its pads inside the cell and `space` (per layer, um) from
@@ -302,7 +296,7 @@ def check(lef, gds_dir, only=None, quiet=False):
     bad = 0
     macros = read_lef(lef)
     vias = kit_vias()
-    space = {"Metal1": kit_rule("M1_b"), "Via1": kit_rule("V1_b"), "Metal2": kit_rule("Mn_b")}
+    space = {"Metal1": kit.rule_um("M1_b"), "Via1": kit.rule_um("V1_b"), "Metal2": kit.rule_um("Mn_b")}
     if only and only not in macros:
         raise kit.CheckError(f"no MACRO {only} in {lef}")
     for cell, m in macros.items():

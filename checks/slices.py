@@ -17,16 +17,11 @@ LIST = os.path.join(kit.ROOT, "slices", "slices.list")
 
 def read_slice_list(path=None):
     """Rows of slices/slices.list as dicts: name, folder."""
-    path = path or LIST
     out = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            t = line.split("#", 1)[0].split()
-            if not t:
-                continue
-            if len(t) != 2:
-                raise kit.CheckError(f"{path}:{n}: want: name folder")
-            out.append(dict(name=t[0], folder=t[1]))
+    for where, t in kit.table_rows(path or LIST):
+        if len(t) != 2:
+            raise kit.CheckError(f"{where}: want: name folder")
+        out.append(dict(name=t[0], folder=t[1]))
     return out
 
 

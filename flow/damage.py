@@ -20,7 +20,6 @@ a case file to OUT. One line per row, then "N passed, N failed". Exit 1 when a d
 unnoticed, 2 on error.
 """
 import argparse
-import json
 import os
 import random
 import subprocess
@@ -36,26 +35,16 @@ KINDS = {"spacing": ("drc", "M2.b"), "cut": ("lvs", "MISMATCH")}
 PICK_SEED = 1
 
 
-def rule_um(name):
-    rules = json.load(open(kit.kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")))
-    return rules["drc_rules"][name]
-
-
 def read_cases(path):
     """[(where, kind, x, y)] of a case file; a malformed row raises naming file:line."""
     out = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            t = line.split("#", 1)[0].split()
-            if not t:
-                continue
-            where = f"{kit.shown(path)}:{n}"
-            if t[0] not in KINDS or len(t) != 3:
-                raise kit.CheckError(f"{where}: want: {' | '.join(KINDS)} X Y")
-            try:
-                out.append((where, t[0], float(t[1]), float(t[2])))
-            except ValueError:
-                raise kit.CheckError(f"{where}: bad number in '{' '.join(t[1:])}'") from None
+    for where, t in kit.table_rows(path):
+        if t[0] not in KINDS or len(t) != 3:
+            raise kit.CheckError(f"{where}: want: {' | '.join(KINDS)} X Y")
+        try:
+            out.append((where, t[0], float(t[1]), float(t[2])))
+        except ValueError:
+            raise kit.CheckError(f"{where}: bad number in '{' '.join(t[1:])}'") from None
     if not out:
         raise kit.CheckError(f"{kit.shown(path)}: no case")
     return out
@@ -108,7 +97,7 @@ def damage(gds, out, kind, x, y):
         return None, why
     b = s.bbox()
     if kind == "spacing":
-        gap = round(rule_um("Mn_b") * 1000) // 2
+        gap = round(kit.rule_um("Mn_b") * 1000) // 2
         copy = beside(s, gap)
         rest = db.Region([o.polygon for o in top.shapes(m2).each() if o != s])
         if not rest.interacting(db.Region(copy)).is_empty():

@@ -19,7 +19,6 @@ test block): Metal2 wires 0.2 um wide, from x = 0,
 One line per case; exit 0 when every case behaves, 1 otherwise, 2 on error.
 """
 import glob
-import json
 import os
 import subprocess
 import sys
@@ -35,12 +34,11 @@ OUT = os.path.join(ROOT, "build", "tests", "damage")
 def draw_block(path):
     """The synthetic block of the docstring, top cell tuff_slice."""
     import klayout.db as db
-    rules = json.load(open(kit.kit_file("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")))
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("tuff_slice")
     m2 = ly.layer(*kit.kit_layers()["Metal2.drawing"])
-    w, gap = 200, round(rules["drc_rules"]["Mn_b"] / ly.dbu) // 2
+    w, gap = 200, round(kit.rule_um("Mn_b") / ly.dbu) // 2
     copy_right = w + gap + w  # the right edge of a wire's copy (flow/damage.py: gap beside it)
     for y0, y1, clear in ((0, 5000, 1), (10000, 15000, 0)):
         top.shapes(m2).insert(db.Box(0, y0, w, y1))
