@@ -9,7 +9,8 @@
 // (its figures); with --no-pair-constraint (the planted fault of the pair check) the
 // router is not given the slice's pairs and only OUT/slice/NAME_nopair.gds is written. Everything is
 // built in memory first; files are written only when all cells built, each through a
-// temporary name. Errors are one line on stderr and exit status 1.
+// temporary name. Errors (bad input among them) are one line on stderr and exit status 2,
+// as in the check scripts.
 #include <sys/stat.h>
 
 #include <algorithm>
@@ -337,6 +338,6 @@ int main(int argc, char** argv) {
     return run(argc, argv);
   } catch (const std::exception& e) {
     std::fprintf(stderr, "tuffgen: error: %s\n", e.what());
-    return 1;
+    return 2;
   }
 }

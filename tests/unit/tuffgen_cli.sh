@@ -1,5 +1,5 @@
 #!/bin/bash
-# tuffgen must fail with one clear line and leave nothing behind on bad input.
+# tuffgen must fail with one clear line, exit status 2, and leave nothing behind on bad input.
 set -u
 gen=$1 src=$2
 fail=0
@@ -12,7 +12,7 @@ check() {  # name, expected text, command...
   local rc=$?
   local lines; lines=$(printf '%s\n' "$err" | grep -c .)
   local files; files=$(find "$out" -type f | wc -l)
-  if [ $rc -ne 1 ] || [ "$lines" -ne 1 ] || [ "$files" -ne 0 ] || [[ "$err" != *"$want"* ]]; then
+  if [ $rc -ne 2 ] || [ "$lines" -ne 1 ] || [ "$files" -ne 0 ] || [[ "$err" != *"$want"* ]]; then
     echo "FAIL $name: rc=$rc lines=$lines files=$files: $err"; fail=1
   else
     echo "ok   $name: $err"
