@@ -120,7 +120,7 @@ char: gen $(SHIPPED_PEX)
 
 # ---------------------------------------------------------------- checks
 # Each check leaves its one-line verdict in build/check/<kind>/<cell>.txt and, when it
-# passed, a .ok stamp; reports/cells.md is written from those lines.
+# passed, a .ok stamp; build/reports/cells.md is written from those lines.
 # $(call CHECK_LOG,command[,filter]): the command's output (stdout and stderr) goes to
 # <stamp>.log; the old verdict is removed first and the new one written only from a finished
 # run, through a .tmp renamed: when it passed, the log through the filter (default: its last
