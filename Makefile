@@ -148,7 +148,7 @@ $(B)/check/xor.ok: $(B)/gds/cells.tsv
 
 # Node pairs (cells/<family>/pairs) measured on the GDS with klayout.db, independently of
 # the generator's own check; the self-test first proves the check fails on the damaged
-# cases of tests/cases/pairs/. Figures into build/pairs.tsv -> reports/cells.md.
+# cases of tests/cases/pairs/. Figures into build/pairs.tsv -> build/reports/cells.md.
 $(B)/check/pairs.ok: $(B)/gds/cells.tsv checks/pair_spacing.py $(wildcard tests/cases/pairs/*)
 	$(call CHECK_LOG,$(PY) checks/pair_spacing.py --self-test --tsv $(B)/pairs.tsv)
 
@@ -168,7 +168,7 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(B)/views/libviews.ok $(VIEWS:%=lib/%)
 # of the functional bench (tests/pex/test_faults.py), and the functional proof on the
 # extracted netlists against the Verilog models (bench/func.py, corners tt and ss).
 # The figures beside the kit's 1.2 V cells (bench/figures.py -> build/figures.md, merged
-# into reports/cells.md by checks/report.py).
+# into build/reports/cells.md by checks/report.py).
 PEX_OK := $(CELLS:%=$(B)/check/pex/%.ok) $(B)/check/pex/faults.ok
 SIM_OK := $(CELLS:%=$(B)/check/sim/%.ok)
 
@@ -189,7 +189,7 @@ $(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok)
 	$(call CHECK_LOG,$(PY) bench/figures.py --jobs $(NPROC))
 figures: $(B)/check/figures.ok
 
-# The paper's Table 3 for our flip-flops (bench/table3.py -> build/table3.md -> reports/cells.md).
+# The paper's Table 3 for our flip-flops (bench/table3.py -> build/table3.md -> build/reports/cells.md).
 FFS := $(filter hvdff_%,$(CELLS))
 $(B)/check/table3.ok: $(FFS:%=$(B)/check/pex/%.ok) bench/table3.py
 	$(call CHECK_LOG,$(PY) bench/table3.py,cat)
@@ -366,7 +366,7 @@ slice-check: $(SLICE_OK)
 
 # The test block (issue 6, flow/): every shipped cell placed and routed by
 # OpenROAD-flow-scripts with our LEF, Liberty and GDS, signed off with the kit's DRC and LVS,
-# STA at every corner; writes reports/block.md (see flow/Makefile). About 3 min alone on 2
+# STA at every corner; writes build/reports/block.md (see flow/Makefile). About 3 min alone on 2
 # cores, 17 min 50 s for all of make check on a clean clone on 2 cores (taskset -c 0,1,
 # reports/block.md), so it runs in make check.
 block: gen

@@ -81,7 +81,7 @@ $(W)/orfs.ok: $(W)/source.ok $(W)/views.txt $(W)/platform/config.mk $(TUFF_CDL) 
 	@echo "flow: routed and merged in $$(cat $(W)/orfs.seconds) s: $(RESULT)/6_final.gds"
 	@touch $@
 
-# Sign-off (cells, the kit's DRC and LVS, STA at every corner, picture, reports/block.md),
+# Sign-off (cells, the kit's DRC and LVS, STA at every corner, picture, the report),
 # then the proof that it can fail: damaged copies of the GDS must fail DRC and LVS (the wires
 # damaged are named in tests/cases/damage/block.tsv).
 REPORT ?= $(TUFF_BUILD)/reports/block.md

@@ -65,7 +65,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 | `make views` | install the regenerated LEF, Liberty, timed Verilog and datasheet into `lib/` (committed) | seconds |
 | `make datasheet` | the datasheet and its layout pictures (`build/views/datasheet/<cell>.png`, not committed; `make` draws them too) | seconds |
 | `make char` | characterise every shipped cell at every corner on its extracted netlist (`bench/char/README.md`); then `make views` | hours: the 17 single-height cells and hvdff_tg took 18.5 min on 2 cores; hvdff_rh1 + hvdff_rh2 alone took 71 min with 6 workers on a shared 8-core machine (their setup/hold searches dominate); hvnand2_x1 + hvnor2_x1 13 s, hvinv_x2 + hvbuf_x4 7 s and hvmux2_x1 26 s with 6 workers |
-| `make block` | the OpenROAD-flow-scripts test block (`flow/`), `reports/block.md` | about 5 min |
+| `make block` | the OpenROAD-flow-scripts test block (`flow/`), `build/reports/block.md` | about 5 min |
 | `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>_nopair.gds` (routed without the pair constraint: the planted fault), `<slice>.tsv` (figures), `<slice>.png` | seconds |
 | `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
 | `make reports` | copy the reports of the last `make check` (`build/reports/`: cells, slice, block; seu from `make seu`, ci from `make ci-bench`) into `reports/` (committed) | seconds |
