@@ -37,7 +37,7 @@ def verdict(kind, name):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--out", default=os.path.join(B, "reports", "cells.md"))
-    a = ap.parse_args()
+    opts = ap.parse_args()
     tsv = os.path.join(B, "gds", "cells.tsv")
     if not os.path.exists(tsv):
         kit.die(f"{tsv} missing (run make first)")
@@ -104,7 +104,7 @@ def main():
     t3 = os.path.join(B, "table3.md")
     out += ["## Flip-flops: the paper's Table 3", ""]
     out += [open(t3).read().split("\n", 1)[1].strip(), ""] if os.path.exists(t3) else ["not run (`make table3`)", ""]
-    path = os.path.abspath(a.out)
+    path = os.path.abspath(opts.out)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:
         f.write("\n".join(out))
