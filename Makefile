@@ -63,6 +63,9 @@ $(B)/slice/%.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
 	@grep -E "^(tiler|router):" $(B)/slice/$*.gen.txt
 $(B)/slice/%_abut.gds: $(B)/slice/%.gds ;
 $(B)/slice/%.tsv: $(B)/slice/%.gds ;
+# written beside the slice by the same run: kept, not removed as intermediates when only a
+# check asked for them
+.SECONDARY: $(SLICES:%=$(B)/slice/%_abut.gds) $(SLICES:%=$(B)/slice/%.tsv)
 $(B)/slice/%_nopair.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
 	@mkdir -p $(@D)
 	@$(GEN) --out $(B) --slice $* --no-pair-constraint > $(B)/slice/$*.nopair.txt || { cat $(B)/slice/$*.nopair.txt; exit 1; }
