@@ -101,7 +101,7 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
 | `tech/not-met.tsv` | the figures not yet met |
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
-| `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs |
+| `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 
 One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2 [--no-pair-constraint]`.
 One generator run: `build/cmake/tuffgen [--out build] [CELL ...]` writes `build/gds/<cell>.gds`,
