@@ -12,15 +12,14 @@ The summary and table are written by `make block` (flow/signoff.py) from the run
 | cell check (every shipped cell, rails on rows, taps) | ok | same |
 | cell area: logic / decap / tap / fill | 1364 / 73 / 121 / 2192 um2 | LEF SIZE x count of `6_final.def`, kinds from cells/cells.list |
 | utilisation (all but fill, of 3750 um2 core) | 41.5 % | same; ORFS `report_design_area` (no decap, no fill): 1485 um2, 40 % |
-| DRC (kit run_drc.py, full deck, --no_density) | clean | `checks/drc.py 6_final.gds --mp 3`, 41 s |
-| LVS (kit run_lvs.py, deep) | match | against `6_final.cdl` + `6_final.def` flattened with our schematics (196 instances, 418 devices), 4 s |
+| DRC (kit run_drc.py, full deck, --no_density) | clean | `checks/drc.py 6_final.gds` |
+| LVS (kit run_lvs.py, deep) | match | against `6_final.cdl` + `6_final.def` flattened with our schematics (196 instances, 418 devices) |
 | tt: worst setup / hold slack | 8.839 / 0.444 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_tt.lib`, `6_final.spef`; `build/flow/sta_tt.log` |
 | ss: worst setup / hold slack | 8.231 / 0.689 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ss.lib`, `6_final.spef`; `build/flow/sta_ss.log` |
 | ff: worst setup / hold slack | 9.175 / 0.307 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ff.lib`, `6_final.spef`; `build/flow/sta_ff.log` |
 | tt: total power | 908.0 uW | `report_power`, input activity 0.1 |
 | ss: total power | 661.0 uW | `report_power`, input activity 0.1 |
 | ff: total power | 1150.0 uW | `report_power`, input activity 0.1 |
-| run time | flow 134 s, sign-off 46 s (STA 0 s) | `make block` on 3 cores (DRC --mp 3) |
 
 Instances per cell: hvbuf_x2 15, hvbuf_x4 1, hvcel2_x1 1, hvdcb_x2 1, hvdecap_16 1, hvdecap_8 1, hvdff_rh1 1, hvdff_rh2 1, hvdff_tg 2, hvfill_1 17, hvfill_2 30, hvfill_4 22, hvfill_8 70, hvinv_x1 1, hvinv_x2 1, hvinv_x4 2, hvmux2_x1 1, hvnand2_x1 1, hvnor2_x1 1, hvpplat 1, hvseila_imp 1, hvtap 20, hvtg_x1 1, hvtiehi 1, hvtielo 1, hvtinv_x1 1.
 

@@ -1,6 +1,6 @@
 # tuffslice cells
 
-Written by `make check` (checks/report.py) from what the build measured; do not edit.
+Written by `make check` (checks/report.py) from what the build measured into build/reports/cells.md; `make reports` copies it here. Do not edit.
 
 | cell | kind | size (um) | area (um2) | devices | DRC in context | LVS (KLayout) | XOR vs kit |
 |---|---|---|---|---|---|---|---|
@@ -33,8 +33,6 @@ Written by `make check` (checks/report.py) from what the build measured; do not 
 | hvdff_rh2 | storage | 16.80 x 12.60 | 211.68 | 62 | clean | match (build/lvs/hvdff_rh2) | distinct from all 130 kit cells |
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
-
-Generator: `tuffgen: 27 cells built in 348.3 ms, 55 files written in 34.7 ms`
 
 How each figure was made:
 
@@ -110,7 +108,7 @@ Command: `python3 checks/pair_spacing.py --self-test --tsv build/pairs.tsv` (kla
 
 ## Post-layout figures
 
-Written by `python3 bench/figures.py --jobs 6` from measurements; do not edit. Every figure below comes from that command:
+Written by `python3 bench/figures.py` from measurements; do not edit. Every figure below comes from that command:
 the cell's extracted netlist `build/pex/<cell>.spice` (made by `python3 checks/pex.py <cell>`:
 Magic with the kit's magicrc, flattened context, `ext2spice cthresh 0 rthresh 0`, `extresist`,
 device junction areas and perimeters) simulated by ngspice in `build/bench/figures/<cell>/<corner>/fig.sp`;

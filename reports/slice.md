@@ -1,6 +1,6 @@
 # Slices
 
-Written by `python3 checks/slice_report.py` from the files that `make slice` and `make check` leave in build/ (`make slice-report` writes this file into reports/). Every figure names the command that made it.
+Written by `python3 checks/slice_report.py` from the files that `make slice` and `make check` leave in build/, into build/reports/slice.md (`make reports` copies it here). Every figure names the command that made it.
 
 ## hvslice_cfg2
 
@@ -17,13 +17,12 @@ Figures from `make slice` (`build/cmake/tuffgen --out build --slice hvslice_cfg2
 | utilisation | 22.5 % (instances' area / slice area) |
 | edge strip | 0.32 um (the pad width less whole sites) |
 | router | 12 nets, grid 401x354, 2 rounds, 24 A* searches, 251374 expansions |
-| router time | 592 ms in that run (the router's own clock; see the benchmark below) |
 
 Tiler's choices (`slices/hvslice_cfg2/floorplan`): 4 rows; rows 0, 3 are routing channels (the rails only, no device and no well: their Metal1 tracks carry the router's horizontal runs), rows 1, 2 the cells' double-height band. Columns left to right: Xb0, Xso over Xcb, Xm1, Xs1, 4 fill sites between two columns (room for the router's Metal2). Taps: an hvtap on every cell row at the left edge, again wherever the next column would take the run from the last tap past the row's tap spacing (`tech/row.cfg`), and in the trailing fill so that the next slice's first tap, at the right edge, is within the spacing too. Fill: hvfill, widest first, in every site of the cell rows left; the part of the pad width that is no whole site (0.32 um) is an edge strip of the fill's rails and wells. Rails and wells reach both edges. Ports: CLK left (track 1), SI left (track 3), SO right (track 3), Q0 bottom (track 30), Q1 bottom (track 120). The router uses Metal1, Via1 and Metal2 only (no layer above Metal2), every width, space, enclosure and pitch read from the kit's files.
 
 Placement (`build/slice/hvslice_cfg2.tsv`): Xb0 (hvdff_rh2) at x 2.88 um, row 1, Xcb (hvdcb_x2) at x 21.6 um, row 1, Xso (hvbuf_x2) at x 21.6 um, row 2, Xm1 (hvseila_imp) at x 30.72 um, row 1, Xs1 (hvpplat) at x 40.32 um, row 1; tap columns at x 0, 27.84, 64.8 um.
 
-Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 821 ms, min 771, max 869 ms.
+Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 558 ms, min 554, max 570 ms.
 
 Pair distances, measured on `build/slice/hvslice_cfg2.gds` by klayout.db (every shape of the two nets: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, inside the cells and routed, across layers, in the plane): `python3 checks/pair_spacing.py --slice hvslice_cfg2 --tsv build/slice/hvslice_cfg2/pairs.tsv`
 
@@ -43,17 +42,10 @@ Sign-off (`make check`; each line is the check's own verdict):
 | the kit's DRC (run_drc.py --no_density, full deck) on the slice | `make build/check/slice/drc/hvslice_cfg2.ok` | drc hvslice_cfg2: clean |
 | the kit's DRC on two slices abutted | `make build/check/slice/drc/hvslice_cfg2_abut.ok` | drc hvslice_cfg2_abut: clean |
 | the kit's KLayout LVS against the hand-written netlist | `make build/check/slice/lvs/hvslice_cfg2.ok` | lvs hvslice_cfg2: match, self-test caught the damaged netlist (build/slice/hvslice_cfg2/lvs) |
-| Magic extraction (R and C), netgen against the netlist | `make build/check/slice/pex/hvslice_cfg2.ok` | pex hvslice_cfg2: unique match, no property errors, R and C extracted (134 devices, 424 R, 418 C; Magic 0 s devices, 1 s R and C, netgen 0 s) |
-| the shift test on the extraction, tt | `make build/check/slice/sim/hvslice_cfg2_tt.ok` | sim hvslice_cfg2: pass: tt pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.96 ns after its edge (step 40); ngspice 32 s) |
-| the shift test on the extraction, ss | `make build/check/slice/sim/hvslice_cfg2_ss.ok` | sim hvslice_cfg2: pass: ss pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 1.38 ns after its edge (step 40); ngspice 32 s) |
+| Magic extraction (R and C), netgen against the netlist | `make build/check/slice/pex/hvslice_cfg2.ok` | pex hvslice_cfg2: unique match, no property errors, R and C extracted (134 devices, 424 R, 418 C) |
+| the shift test on the extraction, tt | `make build/check/slice/sim/hvslice_cfg2_tt.ok` | sim hvslice_cfg2: pass: tt pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.96 ns after its edge (step 40)) |
+| the shift test on the extraction, ss | `make build/check/slice/sim/hvslice_cfg2_ss.ok` | sim hvslice_cfg2: pass: ss pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 1.38 ns after its edge (step 40)) |
 | the shift test fails on damaged netlists | `make build/check/slice/faults/hvslice_cfg2.ok` | slice faults hvslice_cfg2: pass (3/3 cases behave, corner tt) |
 | pair distances on the GDS; the planted faults fail | `make build/check/slice/pairs/hvslice_cfg2.ok` | pairs hvslice_cfg2: pass (2 pairs, every shape of the two nets, least margin 0.000 um); self-test pass (7/7 synthetic cases exact, _nopair caught, 2/2 pairs raised by one grid step (0.005 um) caught) |
 | XOR against every kit cell | `make build/check/slice/xor/hvslice_cfg2.ok` | xor: distinct (every cell of 1 file(s) against all 130 kit cells); self-test caught a planted subcell copy |
 | the slice as wide as the kit's IO pads (their LEF), the abutted pair one pad apart | `make build/check/slice/width/hvslice_cfg2.ok` | width pass: hvslice_cfg2: 80.000 um wide = the width of the kit's 15 IO pad cells (sg13g2_io.lef), the abutted pair one pad width apart; self-test pass |
-
-## CI budget
-
-`make check` on a clean clone of commit 15fee54 with an empty HOME, on 2 cores and nothing else running
-(`HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run`): all passed in 36 min 23 s
-wall (4165 s user, 113 s system, 195 % of CPU), within the 40-minute budget. The slice checks ran from
-15 min 20 s to 21 min 5 s of it, beside other checks; the SEU check plan is the last to end.
