@@ -19,8 +19,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-import lef_pins  # noqa: E402
 import slices  # noqa: E402
+
+sys.path.insert(0, os.path.join(kit.ROOT, "bench", "char"))
+import cellspec  # noqa: E402  (the one reader of the generated LEF's sizes)
 
 B = os.path.join(kit.ROOT, "build")
 # (check kind, GDS variant, what it proves); the command is make build/check/slice/<kind>/<slice><variant>.ok
@@ -72,14 +74,6 @@ def verdict(kind, name):
     return open(path).read().strip().splitlines()[-1].replace(kit.ROOT + os.sep, "")
 
 
-def lef_sizes():
-    """{cell: (w, h)} from the generated LEF (build/views/tuffslice_hv.lef)."""
-    path = os.path.join(B, "views", "tuffslice_hv.lef")
-    if not os.path.exists(path):
-        raise kit.CheckError(f"{path} missing (run make)")
-    return {name: m["size"] for name, m in lef_pins.read_lef(path).items()}
-
-
 def plot(name, fig, out):
     """The slice outline, its instances and tap columns, and every shape of its pair nets
     (all traced layers, in the plane) as measured by the pair check; each pair's closest
@@ -95,7 +89,7 @@ def plot(name, fig, out):
     nets = pair_spacing.slice_net_shapes(l2n, layers, labels, want)
     W, H, rows = float(fig["width_um"]), float(fig["height_um"]), int(fig["rows"])
     rh = H / rows
-    sizes = lef_sizes()
+    sizes = cellspec.lef_sizes()
     f, ax = plt.subplots(figsize=(16, 16 * H / W + 1.5))
     ax.add_patch(Rectangle((0, 0), W, H, fill=False, lw=1.5, ec="black"))
     for r in range(1, rows):

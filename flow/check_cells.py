@@ -189,10 +189,11 @@ def check_placed(def_path, lef_path, cell_list, spacing):
 
 
 def check_lef(lef_path):
-    site_h = lef_site_height(lef_path)
+    lef = read_lef_library(lef_path)  # read once: the site height and the macros
+    site_h = site_height(lef, lef_path)
     faults = []
     n = 0
-    for name, m in read_lef(lef_path).items():
+    for name, m in lef["macros"].items():
         rows = round(m["size"][1] / site_h)
         n += 1
         if rows > 1 and rows % 2 == 0 and "X" in m["symmetry"]:
@@ -217,11 +218,15 @@ def check_lef_gds(lef_path, gds_dir):
     return faults
 
 
-def lef_site_height(lef_path):
-    sites = read_lef_library(lef_path)["sites"]
-    if not sites:
+def site_height(lef, lef_path):
+    """The height of the first SITE of a LEF read by read_lef_library."""
+    if not lef["sites"]:
         raise kit.CheckError(f"{lef_path}: no SITE with a SIZE")
-    return next(iter(sites.values()))[1]
+    return next(iter(lef["sites"].values()))[1]
+
+
+def lef_site_height(lef_path):
+    return site_height(read_lef_library(lef_path), lef_path)
 
 
 def tap_spacing():
