@@ -38,14 +38,11 @@ def read_limits(path):
     if not os.path.exists(path):
         raise kit.CheckError(f"{path}: no such file")
     lim = {}
-    for n, line in enumerate(open(path), 1):
-        t = line.split("#", 1)[0].split()
-        if not t:
-            continue
+    for where, t in kit.table_rows(path):
         if len(t) < 3 or t[0] not in KEYS or not t[1].isdigit():
-            raise kit.CheckError(f"{path}:{n}: want: {' | '.join(KEYS)}, a whole number of expansions, why")
+            raise kit.CheckError(f"{where}: want: {' | '.join(KEYS)}, a whole number of expansions, why")
         if t[0] in lim:
-            raise kit.CheckError(f"{path}:{n}: {t[0]} given twice")
+            raise kit.CheckError(f"{where}: {t[0]} given twice")
         lim[t[0]] = int(t[1])
     missing = [k for k in KEYS if k not in lim]
     if missing:
