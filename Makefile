@@ -231,7 +231,11 @@ model: $(B)/check/model.ok
 #   make check: tests/seu/test_pulses.py (each pulse delivers its charge, and the test catches a
 #               mis-normalised one), tests/seu/test_faults.py (the planted-fault generators and the
 #               clock-net finder on extraction-style netlists), tests/seu/test_ladder.py (the retry
-#               of a stalled ngspice run down engine.LADDER) and the assertions of
+#               of a stalled ngspice run down engine.LADDER), tests/seu/test_judge.py (the verdict of
+#               a run and the figures of a case on made-up measurements: each limit just inside and
+#               just past, lowest figures in both orders), tests/seu/test_cases.py (the known-answer
+#               strikes of tests/fixtures/ through the engine, judged by the criterion the report
+#               states, which reports/seu.md must carry), and the assertions of
 #               bench/seu/check.py on the check plan (bench/seu/seu.py --plan check ->
 #               build/seu/check/results.json): baseline, ref, hold, fault1, fault2, clock
 #   make seu:   the full matrix (build/seu/full) and build/reports/seu.md with one plot per cell
@@ -240,7 +244,8 @@ model: $(B)/check/model.ok
 #               (bench/topology/Makefile: strike tables and their assertions, then misc.py)
 SEU_SRC := $(wildcard bench/seu/*.py) bench/spice.py
 SEU_ASSERT := baseline ref hold fault1 fault2 clock
-SEU_OK := $(B)/check/seu/pulses.ok $(B)/check/seu/faultgen.ok $(B)/check/seu/ladder.ok $(SEU_ASSERT:%=$(B)/check/seu/%.ok)
+SEU_OK := $(B)/check/seu/pulses.ok $(B)/check/seu/faultgen.ok $(B)/check/seu/ladder.ok $(B)/check/seu/judge.ok \
+	$(B)/check/seu/cases.ok $(SEU_ASSERT:%=$(B)/check/seu/%.ok)
 SEU_PEX := $(CELLS:%=$(B)/check/pex/%.ok)
 
 $(B)/check/seu/pulses.ok: tests/seu/test_pulses.py $(SEU_SRC)
@@ -251,6 +256,15 @@ $(B)/check/seu/faultgen.ok: tests/seu/test_faults.py $(SEU_SRC) $(CELL_SRC)
 
 $(B)/check/seu/ladder.ok: tests/seu/test_ladder.py $(SEU_SRC)
 	$(call CHECK_LOG,$(PY) tests/seu/test_ladder.py)
+
+$(B)/check/seu/judge.ok: tests/seu/test_judge.py $(SEU_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) tests/seu/test_judge.py)
+
+# the known-answer strike cases (tests/fixtures/*/case.tsv) through the engine, judged by the
+# criterion reports/seu.md states (tests/seu/test_cases.py)
+$(B)/check/seu/cases.ok: tests/seu/test_cases.py $(SEU_PEX) $(SEU_SRC) $(CELL_SRC) reports/seu.md \
+		$(wildcard tests/fixtures/*/case.tsv)
+	$(call CHECK_LOG,$(PY) tests/seu/test_cases.py --jobs $(NPROC))
 
 $(B)/seu/check/results.json: $(SEU_PEX) $(SEU_SRC) $(CELL_SRC)
 	@mkdir -p $(B)/check/seu

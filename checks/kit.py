@@ -1,7 +1,8 @@
 """Shared helpers for the check scripts: where the kit and the project's lists are.
 
 Facts live in one place each: the cell list is cells/cells.list, the corner list is
-tech/corners.tsv, the layer numbers come from the kit's sg13g2.lyp, the rules from the
+tech/corners.tsv, the limits of the specification are tech/spec.tsv (so far the SEU verdict's),
+the layer numbers come from the kit's sg13g2.lyp, the rules from the
 kit's sg13g2_tech_default.json. This module only reads them.
 """
 import os
@@ -148,6 +149,43 @@ def inner_point(region):
     traps = region.decompose_trapezoids()  # held: its shapes die with it
     pieces = sorted((s.polygon for s in traps.each()), key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
     return pieces[0].bbox().center() if pieces else None
+
+
+SPEC = os.path.join(ROOT, "tech", "spec.tsv")
+
+
+def read_spec(path=None):
+    """{name: dict(value, unit, source, where)} of tech/spec.tsv: the limits and targets of the
+    specification, one row each (tab-separated: name, value, unit, source), '#' lines are
+    comments. A malformed row (field count, a value that is no number, an empty source, a
+    name twice) is refused with file:line."""
+    path = path or SPEC
+    out = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip() or line.lstrip().startswith("#"):
+                continue
+            where = f"{shown(path)}:{n}"
+            t = [x.strip() for x in line.rstrip("\n").split("\t")]
+            if len(t) != 4 or not all(t):
+                raise CheckError(f"{where}: want four tab-separated fields: name value unit source")
+            name, value, unit, source = t
+            if name in out:
+                raise CheckError(f"{where}: {name} again (first at {out[name]['where']})")
+            try:
+                v = float(value)
+            except ValueError:
+                raise CheckError(f"{where}: value '{value}' of {name} is not a number")
+            out[name] = dict(value=v, unit=unit, source=source, where=where)
+    return out
+
+
+def spec(name, path=None):
+    """The value of one limit of tech/spec.tsv (a missing name is an error naming the file)."""
+    rows = read_spec(path)
+    if name not in rows:
+        raise CheckError(f"{shown(path or SPEC)}: no limit {name}")
+    return rows[name]["value"]
 
 
 def read_corners(path=None):

@@ -10,7 +10,10 @@ NAME:
             (NMOS drain hit) and Z struck from 0 (PMOS drain hit), at every corner of the run
             with at least one pulse shape (the cases that hold are listed)
   hold      hvseila_imp, hvpplat, hvdff_rh1, hvdff_rh2 (or --cells) hold at every struck node,
-            state, pulse and corner up to the ceiling; every exception is listed and fails
+            state, pulse and corner up to the ceiling, by the criterion of
+            engine.criterion_text() (a run back by the late looks, a late recovery, holds);
+            every exception is listed and fails; the verdict states the criterion and counts
+            the runs held by a late recovery per cell (nodes, corners, charges)
   clock     the clock-net test of hvdff_rh1, hvdff_rh2 (or --cells): <cell>_clock holds at
             every clock net, state, pulse and corner up to the ceiling, and the planted
             one-chain copy <cell>_1chain (faults.py, fault 3) flips under a chain-A clock-net strike at
@@ -41,6 +44,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 import dut as D  # noqa: E402
+import engine as E  # noqa: E402
 from common import kit  # noqa: E402
 
 TG = "hvdff_tg"
@@ -52,7 +56,7 @@ CLOCKED = ("hvdff_rh1", "hvdff_rh2")     # flip-flops of the clock-net test (two
 CLOCK_SUFFIX, ONECHAIN_SUFFIX = D.CLOCK_SUFFIX, D.ONECHAIN_SUFFIX
 F1 = "fault1_reverted"
 F2_ONE, F2_REAL = "fault2_onechain", "fault2_twochain"
-FACTOR = 10.0
+FACTOR = kit.spec("seu.baseline_factor")   # tech/spec.tsv
 
 
 def cases(data, cell):
@@ -88,9 +92,15 @@ def srcname(data, cell):
     return "extracted" if s == "pex" else s
 
 
-def lowest_upset(rs):
-    ups = [(r["upset"][1], r) for r in rs if not r.get("error") and r["upset"][1] is not None]
+def lowest(rs, key="upset"):
+    """(charge, case) of the case with the lowest figure `key` (upset, early, qcrit: the upper
+    end of its bracket) among these, or (None, None) where none has one."""
+    ups = [(r[key][1], r) for r in rs if not r.get("error") and r.get(key) and r[key][1] is not None]
     return min(ups, key=lambda x: x[0]) if ups else (None, None)
+
+
+def lowest_upset(rs):
+    return lowest(rs, "upset")
 
 
 def a_baseline(data):
@@ -143,6 +153,24 @@ def a_ref(data):
                   f"corner ({min(found):g}..{max(found):g} fC; held to the ceiling: {', '.join(held) or 'none'})"), det
 
 
+def late_recoveries(data, cell):
+    """[(case, run)] of the runs of a cell held by a late recovery (engine.criterion_text)."""
+    return [(r, x) for r in cases(data, cell) if not r.get("error")
+            for x in r["runs"] if not x.get("fail") and x.get("recovered")]
+
+
+def late_text(data, cells):
+    """'late recoveries: cell n (nodes; q..q fC), ...' or 'late recoveries: none'."""
+    parts = []
+    for c in cells:
+        lr = late_recoveries(data, c)
+        if lr:
+            qs = [x["q"] for _, x in lr]
+            nodes = sorted({r["node"] + " " + r["corner"] for r, _ in lr})
+            parts.append(f"{c} {len(lr)} ({', '.join(nodes)}; {min(qs):g}..{max(qs):g} fC)")
+    return "runs held by a late recovery: " + ("; ".join(parts) if parts else "none")
+
+
 def hold_verdict(data, cells, name="hold"):
     """(ok, verdict, details) of 'every case of these cells holds to the ceiling'."""
     det, bad, n = [], [], 0
@@ -171,7 +199,7 @@ def hold_verdict(data, cells, name="hold"):
         return False, (f"seu {name}: FAIL: {', '.join(f'{c} ({srcname(data, c)})' for c in cells)}: "
                        f"{len(bad)} exception(s), first: {bad[0]}"), det
     return True, (f"seu {name}: PASS: {', '.join(f'{c} ({srcname(data, c)})' for c in cells)} hold in all {n} "
-                  f"cases up to {ceil:g} fC"), det
+                  f"cases up to {ceil:g} fC ({E.criterion_short()}; {late_text(data, cells)})"), det
 
 
 def a_hold(data, cells=None):

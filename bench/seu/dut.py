@@ -41,6 +41,11 @@ CLOCK_SUFFIX = "_clock"
 ONECHAIN_SUFFIX = "_1chain"
 
 
+# the looks after the strike onset (s), from the specification (tech/spec.tsv: seu.look1,
+# seu.look2, seu.late1, seu.late2); engine.criterion_text() states what is judged at each
+LOOKS = tuple(kit.spec(f"seu.{k}") * 1e-9 for k in ("look1", "look2", "late1", "late2"))
+
+
 @dataclasses.dataclass(frozen=True)
 class Timeline:
     name: str
@@ -54,23 +59,23 @@ class Timeline:
 
     @property
     def TC1(self):      # first look after the strike
-        return self.T0 + 2.5e-9
+        return self.T0 + LOOKS[0]
 
     @property
-    def TC2(self):      # final look (settled: must agree with TC1)
-        return self.T0 + 3.0e-9
+    def TC2(self):      # second look (settled: must agree with TC1)
+        return self.T0 + LOOKS[1]
 
     @property
     def TSTOP(self):
         return self.TC2 + 0.02e-9
 
     @property
-    def TL1(self):      # late looks, for a run with a wrong, unsettled or undecided node but a right output at TC1/TC2 (engine.strike_run)
-        return self.T0 + 8.0e-9
+    def TL1(self):      # late looks, for a run not clean at TC1/TC2 with its output right at TC2 (engine.strike_run)
+        return self.T0 + LOOKS[2]
 
     @property
     def TL2(self):
-        return self.T0 + 8.5e-9
+        return self.T0 + LOOKS[3]
 
     @property
     def TSTOPL(self):

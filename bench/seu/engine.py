@@ -18,8 +18,9 @@ flip, clock sequence, pulse shape and time constants, the charge of one strike s
 followed by `tran` and `meas`; Python reads the measurements and chooses the next charge
 (grid, then bisection). Chunks run in parallel, one process per job.
 
-Per run: every storage node and the output at TC1 and TC2 (settled = same logic at both;
-a run whose output is right there but has a wrong, unsettled or undecided node is judged again at TL1/TL2), the struck site's minimum and
+Per run: every storage node and the output at the looks TC1 and TC2 (settled = same logic
+at both) and, where the criterion asks for them, at the late looks TL1 and TL2 (the verdict:
+criterion_text(), the one statement of it that reports print); the struck site's minimum and
 maximum from the onset on, and the charge the source really delivered (integral of its
 sense source; smaller than the nominal Q once the collection cut-off acts).
 """
@@ -61,8 +62,43 @@ OP_FAILED = re.compile(r"transient op failed|initial timepoint|operating point c
 # (The first version took bench/func.py's 10 fF; at 10 fF the reference latch's Z flaw no
 # longer showed with eq. (1), which only says that 10 fF is not the worst case.)
 CLOAD = 2e-15
-DECIDED = 0.15         # a node is decided when farther than 15 % VDD from VDD/2
-CEILING = 1000.0       # fC; >= 10x the lowest upset charge of hvdff_tg (check.py baseline)
+# from the specification (tech/spec.tsv): a node is decided when farther than seu.decided x VDD
+# from VDD/2; the sweep ceiling (fC), at least seu.baseline_factor x the lowest upset charge of
+# hvdff_tg (check.py baseline)
+DECIDED = kit.spec("seu.decided")
+CEILING = kit.spec("seu.ceiling")
+
+
+def criterion_text(tl=D.STD):
+    """The verdict of one strike run as strike_run applies it, in the words reports print
+    (reports/seu.md, Method; check.py's hold verdicts point there). From the timeline's looks
+    and DECIDED, so the statement cannot drift from the code."""
+    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f} ns"  # noqa: E731
+    d = f"{DECIDED * 100:g} % VDD"
+    return (f"**upset** (the verdict of a run): {ns(tl.TC1)} and {ns(tl.TC2)} after the strike onset "
+            f"every storage node and the output are compared with the golden run. The output on the "
+            f"wrong side of VDD/2 at {ns(tl.TC2)} is an upset at once. Every node and the output on the "
+            f"right side at {ns(tl.TC2)}, the same side at both looks and farther than {d} from VDD/2 "
+            f"at {ns(tl.TC2)} (a weak storage node, one that rests nearer than that in the golden run, "
+            f"by its side only): the run holds. Otherwise (a storage node on the wrong side at "
+            f"{ns(tl.TC2)}, or a node or the output differing between the two looks or within {d} "
+            f"of VDD/2, the output right at "
+            f"{ns(tl.TC2)}) the run is continued and judged again {ns(tl.TL1)} and {ns(tl.TL2)} after "
+            f"the onset by the same three tests, output included: it holds if every node and the output "
+            f"pass them there (a **late recovery**: such a run counts as held, and every one is counted "
+            f"and listed per cell with its charges and nodes, section Late recoveries), else it is an "
+            f"upset. The **{ns(tl.TC2)} figure** beside it is the stricter reading without the late "
+            f"looks: the smallest charge whose run is not clean at {ns(tl.TC1)} and {ns(tl.TC2)} (some "
+            f"storage node or the output wrong at {ns(tl.TC2)}, differing between the two looks or within "
+            f"{d} of VDD/2 at {ns(tl.TC2)}).")
+
+
+def criterion_short(tl=D.STD):
+    """The criterion in one clause, for verdict lines."""
+    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    return (f"upset = output wrong {ns(tl.TC2)} ns after the strike, or a storage node or the output "
+            f"not yet right, settled and decided at {ns(tl.TC1)}/{ns(tl.TC2)} ns and still not at "
+            f"{ns(tl.TL1)}/{ns(tl.TL2)} ns (a late recovery holds)")
 
 
 class BenchError(kit.CheckError):
@@ -132,8 +168,9 @@ def deck_head(corner, includes, title):
         [".options method=gear", f"VDD VDD 0 {corner['vdd']:g}", "VSS VSS 0 0"]
 
 
-def deck_text(dut, corner, sources, breaks):
-    """sources: [(tag, node, hit)] strike sources of this session."""
+def deck_text(dut, corner, sources, breaks, model="cutoff"):
+    """sources: [(tag, node, hit)] strike sources of this session; model: the source model
+    (pulses.SOURCES; every plan of seu.py uses the cut-off)."""
     vdd = corner["vdd"]
     tl = dut.tl
     L = deck_head(corner, dut.includes,
@@ -162,7 +199,7 @@ def deck_text(dut, corner, sources, breaks):
     for tag, node, hit in sources:
         site = dut.net(dut.strike[node]["nmos" if hit == "N" else "pmos"])
         L.append(f"Vctl_q{tag} ctl_q{tag} 0 0")
-        L += pulses.source_lines(tag, site, hit, tl.T0, vdd, f"ctl_q{tag}")
+        L += pulses.source_lines(tag, site, hit, tl.T0, vdd, f"ctl_q{tag}", model)
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -419,12 +456,16 @@ def golden_run(sess, dut, corner, state, sources):
     return lv, errs
 
 
-def strike_run(sess, dut, corner, case, q, golden, sources):
-    """One strike. Judged at TC1/TC2; a run whose output is right there but which has a wrong,
-    unsettled or undecided node is run again to the late looks TL1/TL2 (D) and judged there
-    ('late' = 1): a cell that recovers by then holds (its slow recovery is counted in the
-    report); one that is still wrong, unsettled or undecided then counts as upset. A wrong
-    output at TC1/TC2 is an upset."""
+def strike_run(sess, dut, corner, case, q, golden, sources, raw=False):
+    """One strike, judged by criterion_text(): at TC1/TC2; a run whose output is right at TC2
+    but which has a wrong, unsettled or undecided node or output there is run again to the
+    late looks TL1/TL2 and judged there ('late' = 1): every node and the output right,
+    settled and decided there is a late recovery (held, 'recovered'), anything else an upset.
+    The output wrong at TC2 is an upset at once. 'early' = the run is not clean at TC1/TC2
+    (the stricter reading, whose lowest charge reports print beside the upset charge);
+    'early_nodes' names what was not clean there. raw: also the node voltages of every look
+    ('v': {node: [TC1, TC2]}, 'vl': {node: [TL1, TL2]} where the late looks ran), for a
+    judge written apart from this one (tests/seu/test_cases.py)."""
     vdd = corner["vdd"]
     tag = case["tag"]
     vals = {f"ctl_q{t}": (q if t == tag else 0.0) for t, _, _ in sources}
@@ -442,30 +483,37 @@ def strike_run(sess, dut, corner, case, q, golden, sources):
         meas.append(f"meas tran smax max v({site}) from={tl.T0:.6e} to={tl.TC2:.6e}")
         meas.append(f"meas tran qdel integ i(vsn{tag}) from={tl.T0:.6e} to={tl.TSTOP:.6e}")
         return sess.tran(vals, meas, need, tstop)
+
+    def volts(r):
+        return {n: [r[f"b{i}"], r[f"c{i}"]] for i, n in enumerate(names)}
     r = run((tl.TC1, tl.TC2), tl.TSTOP)
     if "_fail" in r:
         return dict(q=q, fail=True)
-    res = judge(r, names, golden, vdd)
-    late = 0
-    # Late looks: a run not wrong but not settled or not decided, and a run whose output is
-    # right while an internal node is wrong (a slow node still recovering: e.g. V of the
-    # extracted hvdff_rh1 at ss, pulled up through CE2's 0.3 um PMOS stack, was wrong at
-    # TC1/TC2 and is judged again at TL1/TL2; the cell holds only if every node is right,
-    # settled and decided there). A wrong output is an upset at once.
-    if any(res) and dut.out not in res[0]:
+    early = judge(r, names, golden, vdd)
+    res, late, v, vl = early, 0, volts(r), None
+    # Late looks: a run with something not clean at TC1/TC2 (a wrong, unsettled or undecided
+    # node, or an unsettled or undecided output) while the output is right at TC2, e.g. a slow
+    # storage node still recovering (V of the extracted hvdff_rh1 at ss, pulled up through
+    # CE2's 0.3 um PMOS stack, is wrong at TC2 and right again by TL1). criterion_text() says
+    # so, and reports count and list every such run. A wrong output is an upset at once.
+    if any(early) and dut.out not in early[0]:
         r2 = run((tl.TL1, tl.TL2), tl.TSTOPL)
         if "_fail" in r2:
             return dict(q=q, fail=True)
         r = dict(r2, _retries=r["_retries"] + r2["_retries"])
         res = judge(r, names, golden, vdd)
-        late = 1
+        late, vl = 1, volts(r)
     wrong, unsettled, undecided = res
     g = golden[case["node"]]
     cross = r["smin"] < vdd / 2 if g == 1 else r["smax"] > vdd / 2
     upset = bool(wrong or unsettled or undecided)
-    return dict(q=q, cross=cross, upset=upset, wrong=wrong, unsettled=unsettled, undecided=undecided,
-                smin=r["smin"], smax=r["smax"], qdel=abs(r["qdel"]) / pulses.FC, fail=False,
-                retries=r["_retries"], late=late)
+    out = dict(q=q, cross=cross, upset=upset, wrong=wrong, unsettled=unsettled, undecided=undecided,
+               smin=r["smin"], smax=r["smax"], qdel=abs(r["qdel"]) / pulses.FC, fail=False,
+               retries=r["_retries"], late=late, recovered=bool(late and not upset),
+               early=any(early), early_nodes=describe(dict(zip(("wrong", "unsettled", "undecided"), early))))
+    if raw:
+        out.update(v=v, vl=vl)
+    return out
 
 
 def judge(r, names, golden, vdd):
@@ -493,10 +541,16 @@ def bracket(runs, prop):
     return lo, hi
 
 
+# the run properties whose lowest charge a case reports: (run key, case key); 'early' is the
+# stricter reading of the criterion (no late looks), bisected like the upset
+FIGURES = (("cross", "qcrit"), ("upset", "upset"), ("early", "early"))
+
+
 def search(run, st, extra=()):
-    """Grid (every point), then bisection of the crossing and of the upset charge."""
+    """Grid (every point), then bisection of the crossing (st.qcrit), of the upset charge
+    and of the charge from which a run is not clean at the first looks ('early')."""
     runs = {}
-    props = ("cross", "upset") if st.qcrit else ("upset",)
+    props = tuple(p for p, _ in FIGURES if st.qcrit or p != "cross")
     for q in sorted(set(st.grid) | set(extra)):
         runs[q] = run(q)
         if runs[q]["fail"]:
@@ -530,7 +584,7 @@ def summarise(case, runs, err, st):
     out["error"] = err
     if err:
         return out
-    for prop, key in (("cross", "qcrit"), ("upset", "upset")):
+    for prop, key in FIGURES:
         lo, hi = bracket(runs, prop)
         out[key] = [lo, hi]
         out[key + "_converged"] = hi is None or hi - lo <= max(st.abs_tol, st.rel_tol * hi)
@@ -538,6 +592,10 @@ def summarise(case, runs, err, st):
         out[key + "_nonmono"] = hi is not None and any(r["q"] > hi and not r[prop] for r in runs)
     first = next((r for r in runs if r["upset"]), None)
     out["wrong"] = describe(first) if first else ""
+    e = next((r for r in runs if r["early"]), None)
+    out["early_nodes"] = e["early_nodes"] if e else ""
+    # the runs held by a late recovery (criterion_text): their charges
+    out["recovered"] = [r["q"] for r in runs if r["recovered"]]
     out["qdel_at_upset"] = first["qdel"] if first else None
     out["max_q"] = max(r["q"] for r in runs)
     out["holds"] = out["upset"][1] is None and out["max_q"] >= st.ceiling

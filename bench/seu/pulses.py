@@ -75,11 +75,21 @@ def clamp_expr(site, hit, vdd):
     return f"1/(1+exp((v({site})-{vdd + CLAMP_V:g})/{CLAMP_W:g}))"
 
 
-def source_lines(tag, site, hit, t0, vdd, qnode):
+# source models: 'cutoff' (the project's: the collection cut-off above) and 'ideal' (the
+# current alone, as the paper's eq. (1) is applied: delivers the nominal charge whatever the
+# struck node does; the known-answer cases of tests/seu/test_cases.py name one or the other)
+SOURCES = ("cutoff", "ideal")
+
+
+def source_lines(tag, site, hit, t0, vdd, qnode, model="cutoff"):
     """Deck lines of one strike source at `site`: charge in fC from v(qnode); a 0 V sense
     source in series (its current integrates to the delivered charge). NMOS hit: current
-    from the site to VSS; PMOS hit: from VDD into the site."""
-    f = f"v({qnode})*1e-15*{unit_expr(t0)}*{clamp_expr(site, hit, vdd)}"
+    from the site to VSS; PMOS hit: from VDD into the site. model: one of SOURCES."""
+    if model not in SOURCES:
+        raise ValueError(f"unknown source model '{model}' (known: {', '.join(SOURCES)})")
+    f = f"v({qnode})*1e-15*{unit_expr(t0)}"
+    if model == "cutoff":
+        f += f"*{clamp_expr(site, hit, vdd)}"
     if hit == "N":
         return [f"B{tag} {site} sn{tag} I = {f}", f"Vsn{tag} sn{tag} VSS 0"]
     return [f"Vsn{tag} VDD sn{tag} 0", f"B{tag} sn{tag} {site} I = {f}"]

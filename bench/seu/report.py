@@ -17,6 +17,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import check  # noqa: E402
 import common  # noqa: E402
+import dut as D  # noqa: E402
+import engine as E  # noqa: E402
 import pulses  # noqa: E402
 from common import kit  # noqa: E402
 
@@ -46,30 +48,46 @@ def fig(br):
     """A bisected figure: its upper end (the smallest charge showing it); '<=' when it showed
     already at the lowest charge run."""
     lo, hi = br
-    return f"<={hi:.3g}" if lo == 0 else f"{hi:.3g}"
+    h = f"{hi:.0f}" if hi >= 1000 else f"{hi:.3g}"     # 1000, not 1e+03
+    return f"<={h}" if lo == 0 else h
+
+
+# the second look after the strike ('3.0 ns'): the stricter reading of the criterion is named by it
+LOOK2 = f"{(D.STD.TC2 - D.STD.T0) * 1e9:.1f} ns"
+
+
+def lowest(brackets):
+    """The bracket with the smallest upper end (the lowest figure) of these, or None."""
+    bs = [b for b in brackets if b and b[1] is not None]
+    return min(bs, key=lambda b: b[1]) if bs else None
+
+
+def early_note(up, early):
+    """' (3.0 ns: X)' where the stricter reading (no late looks) finds a lower charge than the
+    upset, i.e. where late recoveries hold the case below its upset charge; '' elsewhere."""
+    if early is None or (up is not None and early[1] >= up[1]):
+        return ""
+    return f" ({LOOK2}: {fig(early)})"
 
 
 def entry(rs, ceiling):
-    """'Qcrit / upset' of the lowest over these cases ('>ceiling' where none)."""
+    """'Qcrit / upset' of the lowest over these cases ('>ceiling' where none), with the
+    stricter reading's lowest charge where it lies below."""
     if not rs:
         return "n/a"
     if any(r.get("error") for r in rs):
         return "ERROR"
-    ups = [r["upset"] for r in rs if r["upset"][1] is not None]
-    crs = [r["qcrit"] for r in rs if r["qcrit"][1] is not None]
-    u = f"**{fig(min(ups, key=lambda b: b[1]))}**" if ups else f">{ceiling:g}"
-    c = fig(min(crs, key=lambda b: b[1])) if crs else f">{ceiling:g}"
-    return f"{c} / {u}"
+    up = lowest(r["upset"] for r in rs)
+    cr = lowest(r["qcrit"] for r in rs)
+    u = f"**{fig(up)}**" if up else f">{ceiling:g}"
+    c = fig(cr) if cr else f">{ceiling:g}"
+    return f"{c} / {u}{early_note(up, lowest(r.get('early') for r in rs))}"
 
 
 def cell_entry(r, ceiling):
     if r is None:
         return "n/a"
-    if r.get("error"):
-        return "ERROR"
-    u = f"**{fig(r['upset'])}**" if r["upset"][1] is not None else f">{ceiling:g}"
-    c = fig(r["qcrit"]) if r["qcrit"][1] is not None else f">{ceiling:g}"
-    return f"{c} / {u}"
+    return entry([r], ceiling)
 
 
 def paper_tables(data, L):
@@ -177,10 +195,48 @@ def detail_tables(data, L):
             late_ok = sum(1 for x in late if not x["upset"])
             L.append(f"Struck-site voltage over all runs of {c}: {vmin:.2f} .. {vmax:.2f} V; "
                      f"non-monotonic cases (a charge above the first failure passes): {nm}; "
-                     f"transients repeated with a smaller step: {retr}; runs not settled 2.5-3.0 ns after "
-                     f"the strike and judged again 8.0-8.5 ns after it: {len(late)} ({late_ok} recovered by then, "
-                     f"{len(late) - late_ok} upset).")
+                     f"transients repeated with a smaller step: {retr}; {late_sentence(len(late), late_ok)}.")
             L.append("")
+
+
+def late_sentence(n, ok):
+    """The count of the runs judged at the late looks, in the criterion's words."""
+    tl = D.STD
+    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    return (f"runs not clean at the looks {ns(tl.TC1)}/{ns(tl.TC2)} ns after the strike with the output right, "
+            f"judged again {ns(tl.TL1)}/{ns(tl.TL2)} ns after it: {n} ({ok} late recoveries, held; "
+            f"{n - ok} upset)")
+
+
+def late_section(data, L):
+    """Every run held by a late recovery, per cell and case, with its charges and what was
+    not clean at the first looks."""
+    tl = D.STD
+    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    L += ["## Late recoveries", "",
+          f"Runs that the criterion (Method) holds only by its late looks: not clean {ns(tl.TC1)}/{ns(tl.TC2)} ns "
+          f"after the strike, the output right at {ns(tl.TC2)} ns, and every node and the output right, settled "
+          f"and decided {ns(tl.TL1)}/{ns(tl.TL2)} ns after it. A cell that holds by such runs has a storage node "
+          f"(listed) wrong or undecided for several ns after the strike; no clock edge is simulated inside that "
+          f"window. Counts per cell over every run of the run record, then every case with a late recovery: "
+          f"its charges (fC) and what was not clean at {ns(tl.TC2)} ns (`unsettled:`/`undecided:` as in the "
+          "case tables).", "",
+          "| cell | runs judged late | late recoveries (held) | upset at the late looks | cases with a late recovery |",
+          "|---|---|---|---|---|"]
+    listed = []
+    for c in data["duts"]:
+        rs = [r for r in data["results"] if r["dut"] == c and not r.get("error")]
+        late = [x for r in rs for x in r["runs"] if not x.get("fail") and x.get("late")]
+        ok = [x for x in late if not x["upset"]]
+        cs = [(r, [x for x in r["runs"] if not x.get("fail") and x.get("recovered")]) for r in rs]
+        cs = [(r, xs) for r, xs in cs if xs]
+        L.append(f"| {c} | {len(late)} | {len(ok)} | {len(late) - len(ok)} | {len(cs)} |")
+        for r, xs in cs:
+            what = sorted({x.get("early_nodes") or "?" for x in xs})
+            qs = ", ".join(f"{x['q']:g}" for x in xs)
+            listed.append(f"* {check.fmt_case(r)}: {qs} fC ({'; '.join(what)})")
+    L.append("")
+    L += (listed or ["No run of this record was held by a late recovery."]) + [""]
 
 
 def compact_tables(data, L):
@@ -341,11 +397,13 @@ def write(data, out, plots):
           "opens a holding latch shows. Planted fault 3 (`<cell>_1chain`, bench/seu/faults.py): the flip-flop with every chain-B "
           "clock input moved to chain A, struck on its chain-A clock nets; such a strike must flip it.",
           f"* Figures per case: grid {', '.join(f'{g:g}' for g in meta['grid'])} fC, then bisection to "
-          f"{meta.get('abs_tol', 1):g} fC or {meta.get('rel_tol', 0.02) * 100:g} %. **Qcrit** = the smallest "
-          "charge at which the struck site crosses VDD/2 (the paper's definition); **upset** = the smallest "
-          "charge after which the output or any storage node is on the wrong side of VDD/2 2.5 and 3.0 ns "
-          "after the strike onset, or differs between those two looks (not settled), or sits within 15 % VDD "
-          f"of VDD/2. **Ceiling {meta['ceiling']:g} fC** (>= 10x the lowest upset charge of hvdff_tg, "
+          f"{meta.get('abs_tol', 1):g} fC or {meta.get('rel_tol', 0.02) * 100:g} % of the upset charge, of the "
+          f"{LOOK2} figure and (where bisected) of Qcrit. **Qcrit** = the smallest "
+          "charge at which the struck site crosses VDD/2 (the paper's definition); the **upset charge** = the "
+          "smallest charge whose run is an upset. " + E.criterion_text() + " The limits (looks, 15 % VDD, "
+          "ceiling) are read from `tech/spec.tsv`, with their reasons. In the tables an entry shows the "
+          f"{LOOK2} figure in brackets where it lies below the upset charge. "
+          f"**Ceiling {meta['ceiling']:g} fC** (>= {check.FACTOR:g}x the lowest upset charge of hvdff_tg, "
           "section Ceiling); a case holds when no grid charge up to it upsets it (charges between grid "
           "points are not tried once a case holds at every grid point).",
           f"* Step control: {meta.get('nbreaks', '?')} breakpoints over the first {meta['win_len'] * 1e9:g} ns after the "
@@ -359,26 +417,30 @@ def write(data, out, plots):
     L += ["## Summary per cell", "",
           "Over every case of the run (all struck nodes, hits, states, pulses, corners). `holds` = cases "
           f"without upset up to {meta['ceiling']:g} fC.", "",
-          "| cell | netlist | cases | holds | lowest upset charge (fC) and its case | lowest Qcrit (fC) |",
-          "|---|---|---|---|---|---|"]
+          f"| cell | netlist | cases | holds | lowest upset charge (fC) and its case | lowest {LOOK2} figure (fC) "
+          "and its case | late recoveries (runs held by them) | lowest Qcrit (fC) |",
+          "|---|---|---|---|---|---|---|---|"]
     for c, i in data["duts"].items():
         rs = [r for r in data["results"] if r["dut"] == c and not r.get("error")]
         if not rs:
-            L.append(f"| {c} | {srcname(i)} | 0 | - | - | - |")
+            L.append(f"| {c} | {srcname(i)} | 0 | - | - | - | - | - |")
             continue
+        _, re_ = check.lowest(rs, "early")
+        ea = (f"{fig(re_['early'])} ({check.fmt_case(re_).split(' ', 1)[1]}; {re_['early_nodes']})" if re_ else "none")
+        nlate = len(check.late_recoveries(data, c))
         qu, ru = check.lowest_upset(rs)
-        crs = [r for r in rs if r["qcrit"][1] is not None]
-        rc = min(crs, key=lambda r: r["qcrit"][1]) if crs else None
+        _, rc = check.lowest(rs, "qcrit")
         up = (f"**{fig(ru['upset'])}** ({check.fmt_case(ru).split(' ', 1)[1]}; {ru['wrong']})" if ru else "none")
         qc = (f"{fig(rc['qcrit'])} ({check.fmt_case(rc).split(' ', 1)[1]})" if rc else
               ("not bisected (check plan)" if not meta.get("qcrit", True) else "none"))
-        L.append(f"| {c} | {srcname(i)} | {len(rs)} | {sum(1 for r in rs if r['holds'])} | {up} | {qc} |")
+        L.append(f"| {c} | {srcname(i)} | {len(rs)} | {sum(1 for r in rs if r['holds'])} | {up} | {ea} | {nlate} | {qc} |")
     L.append("")
     L += ["## Assertions (bench/seu/check.py on this run)", ""]
     for name, fn in check.ASSERTIONS.items():
         ok, verdict, _ = fn(data)
         L.append(f"* {verdict}")
     L.append("")
+    late_section(data, L)
     if data["missing"]:
         L += ["## Cells not simulated", ""]
         L += [f"* {c}: {why}" for c, why in data["missing"].items()]

@@ -15,12 +15,16 @@ Netlist (--source auto): a listed cell has a layout and runs on its Magic extrac
 build/pex/<cell>.spice (R and C; must exist: make pex); a cell not listed yet runs on its
 hand-written schematic, and every output says 'schematic'. Per case: the charge grid, then
 bisection of
-  Qcrit  = the smallest charge at which the struck node crosses VDD/2, and
-  upset  = the smallest charge after which the output or any storage node is wrong (against
-           the golden run, whose output the Verilog model confirms) 2.5 and 3.0 ns after the
-           strike, or not settled (differs between the two looks), or undecided (within
-           15 % VDD of VDD/2).
-A case "holds" when no charge of the grid up to the ceiling (1000 fC) upsets it.
+  Qcrit  = the smallest charge at which the struck node crosses VDD/2,
+  upset  = the smallest charge whose run is an upset by the criterion of
+           engine.criterion_text() (the output wrong at the second look, or a storage node or
+           the output not right, settled and decided at the first looks and still not at the
+           late looks; a run back by the late looks is a late recovery and holds; looks and
+           limits from tech/spec.tsv), and
+  early  = the smallest charge whose run is not clean at the first looks (the stricter
+           reading, without the late looks; reports print it beside the upset charge).
+A case "holds" when no charge of the grid up to the ceiling (tech/spec.tsv seu.ceiling)
+upsets it.
 
 Clock-net test (--clocks; in both plans): every flip-flop is also struck on its internal
 clock nets (the inverter chains from CLK, dut.clock_nets) as the DUT <cell>_clock, with D
@@ -38,7 +42,8 @@ Plans (engine.FULL / engine.CHECK settings):
          planted faults 1 and 2, both corners, both pulses; a subset of the full
          matrix: only the hit that pushes a node away from its value (N on a node at 1, P
          on a node at 0), latches only in their holding states, grid 30, 100, 300, 1000 fC,
-         upset charge bisected to 10 %, no Qcrit bisection, 50 ps step control.
+         upset charge and early figure bisected to 10 %, no Qcrit bisection, coarser step
+         control (engine.CHECK).
 Writes DIR/results.json (and runs.tsv, cases.tsv), never into the source tree. A cell the
 plan needs that cannot be loaded is recorded as missing (the assertions fail on it).
 """
@@ -118,19 +123,23 @@ def write_results(out, data):
                "yes" if r["sensitive"] else "no"]
         for x in r["runs"]:
             if x.get("fail"):
-                rows.append(key + [x["q"], "SIMFAIL", "", "", "", "", ""])
+                rows.append(key + [x["q"], "SIMFAIL", "", "", "", "", "", ""])
                 continue
-            rows.append(key + [x["q"], "cross" if x["cross"] else "-", "UPSET" if x["upset"] else "hold",
-                               "+".join(x["wrong"]) or "-", x["smin"], x["smax"], x["qdel"]])
+            verdict = "UPSET" if x["upset"] else ("late-recovery" if x.get("recovered") else "hold")
+            rows.append(key + [x["q"], "cross" if x["cross"] else "-", verdict,
+                               "+".join(x["wrong"]) or "-", x.get("early_nodes") or "-", x["smin"], x["smax"], x["qdel"]])
         if r.get("error"):
-            crow.append(key + ["ERROR", "", "", "", "", r["error"]])
+            crow.append(key + ["ERROR", "", "", "", "", "", "", "", r["error"]])
         else:
-            crow.append(key + [r["qcrit"][0], r["qcrit"][1], r["upset"][0], r["upset"][1],
-                               "holds" if r["holds"] else "UPSET", r["wrong"] or "-"])
+            crow.append(key + [r["qcrit"][0], r["qcrit"][1], r["upset"][0], r["upset"][1], r["early"][0],
+                               r["early"][1], "holds" if r["holds"] else "UPSET",
+                               " ".join(f"{q:g}" for q in r["recovered"]) or "-", r["wrong"] or "-"])
     tsv_write(os.path.join(out, "runs.tsv"), ["dut", "corner", "shape", "state", "node", "hit", "site",
-              "sensitive", "q_fC", "crossing", "verdict", "wrong", "site_min_V", "site_max_V", "qdel_fC"], rows)
+              "sensitive", "q_fC", "crossing", "verdict", "wrong", "not_clean_first_looks", "site_min_V",
+              "site_max_V", "qdel_fC"], rows)
     tsv_write(os.path.join(out, "cases.tsv"), ["dut", "corner", "shape", "state", "node", "hit", "site",
-              "sensitive", "qcrit_lo", "qcrit_hi", "upset_lo", "upset_hi", "verdict", "wrong"], crow)
+              "sensitive", "qcrit_lo", "qcrit_hi", "upset_lo", "upset_hi", "early_lo", "early_hi", "verdict",
+              "late_recoveries_fC", "wrong"], crow)
 
 
 def main():

@@ -11,7 +11,8 @@
 2. Python, on the same formulas (pulses.current), composite Simpson over [0, TSTOP - T0]
    on a 0.01 ps grid: integral = Q within TOL_PY.
 3. The collection cut-off works: with the struck site held 1.0 V beyond the rail (forward
-   biased junction), the source delivers less than 1 % of Q.
+   biased junction), the source delivers less than 1 % of Q; the ideal source (pulses.SOURCES,
+   used by the known-answer cases) delivers Q within TOL there.
 4. The test can fail: the same comparisons run on deliberately mis-normalised sources (eq. 1
    with 1.9 instead of 2 in its prefactor; the double exponential divided by tf instead of
    tf - tr; in Python, the current scaled by 1.001) must report a charge error, else this
@@ -60,9 +61,9 @@ def mutate(lines):
     return out
 
 
-def deck(site_v_n, site_v_p, wrong=False):
+def deck(site_v_n, site_v_p, wrong=False, model="cutoff"):
     """Two sources (NMOS hit on site sn, PMOS hit on site sp), sites held by ideal sources;
-    wrong: the mis-normalised sources of part 4."""
+    wrong: the mis-normalised sources of part 4; model: the source model (pulses.SOURCES)."""
     fix = mutate if wrong else (lambda x: x)
     L = ["* SEU pulse charge test (tests/seu/test_pulses.py)",
          f"VDD VDD 0 {VDD}", "VSS VSS 0 0",
@@ -70,8 +71,8 @@ def deck(site_v_n, site_v_p, wrong=False):
          "Vctl_shp ctl_shp 0 1", "Vctl_ta ctl_ta 0 50", "Vctl_tr ctl_tr 0 10", "Vctl_tf ctl_tf 0 200",
          "Vctl_q0 ctl_q0 0 0", "Vctl_q1 ctl_q1 0 0",
          f"Vbrk ctl_brk 0 PWL({E.brk_points(E.FULL.breaks, D.STD.T0)})", "Rbrk ctl_brk 0 1meg"]
-    L += fix(pulses.source_lines(0, "site_n", "N", D.STD.T0, VDD, "ctl_q0"))
-    L += fix(pulses.source_lines(1, "site_p", "P", D.STD.T0, VDD, "ctl_q1"))
+    L += fix(pulses.source_lines(0, "site_n", "N", D.STD.T0, VDD, "ctl_q0", model))
+    L += fix(pulses.source_lines(1, "site_p", "P", D.STD.T0, VDD, "ctl_q1", model))
     L += [".control"]
     k = 0
     names = []
@@ -156,6 +157,10 @@ def main():
         ok = v is not None and abs(v) / pulses.FC < 0.01 * qq
         note(ok, f"cut-off {shape} {hit} hit Q={qq:g} fC, junction 1.0 V forward: "
                  + (f"delivered {abs(v) / pulses.FC:.4g} fC (limit 1 % of Q)" if v is not None else "no measurement"))
+    # 3b. the ideal source (the known-answer cases' other model) ignores the junction: with the
+    # sites 1.0 V forward biased it still delivers the set charge
+    for label, ok, msg in charge_checks(work, "ideal.sp", *deck(-1.0, VDD + 1.0, model="ideal")):
+        note(ok, f"ideal source {label}, junction 1.0 V forward: {msg}")
     # 4. the comparisons catch a wrong source
     for label, ok, msg in charge_checks(work, "wrong.sp", *deck(0.0, VDD, wrong=True)):
         note(not ok, f"planted fault caught: mis-normalised {label}: {msg}"
@@ -165,7 +170,7 @@ def main():
         note(not ok, f"planted fault caught: python {shape} current x1.001: error {err * 100:+.5f} %"
                      + ("" if not ok else " -- NOT caught"))
     t.finish("seu pulses", f"checks (charge within {TOL * 100:g} % in ngspice and {TOL_PY * 100:g} % in "
-             "Python, cut-off below 1 %, planted normalisation faults caught)")
+             "Python, cut-off below 1 %, the ideal source unclamped, planted normalisation faults caught)")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,14 @@ the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); for
 slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS against its
 hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
-against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) and the damage
+against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) on the make check
+subset of the strike matrix, by the upset criterion that `reports/seu.md` states (Method; its
+limits in `tech/spec.tsv`: a storage node that a strike leaves wrong at 3.0 ns and that is
+right again 8.0/8.5 ns after the strike counts as held, and every such late recovery is
+counted and listed); the verdict of a run at each limit of that criterion on made-up
+measurements (`tests/seu/test_judge.py`); the known-answer strikes of `tests/fixtures/`
+(copies of the shared cases, e.g. `c-r1-seu-rh1-v`) run through the engine and judged by that
+criterion, which `reports/seu.md` must state word for word (`tests/seu/test_cases.py`); and the damage
 suite that proves each check can fail (on what the committed rows of `tests/cases/damage/`
 name; `tests/damage/test_cases.py` proves their readers refuse malformed and stale rows); the
 bad-input cases (`tests/input/test_bad_input.py`:
@@ -100,8 +107,9 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
 | `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
 | `tech/not-met.tsv` | the figures not yet met |
+| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's; the other gates still keep theirs in their own files) |
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
-| `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
+| `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 
 One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2 [--no-pair-constraint]`.
 One generator run: `build/cmake/tuffgen [--out build] [CELL ...]` writes `build/gds/<cell>.gds`,

@@ -66,3 +66,7 @@
   synthetic block the test draws from the kit's Mn_b: no Metal2 at the point, a shape under
   2 um, a copy that would touch the neighbour (`ok_block.tsv`: the neighbour one grid step
   clear, applied).
+- `spec/`: malformed copies of the specification's table (`tech/spec.tsv`) that its reader must
+  refuse with file:line (`tests/seu/test_judge.py`): a row with three fields (`bad_fields.tsv`
+  line 3), a value that is no number (`bad_number.tsv` line 3), a name twice (`bad_twice.tsv`
+  line 4).
