@@ -226,7 +226,7 @@ sta: $(B)/check/sta.ok
 specify: $(B)/check/specify.ok
 model: $(B)/check/model.ok
 
-# SEU proof (issue 5): one strike engine, bench/seu. Every storage cell runs on its extracted
+# SEU proof: one strike engine, bench/seu. Every storage cell runs on its extracted
 # netlist when it is listed in cells/cells.list (laid out), else on its schematic (marked so).
 #   make check: tests/seu/test_pulses.py (each pulse delivers its charge, and the test catches a
 #               mis-normalised one), tests/seu/test_faults.py (the planted-fault generators and the

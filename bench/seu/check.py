@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Assertions of the SEU proof (issue 5) on the results of bench/seu/seu.py.
+"""Assertions of the SEU proof on the results of bench/seu/seu.py.
 
     check.py NAME [--results build/seu/check/results.json] [--verdict FILE] [--cells a,b]
 

@@ -339,7 +339,7 @@ def write(data, out, plots):
     meta = data["meta"]
     cmd = meta["command"]
     rep = f"python3 bench/seu/report.py --results {os.path.relpath(out_results(data), kit.ROOT)}"
-    L = ["# SEU proof of the storage cells (issue 5)", "",
+    L = ["# SEU proof of the storage cells", "",
          f"Written by `{rep}` from the run `{cmd}` (plan {meta['plan']}; `make seu` runs both). "
          "Every figure below comes from that run; do not edit by hand.", ""]
     scm = [c for c, i in data["duts"].items() if i["source"] != "pex"]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""SEU proof of the storage cells (issue 5): the one strike engine's command line.
+"""SEU proof of the storage cells: the one strike engine's command line.
 
     seu.py [--plan full|check] [--out DIR] [--jobs N] [--corners tt,ss] [--shapes eq1,dexp]
            [--cells a,b] [--nodes n1,n2] [--states d0c1,..] [--hits sensitive|all]

@@ -1,4 +1,4 @@
-# SEU proof of the storage cells (issue 5)
+# SEU proof of the storage cells
 
 Written by `python3 bench/seu/report.py --results build/seu/full/results.json` from the run `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full` (plan full; `make seu` runs both). Every figure below comes from that run; do not edit by hand.
 
@@ -28,38 +28,90 @@ Written by `python3 bench/seu/report.py --results build/seu/full/results.json` f
 * Pulses: `eq1` = eq. (1), T = 50 ps; `dexp` = double exp., tr = 10 ps, tf = 200 ps. The paper uses eq. (1) with T = 20 ps for its 65 nm bulk process. Ours is 130 nm bulk with 3.3 V thick-oxide devices: deeper, lighter-doped drain junctions and wider depletion regions at 3.3 V reverse bias collect more slowly, so T = 50 ps (2.5x), the value of the schematic-level work; the double exponential (tr 10 ps drift rise, tf 200 ps diffusion tail, the range commonly used for 130 nm bulk) adds the slow tail that holds a struck node wrong longer, the harder case for a redundant cell. No measured SG13G2 collection time was available to us, so these are assumptions, and the figures depend on them: a cross-coupled hv inverter pair upsets at 56-60 fC with T = 20 ps and 110-130 fC with T = 100 ps (shared/design/kit-notes.md). Each source integrates to Q: `python3 tests/seu/test_pulses.py` (in make check; it also plants a mis-normalised source and must catch it).
 * States (bench/seu/dut.py): (DATA, CLK); the clock drives CLK (flip-flops) or CKA = CKB with CKAN = CKBN = !clk (latches). Each state first writes !DATA, then DATA (phases of ~3 ns). Flip-flops: D = DATA throughout. Latches: the Verilog model says whether the clock level holds or is transparent; in a holding state D switches to !DATA after the latch closes (it must be ignored). The golden run (no strike) must give the model's output and every storage node the value of the schematic's `Polarity` header, with every node within 10 % VDD of its rail (a node without the drain type that pulls it to its value, hvpplat's S3/S6 holding 0, only on its side of VDD/2), else the case is a bench error. Output load 2 fF (engine.CLOAD): the lightest a user can connect (the smallest input pin of the library is 1.45 fF), the harder case for a latch whose output is a storage node.
 * Clock-net test (`<cell>_clock`): every flip-flop struck on its internal clock nets (the inverter chains from CLK, found in the netlist), with D switched to !DATA 5.2 ns before the strike (0.3 ns after the falling edge of a CLK = 0 state; every node settled by the strike), so a glitch that opens a holding latch shows. Planted fault 3 (`<cell>_1chain`, bench/seu/faults.py): the flip-flop with every chain-B clock input moved to chain A, struck on its chain-A clock nets; such a strike must flip it.
-* Figures per case: grid 5, 10, 20, 50, 100, 200, 500, 1000 fC, then bisection to 1 fC or 2 %. **Qcrit** = the smallest charge at which the struck site crosses VDD/2 (the paper's definition); **upset** = the smallest charge after which the output or any storage node is on the wrong side of VDD/2 2.5 and 3.0 ns after the strike onset, or differs between those two looks (not settled), or sits within 15 % VDD of VDD/2. **Ceiling 1000 fC** (>= 10x the lowest upset charge of hvdff_tg, section Ceiling); a case holds when no grid charge up to it upsets it (charges between grid points are not tried once a case holds at every grid point).
+* Figures per case: grid 5, 10, 20, 50, 100, 200, 500, 1000 fC, then bisection to 1 fC or 2 % of the upset charge, of the 3.0 ns figure and (where bisected) of Qcrit. **Qcrit** = the smallest charge at which the struck site crosses VDD/2 (the paper's definition); the **upset charge** = the smallest charge whose run is an upset. **upset** (the verdict of a run): 2.5 ns and 3.0 ns after the strike onset every storage node and the output are compared with the golden run. The output on the wrong side of VDD/2 at 3.0 ns is an upset at once. Every node and the output on the right side at 3.0 ns, the same side at both looks and farther than 15 % VDD from VDD/2 at 3.0 ns (a weak storage node, one that rests nearer than that in the golden run, by its side only): the run holds. Otherwise (a storage node on the wrong side at 3.0 ns, or a node or the output differing between the two looks or within 15 % VDD of VDD/2, the output right at 3.0 ns) the run is continued and judged again 8.0 ns and 8.5 ns after the onset by the same three tests, output included: it holds if every node and the output pass them there (a **late recovery**: such a run counts as held, and every one is counted and listed per cell with its charges and nodes, section Late recoveries), else it is an upset. The **3.0 ns figure** beside it is the stricter reading without the late looks: the smallest charge whose run is not clean at 2.5 ns and 3.0 ns (some storage node or the output wrong at 3.0 ns, differing between the two looks or within 15 % VDD of VDD/2 at 3.0 ns). The limits (looks, 15 % VDD, ceiling) are read from `tech/spec.tsv`, with their reasons. In the tables an entry shows the 3.0 ns figure in brackets where it lies below the upset charge. **Ceiling 1000 fC** (>= 10x the lowest upset charge of hvdff_tg, section Ceiling); a case holds when no grid charge up to it upsets it (charges between grid points are not tried once a case holds at every grid point).
 * Step control: 52 breakpoints over the first 1 ns after the onset (geometric from 1 ps, ratio 1.15: dense where eq. (1) rises as sqrt(t)), 100 ps step cap elsewhere. Measured on the extracted hvdff_tg at tt, both pulses, the 48 sensitive cases of the check plan bisected to 2 % (27 upset figures), against uniform 2 ps breakpoints: ratio 1.15 (the full plan) gives the same upset figure in every case and the same struck-site extremes (-0.761 .. 4.067 V); ratio 1.4 (make check) moves 2 of 27 by one bisection step (-1 %), extremes the same; uniform 20 ps moved 5 and overshot the struck site to -1.54 V (the cut-off acts within a few ps).
 
 ## Summary per cell
 
 Over every case of the run (all struck nodes, hits, states, pulses, corners). `holds` = cases without upset up to 1000 fC.
 
-| cell | netlist | cases | holds | lowest upset charge (fC) and its case | lowest Qcrit (fC) |
-|---|---|---|---|---|---|
-| hvdff_tg | extracted | 192 | 138 | **61.7** (ss eq1 d1c1 M1 N; M1+M2+M3+S1+S2+S3+Q) | 21.9 (ss eq1 d1c1 S3 P) |
-| hvseila_imp | extracted | 192 | 192 | none | 21.9 (ss eq1 d1c0 V N) |
-| hvseila_ref | extracted | 192 | 188 | **109** (ss dexp d0c1 Z P; X1+X2+Y+Z) | 21.9 (ss eq1 d1c0 V N) |
-| hvpplat | extracted | 160 | 160 | none | 2.5 (ss eq1 d0c0 S3 P) |
-| hvdff_rh1 | extracted | 352 | 352 | none | 2.5 (ss eq1 d0c0 S6 P) |
-| hvdff_rh2 | extracted | 352 | 352 | none | 3.12 (ss eq1 d0c0 S6 P) |
-| hvdff_tg_clock | extracted | 0 | - | - | - |
-| hvdff_rh1_clock | extracted | 128 | 128 | none | 84.4 (ss eq1 d0c0 CKB P) |
-| hvdff_rh1_1chain | extracted | 64 | 43 | **294** (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 111 (ss eq1 d0c0 CKA P) |
-| hvdff_rh2_clock | extracted | 128 | 128 | none | 84.4 (ss eq1 d0c0 CKB P) |
-| hvdff_rh2_1chain | extracted | 64 | 47 | **252** (tt eq1 d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 111 (ss eq1 d0c0 CKA P) |
-| fault1_reverted | extracted | 48 | 44 | **109** (ss dexp d0c1 Z P; X1+X2+Y+Z) | 21.9 (ss eq1 d1c1 V N) |
-| fault2_onechain | extracted | 16 | 10 | **308** (ss dexp d1c1 CKAN P; X1+X2+Y+V+N1+Z) | 85.9 (ss eq1 d1c1 CKAN P) |
-| fault2_twochain | extracted | 16 | 16 | none | 68 (ss eq1 d0c1 CKA N) |
+| cell | netlist | cases | holds | lowest upset charge (fC) and its case | lowest 3.0 ns figure (fC) and its case | late recoveries (runs held by them) | lowest Qcrit (fC) |
+|---|---|---|---|---|---|---|---|
+| hvdff_tg | extracted | 192 | 138 | **61.7** (ss eq1 d1c1 M1 N; M1+M2+M3+S1+S2+S3+Q) | 61.7 (ss eq1 d1c1 M1 N; M1+M2+M3+S1+S2+S3+Q) | 0 | 21.9 (ss eq1 d1c1 S3 P) |
+| hvseila_imp | extracted | 192 | 192 | none | none | 0 | 21.9 (ss eq1 d1c0 V N) |
+| hvseila_ref | extracted | 192 | 188 | **109** (ss dexp d0c1 Z P; X1+X2+Y+Z) | 98.4 (ss dexp d0c1 Z P; unsettled:X1+unsettled:Z) | 14 | 21.9 (ss eq1 d1c0 V N) |
+| hvpplat | extracted | 160 | 160 | none | none | 0 | 2.5 (ss eq1 d0c0 S3 P) |
+| hvdff_rh1 | extracted | 352 | 352 | none | 79.7 (ss dexp d1c0 V N; unsettled:V) | 26 | 2.5 (ss eq1 d0c0 S6 P) |
+| hvdff_rh2 | extracted | 352 | 352 | none | none | 0 | 3.12 (ss eq1 d0c0 S6 P) |
+| hvdff_tg_clock | extracted | 0 | - | - | - | - | - |
+| hvdff_rh1_clock | extracted | 128 | 128 | none | none | 0 | 84.4 (ss eq1 d0c0 CKB P) |
+| hvdff_rh1_1chain | extracted | 64 | 43 | **294** (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 294 (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 30 | 111 (ss eq1 d0c0 CKA P) |
+| hvdff_rh2_clock | extracted | 128 | 128 | none | none | 0 | 84.4 (ss eq1 d0c0 CKB P) |
+| hvdff_rh2_1chain | extracted | 64 | 47 | **252** (tt eq1 d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 252 (tt eq1 d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 14 | 111 (ss eq1 d0c0 CKA P) |
+| fault1_reverted | extracted | 48 | 44 | **109** (ss dexp d0c1 Z P; X1+X2+Y+Z) | 96.9 (ss dexp d0c1 Z P; unsettled:Z) | 11 | 21.9 (ss eq1 d1c1 V N) |
+| fault2_onechain | extracted | 16 | 10 | **308** (ss dexp d1c1 CKAN P; X1+X2+Y+V+N1+Z) | 266 (ss dexp d1c1 CKAN P; unsettled:V) | 12 | 85.9 (ss eq1 d0c1 CKA N) |
+| fault2_twochain | extracted | 16 | 16 | none | none | 0 | 66.4 (ss eq1 d0c1 CKA N) |
 
 ## Assertions (bench/seu/check.py on this run)
 
 * seu baseline: PASS: lowest upset charge of hvdff_tg 61.719 fC (held at 60.938; hvdff_tg ss eq1 d1c1 M1 N), ceiling 1000 fC = 16.2x (>= 10x; extracted)
 * seu ref: PASS: hvseila_ref (extracted) upsets at Y (N hit) and Z (P hit) at every corner (109.375..401.562 fC; held to the ceiling: Y N tt eq1, Y N ss eq1, Z P tt eq1, Z P ss eq1)
-* seu hold: PASS: hvseila_imp (extracted), hvpplat (extracted), hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold in all 1056 cases up to 1000 fC
+* seu hold: PASS: hvseila_imp (extracted), hvpplat (extracted), hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold in all 1056 cases up to 1000 fC (upset = output wrong 3.0 ns after the strike, or a storage node or the output not yet right, settled and decided at 2.5/3.0 ns and still not at 8.0/8.5 ns (a late recovery holds); runs held by a late recovery: hvdff_rh1 26 (V ss; 79.688..1000 fC))
 * seu fault1: PASS: the reverted copy of hvseila_imp (pex) upsets: lowest 109.375 fC (fault1_reverted ss dexp d0c1 Z P), upsets at Y, Z in 4 case(s); structure: schematic revert of hvseila_imp (XMN7 gate -> Z, XMP7 gate -> Y) vs hvseila_ref schematic: unique match, no property errors; vs hvseila_imp schematic: differs
 * seu fault2: PASS: the one-chain copy (extracted) flips at every corner (4 of 8 holding state/corner/pulse combinations, 307.812..406.25 fC on CKA/CKAN; held with every state at: tt eq1, ss eq1); the two-chain latch holds under the same pulses up to 1000 fC and at those charges
 * seu clock: PASS: hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold under strikes on their clock nets up to 1000 fC; the one-chain copies flip at every corner and pulse (251.562..609.375 fC)
+
+## Late recoveries
+
+Runs that the criterion (Method) holds only by its late looks: not clean 2.5/3.0 ns after the strike, the output right at 3.0 ns, and every node and the output right, settled and decided 8.0/8.5 ns after it. A cell that holds by such runs has a storage node (listed) wrong or undecided for several ns after the strike; no clock edge is simulated inside that window. Counts per cell over every run of the run record, then every case with a late recovery: its charges (fC) and what was not clean at 3.0 ns (`unsettled:`/`undecided:` as in the case tables).
+
+| cell | runs judged late | late recoveries (held) | upset at the late looks | cases with a late recovery |
+|---|---|---|---|---|
+| hvdff_tg | 0 | 0 | 0 | 0 |
+| hvseila_imp | 0 | 0 | 0 | 0 |
+| hvseila_ref | 14 | 14 | 0 | 3 |
+| hvpplat | 0 | 0 | 0 | 0 |
+| hvdff_rh1 | 26 | 26 | 0 | 4 |
+| hvdff_rh2 | 0 | 0 | 0 | 0 |
+| hvdff_tg_clock | 0 | 0 | 0 | 0 |
+| hvdff_rh1_clock | 0 | 0 | 0 | 0 |
+| hvdff_rh1_1chain | 35 | 30 | 5 | 10 |
+| hvdff_rh2_clock | 0 | 0 | 0 | 0 |
+| hvdff_rh2_1chain | 19 | 14 | 5 | 5 |
+| fault1_reverted | 11 | 11 | 0 | 3 |
+| fault2_onechain | 12 | 12 | 0 | 5 |
+| fault2_twochain | 0 | 0 | 0 | 0 |
+
+* hvseila_ref tt dexp d1c1 Y N: 242.188, 246.875, 256.25, 275, 284.375 fC (V+N1+Z; V+N1+undecided:Z; unsettled:N1; unsettled:V+unsettled:N1)
+* hvseila_ref ss dexp d0c1 Z P: 98.438, 100, 106.25, 107.812 fC (X1+unsettled:Z+undecided:X2+undecided:Y; X1+unsettled:Z+undecided:Y; unsettled:X1+unsettled:Z)
+* hvseila_ref ss dexp d1c1 Y N: 193.75, 200, 350, 387.5, 396.875 fC (N1+unsettled:Y+unsettled:V; unsettled:Y)
+* hvdff_rh1 ss dexp d1c0 V N: 79.688, 81.25, 87.5, 100, 200, 500, 1000 fC (V; unsettled:V)
+* hvdff_rh1 ss eq1 d1c0 V N: 211.719, 214.062, 218.75, 237.5, 275, 350, 500, 1000 fC (undecided:V; unsettled:V)
+* hvdff_rh1 ss dexp d1c1 V N: 79.688, 81.25, 87.5, 100, 200, 500, 1000 fC (V; unsettled:V)
+* hvdff_rh1 ss eq1 d1c1 V N: 187.5, 200, 500, 1000 fC (undecided:V; unsettled:V)
+* hvdff_rh1_1chain tt dexp d1c1 CKA N: 443.75 fC (unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q)
+* hvdff_rh1_1chain tt dexp d0c1 CKAN P: 471.875 fC (X1+Y+undecided:X2)
+* hvdff_rh1_1chain tt dexp d1c1 CKAN P: 392.188 fC (S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q)
+* hvdff_rh1_1chain tt eq1 d1c1 CKA N: 695.312, 703.125, 718.75, 750, 812.5, 828.125 fC (S2+S3+S4+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:Q; S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q; unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q; unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6; unsettled:S3; unsettled:S3+unsettled:S6)
+* hvdff_rh1_1chain tt eq1 d1c1 CKAN P: 429.688, 434.375, 443.75, 462.5, 471.875 fC (S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q; S2+S3+S6+unsettled:V+unsettled:S1+unsettled:S5+unsettled:Q; unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q; unsettled:S3+unsettled:S5+unsettled:S6; unsettled:S6)
+* hvdff_rh1_1chain ss dexp d1c1 CKA N: 335.938, 340.625, 345.312 fC (V+unsettled:S1+unsettled:Q; unsettled:V)
+* hvdff_rh1_1chain ss dexp d0c1 CKAN P: 439.062, 443.75, 462.5, 481.25 fC (X1+Y; X1+Y+undecided:X2; unsettled:X1+unsettled:Y)
+* hvdff_rh1_1chain ss dexp d1c1 CKAN P: 317.188, 321.875, 326.562 fC (V; V+unsettled:S1; unsettled:V)
+* hvdff_rh1_1chain ss eq1 d1c1 CKA N: 984.375, 1000 fC (undecided:V)
+* hvdff_rh1_1chain ss eq1 d1c1 CKAN P: 490.625, 500, 750, 812.5 fC (V+undecided:S1; V+unsettled:S1+undecided:Q; undecided:V; unsettled:V)
+* hvdff_rh2_1chain tt dexp d1c1 CKA N: 457.812 fC (unsettled:N1+unsettled:S2+unsettled:S3+unsettled:S4)
+* hvdff_rh2_1chain tt eq1 d1c1 CKAN P: 625, 656.25, 671.875, 679.688 fC (N1+S2+S3+S4+unsettled:V+undecided:Z; V+N1+Z+S2+S3+S4; unsettled:N1+unsettled:S2+unsettled:S3+unsettled:S4; unsettled:S4)
+* hvdff_rh2_1chain ss dexp d1c1 CKA N: 382.812, 387.5, 406.25, 410.938 fC (V+N1+S2+S4+unsettled:X2+unsettled:Y+undecided:S3; V+N1+S2+S4+unsettled:Y+undecided:S3; unsettled:V; unsettled:V+undecided:S4)
+* hvdff_rh2_1chain ss dexp d0c1 CKAN P: 921.875, 937.5, 1000 fC (unsettled:Y)
+* hvdff_rh2_1chain ss dexp d1c1 CKAN P: 331.25, 340.625 fC (V+N1+S4+unsettled:X2+unsettled:Y; unsettled:V)
+* fault1_reverted tt dexp d1c1 Y N: 237.5, 275, 284.375 fC (V+N1+Z; V+N1+undecided:Z; unsettled:N1)
+* fault1_reverted ss dexp d1c1 Y N: 193.75, 200, 350, 425 fC (N1+unsettled:Y+unsettled:V; unsettled:Y)
+* fault1_reverted ss dexp d0c1 Z P: 96.875, 100, 106.25, 107.812 fC (X1+unsettled:Z+undecided:X2+undecided:Y; X1+unsettled:Z+undecided:Y; unsettled:X1+unsettled:Z; unsettled:Z)
+* fault2_onechain tt dexp d0c1 CKAN P: 373.438 fC (unsettled:X1+unsettled:Y)
+* fault2_onechain tt eq1 d1c1 CKAN P: 1000 fC (unsettled:N1)
+* fault2_onechain ss dexp d1c1 CKA N: 326.562, 331.25, 350, 359.375 fC (V+N1; V+N1+Z+unsettled:X2+unsettled:Y; unsettled:N1; unsettled:V+unsettled:N1)
+* fault2_onechain ss dexp d0c1 CKAN P: 396.875, 401.562 fC (unsettled:X1+unsettled:Y)
+* fault2_onechain ss dexp d1c1 CKAN P: 265.625, 275, 293.75, 303.125 fC (V+N1; V+N1+unsettled:Y+undecided:Z; unsettled:V; unsettled:V+unsettled:N1)
 
 ## Bench errors
 
@@ -91,9 +143,9 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvseila_imp (improved latch) | ss | eq1 | 35 / >1000 | 21.9 / >1000 |
 | hvseila_imp (improved latch) | ss | dexp | 55.5 / >1000 | 28.4 / >1000 |
 | hvseila_ref (SEILA) | tt | eq1 | 46.2 / >1000 | 26.6 / >1000 |
-| hvseila_ref (SEILA) | tt | dexp | 77.3 / >1000 | 36.9 / **289** |
+| hvseila_ref (SEILA) | tt | dexp | 77.3 / >1000 | 36.9 / **289** (3.0 ns: 242) |
 | hvseila_ref (SEILA) | ss | eq1 | 35 / >1000 | 21.9 / >1000 |
-| hvseila_ref (SEILA) | ss | dexp | 55.5 / >1000 | 28.4 / **402** |
+| hvseila_ref (SEILA) | ss | dexp | 55.5 / >1000 | 28.4 / **402** (3.0 ns: 194) |
 | hvpplat | tt | eq1 | 58.6 / >1000 | 78.1 / >1000 |
 | hvpplat | tt | dexp | 96.9 / >1000 | 150 / >1000 |
 | hvpplat | ss | eq1 | 45.3 / >1000 | 54.7 / >1000 |
@@ -114,7 +166,7 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvseila_ref (SEILA) | tt | eq1 | 42.5 / >1000 | 47.2 / >1000 |
 | hvseila_ref (SEILA) | tt | dexp | 65.6 / **134** | 81.2 / >1000 |
 | hvseila_ref (SEILA) | ss | eq1 | 34.1 / >1000 | 35.9 / >1000 |
-| hvseila_ref (SEILA) | ss | dexp | 49.1 / **109** | 57.8 / >1000 |
+| hvseila_ref (SEILA) | ss | dexp | 49.1 / **109** (3.0 ns: 98.4) | 57.8 / >1000 |
 | hvpplat | tt | eq1 | 3.75 / >1000 | 56.2 / >1000 |
 | hvpplat | tt | dexp | 5.62 / >1000 | 89.1 / >1000 |
 | hvpplat | ss | eq1 | 2.5 / >1000 | 43.4 / >1000 |
@@ -134,8 +186,8 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_tg (TGFF) | ss | dexp | 49.1 / **252** | 61.7 / **79.7** | 50 / **175** | 82.8 / **87.5** |
 | hvdff_rh1 (proposed 1) | tt | eq1 | 75.8 / >1000 | 42.5 / >1000 | 42.5 / >1000 | 57.8 / >1000 |
 | hvdff_rh1 (proposed 1) | tt | dexp | 114 / >1000 | 53.1 / >1000 | 53.1 / >1000 | 92.2 / >1000 |
-| hvdff_rh1 (proposed 1) | ss | eq1 | 58.6 / >1000 | 35 / >1000 | 35 / >1000 | 45.3 / >1000 |
-| hvdff_rh1 (proposed 1) | ss | dexp | 84.4 / >1000 | 42.5 / >1000 | 42.5 / >1000 | 67.2 / >1000 |
+| hvdff_rh1 (proposed 1) | ss | eq1 | 58.6 / >1000 | 35 / >1000 (3.0 ns: 188) | 35 / >1000 (3.0 ns: 212) | 45.3 / >1000 |
+| hvdff_rh1 (proposed 1) | ss | dexp | 84.4 / >1000 | 42.5 / >1000 (3.0 ns: 79.7) | 42.5 / >1000 (3.0 ns: 79.7) | 67.2 / >1000 |
 | hvdff_rh2 (proposed 2) | tt | eq1 | 77.3 / >1000 | 18.8 / >1000 | 18.8 / >1000 | 59.4 / >1000 |
 | hvdff_rh2 (proposed 2) | tt | dexp | 117 / >1000 | 27.5 / >1000 | 27.5 / >1000 | 93.8 / >1000 |
 | hvdff_rh2 (proposed 2) | ss | eq1 | 60.2 / >1000 | 15.6 / >1000 | 15.6 / >1000 | 47.2 / >1000 |
@@ -148,18 +200,18 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_rh1_clock | tt | dexp | 242 / >1000 | 247 / >1000 | 261 / >1000 | 252 / >1000 |
 | hvdff_rh1_clock | ss | eq1 | 92.2 / >1000 | 95.3 / >1000 | 105 / >1000 | 100 / >1000 |
 | hvdff_rh1_clock | ss | dexp | 166 / >1000 | 169 / >1000 | 181 / >1000 | 172 / >1000 |
-| hvdff_rh1_1chain | tt | eq1 | 162 / >1000 | 166 / **844** | 188 / **420** | 175 / **425** |
-| hvdff_rh1_1chain | tt | dexp | 289 / >1000 | 289 / **448** | 317 / **491** | 303 / **448** |
-| hvdff_rh1_1chain | ss | eq1 | 119 / >1000 | 123 / >1000 | 141 / **617** | 133 / **727** |
-| hvdff_rh1_1chain | ss | dexp | 200 / >1000 | 202 / **350** | 226 / **383** | 214 / **355** |
+| hvdff_rh1_1chain | tt | eq1 | 162 / >1000 | 166 / **844** (3.0 ns: 695) | 188 / **420** | 175 / **425** |
+| hvdff_rh1_1chain | tt | dexp | 289 / >1000 | 289 / **448** (3.0 ns: 444) | 317 / **491** | 303 / **448** |
+| hvdff_rh1_1chain | ss | eq1 | 119 / >1000 | 123 / >1000 (3.0 ns: 984) | 141 / **617** | 133 / **727** |
+| hvdff_rh1_1chain | ss | dexp | 200 / >1000 | 202 / **350** (3.0 ns: 336) | 226 / **383** | 214 / **355** |
 | hvdff_rh2_clock | tt | eq1 | 128 / >1000 | 130 / >1000 | 139 / >1000 | 133 / >1000 |
 | hvdff_rh2_clock | tt | dexp | 242 / >1000 | 242 / >1000 | 256 / >1000 | 247 / >1000 |
 | hvdff_rh2_clock | ss | eq1 | 92.2 / >1000 | 93.8 / >1000 | 102 / >1000 | 96.9 / >1000 |
 | hvdff_rh2_clock | ss | dexp | 166 / >1000 | 166 / >1000 | 175 / >1000 | 169 / >1000 |
 | hvdff_rh2_1chain | tt | eq1 | 159 / >1000 | 166 / >1000 | 184 / **364** | 175 / **317** |
-| hvdff_rh2_1chain | tt | dexp | 289 / >1000 | 289 / **462** | 317 / **481** | 298 / **430** |
+| hvdff_rh2_1chain | tt | dexp | 289 / >1000 | 289 / **462** (3.0 ns: 458) | 317 / **481** | 298 / **430** |
 | hvdff_rh2_1chain | ss | eq1 | 119 / >1000 | 122 / >1000 | 139 / **439** | 133 / **308** |
-| hvdff_rh2_1chain | ss | dexp | 200 / >1000 | 202 / **416** | 223 / **373** | 214 / **336** |
+| hvdff_rh2_1chain | ss | dexp | 200 / >1000 | 202 / **416** (3.0 ns: 383) | 223 / **373** | 214 / **336** |
 | TGFF (paper, 65 nm, 1.2 V) | - | eq. (1), T = 20 ps | 3.7 | 11 | 3.0 | 11 |
 | proposed 1 (paper) | - | eq. (1), T = 20 ps | 40↑ | 40↑ | 17.2 | 17.5 |
 | proposed 2 (paper) | - | eq. (1), T = 20 ps | 40↑ | 40↑ | 14.8 | 23.8 |
@@ -190,18 +242,18 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_rh1_clock | tt | dexp | 242 / >1000 | 221 / >1000 | 207 / >1000 | 207 / >1000 |
 | hvdff_rh1_clock | ss | eq1 | 103 / >1000 | 92.2 / >1000 | 85.9 / >1000 | 84.4 / >1000 |
 | hvdff_rh1_clock | ss | dexp | 175 / >1000 | 159 / >1000 | 148 / >1000 | 148 / >1000 |
-| hvdff_rh1_1chain | tt | eq1 | 184 / >1000 | 159 / **481** | 145 / >1000 | 144 / **308** |
-| hvdff_rh1_1chain | tt | dexp | 303 / **481** | 266 / **397** | 252 / >1000 | 247 / **350** |
-| hvdff_rh1_1chain | ss | eq1 | 142 / >1000 | 123 / **828** | 114 / >1000 | 111 / **609** |
-| hvdff_rh1_1chain | ss | dexp | 221 / **491** | 197 / **331** | 184 / >1000 | 181 / **294** |
+| hvdff_rh1_1chain | tt | eq1 | 184 / >1000 | 159 / **481** (3.0 ns: 430) | 145 / >1000 | 144 / **308** |
+| hvdff_rh1_1chain | tt | dexp | 303 / **481** (3.0 ns: 472) | 266 / **397** (3.0 ns: 392) | 252 / >1000 | 247 / **350** |
+| hvdff_rh1_1chain | ss | eq1 | 142 / >1000 | 123 / **828** (3.0 ns: 491) | 114 / >1000 | 111 / **609** |
+| hvdff_rh1_1chain | ss | dexp | 221 / **491** (3.0 ns: 439) | 197 / **331** (3.0 ns: 317) | 184 / >1000 | 181 / **294** |
 | hvdff_rh2_clock | tt | eq1 | 133 / >1000 | 119 / >1000 | 112 / >1000 | 111 / >1000 |
 | hvdff_rh2_clock | tt | dexp | 238 / >1000 | 214 / >1000 | 207 / >1000 | 205 / >1000 |
 | hvdff_rh2_clock | ss | eq1 | 100 / >1000 | 89.1 / >1000 | 84.4 / >1000 | 84.4 / >1000 |
 | hvdff_rh2_clock | ss | dexp | 169 / >1000 | 153 / >1000 | 148 / >1000 | 147 / >1000 |
-| hvdff_rh2_1chain | tt | eq1 | 184 / >1000 | 156 / **688** | 145 / >1000 | 142 / **252** |
+| hvdff_rh2_1chain | tt | eq1 | 184 / >1000 | 156 / **688** (3.0 ns: 625) | 145 / >1000 | 142 / **252** |
 | hvdff_rh2_1chain | tt | dexp | 298 / >1000 | 266 / **402** | 252 / >1000 | 247 / **336** |
 | hvdff_rh2_1chain | ss | eq1 | 142 / >1000 | 122 / >1000 | 112 / >1000 | 111 / **261** |
-| hvdff_rh2_1chain | ss | dexp | 221 / >1000 | 197 / **345** | 184 / >1000 | 181 / **275** |
+| hvdff_rh2_1chain | ss | dexp | 221 / >1000 (3.0 ns: 922) | 197 / **345** (3.0 ns: 331) | 184 / >1000 | 181 / **275** |
 | TGFF (paper, 65 nm, 1.2 V) | - | eq. (1), T = 20 ps | 13 | 4.5 | 12 | 3.9 |
 | proposed 1 (paper) | - | eq. (1), T = 20 ps | 40↑ | 40↑ | 7.4 | 7.5 |
 | proposed 2 (paper) | - | eq. (1), T = 20 ps | 40↑ | 40↑ | 8 | 7.7 |
@@ -217,8 +269,8 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | N | M1.t0 | >1000 / >1000 r | >1000 / >1000 r | 53.1 / **76.6** | 87.5 / **108** | 90.6 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| M1 | P | M1.t1 | 53.9 / **79.7** | 89.1 / **109** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 184 / >1000 |
+| M1 | N | M1.t1 | >1000 / >1000 r | >1000 / >1000 r | 53.1 / **76.6** | 87.5 / **108** | 90.6 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M1 | P | M1.t0 | 53.9 / **79.7** | 89.1 / **109** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 184 / >1000 |
 | M2 | N | M2.t0 | 148 / **230** | 294 / **350** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 103 / >1000 | 207 / >1000 |
 | M2 | P | M2.t1 | >1000 / >1000 r | >1000 / >1000 r | 131 / **202** | 256 / **294** | 89.1 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M3 | N | M3.t1 | >1000 / >1000 r | >1000 / >1000 r | 61.7 / **111** | 127 / **162** | 36.9 / >1000 | 78.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
@@ -234,8 +286,8 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | N | M1.t0 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **61.7** | 61.7 / **79.7** | 61.7 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| M1 | P | M1.t1 | 41.6 / **65.6** | 64.1 / **84.4** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 127 / >1000 |
+| M1 | N | M1.t1 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **61.7** | 61.7 / **79.7** | 61.7 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M1 | P | M1.t0 | 41.6 / **65.6** | 64.1 / **84.4** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 127 / >1000 |
 | M2 | N | M2.t0 | 100 / **188** | 194 / **252** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 138 / >1000 |
 | M2 | P | M2.t1 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / **169** | 178 / **226** | 65.6 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M3 | N | M3.t1 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **109** | 82.8 / **119** | 24.7 / >1000 | 50 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
@@ -247,7 +299,7 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | S3 | N | S3.t1 | 23.8 / >1000 | 49.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 41.6 / **134** | 85.9 / **130** |
 | S3 | P | S3.t0 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 46.2 / >1000 | 37.8 / **138** | 79.7 / **133** | >1000 / >1000 r | >1000 / >1000 r |
 
-Struck-site voltage over all runs of hvdff_tg: -0.81 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvdff_tg: -0.81 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvseila_imp (improved latch)
 
@@ -288,7 +340,7 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | Z | N | Z.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 108 / >1000 | 65.6 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t0 | 41.6 / >1000 | 58.6 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 42.5 / >1000 | 59.4 / >1000 |
 
-Struck-site voltage over all runs of hvseila_imp: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvseila_imp: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvseila_ref (SEILA)
 
@@ -303,7 +355,7 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 106 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
 | X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 95.3 / >1000 | 152 / **289** | 98.4 / >1000 | 156 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 95.3 / >1000 | 152 / **289** (3.0 ns: 242) | 98.4 / >1000 | 156 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t1 | 109 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 109 / >1000 | 178 / >1000 |
 | V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 26.6 / >1000 | 36.9 / >1000 | 26.6 / >1000 | 36.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t0 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 122 / >1000 |
@@ -320,16 +372,16 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 65.6 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 82.8 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 127 / >1000 |
 | X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 74.2 / >1000 | 111 / **402** | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 74.2 / >1000 | 111 / **402** (3.0 ns: 194) | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t1 | 84.4 / >1000 | 130 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 130 / >1000 |
 | V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 28.4 / >1000 | 21.9 / >1000 | 28.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t0 | 47.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 84.4 / >1000 |
 | N1 | N | N1.t0 | 35 / >1000 | 55.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 55.5 / >1000 |
 | N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 35.9 / >1000 | 57.8 / >1000 | 35.9 / >1000 | 57.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 103 / >1000 | 60.9 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t1 | 34.1 / >1000 | 49.1 / **109** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 50 / >1000 |
+| Z | P | Z.t1 | 34.1 / >1000 | 49.1 / **109** (3.0 ns: 98.4) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 50 / >1000 |
 
-Struck-site voltage over all runs of hvseila_ref: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 9 (9 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvseila_ref: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 14 (14 late recoveries, held; 0 upset).
 
 ### hvpplat
 
@@ -372,7 +424,7 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S6 | P | S6.t0 | 3.12 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.75 / >1000 |
 
-Struck-site voltage over all runs of hvpplat: -0.81 .. 4.11 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvpplat: -0.81 .. 4.11 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvdff_rh1 (proposed 1)
 
@@ -385,8 +437,8 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t1 | 84.4 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
-| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t0 | 84.4 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
+| X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t0 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 |
 | X2 | P | X2.t1 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 166 / >1000 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
@@ -397,10 +449,10 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 142 / >1000 | 58.6 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 57 / >1000 | 82.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 57 / >1000 | 82.8 / >1000 |
-| S1 | N | S1.t1 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 76.6 / >1000 | 120 / >1000 |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 77.3 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 175 / >1000 | 92.2 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t0 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 181 / >1000 |
+| S1 | N | S1.t0 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 76.6 / >1000 | 120 / >1000 |
+| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 77.3 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t0 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 175 / >1000 | 92.2 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t1 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 181 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S3 | P | S3.t0 | 6.88 / >1000 | 8.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 8.75 / >1000 | 10.6 / >1000 |
 | S4 | N | S4.t0 | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 102 / >1000 |
@@ -414,22 +466,22 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t1 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 117 / >1000 |
-| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 64.8 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t0 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 117 / >1000 |
+| X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 64.8 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t0 | 81.2 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 128 / >1000 |
 | X2 | P | X2.t1 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 122 / >1000 | 85.9 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t1 | 92.2 / >1000 | 138 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 139 / >1000 |
-| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 42.5 / >1000 | 35 / >1000 | 42.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 (3.0 ns: 188) | 42.5 / >1000 (3.0 ns: 79.7) | 35 / >1000 (3.0 ns: 212) | 42.5 / >1000 (3.0 ns: 79.7) | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t0 | 62.5 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 103 / >1000 |
 | N1 | N | N1.t0 | 71.1 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 45.3 / >1000 | 67.2 / >1000 |
 | N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 71.1 / >1000 | 106 / >1000 | 46.2 / >1000 | 68.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 114 / >1000 | 69.5 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 46.2 / >1000 | 63.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 63.3 / >1000 |
-| S1 | N | S1.t1 | 62.5 / >1000 | 92.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 89.1 / >1000 |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 92.2 / >1000 | 60.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 65.6 / >1000 | 119 / >1000 | 64.8 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t0 | 68.8 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 68 / >1000 | 127 / >1000 |
+| S1 | N | S1.t0 | 62.5 / >1000 | 92.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 89.1 / >1000 |
+| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 92.2 / >1000 | 60.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t0 | >1000 / >1000 r | >1000 / >1000 r | 65.6 / >1000 | 119 / >1000 | 64.8 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t1 | 68.8 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 68 / >1000 | 127 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S3 | P | S3.t0 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 6.25 / >1000 | 7.5 / >1000 |
 | S4 | N | S4.t0 | 58.6 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 48.1 / >1000 | 74.2 / >1000 |
@@ -439,7 +491,7 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S6 | P | S6.t0 | 2.5 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.12 / >1000 |
 
-Struck-site voltage over all runs of hvdff_rh1: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 13 (13 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvdff_rh1: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 26 (26 late recoveries, held; 0 upset).
 
 ### hvdff_rh2 (proposed 2)
 
@@ -452,20 +504,20 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t2 | 156 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 127 / >1000 | 202 / >1000 |
-| X1 | P | X1.t3 | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 261 / >1000 | 117 / >1000 | 191 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t1 | 156 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 127 / >1000 | 202 / >1000 |
+| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 261 / >1000 | 117 / >1000 | 191 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
 | X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 105 / >1000 | 175 / >1000 | 103 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | N | Y.t1 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 148 / >1000 | 93.8 / >1000 | 150 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t0 | 102 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 103 / >1000 | 172 / >1000 |
 | V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 18.8 / >1000 | 27.5 / >1000 | 18.8 / >1000 | 27.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t1 | 55.5 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 55.5 / >1000 | 109 / >1000 |
-| N1 | N | N1.t2 | 96.9 / >1000 | 148 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 93.8 / >1000 |
-| N1 | P | N1.t3 | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 147 / >1000 | 60.9 / >1000 | 96.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t1 | >1000 / >1000 r | >1000 / >1000 r | 90.6 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t0 | 56.2 / >1000 | 82.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 56.2 / >1000 | 82.8 / >1000 |
-| S1 | N | S1.t1 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 128 / >1000 |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 178 / >1000 | 87.5 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| N1 | N | N1.t3 | 96.9 / >1000 | 148 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 93.8 / >1000 |
+| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 147 / >1000 | 60.9 / >1000 | 96.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 90.6 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | P | Z.t1 | 56.2 / >1000 | 82.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 56.2 / >1000 | 82.8 / >1000 |
+| S1 | N | S1.t0 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 128 / >1000 |
+| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 178 / >1000 | 87.5 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 85.9 / >1000 | 166 / >1000 | 85.9 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 89.1 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 172 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -481,20 +533,20 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t2 | 119 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 148 / >1000 |
-| X1 | P | X1.t3 | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 191 / >1000 | 92.2 / >1000 | 139 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t1 | 119 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 148 / >1000 |
+| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 191 / >1000 | 92.2 / >1000 | 139 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 |
 | X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 127 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | N | Y.t1 | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 109 / >1000 | 73.4 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t0 | 78.1 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 78.1 / >1000 | 123 / >1000 |
 | V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 15.6 / >1000 | 20.9 / >1000 | 15.6 / >1000 | 20.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t1 | 39.7 / >1000 | 73.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 38.8 / >1000 | 72.7 / >1000 |
-| N1 | N | N1.t2 | 73.4 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 68.8 / >1000 |
-| N1 | P | N1.t3 | >1000 / >1000 r | >1000 / >1000 r | 73.4 / >1000 | 111 / >1000 | 48.1 / >1000 | 71.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t1 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 112 / >1000 | 69.5 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t0 | 45.3 / >1000 | 62.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 62.5 / >1000 |
-| S1 | N | S1.t1 | 84.4 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 96.9 / >1000 |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 131 / >1000 | 69.5 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| N1 | N | N1.t3 | 73.4 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 68.8 / >1000 |
+| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 73.4 / >1000 | 111 / >1000 | 48.1 / >1000 | 71.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 112 / >1000 | 69.5 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | P | Z.t1 | 45.3 / >1000 | 62.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 62.5 / >1000 |
+| S1 | N | S1.t0 | 84.4 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 96.9 / >1000 |
+| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 131 / >1000 | 69.5 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 111 / >1000 | 60.2 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 63.3 / >1000 | 120 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -506,7 +558,7 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S6 | P | S6.t0 | 3.12 / >1000 | 4.38 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.12 / >1000 | 3.75 / >1000 |
 
-Struck-site voltage over all runs of hvdff_rh2: -0.87 .. 4.17 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvdff_rh2: -0.87 .. 4.17 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvdff_tg_clock
 
@@ -564,7 +616,7 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | CKB | N | CKB.t0 | 92.2 / >1000 | 166 / >1000 | 95.3 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKB | P | CKB.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 85.9 / >1000 | 148 / >1000 | 84.4 / >1000 | 148 / >1000 |
 
-Struck-site voltage over all runs of hvdff_rh1_clock: -0.77 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvdff_rh1_clock: -0.77 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvdff_rh1_1chain
 
@@ -578,8 +630,8 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 188 / **420** | 317 / **491** | 175 / **425** | 303 / **448** |
-| CKAN | P | CKAN.t1 | 184 / >1000 | 303 / **481** | 159 / **481** | 266 / **397** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 162 / >1000 | 289 / >1000 | 166 / **844** | 289 / **448** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | P | CKAN.t1 | 184 / >1000 | 303 / **481** (3.0 ns: 472) | 159 / **481** (3.0 ns: 430) | 266 / **397** (3.0 ns: 392) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t0 | 162 / >1000 | 289 / >1000 | 166 / **844** (3.0 ns: 695) | 289 / **448** (3.0 ns: 444) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 144 / **308** | 247 / **350** |
 
 **hvdff_rh1_1chain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
@@ -587,11 +639,11 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 141 / **617** | 226 / **383** | 133 / **727** | 214 / **355** |
-| CKAN | P | CKAN.t1 | 142 / >1000 | 221 / **491** | 123 / **828** | 197 / **331** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 119 / >1000 | 200 / >1000 | 123 / >1000 | 202 / **350** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | P | CKAN.t1 | 142 / >1000 | 221 / **491** (3.0 ns: 439) | 123 / **828** (3.0 ns: 491) | 197 / **331** (3.0 ns: 317) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t0 | 119 / >1000 | 200 / >1000 | 123 / >1000 (3.0 ns: 984) | 202 / **350** (3.0 ns: 336) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 184 / >1000 | 111 / **609** | 181 / **294** |
 
-Struck-site voltage over all runs of hvdff_rh1_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 16; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 23 (18 recovered by then, 5 upset).
+Struck-site voltage over all runs of hvdff_rh1_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 35 (30 late recoveries, held; 5 upset).
 
 ### hvdff_rh2_clock
 
@@ -626,7 +678,7 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | CKB | N | CKB.t1 | 92.2 / >1000 | 166 / >1000 | 93.8 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKB | P | CKB.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 148 / >1000 | 84.4 / >1000 | 147 / >1000 |
 
-Struck-site voltage over all runs of hvdff_rh2_clock: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of hvdff_rh2_clock: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ### hvdff_rh2_1chain
 
@@ -640,8 +692,8 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 184 / **364** | 317 / **481** | 175 / **317** | 298 / **430** |
-| CKAN | P | CKAN.t0 | 184 / >1000 | 298 / >1000 | 156 / **688** | 266 / **402** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 159 / >1000 | 289 / >1000 | 166 / >1000 | 289 / **462** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | P | CKAN.t0 | 184 / >1000 | 298 / >1000 | 156 / **688** (3.0 ns: 625) | 266 / **402** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t1 | 159 / >1000 | 289 / >1000 | 166 / >1000 | 289 / **462** (3.0 ns: 458) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 142 / **252** | 247 / **336** |
 
 **hvdff_rh2_1chain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
@@ -649,11 +701,11 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 139 / **439** | 223 / **373** | 133 / **308** | 214 / **336** |
-| CKAN | P | CKAN.t0 | 142 / >1000 | 221 / >1000 | 122 / >1000 | 197 / **345** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 119 / >1000 | 200 / >1000 | 122 / >1000 | 202 / **416** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | P | CKAN.t0 | 142 / >1000 | 221 / >1000 (3.0 ns: 922) | 122 / >1000 | 197 / **345** (3.0 ns: 331) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t1 | 119 / >1000 | 200 / >1000 | 122 / >1000 | 202 / **416** (3.0 ns: 383) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 112 / >1000 | 184 / >1000 | 111 / **261** | 181 / **275** |
 
-Struck-site voltage over all runs of hvdff_rh2_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 16 (11 recovered by then, 5 upset).
+Struck-site voltage over all runs of hvdff_rh2_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 19 (14 late recoveries, held; 5 upset).
 
 ### fault1_reverted
 
@@ -670,7 +722,7 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | X1 | P | X1.t1 | - | - | 87.5 / >1000 | 152 / >1000 | - | - | - | - |
 | X2 | N | X2.t1 | 106 / >1000 | 175 / >1000 | - | - | - | - | - | - |
 | X2 | P | X2.t0 | - | - | 106 / >1000 | 178 / >1000 | - | - | - | - |
-| Y | N | Y.t0 | - | - | 93.8 / >1000 | 150 / **289** | - | - | - | - |
+| Y | N | Y.t0 | - | - | 93.8 / >1000 | 150 / **289** (3.0 ns: 238) | - | - | - | - |
 | Y | P | Y.t1 | 108 / >1000 | 178 / >1000 | - | - | - | - | - | - |
 | V | N | V.t0 | - | - | 26.6 / >1000 | 36.9 / >1000 | - | - | - | - |
 | V | P | V.t1 | 64.8 / >1000 | 122 / >1000 | - | - | - | - | - | - |
@@ -687,16 +739,16 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | X1 | P | X1.t1 | - | - | 64.8 / >1000 | 106 / >1000 | - | - | - | - |
 | X2 | N | X2.t1 | 82.8 / >1000 | 127 / >1000 | - | - | - | - | - | - |
 | X2 | P | X2.t0 | - | - | 81.2 / >1000 | 127 / >1000 | - | - | - | - |
-| Y | N | Y.t0 | - | - | 73.4 / >1000 | 111 / **430** | - | - | - | - |
+| Y | N | Y.t0 | - | - | 73.4 / >1000 | 111 / **430** (3.0 ns: 194) | - | - | - | - |
 | Y | P | Y.t1 | 82.8 / >1000 | 130 / >1000 | - | - | - | - | - | - |
 | V | N | V.t0 | - | - | 21.9 / >1000 | 28.4 / >1000 | - | - | - | - |
 | V | P | V.t1 | 47.2 / >1000 | 84.4 / >1000 | - | - | - | - | - | - |
 | N1 | N | N1.t1 | 35 / >1000 | 55.5 / >1000 | - | - | - | - | - | - |
 | N1 | P | N1.t0 | - | - | 35.9 / >1000 | 57.8 / >1000 | - | - | - | - |
 | Z | N | Z.t1 | - | - | 60.2 / >1000 | 102 / >1000 | - | - | - | - |
-| Z | P | Z.t0 | 33.1 / >1000 | 48.1 / **109** | - | - | - | - | - | - |
+| Z | P | Z.t0 | 33.1 / >1000 | 48.1 / **109** (3.0 ns: 96.9) | - | - | - | - | - | - |
 
-Struck-site voltage over all runs of fault1_reverted: -0.85 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 8 (8 recovered by then, 0 upset).
+Struck-site voltage over all runs of fault1_reverted: -0.85 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 11 (11 late recoveries, held; 0 upset).
 
 ### fault2_onechain
 
@@ -709,21 +761,21 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKA | N | CKA.t1 | 123 / >1000 | 238 / >1000 | 130 / >1000 | 242 / **392** | - | - | - | - |
-| CKA | P | CKA.t0 | - | - | - | - | - | - | - | - |
-| CKAN | N | CKAN.t1 | - | - | - | - | - | - | - | - |
-| CKAN | P | CKAN.t0 | 134 / >1000 | 238 / **378** | 116 / >1000 | 212 / **312** | - | - | - | - |
+| CKA | N | CKA.t0 | 122 / >1000 | 238 / >1000 | 128 / >1000 | 242 / **388** | - | - | - | - |
+| CKA | P | CKA.t1 | - | - | - | - | - | - | - | - |
+| CKAN | N | CKAN.t0 | - | - | - | - | - | - | - | - |
+| CKAN | P | CKAN.t1 | 133 / >1000 | 238 / **378** (3.0 ns: 373) | 114 / >1000 (3.0 ns: 1000) | 209 / **312** | - | - | - | - |
 
 **fault2_onechain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKA | N | CKA.t1 | 87.5 / >1000 | 159 / >1000 | 92.2 / >1000 | 166 / **359** | - | - | - | - |
-| CKA | P | CKA.t0 | - | - | - | - | - | - | - | - |
-| CKAN | N | CKAN.t1 | - | - | - | - | - | - | - | - |
-| CKAN | P | CKAN.t0 | 100 / >1000 | 169 / **406** | 85.9 / >1000 | 150 / **308** | - | - | - | - |
+| CKA | N | CKA.t0 | 85.9 / >1000 | 159 / >1000 | 90.6 / >1000 | 162 / **364** (3.0 ns: 327) | - | - | - | - |
+| CKA | P | CKA.t1 | - | - | - | - | - | - | - | - |
+| CKAN | N | CKAN.t0 | - | - | - | - | - | - | - | - |
+| CKAN | P | CKAN.t1 | 100 / >1000 | 169 / **406** (3.0 ns: 397) | 85.9 / >1000 | 148 / **308** (3.0 ns: 266) | - | - | - | - |
 
-Struck-site voltage over all runs of fault2_onechain: -0.73 .. 4.03 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 9 (9 recovered by then, 0 upset).
+Struck-site voltage over all runs of fault2_onechain: -0.73 .. 4.03 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 12 (12 late recoveries, held; 0 upset).
 
 ### fault2_twochain
 
@@ -736,21 +788,21 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKA | N | CKA.t1 | 100 / >1000 | 203 / >1000 | 103 / >1000 | 207 / >1000 | - | - | - | - |
-| CKA | P | CKA.t0 | - | - | - | - | - | - | - | - |
-| CKAN | N | CKAN.t1 | - | - | - | - | - | - | - | - |
-| CKAN | P | CKAN.t0 | 111 / >1000 | 207 / >1000 | 102 / >1000 | 194 / >1000 | - | - | - | - |
+| CKA | N | CKA.t0 | 98.4 / >1000 | 203 / >1000 | 102 / >1000 | 207 / >1000 | - | - | - | - |
+| CKA | P | CKA.t1 | - | - | - | - | - | - | - | - |
+| CKAN | N | CKAN.t0 | - | - | - | - | - | - | - | - |
+| CKAN | P | CKAN.t1 | 109 / >1000 | 203 / >1000 | 102 / >1000 | 194 / >1000 | - | - | - | - |
 
 **fault2_twochain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKA | N | CKA.t1 | 68 / >1000 | 133 / >1000 | 71.1 / >1000 | 136 / >1000 | - | - | - | - |
-| CKA | P | CKA.t0 | - | - | - | - | - | - | - | - |
-| CKAN | N | CKAN.t1 | - | - | - | - | - | - | - | - |
-| CKAN | P | CKAN.t0 | 81.2 / >1000 | 144 / >1000 | 75 / >1000 | 136 / >1000 | - | - | - | - |
+| CKA | N | CKA.t0 | 66.4 / >1000 | 131 / >1000 | 69.5 / >1000 | 134 / >1000 | - | - | - | - |
+| CKA | P | CKA.t1 | - | - | - | - | - | - | - | - |
+| CKAN | N | CKAN.t0 | - | - | - | - | - | - | - | - |
+| CKAN | P | CKAN.t1 | 81.2 / >1000 | 144 / >1000 | 74.2 / >1000 | 134 / >1000 | - | - | - | - |
 
-Struck-site voltage over all runs of fault2_twochain: -0.74 .. 4.03 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not settled 2.5-3.0 ns after the strike and judged again 8.0-8.5 ns after it: 0 (0 recovered by then, 0 upset).
+Struck-site voltage over all runs of fault2_twochain: -0.74 .. 4.03 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
 ## Plots
 
@@ -771,6 +823,6 @@ Struck-site voltage over all runs of fault2_twochain: -0.74 .. 4.03 V; non-monot
 
 ## Run
 
-1904 cases, 21293 transients, 3250 s wall with 6 ngspice processes on a 6-CPU machine, 17844 CPU-seconds (ngspice and Python; about 149 min on 2 cores, 37 min on 8); load average of the shared machine at the end: 2.6 4.9 5.9. Raw tables: `runs.tsv`, `cases.tsv` beside the results file.
+1904 cases, 21395 transients, 3881 s wall with 6 ngspice processes on a 8-CPU machine, 21732 CPU-seconds (ngspice and Python; about 181 min on 2 cores, 45 min on 8); load average of the shared machine at the end: 4.0 6.3 7.3. Raw tables: `runs.tsv`, `cases.tsv` beside the results file.
 
-The make check subset (`python3 bench/seu/seu.py --plan check --brief --jobs 6 --out build/seu/check`, `build/seu/check/results.json`): 792 cases, 3677 transients, 711 s wall with 6 ngspice processes on a 6-CPU machine, 2992 CPU-seconds, load average at the end 7.4 9.9 10.1.
+The make check subset (`python3 bench/seu/seu.py --plan check --brief --jobs 8 --out build/seu/check`, `build/seu/check/results.json`): 792 cases, 3739 transients.
