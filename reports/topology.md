@@ -7,7 +7,7 @@ Status: both open requirements are met at schematic level (ngspice 45, IHP SG13G
 * `hvseila_imp` holds at every storage node, both stored values, both pulse shapes, tt and
   ss, up to the 1000 fC ceiling; `hvseila_ref` (the same netlist with the two SIB gates
   swapped, proved by a netlist comparison) upsets at both vulnerable nodes in both corners:
-  at Z from 59.4 fC (ss) / 75.8 fC (tt), at Y from 188 fC (ss) / 172 fC (tt) with the double
+  at Z from 59.4 fC (ss) / 75.8 fC (tt), at Y from 221 fC (ss) / 172 fC (tt) with the double
   exponential (at ss with eq. (1) it recovers from a Y strike up to 1000 fC, 5.2).
 * `hvdff_rh1` and `hvdff_rh2` hold at every storage node in all four (DATA, CLK) states, both
   pulses, tt and ss, up to 1000 fC, and so does `hvpplat` on its own. The baseline TGFF upsets
@@ -25,11 +25,12 @@ Status: both open requirements are met at schematic level (ngspice 45, IHP SG13G
 Every figure below names the command that produced it; all commands run from the repository
 root (`make -C bench/topology <target>` runs them) and write only under `build/topology/`.
 The strikes run on the project's one strike engine, bench/seu (section 4). Measured with
-JOBS=2 (two ngspice processes) on this shared 8-core machine under a load average of 7-18 from
-other work: latch 267 s wall (404 s CPU), pplat 113 s (143 s), tg 440 s (438 s), rh 3215 s
-(3408 s), clock 2190 s (about 2090 s CPU), i.e. the strike part of `make -C bench/topology
-matrix` about 104 min wall and 108 min CPU (about 55 min on an idle 2-core machine, an
-estimate from the CPU time); the full plan bisects Qcrit as well as the upset charge, to 2 %.
+JOBS=2 (two ngspice processes) on this shared 8-core machine under a load average of 2-8 from
+other work (`wall_s`, `cpu_s` of each results file): latch 351 s wall (683 s CPU), pplat
+107 s (211 s), tg 302 s (598 s), rh 2021 s (3971 s), clock 1358 s (2683 s), i.e. the strike
+part of `make -C bench/topology matrix` about 69 min wall and 136 min CPU (about 68 min on an
+idle 2-core machine, an estimate from the CPU time); the full plan bisects Qcrit as well as
+the upset charge and the 3.0 ns figure, to 2 %.
 `make -C bench/topology misc`: 4 min 50 s wall on 2 cores. Neither is part of `make check`;
 both exit non-zero when an assertion fails. What `make check` runs of this is the check plan
 of bench/seu (reports/seu.md): the same assertions (ref, hold, clock, planted faults 1 and 2)
@@ -218,10 +219,15 @@ deck head, bench/spice.py's runner and dut.py's readers).
   with D switched to !DATA after the latch closed (it must be ignored); flip-flops in all four
   states with D = DATA throughout (the paper's test). The strike starts 1.5 ns after the last
   clock edge of a CLK = 0 state (10.5 ns); every storage node and the output are judged 2.5
-  and 3.0 ns after the onset against the golden run: "upset" = any of them wrong, or
-  different between the two looks (not settled), or within 15 % VDD of VDD/2 (undecided); a
-  run that is only unsettled or undecided is judged again 8.0-8.5 ns after the onset, and holds
-  if everything is right by then. Output load 2 fF.
+  and 3.0 ns after the onset against the golden run by the engine's criterion, stated once in
+  reports/seu.md (Method) from bench/seu/engine.py (criterion_text), its looks and limits in
+  tech/spec.tsv: the output wrong at 3.0 ns is an upset; a run with any node wrong, different
+  between the two looks (not settled) or within 15 % VDD of VDD/2 (undecided) there while
+  its output is right is judged again 8.0 and 8.5 ns after the onset by the same tests, and
+  holds if everything is right, settled and decided by then (a late recovery; the per-cell
+  line of each table counts them). The tables of section 5 were re-made under this
+  criterion; it differs from the first version of the engine, which judged again only runs
+  whose nodes were unsettled or undecided, in the reference latch's Y entries (5.2). Output load 2 fF.
 * The golden runs are checked (output as the model says, every storage node at the value the
   polarity gives, within 10 % VDD of its rail, unchanged until the last look; a node without
   the drain that pulls it to its value, hvpplat's node 3 holding 0, only on its side of
@@ -300,7 +306,9 @@ and `check.py hold --cells hvseila_imp` on `build/topology/latch/results.json`);
 `python3 bench/seu/report.py --tables [--compact] build/topology/latch/results.json`.
 Verdicts: `seu ref: PASS: hvseila_ref (schematic) upsets at Y (N hit) and Z (P hit) at every
 corner (59.375..664.062 fC; held to the ceiling: Y N ss eq1)`, `seu hold: PASS: hvseila_imp
-(schematic) hold in all 48 cases up to 1000 fC`. The latches hold while CKA = CKB = 1, so their
+(schematic) hold in all 48 cases up to 1000 fC (upset = output wrong 3.0 ns after the strike, or
+a storage node or the output not yet right, settled and decided at 2.5/3.0 ns and still not at
+8.0/8.5 ns (a late recovery holds); runs held by a late recovery: none)`. The latches hold while CKA = CKB = 1, so their
 holding states are d0c1 and d1c1.
 
 **hvseila_imp**: every entry `>1000` (each entry = all four corner/pulse runs):
@@ -316,7 +324,7 @@ charge in brackets):
 | state | node | hit | ss dexp | ss eq1 | tt dexp | tt eq1 |
 |---|---|---|---|---|---|---|
 | d0c1 | Z | P | **59.4** (all six) | **523** (X1+Y, X2 undecided) | **75.8** (all six) | **664** (X1+X2+Y) |
-| d1c1 | Y | N | **188** (N1; V unsettled, Z undecided) | >1000 | **172** (all six) | **633** (V+N1+Z, X2 undecided) |
+| d1c1 | Y | N | **221** (all six; 3.0 ns figure 142: from there N1, from 200 fC also V and Z, are not clean at 3.0 ns and right again by 8.0 ns, up to 219 fC) | >1000 | **172** (all six) | **641** (all six; at 633 fC V, N1, Z are wrong at 3.0 ns and right again by 8.0 ns) |
 
 At ss with eq. (1) the reference recovers from a Y strike at every charge up to 1000 fC:
 every node is right 2.5 and 3.0 ns after the strike (`build/topology/latch/runs.tsv`). The
@@ -331,7 +339,7 @@ to 0 (D = 1) and Z forced to 1 (D = 0); the improved latch recovers in all four 
 ### 5.3 hvpplat
 Command: `make -C bench/topology pplat` (same engine options, grid and corners; then
 `check.py hold --cells hvpplat`). Verdict `seu hold: PASS: hvpplat (schematic) hold in all 40
-cases up to 1000 fC`. hvpplat holds while CKA = CKB = 0 (d1c0, d0c0):
+cases up to 1000 fC (upset = ...; runs held by a late recovery: none)` (the criterion as in 5.2). hvpplat holds while CKA = CKB = 0 (d1c0, d0c0):
 
 | state | S1 | S2 | S3 | S4 | S5 | S6 |
 |---|---|---|---|---|---|---|
@@ -344,7 +352,9 @@ Command: `make -C bench/topology rh` (= `python3 bench/seu/seu.py --plan full --
 20,50,100,200,500,1000 --out build/topology/rh`, then `check.py hold --cells
 hvdff_rh1,hvdff_rh2`), table by `python3 bench/seu/report.py --tables --compact
 build/topology/rh/results.json`. Verdict: `seu hold: PASS: hvdff_rh1 (schematic), hvdff_rh2
-(schematic) hold in all 352 cases up to 1000 fC`. Both flip-flops, each entry = all four
+(schematic) hold in all 352 cases up to 1000 fC (upset = ...; runs held by a late recovery:
+none)` (the criterion as in 5.2): on the schematics no run of either flip-flop needs the late
+looks; on the extracted hvdff_rh1 node V does (reports/seu.md, Late recoveries). Both flip-flops, each entry = all four
 corner/pulse runs:
 
 | state | X1 | X2 | Y | V | N1 | Z | S1 | S2 | S3 | S4 | S5 | S6 |
@@ -366,11 +376,11 @@ bench/seu/check.py clock`): the DUT `<cell>_clock` is struck on the internal clo
 engine finds in the netlist (the inverter chains from CLK: CKA, CKAN, CKB, CKBN; TGFF: CK,
 CKN) in all four states, tt and ss, both pulses, 100-1000 fC. D goes to the opposite value
 0.3 ns after the falling edge of a CLK = 0 state (3.3 ns after the rising edge of a CLK = 1
-state) and the strike comes 2.2 ns after that (every node settled, checked on the golden
-run), so a latch that opens shows. (The figures of this section were measured so, on the
-schematics. On the extracted hvdff_rh1/rh2 the master's V and Z were still 0.7-1.6 V from
-their rail 2.2 ns after the change, so bench/seu now strikes 5.2 ns after it: `CLOCK` in
-bench/seu/dut.py.) Planted fault 3 (bench/seu/faults.py): `hvdff_rh1_1chain`
+state) and the strike comes 5.2 ns after that (`CLOCK` in bench/seu/dut.py; every node
+settled, checked on the golden run), so a latch that opens shows. (A first version struck
+2.2 ns after the change; on the extracted hvdff_rh1/rh2 the master's V and Z were then still
+0.7-1.6 V from their rail. The figures below were re-made on the 5.2 ns timeline and the
+criterion of section 4; three entries of rh1_1chain moved by 3 fC.) Planted fault 3 (bench/seu/faults.py): `hvdff_rh1_1chain`
 / `hvdff_rh2_1chain`, copies of the netlist the engine uses in which every chain-B clock
 input is moved to chain A (both halves on chain A; the chain-B buffers stay and drive
 nothing), struck on CKA and CKAN. Verdict: `seu clock: PASS: hvdff_rh1 (schematic), hvdff_rh2
@@ -381,15 +391,17 @@ runs):
 
 * `hvdff_rh1_clock`, `hvdff_rh2_clock`: `>1000` in all 64 cases each.
 * Planted fault, lowest per corner and pulse: rh1_1chain 175 (tt eq1), 259 (tt dexp),
-  175 (ss eq1), 203 fC (ss dexp); rh2_1chain 163, 250, 138, 194 fC; every flip writes all six
-  slave nodes and Q. Per state and struck net:
+  175 (ss eq1), 203 fC (ss dexp); rh2_1chain 163, 250, 138, 194 fC. The flips write the slave
+  nodes and Q (most also the six master nodes; in one ss eq1 case of rh1_1chain S1 is still
+  moving at 3.0 ns), except rh1_1chain's d0c1 CKAN flips, which leave the master's X1 and Y
+  wrong while Q is still right. Per state and struck net:
 
 | state | rh1_1chain CKAN | rh1_1chain CKA | rh2_1chain CKAN | rh2_1chain CKA |
 |---|---|---|---|---|
-| d0c1 | **284** | >1000 | **738** | >1000 |
-| d1c1 | **222** | **250** | **219** | **256** |
+| d0c1 | **291** | >1000 | **738** | >1000 |
+| d1c1 | **222** | **253** | **219** | **256** |
 | d1c0 | **209** | >1000 | **194** | >1000 |
-| d0c0 | **228** | **175** | **175** | **138** |
+| d0c0 | **231** | **175** | **175** | **138** |
 
 * TGFF (one chain, for comparison): upset from 102 fC:
 
@@ -471,7 +483,8 @@ Both latches hold at 2000 and 5000 fC in all 88 cases (every storage node, holdi
 both pulses, tt and ss): margin at least 5x beyond the ceiling. (The first version's bench,
 judging once 2.0 ns after the strike, saw hvseila_imp and hvpplat still wrong at 5000 fC with
 the double exponential at ss; on the engine every node is right and settled 2.5 and 3.0 ns
-after the strike in every case, none needed the late looks.)
+after the strike in every case, none needed the late looks; re-made with the criterion of
+section 4, the same.)
 
 ## 6. Storage nodes and node pairs (`cells/<cell>/nodes`, `cells/<cell>/pairs`)
 
@@ -553,7 +566,7 @@ shape of chain B), and the slice keeps its routed clock nets as far apart
   the characterisation bench (not mine).
 * Area: 64/62 devices against the paper's 2.0x; the slave costs 16 devices where the paper's
   pplat had 8, because the paper's slave did not hold in the CLK = 0 states and ours must.
-* CI: the matrix needs about 55 min of an idle 2-core machine (section top), too much for
+* CI: the matrix needs about 68 min of an idle 2-core machine (section top), too much for
   `make check`, which runs the check plan of the same engine and assertions instead.
 
 ## 8. Reproduce
