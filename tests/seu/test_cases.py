@@ -16,8 +16,9 @@ look (seu.look2 of tech/spec.tsv, 3.0 ns after the onset):
               after the onset, the output on the right side at both first looks;
   held        every storage node and the output on the right side at that look.
 (A case file's comment may say 'held' at 2.5 and 3.0 ns; the bench that gave the answers
-judged the side at 3.0 ns: its threshold for V of hvdff_rh1 at ss, 93.4 fC with the ideal
-source, is where V lies at VDD/2 at 3.0 ns, 1.1 V below it at 2.5 ns.)
+judged the side at 3.0 ns: its threshold for V of hvdff_rh1 at ss with the ideal source,
+93.4 fC, is where this engine finds V at VDD/2 at 3.0 ns (92.2 fC), while V is still at about
+1.1 V, on the wrong side, at 2.5 ns.)
 An answer is met when the engine shows it at the look moved toward the answer by at most
 seu.case_look_tol (wrong: the struck node still wrong that much before the look; held: every
 node right that much after it): two benches whose sources differ in detail place a slowly
@@ -134,7 +135,7 @@ def self_test(t, tol_s, vdd):
              ("wrong", {"V": [vdd / 2 + eps, 2.9], "W": [0.1, 0.1], "Q": [2.9, 2.9]}, ok_first, False,
               "struck node just above VDD/2 before the look"),
              ("wrong", {"V": [0.1, 0.1], "W": [0.1, 0.1], "Q": [2.9, 2.9]},
-              dict(ok_first, Q=[2.9, vdd / 2 - eps]), False, "output just wrong at the second first look"),
+              dict(ok_first, Q=[2.9, vdd / 2 - eps]), False, "output just wrong at the second of the first looks"),
              ("held", {"V": [1.0, vdd / 2 + eps], "W": [0.1, vdd / 2 - eps], "Q": [2.9, 2.9]}, ok_first, True,
               "every node just on its side after the look"),
              ("held", {"V": [1.0, vdd / 2 - eps], "W": [0.1, 0.1], "Q": [2.9, 2.9]}, ok_first, False,
@@ -166,7 +167,7 @@ def run_row(k, r, duts, tol_s):
         names = E.checked_nodes(d)
         vals = {"ctl_q0": r["q"], **E.state_values(state), **E.shape_values(r["pulse"])}
         looks = moved_looks(tol_s)
-        m = sess.tran(vals, E.look_meas(d, names, looks), [f"{k}{i}" for i in range(len(names)) for k in "bc"],
+        m = sess.tran(vals, E.look_meas(d, names, looks), [f"{c}{i}" for i in range(len(names)) for c in "bc"],
                       looks[1] + 0.02e-9)
         if "_fail" in m:
             return r, gold, dict(fail=True), None

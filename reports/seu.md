@@ -28,7 +28,7 @@ Written by `python3 bench/seu/report.py --results build/seu/full/results.json` f
 * Pulses: `eq1` = eq. (1), T = 50 ps; `dexp` = double exp., tr = 10 ps, tf = 200 ps. The paper uses eq. (1) with T = 20 ps for its 65 nm bulk process. Ours is 130 nm bulk with 3.3 V thick-oxide devices: deeper, lighter-doped drain junctions and wider depletion regions at 3.3 V reverse bias collect more slowly, so T = 50 ps (2.5x), the value of the schematic-level work; the double exponential (tr 10 ps drift rise, tf 200 ps diffusion tail, the range commonly used for 130 nm bulk) adds the slow tail that holds a struck node wrong longer, the harder case for a redundant cell. No measured SG13G2 collection time was available to us, so these are assumptions, and the figures depend on them: a cross-coupled hv inverter pair upsets at 56-60 fC with T = 20 ps and 110-130 fC with T = 100 ps (shared/design/kit-notes.md). Each source integrates to Q: `python3 tests/seu/test_pulses.py` (in make check; it also plants a mis-normalised source and must catch it).
 * States (bench/seu/dut.py): (DATA, CLK); the clock drives CLK (flip-flops) or CKA = CKB with CKAN = CKBN = !clk (latches). Each state first writes !DATA, then DATA (phases of ~3 ns). Flip-flops: D = DATA throughout. Latches: the Verilog model says whether the clock level holds or is transparent; in a holding state D switches to !DATA after the latch closes (it must be ignored). The golden run (no strike) must give the model's output and every storage node the value of the schematic's `Polarity` header, with every node within 10 % VDD of its rail (a node without the drain type that pulls it to its value, hvpplat's S3/S6 holding 0, only on its side of VDD/2), else the case is a bench error. Output load 2 fF (engine.CLOAD): the lightest a user can connect (the smallest input pin of the library is 1.45 fF), the harder case for a latch whose output is a storage node.
 * Clock-net test (`<cell>_clock`): every flip-flop struck on its internal clock nets (the inverter chains from CLK, found in the netlist), with D switched to !DATA 5.2 ns before the strike (0.3 ns after the falling edge of a CLK = 0 state; every node settled by the strike), so a glitch that opens a holding latch shows. Planted fault 3 (`<cell>_1chain`, bench/seu/faults.py): the flip-flop with every chain-B clock input moved to chain A, struck on its chain-A clock nets; such a strike must flip it.
-* Figures per case: grid 5, 10, 20, 50, 100, 200, 500, 1000 fC, then bisection to 1 fC or 2 % of the upset charge, of the 3.0 ns figure and (where bisected) of Qcrit. **Qcrit** = the smallest charge at which the struck site crosses VDD/2 (the paper's definition); the **upset charge** = the smallest charge whose run is an upset. **upset** (the verdict of a run): 2.5 ns and 3.0 ns after the strike onset every storage node and the output are compared with the golden run. The output on the wrong side of VDD/2 at 3.0 ns is an upset at once. Every node and the output on the right side at 3.0 ns, the same side at both looks and farther than 15 % VDD from VDD/2 at 3.0 ns (a weak storage node, one that rests nearer than that in the golden run, by its side only): the run holds. Otherwise (a storage node on the wrong side at 3.0 ns, or a node or the output differing between the two looks or within 15 % VDD of VDD/2, the output right at 3.0 ns) the run is continued and judged again 8.0 ns and 8.5 ns after the onset by the same three tests, output included: it holds if every node and the output pass them there (a **late recovery**: such a run counts as held, and every one is counted and listed per cell with its charges and nodes, section Late recoveries), else it is an upset. The **3.0 ns figure** beside it is the stricter reading without the late looks: the smallest charge whose run is not clean at 2.5 ns and 3.0 ns (some storage node or the output wrong at 3.0 ns, differing between the two looks or within 15 % VDD of VDD/2 at 3.0 ns). The limits (looks, 15 % VDD, ceiling) are read from `tech/spec.tsv`, with their reasons. In the tables an entry shows the 3.0 ns figure in brackets where it lies below the upset charge. **Ceiling 1000 fC** (>= 10x the lowest upset charge of hvdff_tg, section Ceiling); a case holds when no grid charge up to it upsets it (charges between grid points are not tried once a case holds at every grid point).
+* Figures per case: grid 5, 10, 20, 50, 100, 200, 500, 1000 fC, then bisection to 1 fC or 2 % of the upset charge, of the 3.0 ns figure and (where bisected) of Qcrit. **Qcrit** = the smallest charge at which the struck site crosses VDD/2 (the paper's definition); the **upset charge** = the smallest charge whose run is an upset. **upset** (the verdict of a run): 2.5 ns and 3.0 ns after the strike onset every storage node and the output are compared with the golden run. The output on the wrong side of VDD/2 at 3.0 ns is an upset at once. Every node and the output on the right side at 3.0 ns, the same side at both looks and farther than 15 % VDD from VDD/2 at 3.0 ns (a weak storage node, one that rests nearer than that in the golden run, by its side only): the run holds. Otherwise (a storage node on the wrong side at 3.0 ns, or a node or the output differing between the two looks or within 15 % VDD of VDD/2, the output right at 3.0 ns) the run is continued and judged again 8.0 ns and 8.5 ns after the onset by the same three tests, output included: it holds if every node and the output pass them there (a **late recovery**: such a run counts as held, and every one is counted and listed per cell with its charges and nodes, section Late recoveries), else it is an upset. The **3.0 ns figure** beside it is the stricter reading without the late looks: the smallest charge whose run is not clean at 2.5 ns and 3.0 ns (some storage node or the output wrong at 3.0 ns, differing between the two looks or within 15 % VDD of VDD/2 at 3.0 ns). The limits (the looks, 15 % VDD, the ceiling) are read from `tech/spec.tsv`, with their reasons. In the tables an entry shows the 3.0 ns figure in brackets where it lies below the upset charge. **Ceiling 1000 fC** (>= 10x the lowest upset charge of hvdff_tg, section Ceiling); a case holds when no grid charge up to it upsets it (charges between grid points are not tried once a case holds at every grid point).
 * Step control: 52 breakpoints over the first 1 ns after the onset (geometric from 1 ps, ratio 1.15: dense where eq. (1) rises as sqrt(t)), 100 ps step cap elsewhere. Measured on the extracted hvdff_tg at tt, both pulses, the 48 sensitive cases of the check plan bisected to 2 % (27 upset figures), against uniform 2 ps breakpoints: ratio 1.15 (the full plan) gives the same upset figure in every case and the same struck-site extremes (-0.761 .. 4.067 V); ratio 1.4 (make check) moves 2 of 27 by one bisection step (-1 %), extremes the same; uniform 20 ps moved 5 and overshot the struck site to -1.54 V (the cut-off acts within a few ps).
 
 ## Summary per cell
