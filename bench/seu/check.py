@@ -160,7 +160,7 @@ def late_recoveries(data, cell):
 
 
 def late_text(data, cells):
-    """'late recoveries: cell n (nodes; q..q fC), ...' or 'late recoveries: none'."""
+    """'runs held by a late recovery: cell n (nodes; q..q fC); ...' or '...: none'."""
     parts = []
     for c in cells:
         lr = late_recoveries(data, c)
