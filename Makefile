@@ -51,10 +51,11 @@ GEN_BENCH_RUNS := 7
 gen-bench: $(GEN)
 	@$(PY) tests/unit/gen_budget.py $(GEN) . --bench $(GEN_BENCH_RUNS)
 
-# Slices (issue 11): every slice of slices/slices.list tiled and routed by the generator
+# Slices: every slice of slices/slices.list tiled and routed by the generator
 # (src/tile, src/route): $(B)/slice/<slice>.gds, the two slices abutted <slice>_abut.gds,
-# its figures <slice>.tsv; <slice>_nopair.gds is the planted fault (routed without the
-# pair constraint) that the pair check must catch. Their checks: "Slices" below.
+# its figures <slice>.tsv. Their checks: "Slices" below, among them the pair check's
+# planted fault <slice>_nopair.gds (routed without the pair constraint by a copy of the
+# source with tests/slice/nopair.patch applied, built apart: tests/slice/build_nopair.sh).
 SLICES := $(shell awk '!/^\#/ && NF {print $$1}' slices/slices.list)
 SLICE_INPUTS := $(shell find slices -type f)
 $(B)/slice/%.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
@@ -65,14 +66,12 @@ $(B)/slice/%_abut.gds: $(B)/slice/%.gds ;
 $(B)/slice/%.tsv: $(B)/slice/%.gds ;
 # written beside the slice by the same run: kept, not removed as intermediates when only a
 # check asked for them
-.SECONDARY: $(SLICES:%=$(B)/slice/%_abut.gds) $(SLICES:%=$(B)/slice/%.tsv)
-$(B)/slice/%_nopair.gds: $(GEN) $(CELL_SRC) $(SLICE_INPUTS)
-	@mkdir -p $(@D)
-	@$(GEN) --out $(B) --slice $* --no-pair-constraint > $(B)/slice/$*.nopair.txt || { cat $(B)/slice/$*.nopair.txt; exit 1; }
-	@grep -E "^router:" $(B)/slice/$*.nopair.txt
+.SECONDARY: $(SLICES:%=$(B)/slice/%_abut.gds) $(SLICES:%=$(B)/slice/%.tsv) $(SLICES:%=$(B)/slice/%_nopair.gds)
+$(B)/slice/%_nopair.gds: tests/slice/build_nopair.sh tests/slice/nopair.patch $(CXX_SRC) $(CELL_SRC) $(SLICE_INPUTS) | setup
+	@tests/slice/build_nopair.sh $* $(B)
 $(B)/slice/%.png: $(B)/slice/%.gds bench/char/pictures.py
 	@$(PY) bench/char/pictures.py --gds $< --out-dir $(B)/slice --px 25
-slice: gen $(SLICES:%=$(B)/slice/%.gds) $(SLICES:%=$(B)/slice/%_nopair.gds) $(SLICES:%=$(B)/slice/%.png)
+slice: gen $(SLICES:%=$(B)/slice/%.gds) $(SLICES:%=$(B)/slice/%.png)
 # The slice report (checks/slice_report.py) is written by make check into build/reports/;
 # `make reports` copies it into reports/. slice-bench: the router's time as a benchmark (the
 # generator run SLICE_BENCH_RUNS times per slice, its own clock), which the report quotes
@@ -166,7 +165,7 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(B)/views/libviews.ok $(VIEWS:%=lib/%)
 	  if cmp -s lib/$$v $(B)/views/$$v; then echo "fresh $$v: lib/ equals the regenerated view"; \
 	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done,cat)
 
-# Post-layout (issue 3): Magic extraction of every cell context with R and C, netgen LVS
+# Post-layout: Magic extraction of every cell context with R and C, netgen LVS
 # against the schematic context (checks/pex.py), the planted-fault test of that check and
 # of the functional bench (tests/pex/test_faults.py), and the functional proof on the
 # extracted netlists against the Verilog models (bench/func.py, corners tt and ss).
@@ -198,7 +197,7 @@ $(B)/check/table3.ok: $(FFS:%=$(B)/check/pex/%.ok) bench/table3.py
 	$(call CHECK_LOG,$(PY) bench/table3.py,cat)
 table3: $(B)/check/table3.ok
 
-# Library views (issue 6): one arc per shipped cell per corner re-simulated from scratch
+# Library views: one arc per shipped cell per corner re-simulated from scratch
 # on the extracted netlist within 10 % of lib/ (checks/arc.py); OpenSTA reads every
 # Liberty file with a netlist of every shipped cell (checks/sta.py); Icarus runs the timed
 # Verilog (tests/views/test_specify.py).
@@ -300,7 +299,7 @@ $(B)/check/damage_cases.ok: $(B)/gds/cells.tsv tests/damage/test_cases.py checks
 		$(wildcard tests/cases/damage/*) lib/tuffslice_hv_tt.lib $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/damage/test_cases.py)
 
-# Bad input (issue 12): cut LEF files, malformed device parameters, a cell-list line naming
+# Bad input: cut LEF files, malformed device parameters, a cell-list line naming
 # a missing folder, empty or missing verdicts (tests/input/test_bad_input.py, tests/cases/bad/).
 $(B)/check/badinput.ok: $(B)/gds/cells.tsv tests/input/test_bad_input.py $(wildcard tests/cases/bad/*) \
 		checks/kit.py checks/lef_pins.py checks/cdl.py checks/lvs.py checks/report.py flow/check_cells.py Makefile
@@ -316,11 +315,12 @@ lvs: $(LVS_OK)
 xor: $(B)/check/xor.ok
 pairs: $(B)/check/pairs.ok
 
-# ---------------------------------------------------------------- Slices (issue 11)
+# ---------------------------------------------------------------- Slices
 # A slice (slices/slices.list: name, folder) is a configuration-register block for one IO pad
-# built from our cells; the generator's `make slice` writes $(B)/slice/<slice>.gds, the two
-# slices abutted <slice>_abut.gds and the planted fault <slice>_nopair.gds (routed without
-# the pair constraint). Each check leaves its verdict line in build/check/slice/<kind>/<name>.txt
+# built from our cells; the generator's `make slice` writes $(B)/slice/<slice>.gds and the two
+# slices abutted <slice>_abut.gds; the pair check's planted fault <slice>_nopair.gds (routed
+# without the pair constraint) comes from a patched copy of the source built apart
+# (tests/slice/build_nopair.sh). Each check leaves its verdict line in build/check/slice/<kind>/<name>.txt
 # and, when it passed, a .ok stamp (its log beside it, printed on failure); every check has its
 # own run folder under build/slice/<slice>/, so make -j is safe.
 #   drc    the kit's full deck (checks/drc.py) on the slice and on the abutted pair
@@ -379,9 +379,9 @@ $(B)/check/slice/width/%.ok: $(B)/slice/%.gds $(B)/slice/%_abut.gds checks/slice
 	$(call SLICE_LOG,$(PY) checks/slice_width.py $* --self-test)
 
 slice-check: $(SLICE_OK)
-# ---------------------------------------------------------------- end of Slices (issue 11)
+# ---------------------------------------------------------------- end of Slices
 
-# The test block (issue 6, flow/): every shipped cell placed and routed by
+# The test block (flow/): every shipped cell placed and routed by
 # OpenROAD-flow-scripts with our LEF, Liberty and GDS, signed off with the kit's DRC and LVS,
 # STA at every corner; writes build/reports/block.md (see flow/Makefile). About 3 min alone on 2
 # cores, 17 min 50 s for all of make check on a clean clone on 2 cores (taskset -c 0,1,

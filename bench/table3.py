@@ -28,7 +28,7 @@ import spice  # noqa: E402
 from spice import kit  # noqa: E402
 
 PAPER = {"hvdff_tg": (1.0, 1.0, 1.0, 1.0), "hvdff_rh1": (2.000, 1.639, 1.628, 5.334),
-         "hvdff_rh2": (2.053, 1.736, 1.701, 6.063)}  # refs/000, Table 3 (TGFF, proposals 1, 2)
+         "hvdff_rh2": (2.053, 1.736, 1.701, 6.063)}  # Improved SEILA, section 4.2, Table 3 (TGFF, proposals 1, 2)
 FFS = ("hvdff_tg", "hvdff_rh1", "hvdff_rh2")
 EDGE = 100e-12
 LOAD = 10e-15

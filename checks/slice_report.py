@@ -210,8 +210,9 @@ def section(name, draw):
     if os.path.exists(nopair):
         import pair_spacing
         rows, _ = pair_spacing.measure_slice(nopair, name, pair_spacing.read_pairs(slices.slice_file(name, "pairs")))
-        lines += ["The planted fault: the same slice routed without the pair constraint (`tuffgen --slice " + name
-                  + " --no-pair-constraint`), measured the same way (`python3 checks/pair_spacing.py --slice " + name
+        lines += ["The planted fault: the same slice routed without the pair constraint by a copy of the "
+                  "generator's source with `tests/slice/nopair.patch` applied, built apart (`tests/slice/build_nopair.sh "
+                  + name + " build`), measured the same way (`python3 checks/pair_spacing.py --slice " + name
                   + f" --gds build/slice/{name}_nopair.gds`): "
                   + "; ".join(f"{a}/{b} {d:.3f} um ({'below' if d is not None and d + 1e-9 < mn else 'not below'} {mn:g})"
                               for a, b, mn, d, _, _ in rows if d is not None) + ".", ""]

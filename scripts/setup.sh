@@ -23,8 +23,9 @@ missing=0
 say() { echo "setup: $*" >&2; }
 miss() { say "missing $*"; missing=1; }
 
-# ---- Debian packages the project uses (compiler, build, Boost.Polygon and Boost.Graph headers)
-DEB="g++ cmake make libboost-dev git tar mawk"
+# ---- Debian packages the project uses (compiler, build, Boost.Polygon and Boost.Graph headers,
+# patch for the planted faults applied to copies of the source)
+DEB="g++ cmake make libboost-dev git tar mawk patch"
 need_deb=""
 for p in $DEB; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || need_deb="$need_deb $p"

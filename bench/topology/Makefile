@@ -1,4 +1,4 @@
-# Topology runs (issue 4, schematic level), on the one strike engine bench/seu.
+# Topology runs (schematic level), on the one strike engine bench/seu.
 # Outputs go to build/topology/ only. Run from the repository root:
 #   make -C bench/topology <target>            (or: make topology, the matrix and misc)
 # Needs ngspice on PATH and PDK_ROOT (from the environment). These are the runs quoted in

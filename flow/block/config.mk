@@ -20,7 +20,7 @@ export CORE_AREA = 5.28 6.3 64.8 69.3
 export PLACE_DENSITY = 0.55
 export TNS_END_PERCENT = 100
 
-# A fixed seed in every run (issue 12): OpenROAD-flow-scripts hands OR_SEED to the detailed
+# A fixed seed in every run (a run is repeatable): OpenROAD-flow-scripts hands OR_SEED to the detailed
 # router as -or_seed (its scripts/detail_route.tcl), so two runs of the same sources route
 # alike.
 export OR_SEED = 1

@@ -530,9 +530,7 @@ class Builder {
     }
     std::vector<Shape> wires;
     try {
-      // TUFF_ROUTE_ROUNDS (debugging placements only): give up sooner than the default.
-      const char* rounds = std::getenv("TUFF_ROUTE_ROUNDS");
-      wires = rounds ? router.route(nets, std::atoi(rounds)) : router.route(nets);
+      wires = router.route(nets);
     } catch (const std::exception& e) {
       throw std::runtime_error(where(rc_) + e.what());
     }

@@ -553,7 +553,7 @@ Slice build_slice(const tech::Kit& kit, const tech::Row& row, const std::string&
     char buf[160];
     std::snprintf(buf, sizeof buf, "%s %s %.3f", pr.a.c_str(), pr.b.c_str(), pr.min_nm / 1000.0);
     s.pair_lines.push_back(buf);
-    if (opt.pair_constraint) router.add_pair(net_id(pr.a), net_id(pr.b), pr.min_nm);
+    router.add_pair(net_id(pr.a), net_id(pr.b), pr.min_nm);
   }
   auto t0 = std::chrono::steady_clock::now();
   std::vector<Shape> routed;

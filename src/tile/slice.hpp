@@ -88,7 +88,6 @@ struct Placed {
 };
 
 struct Options {
-  bool pair_constraint = true;  // false: the planted fault (pairs not passed to the router)
   int rounds = 400;             // negotiation rounds before the router gives up (a count)
 };
 

@@ -1,14 +1,14 @@
 // tuffgen: generate tuffslice cells as GDS from their schematics and recipes.
 //
 //   tuffgen [--root DIR] [--out DIR] [--times] [--counts] [CELL ...]
-//   tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]
+//   tuffgen [--root DIR] [--out DIR] --slice NAME
 //
 // With no CELL, every cell of cells/cells.list plus the abutment array. With --slice, the
 // slice NAME of slices/slices.list, tiled and routed (src/tile/slice.hpp):
 // OUT/slice/NAME.gds, OUT/slice/NAME_abut.gds (two slices abutted) and OUT/slice/NAME.tsv
-// (its figures); with --no-pair-constraint (the planted fault of the pair check) the
-// router is not given the slice's pairs and only OUT/slice/NAME_nopair.gds is written. Everything is
-// built in memory first; files are written only when all cells built, each through a
+// (its figures). The pair check's planted fault is not an option of this program: it is a
+// patch applied to a copy of the source (tests/slice/nopair.patch, tests/slice/build_nopair.sh).
+// Everything is built in memory first; files are written only when all cells built, each through a
 // temporary name. Errors (bad input among them) are one line on stderr and exit status 2,
 // as in the check scripts.
 #include <sys/stat.h>
@@ -52,7 +52,7 @@ int run(int argc, char** argv) {
   auto t0 = std::chrono::steady_clock::now();
   std::string root = ".", out = "build";
   std::vector<std::string> want;
-  bool print_row = false, times = false, counts = false, show_pairs = false, no_pairs = false;
+  bool print_row = false, times = false, counts = false, show_pairs = false;
   std::string slice;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
@@ -60,15 +60,13 @@ int run(int argc, char** argv) {
     else if (a == "--times") times = true;
     else if (a == "--counts") counts = true;
     else if (a == "--pairs") show_pairs = true;
-    else if (a == "--no-pair-constraint") no_pairs = true;
     else if (a == "--slice" && i + 1 < argc) slice = argv[++i];
     else if (a == "--root" && i + 1 < argc) root = argv[++i];
     else if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "-h" || a == "--help") {
       std::cout << "usage: tuffgen [--root DIR] [--out DIR] [--row] [--times] [--counts] [--pairs] [CELL ...]\n"
-                   "       tuffgen [--root DIR] [--out DIR] --slice NAME [--no-pair-constraint]\n"
+                   "       tuffgen [--root DIR] [--out DIR] --slice NAME\n"
                    "  --slice NAME  tile and route slice NAME of slices/slices.list into OUT/slice/\n"
-                   "  --no-pair-constraint  route without the slice's pairs (the planted fault): OUT/slice/NAME_nopair.gds\n"
                    "  --row    print the row template derived from the kit's rules and tech/row.cfg, and stop\n"
                    "  --times  print the time each cell took to build (milliseconds)\n"
                    "  --counts print each cell's in-cell routing effort: rounds, A* searches, expansions\n"
@@ -77,7 +75,6 @@ int run(int argc, char** argv) {
     } else if (!a.empty() && a[0] == '-') throw std::runtime_error("unknown option " + a);
     else want.push_back(a);
   }
-  if (no_pairs && slice.empty()) throw std::runtime_error("--no-pair-constraint goes with --slice");
   if (!slice.empty() && !want.empty()) throw std::runtime_error("--slice takes no cell names");
   auto list = cells::read_cell_list(root + "/cells/cells.list");
   std::vector<cells::CellEntry> sel;
@@ -174,7 +171,6 @@ int run(int argc, char** argv) {
     }
     if (lib.tap.empty()) throw std::runtime_error("cells/cells.list has no tap cell");
     tile::Options opt;
-    opt.pair_constraint = !no_pairs;
     std::printf("tiler: slice %s from slices/%s\n", se.name.c_str(), se.folder.c_str());
     std::fflush(stdout);
     tile::Slice s = tile::build_slice(kit, row, root, se, lib, opt);
@@ -188,12 +184,10 @@ int run(int argc, char** argv) {
     one.structures = ss;
     std::vector<std::pair<std::string, gds::Library>> files;
     std::string base = out + "/slice/" + s.name;
-    files.push_back({base + (no_pairs ? "_nopair.gds" : ".gds"), one});
-    if (!no_pairs) {
-      gds::Library two = one;
-      two.structures.push_back(tile::abut_pair(s));
-      files.push_back({base + "_abut.gds", two});
-    }
+    files.push_back({base + ".gds", one});
+    gds::Library two = one;
+    two.structures.push_back(tile::abut_pair(s));
+    files.push_back({base + "_abut.gds", two});
     for (const auto& f : files) gds::serialise(f.second);  // fail before writing
     mkdirs(out + "/slice");
     for (const auto& f : files) gds::write_file(f.second, f.first);
@@ -206,10 +200,9 @@ int run(int argc, char** argv) {
     double w = s.width / 1000.0, h = s.height / 1000.0;
     std::printf("tiler: %s %.3f x %.3f um (%d rows), %d cells, %d taps, %d fill and edge pieces, utilisation %.1f %%\n", s.name.c_str(), w, h, s.rows,
                 cells_n, taps, fills, 100.0 * s.cell_area_um2 / (w * h));
-    std::printf("router: %d nets, grid %d x %d, %d rounds, %ld searches, %ld expansions, %.1f ms%s\n", s.routed_nets, s.stats.grid_x,
-                s.stats.grid_y, s.stats.rounds, s.stats.searches, s.stats.expansions, s.route_ms,
-                no_pairs ? " (pair constraint OFF: planted fault)" : "");
-    if (!no_pairs) {
+    std::printf("router: %d nets, grid %d x %d, %d rounds, %ld searches, %ld expansions, %.1f ms\n", s.routed_nets, s.stats.grid_x,
+                s.stats.grid_y, s.stats.rounds, s.stats.searches, s.stats.expansions, s.route_ms);
+    {
       std::string tsv = base + ".tsv";
       std::ofstream t(tsv + ".tmp");
       t << "# figure\tvalue (tuffgen --slice " << s.name << ")\n"

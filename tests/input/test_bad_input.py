@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bad input to the check scripts (issue 12): each must stop with one line on stderr naming
+"""Bad input to the check scripts: each must stop with one line on stderr naming
 the file (and line), exit status 2, and write nothing; the input one edit away must pass.
 
     test_bad_input.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The generator's budget (issue 2: all cells in well under one second), kept as a count.
+"""The generator's budget (its target: every cell in well under one second), kept as a count.
 
     gen_budget.py TUFFGEN SOURCE_DIR [--limits FILE]
     gen_budget.py TUFFGEN SOURCE_DIR --bench N

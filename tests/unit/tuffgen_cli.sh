@@ -21,7 +21,7 @@ check() {  # name, expected text, command...
 }
 check unknown_cell "unknown cell 'hvnope_x1'" "$gen" hvnope_x1
 check no_pdk_root "PDK_ROOT is not set" env -u PDK_ROOT "$gen" hvinv_x1
-check missing_kit "kit folder missing" env PDK_ROOT=/nonexistent "$gen" hvinv_x1
+check missing_kit "kit folder missing" env PDK_ROOT=/nokit "$gen" hvinv_x1
 # A pair placed in one half must stop the generator (copy of the sources with a bad pair).
 tmp=$(mktemp -d)
 cp -r "$src/cells" "$src/tech" "$tmp/"
@@ -34,8 +34,8 @@ cp "$src/cells/hvdcb_x2/pairs" "$tmp/cells/hvdcb_x2/pairs"
 sed -i 's/^\(  [np] \)/\1. /' "$tmp/cells/hvdcb_x2/hvdcb_x2.recipe"
 check empty_column_at_end "is empty in both lines at the left end" "$gen" --root "$tmp" hvdcb_x2
 rm -rf "$tmp"
-# A cell-list line whose family folder or file is missing: the error names the list line
-# (issue 12). Just inside: the folder renamed to the family the line names builds.
+# A cell-list line whose family folder or file is missing: the error names the list line.
+# Just inside: the folder renamed to the family the line names builds.
 tmp=$(mktemp -d)
 cp -r "$src/cells" "$src/tech" "$tmp/"
 awk '$1 == "hvinv_x2" { $2 = "hvnope" } { print }' "$src/cells/cells.list" > "$tmp/cells/cells.list"
@@ -52,10 +52,12 @@ else
   echo "FAIL list_folder_renamed: $out"; fail=1
 fi
 rm -rf "$tmp"
-# Slices (issue 11): bad input names the file and line, an unroutable net names the net and
+# Slices: bad input names the file and line, an unroutable net names the net and
 # what blocked it; nothing is written.
 check unknown_slice "unknown slice 'nope'" "$gen" --slice nope
-check nopair_alone "--no-pair-constraint goes with --slice" "$gen" --no-pair-constraint
+# the product has no switch that drops the pair constraint (the planted fault is a patch
+# applied to a copy of the source, tests/slice/nopair.patch)
+check no_pair_switch "unknown option --no-pair-constraint" "$gen" --slice hvslice_cfg2 --no-pair-constraint
 tmp=$(mktemp -d)
 cp -r "$src/cells" "$src/tech" "$src/slices" "$tmp/"
 sl="$tmp/slices/hvslice_cfg2"

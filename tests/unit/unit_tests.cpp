@@ -111,7 +111,7 @@ BOOST_AUTO_TEST_CASE(kit_errors_name_what_is_missing) {
   BOOST_TEST(e.find("sg13g2_tech_default.json") != std::string::npos);
   e = error_of([&] { k.layer("Metal9.drawing"); });
   BOOST_TEST(e.find("Metal9.drawing") != std::string::npos);
-  e = error_of([&] { tech::Kit::load_from(SRC + "/tests/cases/no_such_kit"); });
+  e = error_of([&] { tech::Kit::load_from(SRC + "/tests/cases/nokit"); });
   BOOST_TEST(e.find("kit file missing") != std::string::npos);
   BOOST_TEST(e.find("sg13g2_tech_default.json") != std::string::npos);
 }
@@ -495,7 +495,7 @@ BOOST_AUTO_TEST_CASE(pairs_file_cross_line) {
   std::filesystem::remove_all(dir);
 }
 
-// ---------------------------------------------------------------- slices (issue 11)
+// ---------------------------------------------------------------- slices
 static double min_pair_distance(const std::vector<geom::Shape>& shapes, int a, int b) {
   double best = 1e18;
   for (const auto& s : shapes)

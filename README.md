@@ -73,7 +73,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 | `make datasheet` | the datasheet and its layout pictures (`build/views/datasheet/<cell>.png`, not committed; `make` draws them too) | seconds |
 | `make char` | characterise every shipped cell at every corner on its extracted netlist (`bench/char/README.md`); then `make views` | hours: the 17 single-height cells and hvdff_tg took 18.5 min on 2 cores; hvdff_rh1 + hvdff_rh2 alone took 71 min with 6 workers on a shared 8-core machine (their setup/hold searches dominate); hvnand2_x1 + hvnor2_x1 13 s, hvinv_x2 + hvbuf_x4 7 s and hvmux2_x1 26 s with 6 workers |
 | `make block` | the OpenROAD-flow-scripts test block (`flow/`), `build/reports/block.md` | about 5 min |
-| `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>_nopair.gds` (routed without the pair constraint: the planted fault), `<slice>.tsv` (figures), `<slice>.png` | seconds |
+| `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>.tsv` (figures), `<slice>.png` | seconds |
 | `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
 | `make reports` | copy the reports of the last `make check` (`build/reports/`: cells, slice, block; seu from `make seu`, ci from `make ci-bench`) into `reports/` (committed) | seconds |
 | `make release` | `build/release/tuffslice-<version>.tar.gz` (views, README, reports); refused while `tech/not-met.tsv` holds a row | seconds |
@@ -111,7 +111,10 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
 | `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 
-One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2 [--no-pair-constraint]`.
+One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2`. The pair check's planted fault,
+`build/slice/<slice>_nopair.gds` (routed without the pair constraint), is made by make check from
+a copy of the generator's source with `tests/slice/nopair.patch` applied, built apart in
+`build/nopair/` (`tests/slice/build_nopair.sh <slice> build`); the generator itself has no such switch.
 One generator run: `build/cmake/tuffgen [--out build] [CELL ...]` writes `build/gds/<cell>.gds`,
 the cell in its DRC/LVS context `build/drc/<cell>.gds` (between hvtap cells), and with no
 cell named, `build/gds/abut_array.gds`. `tuffgen --row` prints the row template.

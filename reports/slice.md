@@ -31,7 +31,7 @@ Pair distances, measured on `build/slice/hvslice_cfg2.gds` by klayout.db (every 
 | CKA / CKB | 2 um | 2.141 um | GatPoly/GatPoly at (35.975, 12.490) | ok |
 | CKAN / CKBN | 2 um | 2.000 um | Metal2/diff at (23.730, 7.195) | ok |
 
-The planted fault: the same slice routed without the pair constraint (`tuffgen --slice hvslice_cfg2 --no-pair-constraint`), measured the same way (`python3 checks/pair_spacing.py --slice hvslice_cfg2 --gds build/slice/hvslice_cfg2_nopair.gds`): CKA/CKB 1.450 um (below 2); CKAN/CKBN 0.850 um (below 2).
+The planted fault: the same slice routed without the pair constraint by a copy of the generator's source with `tests/slice/nopair.patch` applied, built apart (`tests/slice/build_nopair.sh hvslice_cfg2 build`), measured the same way (`python3 checks/pair_spacing.py --slice hvslice_cfg2 --gds build/slice/hvslice_cfg2_nopair.gds`): CKA/CKB 1.450 um (below 2); CKAN/CKBN 0.850 um (below 2).
 
 Plot: `build/slice/hvslice_cfg2_pairs.png` (`python3 checks/slice_report.py`), the pair nets as the check traces them; layout picture `build/slice/hvslice_cfg2.png` (`make slice`).
 

@@ -1,4 +1,4 @@
-# Hardened latch and flip-flop topologies at schematic level (issue 4, first part)
+# Hardened latch and flip-flop topologies at schematic level
 
 Status: both open requirements are met at schematic level (ngspice 45, IHP SG13G2
 `sg13_hv_nmos`/`sg13_hv_pmos`, PSP models from `cornerMOShv.lib`, corners tt and ss of

@@ -5,7 +5,7 @@
   depend on (or retype) the real kit's numbers; and an IO LEF of our own
   (`libs.ref/sg13g2_io/lef/sg13g2_io.lef`, 60 um pads) for the tiler's pad-width reader.
 - `bad_*.spice`, `bad_*.recipe`: malformed inputs that must give a clear `file:line` error.
-- `bad/`: the bad-input cases of `tests/input/test_bad_input.py` (issue 12), each one edit from
+- `bad/`: the bad-input cases of `tests/input/test_bad_input.py`, each one edit from
   an input that must pass. `lef_ok.lef`: a complete LEF of two made-up macros (not cells);
   `lef_cut_boundary.lef` is it without its last line (ends after `END hvbad_b`, no
   `END LIBRARY`), `lef_cut_macro.lef` cut inside MACRO hvbad_b (after `END Y`),
