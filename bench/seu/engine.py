@@ -69,11 +69,16 @@ DECIDED = kit.spec("seu.decided")
 CEILING = kit.spec("seu.ceiling")
 
 
+def after_onset(t, tl=D.STD):
+    """A look's time after the strike onset, as reports print it: '3.0' (ns)."""
+    return f"{(t - tl.T0) * 1e9:.1f}"
+
+
 def criterion_text(tl=D.STD):
     """The verdict of one strike run as strike_run applies it, in the words reports print
     (reports/seu.md, Method; check.py's hold verdicts point there). From the timeline's looks
     and DECIDED, so the statement cannot drift from the code."""
-    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f} ns"  # noqa: E731
+    ns = lambda t: after_onset(t, tl) + " ns"  # noqa: E731
     d = f"{DECIDED * 100:g} % VDD"
     return (f"**upset** (the verdict of a run): {ns(tl.TC1)} and {ns(tl.TC2)} after the strike onset "
             f"every storage node and the output are compared with the golden run. The output on the "
@@ -95,7 +100,7 @@ def criterion_text(tl=D.STD):
 
 def criterion_short(tl=D.STD):
     """The criterion in one clause, for verdict lines."""
-    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    ns = lambda t: after_onset(t, tl)  # noqa: E731
     return (f"upset = output wrong {ns(tl.TC2)} ns after the strike, or a storage node or the output "
             f"not yet right, settled and decided at {ns(tl.TC1)}/{ns(tl.TC2)} ns and still not at "
             f"{ns(tl.TL1)}/{ns(tl.TL2)} ns (a late recovery holds)")

@@ -53,7 +53,7 @@ def fig(br):
 
 
 # the second look after the strike ('3.0 ns'): the stricter reading of the criterion is named by it
-LOOK2 = f"{(D.STD.TC2 - D.STD.T0) * 1e9:.1f} ns"
+LOOK2 = E.after_onset(D.STD.TC2) + " ns"
 
 
 def lowest(brackets):
@@ -201,8 +201,7 @@ def detail_tables(data, L):
 
 def late_sentence(n, ok):
     """The count of the runs judged at the late looks, in the criterion's words."""
-    tl = D.STD
-    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    tl, ns = D.STD, E.after_onset
     return (f"runs not clean at the looks {ns(tl.TC1)}/{ns(tl.TC2)} ns after the strike with the output right, "
             f"judged again {ns(tl.TL1)}/{ns(tl.TL2)} ns after it: {n} ({ok} late recoveries, held; "
             f"{n - ok} upset)")
@@ -211,8 +210,7 @@ def late_sentence(n, ok):
 def late_section(data, L):
     """Every run held by a late recovery, per cell and case, with its charges and what was
     not clean at the first looks."""
-    tl = D.STD
-    ns = lambda t: f"{(t - tl.T0) * 1e9:.1f}"  # noqa: E731
+    tl, ns = D.STD, E.after_onset
     L += ["## Late recoveries", "",
           f"Runs that the criterion (Method) holds only by its late looks: not clean {ns(tl.TC1)}/{ns(tl.TC2)} ns "
           f"after the strike, the output right at {ns(tl.TC2)} ns, and every node and the output right, settled "

@@ -64,6 +64,7 @@ from common import kit  # noqa: E402
 
 COLUMNS = ["cell", "corner", "DATA", "CLK", "node", "hit", "pulse", "source", "charge_fC", "expected"]
 SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases")
+DECIDED = kit.spec("seu.decided")   # the criterion's band, read here apart from the engine
 
 
 def read_cases(path):
@@ -181,7 +182,7 @@ def own_verdict(run, gold, out, vdd):
     'upset', 'held' or 'recovered' (held by the late looks); 'no late looks' when the
     criterion asks for them and the run has none."""
     side = lambda v: 1 if v > vdd / 2 else 0  # noqa: E731
-    band = kit.spec("seu.decided") * vdd
+    band = DECIDED * vdd
 
     def clean(looks):
         for n, (a, b) in looks.items():
@@ -278,12 +279,13 @@ def main():
         mine, eng = own_verdict(run, gold, out, vdd), engine_verdict(run)
         t.note(mine == eng, f"{tag}: the engine's verdict '{eng}' is the stated criterion's '{mine}'"
                             + (f" (not clean at {look2:.1f} ns: {run['early_nodes']})" if run["early"] else ""))
-        res = results.setdefault((r["cell"], r["corner"], r["pulse"], f"d{r['DATA']}c{r['CLK']}", r["node"], r["hit"]),
-                                 dict(dut=r["cell"], corner=r["corner"], shape=r["pulse"], state=f"d{r['DATA']}c{r['CLK']}",
-                                      node=r["node"], hit=r["hit"], error=None, runs=[]))
+        case = dict(dut=r["cell"], corner=r["corner"], shape=r["pulse"], state=f"d{r['DATA']}c{r['CLK']}",
+                    node=r["node"], hit=r["hit"])
+        key = tuple(case.values())
+        res = results.setdefault(key, dict(case, error=None, runs=[]))
         res["runs"].append(run)
         if r["source"] == "cutoff" and run.get("recovered"):
-            cut_recovered[(r["cell"], r["corner"], r["pulse"], f"d{r['DATA']}c{r['CLK']}", r["node"], r["hit"])] = res
+            cut_recovered[key] = res
     # the report's accounting of these runs: every late recovery listed with its charge
     data = dict(duts={c: {} for c in duts}, results=list(results.values()))
     L = []
