@@ -21,7 +21,7 @@ CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
 .PHONY: all setup gen gen-bench slice reports release ci-bench check-selftest slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
-	arc leakage sta specify model block seu seu-check pairs topology slice-check badinput
+	libchar libchar-full leakage sta specify model block seu seu-check pairs topology slice-check badinput
 
 all: setup
 	@$(MAKE) --no-print-directory SETUP_RAN=1 gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
@@ -84,12 +84,14 @@ slice-bench: slice
 	  echo "slice-bench $$s: route ms $$(sort -n $(B)/slice/$$s.bench.tsv | tr '\n' ' ')"; done
 
 # Views: written into build/views by the build; `make views` installs them into lib/, the
-# committed copies (make check proves lib/ equals a fresh build). The LEF comes from the
-# generator. The Liberty files and the timed Verilog (bench/char, see its README) are
-# re-written cheaply from today's sources (cell list, models, LEF, corners) with the
-# numbers of build/char/data where `make char` measured them, else read back from lib/.
-# `make char` measures everything again (every shipped cell x every corner, ngspice on the
-# extracted netlists): minutes, not part of make check; the one-arc check (arc) is.
+# committed copies. The LEF comes from the generator. The Liberty files and the timed Verilog
+# (bench/char, see its README) are re-written cheaply from today's sources (cell list,
+# models, LEF, corners) with the numbers of build/char/data where `make char` measured them,
+# else read back from lib/: make check's `fresh` proves that lib/ follows from its own numbers
+# and today's sources (structure, derived entries), and `libchar` compares the numbers with
+# simulation. `make char` measures everything again (every shipped cell x every corner,
+# ngspice on the extracted netlists, with the setup/hold and pulse-width searches): hours,
+# not part of make check.
 LIBS := $(CORNERS:%=tuffslice_hv_%.lib)
 VIEWS := tuffslice_hv.lef $(LIBS) tuffslice_hv.v tuffslice_hv_datasheet.md
 CHAR_SRC := $(wildcard bench/char/*.py) bench/spice.py checks/kit.py
@@ -162,7 +164,8 @@ $(B)/check/lefpins.ok: $(B)/gds/cells.tsv
 
 $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(B)/views/libviews.ok $(VIEWS:%=lib/%)
 	$(call CHECK_LOG,for v in $(VIEWS); do \
-	  if cmp -s lib/$$v $(B)/views/$$v; then echo "fresh $$v: lib/ equals the regenerated view"; \
+	  case $$v in (*.lef) how="";; (*) how=" from the numbers of lib/ (libchar checks them)";; esac; \
+	  if cmp -s lib/$$v $(B)/views/$$v; then echo "fresh $$v: lib/ equals the view make writes$$how"; \
 	  else echo "fresh $$v: STALE (lib/$$v differs from $(B)/views/$$v; run make views)"; exit 1; fi; done,cat)
 
 # Post-layout: Magic extraction of every cell context with R and C, netgen LVS
@@ -197,12 +200,24 @@ $(B)/check/table3.ok: $(FFS:%=$(B)/check/pex/%.ok) bench/table3.py
 	$(call CHECK_LOG,$(PY) bench/table3.py,cat)
 table3: $(B)/check/table3.ok
 
-# Library views: one arc per shipped cell per corner re-simulated from scratch
-# on the extracted netlist within 10 % of lib/ (checks/arc.py); OpenSTA reads every
-# Liberty file with a netlist of every shipped cell (checks/sta.py); Icarus runs the timed
-# Verilog (tests/views/test_specify.py).
-$(B)/check/arc.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/arc.py $(CHAR_SRC)
-	$(call CHECK_LOG,$(PY) checks/arc.py --jobs $(NPROC))
+# Library views: the numbers of lib/ against simulation (checks/libchar.py, plan `check`:
+# what it re-simulates and what it leaves out is its PLANS table and the README's), with the
+# test of its verdict on made-up numbers (tests/views/test_libchar.py) and the known-answer
+# damage of tests/fixtures/c-r1-lib-damage (tests/views/test_libdamage.py, on the results of
+# that run); `make libchar-full` runs the plan `full` (every number of every cell and corner,
+# build/check/libchar_full). OpenSTA reads every Liberty file with a netlist of every shipped
+# cell (checks/sta.py); Icarus runs the timed Verilog (tests/views/test_specify.py).
+$(B)/check/libchar.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libchar.py $(CHAR_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) checks/libchar.py --plan check --jobs $(NPROC))
+
+$(B)/check/libchar_judge.ok: tests/views/test_libchar.py checks/libchar.py $(CHAR_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) tests/views/test_libchar.py)
+
+$(B)/check/libdamage.ok: $(B)/check/libchar.ok tests/views/test_libdamage.py $(wildcard tests/fixtures/c-r1-lib-damage/*)
+	$(call CHECK_LOG,$(PY) tests/views/test_libdamage.py)
+
+libchar-full: $(SHIPPED_PEX)
+	@$(PY) checks/libchar.py --plan full --jobs $(NPROC) --out $(B)/check/libchar_full
 
 $(B)/check/sta.ok: $(B)/gds/cells.tsv $(LIBS:%=lib/%) checks/sta.py tests/cases/sta/tuffslice_sta.v $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) checks/sta.py)
@@ -219,7 +234,7 @@ $(B)/check/leakage.ok: $(B)/check/pex/hvdecap_16.ok $(B)/check/pex/hvbuf_x2.ok t
 		tests/cases/views/dcnet.spice $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_leakage.py)
 
-arc: $(B)/check/arc.ok
+libchar: $(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok
 leakage: $(B)/check/leakage.ok
 sta: $(B)/check/sta.ok
 specify: $(B)/check/specify.ok
@@ -290,7 +305,7 @@ topology: setup
 # damage refuse malformed and stale rows (tests/damage/test_cases.py, no check runs).
 DAMAGED := $(shell awk '!/^\#/ && NF {print $$2}' tests/cases/damage/cells.tsv | sort -u)
 $(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
-		$(B)/check/arc.ok checks/damage.py tests/cases/damage/cells.tsv
+		$(B)/check/libchar.ok checks/damage.py tests/cases/damage/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/damage.py --jobs $(NPROC),cat)
 
 # The damage cases' readers refuse malformed and stale rows, and apply the rows just inside
@@ -402,7 +417,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
 	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
-	$(B)/check/arc.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
+	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
 	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)
 check-all: $(CHECK_STAMPS)
 

@@ -22,10 +22,14 @@ the cell, then what is changed and where, in um in the cell's own coordinates:
                               metal be touched -> LVS fails
   lefpin   CELL PIN K DX      the K-th RECT (from 1) of signal pin PIN of the cell's MACRO
                               moved DX in x in a copy of the LEF -> the LEF-against-GDS check fails
-  libdelay CELL PIN RELATED TABLE I J
-                              value [I][J] of TABLE (cell_rise or cell_fall) of the arc
-                              PIN <- RELATED halved in a copy of the typical Liberty file; it
-                              must be the value the one-arc check samples -> that check fails
+  lib      CELL CORNER KEY INDEX
+                              one number of the cell in a copy of lib/tuffslice_hv_<CORNER>.lib
+                              halved, the copy re-written from its numbers as `make views`
+                              writes a Liberty (derived entries follow); KEY as
+                              bench/char/liberty.py reads numbers (a leakage state's `when`
+                              without spaces), INDEX "-" (a scalar), "J" (1-D) or "I,J"
+                              (2-D, from 0) -> checks/libchar.py on the copy (measured numbers
+                              and probes of make check's run, new probes simulated) fails
 A malformed row (column count, kind, number) or one that no longer applies to today's cells
 (no shape at that point, a device not in the schematic, a cut that splits no net, ...) is an
 error naming the file and line (exit 2) before any check runs; nothing is skipped or
@@ -55,10 +59,9 @@ CASES = os.path.join(kit.ROOT, "tests", "cases", "damage", "cells.tsv")
 # The columns after kind and cell; a name in NUM is a number in um, in INT a whole number.
 COLS = {"spacing": ("X", "Y", "DX"), "contact": ("X", "Y"), "swap": ("DEV1", "DEV2"),
         "cut": ("X0", "Y0", "X1", "Y1"), "lefpin": ("PIN", "K", "DX"),
-        "libdelay": ("PIN", "RELATED", "TABLE", "I", "J")}
+        "lib": ("CORNER", "KEY", "INDEX")}
 NUM = {"X", "Y", "DX", "X0", "Y0", "X1", "Y1"}
-INT = {"K", "I", "J"}
-TABLES = ("cell_rise", "cell_fall")
+INT = {"K"}
 Case = collections.namedtuple("Case", "where tag kind cell args")
 
 
@@ -69,6 +72,7 @@ class Stale(kit.CheckError):
 def read_cases(path):
     """The rows of a case file as Cases; a malformed row raises naming file:line."""
     cells = {e["name"] for e in kit.read_cell_list()}
+    corners = [c["name"] for c in kit.read_corners()]
     out = []
     for where, t in kit.table_rows(path):
         if t[0] not in COLS:
@@ -89,8 +93,8 @@ def read_cases(path):
                            (kind == "swap" and a["DEV1"] == a["DEV2"], "DEV1 and DEV2 are one device"),
                            (kind == "cut" and not (a["X0"] < a["X1"] and a["Y0"] < a["Y1"]), "want X0 < X1 and Y0 < Y1"),
                            (kind == "lefpin" and a["K"] < 1, "K counts from 1"),
-                           (kind == "libdelay" and a["TABLE"] not in TABLES, f"TABLE is one of {', '.join(TABLES)}"),
-                           (kind == "libdelay" and min(a["I"], a["J"]) < 0, "I and J count from 0")):
+                           (kind == "lib" and a["CORNER"] not in corners, f"CORNER is one of {', '.join(corners)}"),
+                           (kind == "lib" and lib_index(a["INDEX"]) is False, "INDEX is -, J or I,J (from 0)")):
             if wrong:
                 raise kit.CheckError(f"{where}: {msg}")
         out.append(Case(where, f"{kind}_{t[1]}_{where.rsplit(':', 1)[1]}", kind, t[1], args))
@@ -479,56 +483,83 @@ def pick_lefpin(cell, rng):
     return [pin, str(rects[pin].index(i) + 1), "1"]
 
 
-def sampled(cell):
-    """(Liberty path, its text, pin, related, timing type, tables, i, j): what the one-arc
-    check samples of the cell in the typical Liberty file."""
-    import arc as arcmod
-    import liberty
-    src = os.path.join(kit.ROOT, "lib", "tuffslice_hv_tt.lib")
-    if not os.path.exists(src):
-        raise kit.CheckError(f"Liberty file missing: {src}")
-    text = open(src).read()
-    found = arcmod.chosen_arc(liberty.parse(text), cell)
-    if found is None:
-        raise Stale(f"{cell} has no delay arc in {kit.shown(src)}")
-    return (src, text) + tuple(found) + arcmod.point(cell)
+def lib_index(text):
+    """None ("-"), (j,) or (i, j) of an INDEX column; False when malformed."""
+    if text == "-":
+        return None
+    t = text.split(",")
+    if len(t) > 2 or not all(x.isdigit() for x in t):
+        return False
+    return tuple(int(x) for x in t)
 
 
-def libdelay(case, tag):
-    """Halve the delay value that the one-arc check samples (the cell's first delay arc at
-    its table point) in a copy of the typical Liberty file."""
-    import arc as arcmod
+def lib_path(corner):
+    return os.path.join(kit.ROOT, "lib", f"tuffslice_hv_{corner}.lib")
+
+
+def libnum(case, tag):
+    """Halve one number of the cell in a copy of the corner's committed Liberty file."""
+    sys.path.insert(0, os.path.join(kit.ROOT, "bench", "char"))
     import liberty
-    src, text, pin, rel, typ, tables, i, j = sampled(case.cell)
     a = case.args
-    want = (pin, rel, i, j)
-    if (a["PIN"], a["RELATED"], a["I"], a["J"]) != want:
-        raise Stale(f"the one-arc check samples {pin} <- {rel} [{i}][{j}] of {case.cell}, "
-                    f"not {a['PIN']} <- {a['RELATED']} [{a['I']}][{a['J']}]")
-    table = a["TABLE"]
-    if table not in tables:
-        raise Stale(f"the arc {pin} <- {rel} of {case.cell} has no {table} table")
-    lo, hi = arcmod.value_span(text, case.cell, pin, rel, typ, table, i, j)
-    old = float(text[lo:hi])
-    new = liberty.f5(old / 2)
+    try:
+        text, done = liberty.scaled_copy(lib_path(a["CORNER"]), [(case.cell, a["KEY"], lib_index(a["INDEX"]), 0.5)])
+    except kit.CheckError as e:
+        raise Stale(str(e)) from None
+    (_, key, _, old, new), = done
     path = tag + ".lib"
-    write_text(path, text[:lo] + new + text[hi:])
-    return f"{pin} <- {rel} {table}[{i}][{j}] {old:g} -> {new} ns", "arc", \
-        [os.path.join(HERE, "arc.py"), "--lib", path, "--cell", case.cell, "--jobs", "1"], 1
+    write_text(path, text)
+    return f"{a['CORNER']} {key}[{a['INDEX']}] {old:g} -> {new:g}", "libchar", \
+        [os.path.join(HERE, "libchar.py"), "--lib", path, "--cell", case.cell, "--reuse", "--work", tag + "_work",
+         "--jobs", "1"], 1
 
 
-def pick_libdelay(cell, rng):
-    _, _, pin, rel, _, _, i, j = sampled(cell)
-    return [pin, rel, rng.choice(list(TABLES)), str(i), str(j)]
+# The entry types the picker damages: (name, test of a number key, test of a table name).
+LIB_TYPES = (("delay", lambda k: k.startswith("timing/") and "/cell_" in k),
+             ("transition", lambda k: k.startswith("timing/") and k.endswith("_transition")),
+             ("energy", lambda k: k.startswith("power/")),
+             ("hidden", lambda k: k.startswith("hidden/")),
+             ("capacitance", lambda k: k.startswith("cap/")),
+             ("leakage", lambda k: k.startswith("leak/")),
+             ("constraint", lambda k: k.startswith("constraint/")),
+             ("pulse", lambda k: k.startswith("mpw/")))
+
+
+LIB_PLAN = "check"  # the plan of checks/libchar.py that make check runs (Makefile)
+
+
+def pick_lib(entry, rng):
+    """[cell, corner, key, index] of a number of the entry type, anywhere that make check's
+    plan of checks/libchar.py re-simulates (every such cell, corner, key and table point
+    alike), whose half lies beyond the check's limits (libchar.halving_caught: a value under
+    twice its floor or margin is not)."""
+    sys.path.insert(0, os.path.join(kit.ROOT, "bench", "char"))
+    import cellspec
+    import libchar
+    import liberty
+    lim = libchar.limits()
+    test = dict(LIB_TYPES)[entry]
+    specs = {c: cellspec.Spec(c) for c in cellspec.shipped_cells()}
+    found = []
+    for corner in [c["name"] for c in kit.read_corners()]:
+        raw = liberty.read_numbers(liberty.load(lib_path(corner)))
+        for cell in sorted(raw):
+            num = liberty.resolve_power(raw[cell], specs[cell])
+            kinds = libchar.kinds_in(LIB_PLAN, cell, corner)
+            for key in sorted(k for k in num if test(k) and libchar.key_kind(k) in kinds):
+                found += [(cell, corner, key, ix) for ix, x in libchar.points(num[key])
+                          if libchar.halving_caught(key, x, lim)]
+    cell, corner, key, ix = rng.choice(found)
+    return [cell, corner, liberty.key_text(key), liberty.index_text(ix)]
 
 
 KINDS = {"spacing": (spacing, pick_spacing), "contact": (contact, pick_contact), "swap": (swap, pick_swap),
-         "cut": (cut, pick_cut), "lefpin": (lefpin, pick_lefpin), "libdelay": (libdelay, pick_libdelay)}
+         "cut": (cut, pick_cut), "lefpin": (lefpin, pick_lefpin), "lib": (libnum, pick_lib)}
 # --pick only: the cells each kind damages, (single height, double height): asymmetric cells
 # for `swap`, cells with an internal routed net for `cut`; and the seed of its generator.
 PICK_CELLS = {"spacing": ("hvcel2_x1", "hvdff_tg"), "contact": ("hvcel2_x1", "hvdff_tg"),
               "swap": ("hvcel2_x1", "hvdff_tg"), "cut": ("hvbuf_x2", "hvdff_tg"), "lefpin": ("hvtinv_x1", "hvdff_tg"),
-              "libdelay": ("hvbuf_x2", "hvdff_tg")}
+              "lib": tuple(name for name, _ in LIB_TYPES)}
 PICK_SEED = 2026
 
 
@@ -550,8 +581,12 @@ def run(job):
 
 
 def pick(job):
-    kind, cell = job
-    return [kind, cell] + KINDS[kind][1](cell, random.Random(f"{PICK_SEED}/{kind}/{cell}"))
+    """A row of a case file: job = (kind, cell), for kind lib (kind, entry type)."""
+    kind, what = job
+    rng = random.Random(f"{PICK_SEED}/{kind}/{what}")
+    if kind == "lib":
+        return [kind] + pick_lib(what, rng)
+    return [kind, what] + KINDS[kind][1](what, rng)
 
 
 def write_picks(out, jobs, workers):
@@ -563,7 +598,8 @@ def write_picks(out, jobs, workers):
             "#   swap     CELL DEV1 DEV2        gate nets of two devices swapped in the schematic",
             "#   cut      CELL X0 Y0 X1 Y1      Metal1 in that box carved away",
             "#   lefpin   CELL PIN K DX         K-th RECT of PIN moved DX in x in the LEF",
-            "#   libdelay CELL PIN RELATED TABLE I J   that Liberty value halved (the one arc.py samples)"]
+            "#   lib      CELL CORNER KEY INDEX  that number of lib/tuffslice_hv_<CORNER>.lib halved",
+            "#            (one row per entry type, anywhere that make check's libchar plan re-simulates)"]
     with ProcessPoolExecutor(max_workers=workers) as ex:
         rows = list(ex.map(pick, jobs))
     write_text(out, "\n".join(head + ["\t".join(r) for r in rows]) + "\n")

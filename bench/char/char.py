@@ -42,11 +42,49 @@ def qtab(t):
     return [[q5(v) for v in row] for row in t] if isinstance(t[0], list) else [q5(v) for v in t]
 
 
-def jobs_for(spec, corner):
+def probe_points(keys, committed, points, margin, floor):
+    """{point: (plan, offsets)} of one search's probes: each distinct committed value v of
+    its keys (pins measured by one search carry one value unless damaged) is probed at
+    v - margin(v) and v + margin(v); point None for a scalar (pulse width). floor(point) is
+    the search's lower end, which it takes as failing without a run: an offset below it is
+    not run (verdict None). plan = {v: (index of the lower offset or None, of the upper or
+    None)}."""
+    out = {}
+    for pt in points:
+        plan, offs = {}, []
+        for v in sorted({committed[k] if pt is None else committed[k][pt[0]][pt[1]] for k in keys}):
+            ix = []
+            for o in (v - margin(v), v + margin(v)):
+                ix.append(len(offs) if o >= floor(pt) else None)
+                if o >= floor(pt):
+                    offs.append(o)
+            plan[v] = tuple(ix)
+        out[pt] = (plan, offs)
+    return out
+
+
+def probe_results(keys, committed, probes, oks):
+    """{("probe", key, point): (value, passed at value - margin, passed at value + margin)}
+    from the probes of probe_points and their verdicts oks = {point: [passed?]}; None for
+    an offset below the search's lower end."""
+    out = {}
+    for pt, (plan, _) in probes.items():
+        for k in keys:
+            v = committed[k] if pt is None else committed[k][pt[0]][pt[1]]
+            out[("probe", k, pt)] = (v,) + tuple(None if n is None else oks[pt][n] for n in plan[v])
+    return out
+
+
+def jobs_for(spec, corner, committed=None, margin=None, work=None):
     """[(weight, name, function)] of one cell at one corner; each function returns a dict
-    of partial results."""
+    of partial results. With committed (the cell's numbers as a Liberty file states them)
+    the setup/hold and pulse-width searches are not run: each committed value v is probed
+    instead, the same test at v - margin(v) (must fail) and v + margin(v) (must pass), as
+    ("probe", key, point): (v, passed at v - margin, passed at v + margin). A search's
+    function names what it measures or probes in its attribute `probes`: [(key, point)].
+    work: the folder of the decks (default build/char/work/<cell>/<corner>)."""
     cell = spec.cell
-    work = sim.workdir(cell, corner)
+    work = work or sim.workdir(cell, corner)
     out = []
     if spec.kind in cellspec.PHYSICAL or spec.kind == "tie":
         alone = spec.kind in ("fill", "tap")
@@ -96,20 +134,37 @@ def jobs_for(spec, corner):
     for c in spec.constraints:
         for kind in ("setup", "hold"):
             for edge, d in c[kind].items():
+                keys = spec.constraint_keys(c, kind, edge)
                 for row in range(len(sim.C_SLEWS)):
-                    def f(c=c, kind=kind, edge=edge, d=d, row=row):
-                        t = sim.constraint_table(b, spec.seq["var"], spec.seq["edge"],
-                                                 [spec.m.pins_of(v) for v in d["path"]], c["var"], spec.outs[0],
-                                                 d["q_new"], kind, work, f"{kind}_{c['pin']}_{edge}_{row}",
-                                                 rows=[row], latch=spec.seq["type"] == "latch")
-                        return {("row", k, row): t[row] for k in spec.constraint_keys(c, kind, edge)}
-                    out.append((30, f"{kind} {c['pin']} {edge} row {row}", f))
+                    def f(c=c, kind=kind, edge=edge, d=d, row=row, keys=keys):
+                        args = (b, spec.seq["var"], spec.seq["edge"], [spec.m.pins_of(v) for v in d["path"]],
+                                c["var"], spec.outs[0], d["q_new"], kind, work)
+                        latch = spec.seq["type"] == "latch"
+                        if committed is None:
+                            t = sim.constraint_table(*args, f"{kind}_{c['pin']}_{edge}_{row}", rows=[row],
+                                                     latch=latch)
+                            return {("row", k, row): t[row] for k in keys}
+                        pr = probe_points(keys, committed, [(row, j) for j in range(len(sim.C_SLEWS))], margin,
+                                          lambda pt: sim.constraint_floor(*pt))
+                        oks = sim.constraint_table(*args, f"probe_{kind}_{c['pin']}_{edge}_{row}", latch=latch,
+                                                   probes={pt: offs for pt, (_, offs) in pr.items()})
+                        return probe_results(keys, committed, pr, oks)
+                    f.probes = [(k, (row, j)) for k in keys for j in range(len(sim.C_SLEWS))]
+                    out.append((30 if committed is None else 8, f"{kind} {c['pin']} {edge} row {row}", f))
     for level, d in spec.mpw.items():
-        def f(level=level, d=d):
-            w = sim.min_pulse(b, spec.seq["var"], [spec.m.pins_of(v) for v in d["path"]], 1 if level == "high" else 0,
-                              spec.outs[0], d["q_new"], work, f"mpw_{level}")
-            return {k: w for k in spec.mpw_keys(level)}
-        out.append((5, f"pulse width {level}", f))
+        keys = spec.mpw_keys(level)
+
+        def f(level=level, d=d, keys=keys):
+            args = (b, spec.seq["var"], [spec.m.pins_of(v) for v in d["path"]], 1 if level == "high" else 0,
+                    spec.outs[0], d["q_new"], work)
+            if committed is None:
+                w = sim.min_pulse(*args, f"mpw_{level}")
+                return {k: w for k in keys}
+            pr = probe_points(keys, committed, [None], margin, lambda pt: sim.mpw_floor())
+            return probe_results(keys, committed, pr, {None: sim.min_pulse(*args, f"probe_mpw_{level}",
+                                                                           probes=pr[None][1])})
+        f.probes = [(k, None) for k in keys]
+        out.append((5 if committed is None else 2, f"pulse width {level}", f))
     return out
 
 
@@ -150,6 +205,8 @@ def assemble(spec, parts, arcs=True):
                 events[k[1]] = v
             elif isinstance(k, tuple) and k[0] == "row":
                 rows.setdefault(k[1], {})[k[2]] = v
+            elif isinstance(k, tuple) and k[0] == "probe":
+                continue  # a probe of a committed value (jobs_for with committed) is a verdict, not a number
             else:
                 num[k] = v
     for key, r in rows.items():

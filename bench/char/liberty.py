@@ -517,6 +517,55 @@ def regen(path):
     return library_text(corner, numbers, specs)
 
 
+# ------------------------------------------------------------------ damaged copies (tests)
+def key_text(key):
+    """A number key as one word (the spaces of a leakage state's `when` dropped)."""
+    return key.replace(" ", "")
+
+
+def index_text(ix):
+    return "-" if ix is None else ",".join(str(k) for k in ix)
+
+
+def scaled_copy(path, edits):
+    """Text of the Liberty file `path` with numbers scaled, re-written from its numbers as
+    `make views` writes a Liberty (so every derived entry follows: capacitance,
+    cell_leakage_power, max_capacitance). edits: [(cell, key, index, factor)] with key as
+    key_text gives it and index None, (j,) or (i, j). Returns (text, [(cell, key, index,
+    old, new)])."""
+    lib = load(path)
+    corner = corner_of(lib)
+    sizes = cellspec.lef_sizes()
+    specs = {c: cellspec.Spec(c, sizes=sizes) for c in cellspec.shipped_cells()}
+    raw = read_numbers(lib)
+    numbers = {c: resolve_power(num, specs[c]) for c, num in raw.items() if c in specs}
+    done = []
+    for cell, key, ix, factor in edits:
+        if cell not in numbers:
+            raise kit.CheckError(f"{kit.shown(path)}: no cell {cell}")
+        keys = {key_text(k): k for k in numbers[cell]}
+        if key not in keys:
+            raise kit.CheckError(f"{kit.shown(path)}: {cell} has no number {key}")
+        k = keys[key]
+        v = numbers[cell][k]
+        try:
+            if ix is None:
+                if isinstance(v, list):
+                    raise IndexError
+                old = v
+                numbers[cell][k] = float(f5(v * factor))
+            else:
+                row = v if len(ix) == 1 else v[ix[0]]
+                if not isinstance(row, list) or isinstance(row[ix[-1]], list) or min(ix) < 0:
+                    raise IndexError
+                old = row[ix[-1]]
+                row[ix[-1]] = float(f5(old * factor))
+        except (IndexError, TypeError):
+            raise kit.CheckError(f"{kit.shown(path)}: {cell} {key} has no value at [{index_text(ix)}]") from None
+        done.append((cell, key, ix, old, float(f5(old * factor))))
+    return library_text(corner, numbers, specs), done
+
+
 def main():
     args = sys.argv[1:]
     try:

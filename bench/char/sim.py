@@ -1,7 +1,7 @@
 """ngspice benches of the characteriser, all on the extracted netlist build/pex/<cell>.spice
 (subcircuit name and port order read from its .subckt line).
 
-Conventions (stated once, used by the Liberty writer and the one-arc check):
+Conventions (stated once, used by the Liberty writer and checks/libchar.py):
   input slew       10-90 % of VDD, applied as a linear ramp of slew / 0.8 (0-100 %)
   delay            50 % of the input to 50 % of the output
   output slew      10-90 % of the output swing
@@ -489,7 +489,28 @@ def bisect_cmds(var, lo, hi, run_cmds, key):
          "end", f"echo \"RES {key} $&bhi\""]
 
 
-def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=None, latch=False):
+def probe_cmds(var, offsets, run_cmds, key):
+    """ngspice control lines: run_cmds (which set vector `ok` to 1 on a pass) at each value of
+    param `var` in offsets; prints RES key_<k> <ok> for the k-th value."""
+    L = []
+    for k, v in enumerate(offsets):
+        L += [f"alterparam {var} = {v:.6g}", "reset"] + run_cmds + [f"echo \"RES {key}_{k} $&ok\"", "destroy all"]
+    return L
+
+
+def constraint_floor(i, j):
+    """The lower end (ns) of the setup/hold search at point (i, j) of C_SLEWS: the search
+    takes it as failing without a run, so it never reports a value below it."""
+    return -FAR / 2 * 1e9 - (C_SLEWS[i] + C_SLEWS[j]) / 0.8
+
+
+def mpw_floor():
+    """The lower end (ns) of the pulse-width search: a pulse as wide as its own ramp (the
+    search takes it as failing without a run)."""
+    return MPW_SLEW / 0.8
+
+
+def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=None, latch=False, probes=None):
     """Setup or hold of input variable dvar against the edge `edge` (of its primary pin) of
     the clock variable cvar, over (d slew, clk slew) of C_SLEWS, in ns (rows: the d-slew rows
     to do, default all); every pin of a variable moves with its primary. Flip-flop: the
@@ -501,7 +522,9 @@ def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=
     data-to-clock offset (50 % to 50 %) to BISECT_RES; pass = Q ends at q_new and
     flip-flop: clock-to-Q <= PUSHOUT x its value with the data FAR away; latch setup: data-to-Q
     <= PUSHOUT x its value with the data FAR before the closing edge; latch hold: Q does not
-    cross 50 % after the closing edge. Returns {row: [values]}."""
+    cross 50 % after the closing edge. Returns {row: [values]}.
+    probes = {(i, j): (offsets ns)}: no bisection; the same test at each offset of each point
+    (the points' own references), returning {(i, j): [passed?]}."""
     m = b.m
     vdd, h = b.vdd, b.vdd / 2
     clk, d_pin = m.vars[cvar][0], m.vars[dvar][0]
@@ -540,22 +563,29 @@ def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=
     reference = not (latch and kind == "hold")
     L += [".control", "let dlim = 1", "let ok = 0", "let dq = 1", "let qend = -1", "let dref = 1"]
     rows = list(range(len(C_SLEWS))) if rows is None else rows
-    for i in rows:
-        for j, cs in enumerate(C_SLEWS):
-            rd, rc = C_SLEWS[i] * 1e-9 / 0.8, cs * 1e-9 / 0.8
-            L += point_cmds({"rd": rd, "rc": rc, "toff": FAR})
-            if reference:
-                L += [f"tran 1p {tstop:.6g} 0 {TMAX_FF:g}", "let dq = 1", meas_dq,
-                      "let dref = dq", f"let dlim = dref * {PUSHOUT}", f"echo \"RES ref_{i}_{j} $&dref\"", "destroy all"]
-            L += bisect_cmds("toff", -FAR / 2 - (rd + rc), FAR, check, f"c_{i}_{j}")
+    points = sorted(probes) if probes is not None else [(i, j) for i in rows for j in range(len(C_SLEWS))]
+    for i, j in points:
+        rd, rc = C_SLEWS[i] * 1e-9 / 0.8, C_SLEWS[j] * 1e-9 / 0.8
+        L += point_cmds({"rd": rd, "rc": rc, "toff": FAR})
+        if reference:
+            L += [f"tran 1p {tstop:.6g} 0 {TMAX_FF:g}", "let dq = 1", meas_dq,
+                  "let dref = dq", f"let dlim = dref * {PUSHOUT}", f"echo \"RES ref_{i}_{j} $&dref\"", "destroy all"]
+        if probes is not None:
+            L += probe_cmds("toff", [t * 1e-9 for t in probes[(i, j)]], check, f"p_{i}_{j}")
+        else:
+            L += bisect_cmds("toff", constraint_floor(i, j) * 1e-9, FAR, check, f"c_{i}_{j}")
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
+    for i, j in points:
+        if reference and need(vals, f"ref_{i}_{j}", tag) >= 0.9:
+            raise SimError(f"{tag}: {'data' if latch else 'clock'}-to-Q reference missing at point {i},{j}")
+    if probes is not None:
+        return {(i, j): [need(vals, f"p_{i}_{j}_{k}", tag) > 0.5 for k in range(len(probes[(i, j)]))]
+                for i, j in points}
     out = {}
     for i in rows:
         row = []
         for j in range(len(C_SLEWS)):
-            if reference and need(vals, f"ref_{i}_{j}", tag) >= 0.9:
-                raise SimError(f"{tag}: {'data' if latch else 'clock'}-to-Q reference missing at point {i},{j}")
             v = need(vals, f"c_{i}_{j}", tag)
             if v >= FAR * 0.999:
                 raise SimError(f"{tag}: {kind} search did not pass even with the data {FAR * 1e9:g} ns away")
@@ -564,11 +594,12 @@ def constraint_table(b, cvar, edge, path, dvar, q, q_new, kind, work, tag, rows=
     return out
 
 
-def min_pulse(b, cvar, path, pulse_level, q, q_new, work, tag):
+def min_pulse(b, cvar, path, pulse_level, q, q_new, work, tag, probes=None):
     """Minimum width (ns) of a pulse of clock variable cvar at `pulse_level` of its primary
     pin (1 high, 0 low), 50 % to 50 %, clock slew MPW_SLEW: after `path` the clock leaves its
     level for the pulse and comes back; pass = Q ends at q_new (the capture the pulse must
-    complete)."""
+    complete). probes = [widths ns]: no bisection; the test at each width, returning
+    [passed?]."""
     vdd, h = b.vdd, b.vdd / 2
     clk = b.m.vars[cvar][0]
     last = path[-1]
@@ -586,9 +617,13 @@ def min_pulse(b, cvar, path, pulse_level, q, q_new, work, tag):
     check = [f"tran 1p {tstop:.6g} 0 {TMAX_FF:g}", "let qend = -1",
              f"meas tran qend FIND v({q}) AT={tstop - 1e-10:.6g}", "let ok = 0",
              f"if {'qend > ' + str(0.9 * vdd) if q_new else 'qend < ' + str(0.1 * vdd)}", "  let ok = 1", "end"]
-    L += [".control", "let ok = 0", "let qend = -1"] + bisect_cmds("tw", r, 8e-9, check, "w")
+    L += [".control", "let ok = 0", "let qend = -1"]
+    L += probe_cmds("tw", [w * 1e-9 for w in probes], check, "p") if probes is not None else \
+        bisect_cmds("tw", mpw_floor() * 1e-9, 8e-9, check, "w")
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
+    if probes is not None:
+        return [need(vals, f"p_{k}", tag) > 0.5 for k in range(len(probes))]
     w = need(vals, "w", tag)
     if w >= 8e-9 * 0.999:
         raise SimError(f"{tag}: no pulse up to 8 ns completes the capture")

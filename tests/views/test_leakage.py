@@ -14,7 +14,8 @@ figure is stated.
 - On the real extractions of hvdecap_16 and hvbuf_x2 (build/pex, made by make pex): the
   leakage operating points give the same figures from the extraction and from two
   shuffled, renumbered copies of it (on the R-C netlist such copies moved hvdecap_16's by
-  0.4 pW, past the one-arc check's 10 % in a CI run).
+  0.4 pW in a CI run, far past the 0.001 pW floor of checks/libchar.py, tech/spec.tsv
+  lib.floor_pw).
 Exit 0 all as stated, 1 otherwise; the last line is the verdict.
 """
 import os

@@ -19,15 +19,29 @@ packages of its list after `apt-get update`, the pinned Python packages of
 OpenROAD, OpenSTA, Yosys, the kit's files, `$PYTHON_EXE` with klayout, the flow scripts),
 one line `setup: missing ...` for each thing absent, exit 2. `make` then builds the generator, writes every cell's GDS, its DRC/LVS context and the abutment array,
 every slice of `slices/slices.list` tiled and routed (`build/slice/`), and the views (LEF,
-Liberty per corner, timed Verilog, datasheet with layout pictures) into `build/views/`.
+Liberty per corner, timed Verilog, datasheet with layout pictures) into `build/views/`. The
+LEF comes from the generator; the Liberty files are re-written from today's sources with the
+numbers of `lib/` (or of `build/char/data` for what `make char` measured): `make` does not
+characterise (`make char` does, in hours).
 
 `make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
 --no_density`, full deck) in context and on the abutment array; the kit's KLayout LVS
 against our hand-written schematics; Magic extraction and netgen LVS (no property
 errors); ngspice on the extracted netlists at every corner against the Verilog models run
 in Icarus; the node-pair spacing of the hardened cells; XOR against every kit cell; LEF
-pins against the GDS; freshness of the committed views in `lib/`; one arc per cell
-re-simulated against the Liberty; the leakage benches on the DC netlist of an extraction
+pins against the GDS; that the committed views in `lib/` follow from their own numbers and
+today's sources (`fresh`: structure and derived entries, not the numbers); the Liberty's
+numbers against simulation (`libchar`, checks/libchar.py: the characterisation's benches
+run afresh on the extractions; delays, transitions, energies, hidden power, pin
+capacitances and leakage measured again within 1 %, setup/hold and pulse widths probed at
+their value minus and plus a margin) over the part that fits the CI's time, which
+`bench/char/README.md` (Checks) states exactly: pin capacitances, leakage and pulse widths
+of every cell at every corner, every table of every cell that is not a flip-flop or latch at
+every corner, every table of every cell at tt and hvdff_tg's setup/hold at tt; the tables of
+the five flip-flops and latches at ss and ff and the setup/hold of all but hvdff_tg at tt
+are not re-simulated by make check (`make libchar-full` does every number; tech/not-met.tsv
+lists it); the test of libchar's verdict (`tests/views/test_libchar.py`) and the known-answer
+damage of `tests/fixtures/c-r1-lib-damage` (`tests/views/test_libdamage.py`); the leakage benches on the DC netlist of an extraction
 (`tests/views/test_leakage.py`); OpenSTA on every Liberty; the timed Verilog in Icarus;
 the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); for every
 slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS against its
@@ -71,6 +85,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 |---|---|---|
 | `make views` | install the regenerated LEF, Liberty, timed Verilog and datasheet into `lib/` (committed) | seconds |
 | `make datasheet` | the datasheet and its layout pictures (`build/views/datasheet/<cell>.png`, not committed; `make` draws them too) | seconds |
+| `make libchar-full` | every number of every Liberty file against simulation (checks/libchar.py, plan `full`; make check runs the plan `check`) | 19 min on 6 cores, 111 CPU-minutes (`bench/char/README.md`, Cost) |
 | `make char` | characterise every shipped cell at every corner on its extracted netlist (`bench/char/README.md`); then `make views` | hours: the 17 single-height cells and hvdff_tg took 18.5 min on 2 cores; hvdff_rh1 + hvdff_rh2 alone took 71 min with 6 workers on a shared 8-core machine (their setup/hold searches dominate); hvnand2_x1 + hvnor2_x1 13 s, hvinv_x2 + hvbuf_x4 7 s and hvmux2_x1 26 s with 6 workers |
 | `make block` | the OpenROAD-flow-scripts test block (`flow/`), `build/reports/block.md` | about 5 min |
 | `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>.tsv` (figures), `<slice>.png` | seconds |
@@ -107,7 +122,7 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
 | `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
 | `tech/not-met.tsv` | the figures not yet met |
-| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's; the other gates still keep theirs in their own files) |
+| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's and checks/libchar.py's; the other gates still keep theirs in their own files) |
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
 | `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 

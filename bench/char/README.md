@@ -16,7 +16,7 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
 | `cellspec.py` | from the model: pins, `function`, `three_state`, `ff`/`latch`/`statetable`, arcs and their sense, the events that measure them, leakage states, setup/hold and pulse-width searches |
 | `sim.py` | the ngspice benches and their conventions (table indices, thresholds, loads) |
 | `char.py` | runs all jobs in parallel, writes `build/char/data/<corner>/<cell>.json` (5 significant digits) |
-| `liberty.py` | writes the Liberty files; reads them back (freshness, one-arc check) |
+| `liberty.py` | writes the Liberty files; reads them back (freshness, checks/libchar.py, damaged copies) |
 | `verilog.py` | the models with `specify` blocks from the typical Liberty |
 | `crosscheck.py` | the Liberty against other benches' measurements (bench/figures.py, bench/func.py) |
 | `datasheet.py` | the datasheet view (`tuffslice_hv_datasheet.md`) from the Liberty files, the LEF and the models: nothing measured, every figure at the timed Verilog's table point |
@@ -123,30 +123,74 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
 - `fresh`: build/views/*.lib are re-written cheaply (`liberty.py view`: numbers from
   build/char/data where a cell was characterised, else read back from lib/; everything else
   from today's sources) and build/views/tuffslice_hv.v from that; lib/ must be equal byte for
-  byte (no dates are written). On a clean clone this proves that the structure of lib/
-  (cells, pins, functions, arcs, groups, limits, header) matches today's sources.
-- `arc` (checks/arc.py): one arc per cell per corner re-simulated from scratch (no cache)
-  on the extracted netlist within 10 % of lib/; this proves the numbers.
+  byte (no dates are written). On a clean clone the numbers come from lib/ itself, so this
+  proves only that lib/ follows from its own numbers and today's sources: the structure
+  (cells, pins, functions, arcs, groups, limits, header) and the derived entries
+  (`capacitance`, `cell_leakage_power`, `max_capacitance`, `default_max_capacitance`). It
+  cannot see a wrong number.
+- `libchar` (checks/libchar.py, plan `check`): the numbers of lib/ against simulation, with
+  the benches of this folder (sim.py) run afresh on the extracted netlists, no cache.
+  Measured again and compared value by value (within 1 % of the simulated value, or within
+  the unit's floor: 0.1 ps, 0.001 fF, 1 aJ, 0.001 pW; tech/spec.tsv `lib.*`): every point of
+  the delay, transition and internal-energy tables, hidden power, pin rise and fall
+  capacitances, the leakage of every state. Probed, not searched again: setup/hold table
+  points and min_pulse_width, by the search's own pass test at the value minus and plus its
+  margin, max(1 %, 4 ps): it must fail below and pass above (a search's bisection costs about
+  12 transients a point, a probe 2 and the point's reference). What the plan `check`
+  re-simulates, and so what make check proves of the numbers:
+  - every shipped cell at every corner: pin capacitances, leakage, min_pulse_width;
+  - every cell that is not a flip-flop or latch (kind storage) at every corner: every table
+    of every timing arc and hidden power;
+  - every cell at tt: every table and hidden power; hvdff_tg at tt: every setup/hold point.
+  Not re-simulated by make check, and so not proven by it: the tables and hidden power of
+  hvdff_tg, hvpplat, hvseila_imp, hvdff_rh1 and hvdff_rh2 at ss and ff; the setup/hold
+  tables of hvdff_tg at ss and ff and of hvpplat, hvseila_imp, hvdff_rh1 and hvdff_rh2 at
+  every corner. `make libchar-full` (plan `full`) re-simulates every number of every cell at
+  every corner (tech/not-met.tsv lists that make check does not).
+- `libchar_judge` (tests/views/test_libchar.py): libchar's verdict on made-up numbers, each
+  limit just inside and just past for each unit, every probe verdict, one value off among
+  many, the largest deviation in both orders, the limits equal to tech/spec.tsv's.
+- `libdamage` (tests/views/test_libdamage.py): the known-answer damage of the fixture
+  tests/fixtures/c-r1-lib-damage (a copy of the shared case): each row applied to a copy of
+  the Liberty file, re-written from its numbers as `make views` writes one (so `fresh` passes
+  on it), must fail libchar (on the results of make check's run), naming the entry; the same
+  entries moved by half the relative limit must pass, by twice it must fail.
 - `sta` (checks/sta.py): OpenSTA reads each lib with a netlist written from the cell list
   (every shipped cell) and with the hand-written case tests/cases/sta/tuffslice_sta.v (clock
   buffer, three-state bus, flip-flops); no warning, no error, no slew/capacitance violator.
 - `specify` (tests/views/test_specify.py): Icarus runs lib/tuffslice_hv.v with -gspecify;
   every arc's output change at its specify delay. Icarus parses but does not run timing
   checks ($setuphold, $width).
-- damage kind `libdelay` (checks/damage.py): the delay value that `arc` samples, halved in a
-  copy of the typical Liberty, must fail `arc` (hvbuf_x2 and the double-height hvdff_tg).
+- damage kind `lib` (checks/damage.py, tests/cases/damage/cells.tsv): one number of each
+  entry type (delay, transition, energy, hidden power, pin capacitance, leakage, setup/hold,
+  pulse width), picked at random (seed 2026) anywhere the plan `check` re-simulates, halved
+  in a copy of its corner's Liberty file re-written as `make views` writes one: libchar must
+  fail on each copy.
+- Found by the probes: at ff, hvdff_tg and hvpplat capture a clock pulse as narrow as its own
+  ramp (0.1875 ns, the lower end of the pulse-width search), so their ff min_pulse_width is
+  that end plus one step of the search (0.189 ns): an upper bound, not the boundary. The probe
+  does not run below the search's lower end (sim.py `mpw_floor`, `constraint_floor`).
 
-## Cost (measured 2026-12-16 on this 8-core machine shared with other engineers, load 25-40)
+## Cost (measured on this 8-core machine shared with other engineers; dates below)
 
 - `taskset -c 0,1 python3 bench/char/char.py --fresh --jobs 2 --no-lib` (what `make char` runs,
-  every shipped cell x 3 corners, 273 ngspice jobs, nothing from the cache): 18 min 37 s
-  wall. The 60 setup/hold row jobs of hvdff_tg take most of it (each 20-40 s: 5 points x
-  about 14 transients). With 4 workers on the 8 cores: about 8 min. A repeated `make char`
-  only simulates decks whose text or included netlist changed (build/char/cache).
+  nothing from the cache) on the 17 single-height cells and hvdff_tg x 3 corners, 273
+  ngspice jobs (2026-12-16): 18 min 37 s wall. The 60 setup/hold row jobs of hvdff_tg take
+  most of it (each 20-40 s: 5 points x about 14 transients). With 4 workers on the 8 cores:
+  about 8 min. Every shipped cell makes 861 jobs; a setup/hold row job of hvdff_rh1 took
+  160 s with 8 workers (2026-12-17). A repeated `make char` only simulates decks whose text
+  or included netlist changed (build/char/cache).
 - The checks `make check` runs for the views, each `taskset -c 0,1 make -j2 <target>` from
-  no stamp: fresh 3.9 s, arc 8.9 s, sta 2.3 s, specify 1.3 s, model 0.9 s; the damage kind
-  `python3 checks/damage.py --kind libdelay --jobs 2` 1.9 s. About 20 s in all, so the full
-  characterisation stays out of make check.
+  no stamp: fresh 3.9 s, sta 2.3 s, specify 1.3 s, model 0.9 s (measured 2026-12-16).
+- `taskset -c 0,1 python3 checks/libchar.py --plan check --jobs 2` (make check's libchar,
+  2026-12-17, the other six cores busy): 607 s wall, 1182 s CPU; 21159 values measured
+  again, 142 probed, 9200 left out. The damage kind `lib` and tests/views/test_libdamage.py
+  reuse its results: seconds.
+- The full plan, `taskset -c 0-5 make libchar-full NPROC=6` (2026-12-17, the other two cores
+  busy with a CI run): 1155 s wall, 6661 s CPU (111 min); 27159 values measured again, 3342
+  probed, all agree (largest deviation 0.23 %, a transition of hvdff_rh1). The setup/hold probes of hvdff_rh1 and hvdff_rh2 take about two thirds of it (300
+  transients of about 2 s a cell and corner), their tables most of the rest: on 2 cores
+  it would take more than the CI's hour alone, so make check runs the plan `check`.
 - Before bench/spice.py's `set num_threads=1` was used here, the same jobs ran about 13x
   slower in parallel (OpenMP threads of several ngspice processes fighting for the cores).
 

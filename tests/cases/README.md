@@ -62,7 +62,9 @@
   row without Y. Stale on today's cells: no Metal1 at the point, a shape moved to exactly M1.b
   from its neighbour (`ok_cells_spacing.tsv`: one grid step closer, applied), a contact on no
   GatPoly, a device not in the schematic, a carve that splits no net, a pin RECT beyond the
-  pin's count, a Liberty value the one-arc check does not sample. The block rows run on a
+  pin's count, a Liberty number the file does not hold (`bad_cells_lib.tsv`), an index beyond
+  its table (`bad_cells_libpoint.tsv`); malformed: an INDEX that is not -, J or I,J
+  (`bad_cells_libindex.tsv`). The block rows run on a
   synthetic block the test draws from the kit's Mn_b: no Metal2 at the point, a shape under
   2 um, a copy that would touch the neighbour (`ok_block.tsv`: the neighbour one grid step
   clear, applied).
