@@ -514,7 +514,7 @@ def libnum(case, tag):
          "--jobs", "1"], 1
 
 
-# The entry types the picker damages: (name, test of a number key, test of a table name).
+# The entry types the picker damages: (name, test of a number key).
 LIB_TYPES = (("delay", lambda k: k.startswith("timing/") and "/cell_" in k),
              ("transition", lambda k: k.startswith("timing/") and k.endswith("_transition")),
              ("energy", lambda k: k.startswith("power/")),
@@ -523,8 +523,6 @@ LIB_TYPES = (("delay", lambda k: k.startswith("timing/") and "/cell_" in k),
              ("leakage", lambda k: k.startswith("leak/")),
              ("constraint", lambda k: k.startswith("constraint/")),
              ("pulse", lambda k: k.startswith("mpw/")))
-
-
 LIB_PLAN = "check"  # the plan of checks/libchar.py that make check runs (Makefile)
 
 

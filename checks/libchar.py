@@ -136,12 +136,6 @@ def points(v):
     return [((i, j), x) for i, r in enumerate(v) for j, x in enumerate(r)]
 
 
-def at(v, ix):
-    for k in ix or ():
-        v = v[k]
-    return v
-
-
 def judge(committed, measured, probes, lim):
     """Compare one cell at one corner. committed, measured: {key: number or table};
     probes: {(key, point): (value, passed at value - margin, passed at value + margin)} with
@@ -192,7 +186,7 @@ def judge(committed, measured, probes, lim):
                 why.append(f"fails at {v + m:.5g} ns (the value + {m * 1e3:.3g} ps): the boundary lies higher")
             if why:
                 bad.append(f"{key}{''.join(f'[{k}]' for k in ix or ())}: Liberty {v:g} ns {' and '.join(why)}")
-    for key in sorted(k for k, _ in probes):
+    for key in sorted({k for k, _ in probes}):
         if key not in committed:
             bad.append(f"{key}: probed, not in the Liberty")
     return n, np_, bad, worst
@@ -227,13 +221,17 @@ def plan(spec, corner, committed, lim, work_root, kinds, reuse=None):
     """The jobs of one cell at one corner of the entry kinds, their decks in
     work_root/<cell>/<corner>: [(weight, name, function)]. With reuse (the stored probes
     {(key, point): {value: verdict}}), only the probe jobs of a value not probed yet."""
+    if reuse is not None and all(value(committed, k, pt) in reuse.get((k, pt), {}) for k in committed
+                                 if unit_of(k) is None and key_kind(k) in kinds
+                                 for pt in [None if ix is None else tuple(ix) for ix, _ in points(committed[k])]):
+        return []  # every probed value probed before: no bench (and no netlist) needed
     work = sim.spice.prepare_dir(os.path.join(work_root, spec.cell, corner))
     jobs = [j for j in char.jobs_for(spec, corner, committed=committed, margin=margin(lim), work=work)
             if job_kind(j[1]) in kinds]
     if reuse is None:
         return jobs
     return [(w, name, f) for w, name, f in jobs if any(
-        value(committed, k, pt) not in reuse.get((k, pt), {}) for k, pt in getattr(f, "probes", []))]
+        k in committed and value(committed, k, pt) not in reuse.get((k, pt), {}) for k, pt in getattr(f, "probes", []))]
 
 
 def value(committed, key, pt):
@@ -318,6 +316,10 @@ def main():
                     print(f"{head}: all agree{w}", flush=True)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
+    except Exception:  # a fault of this script (or of a bench) is an error, never a disagreement (exit 1)
+        import traceback
+        traceback.print_exc()
+        sys.exit(2)
     names = ", ".join(os.path.basename(p) for p, _, _ in libs)
     outside = f"; {left} values outside the plan {a.plan} not re-simulated" if left else ""
     if bad_cells:

@@ -65,11 +65,11 @@ def netlist(cell, alone=False):
     kit.cell_entry(cell)
     path = os.path.join(NETDIR, cell + (".alone.spice" if alone else ".spice"))
     if not os.path.exists(path):
-        raise kit.CheckError(f"extracted netlist missing: {path} (run python3 checks/pex.py {cell})")
+        raise kit.CheckError(f"extracted netlist missing: {kit.shown(path)} (run python3 checks/pex.py {cell})")
     text = open(path).read().replace("\n+", " ")
     subs = [l.split() for l in text.splitlines() if l.lower().startswith(".subckt")]
     if len(subs) != 1 or len(subs[0]) < 2 or not re.search(r"^\.ends", text, re.M | re.I):
-        raise kit.CheckError(f"{path}: malformed netlist (want one .subckt ... .ends)")
+        raise kit.CheckError(f"{kit.shown(path)}: malformed netlist (want one .subckt ... .ends)")
     return path, subs[0][1], [p for p in subs[0][2:] if "=" not in p]
 
 
