@@ -493,17 +493,14 @@ def lib_index(text):
     return tuple(int(x) for x in t)
 
 
-def lib_path(corner):
-    return os.path.join(kit.ROOT, "lib", f"tuffslice_hv_{corner}.lib")
-
-
 def libnum(case, tag):
     """Halve one number of the cell in a copy of the corner's committed Liberty file."""
     sys.path.insert(0, os.path.join(kit.ROOT, "bench", "char"))
     import liberty
     a = case.args
     try:
-        text, done = liberty.scaled_copy(lib_path(a["CORNER"]), [(case.cell, a["KEY"], lib_index(a["INDEX"]), 0.5)])
+        text, done = liberty.scaled_copy(liberty.committed_path(a["CORNER"]),
+                                         [(case.cell, a["KEY"], lib_index(a["INDEX"]), 0.5)])
     except kit.CheckError as e:
         raise Stale(str(e)) from None
     (_, key, _, old, new), = done
@@ -540,9 +537,8 @@ def pick_lib(entry, rng):
     specs = {c: cellspec.Spec(c) for c in cellspec.shipped_cells()}
     found = []
     for corner in [c["name"] for c in kit.read_corners()]:
-        raw = liberty.read_numbers(liberty.load(lib_path(corner)))
-        for cell in sorted(raw):
-            num = liberty.resolve_power(raw[cell], specs[cell])
+        numbers = liberty.cell_numbers(liberty.load(liberty.committed_path(corner)), specs)
+        for cell, num in sorted(numbers.items()):
             kinds = libchar.kinds_in(LIB_PLAN, cell, corner)
             for key in sorted(k for k in num if test(k) and libchar.key_kind(k) in kinds):
                 found += [(cell, corner, key, ix) for ix, x in libchar.points(num[key])

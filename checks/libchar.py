@@ -136,6 +136,11 @@ def points(v):
     return [((i, j), x) for i, r in enumerate(v) for j, x in enumerate(r)]
 
 
+def at_text(ix):
+    """A table point as the Liberty indexes it: "[i][j]", "[j]", or "" for a scalar."""
+    return "".join(f"[{k}]" for k in ix or ())
+
+
 def judge(committed, measured, probes, lim):
     """Compare one cell at one corner. committed, measured: {key: number or table};
     probes: {(key, point): (value, passed at value - margin, passed at value + margin)} with
@@ -162,19 +167,16 @@ def judge(committed, measured, probes, lim):
             dev = abs(want - got)
             rel = dev / abs(got) if got else float("inf") if dev else 0.0
             if dev > max(lim["rel"] * abs(got), lim[floor]):
-                where = "".join(f"[{k}]" for k in ix or ())
-                bad.append(f"{key}{where}: Liberty {want:g}, simulated {got:.5g} {unit} "
+                bad.append(f"{key}{at_text(ix)}: Liberty {want:g}, simulated {got:.5g} {unit} "
                            f"(beyond {lim['rel'] * 100:g} % and {lim[floor]:g} {unit})")
             elif rel > worst[0] and dev > lim[floor]:
                 worst = (rel, key, ix)
     for key in sorted(k for k in committed if unit_of(k) is None):
-        pts = [ix for ix, _ in points(committed[key])]
-        for ix in pts:
-            pt = None if ix is None else tuple(ix)
-            if (key, pt) not in probes:
-                bad.append(f"{key}{''.join(f'[{k}]' for k in ix or ())}: in the Liberty, not probed")
+        for ix, _ in points(committed[key]):
+            if (key, ix) not in probes:
+                bad.append(f"{key}{at_text(ix)}: in the Liberty, not probed")
                 continue
-            v, lo_ok, hi_ok = probes[(key, pt)]
+            v, lo_ok, hi_ok = probes[(key, ix)]
             np_ += 1
             m = margin(lim)(v)
             why = []
@@ -185,7 +187,7 @@ def judge(committed, measured, probes, lim):
             if hi_ok is False:
                 why.append(f"fails at {v + m:.5g} ns (the value + {m * 1e3:.3g} ps): the boundary lies higher")
             if why:
-                bad.append(f"{key}{''.join(f'[{k}]' for k in ix or ())}: Liberty {v:g} ns {' and '.join(why)}")
+                bad.append(f"{key}{at_text(ix)}: Liberty {v:g} ns {' and '.join(why)}")
     for key in sorted({k for k, _ in probes}):
         if key not in committed:
             bad.append(f"{key}: probed, not in the Liberty")
@@ -221,21 +223,15 @@ def plan(spec, corner, committed, lim, work_root, kinds, reuse=None):
     """The jobs of one cell at one corner of the entry kinds, their decks in
     work_root/<cell>/<corner>: [(weight, name, function)]. With reuse (the stored probes
     {(key, point): {value: verdict}}), only the probe jobs of a value not probed yet."""
-    if reuse is not None and all(value(committed, k, pt) in reuse.get((k, pt), {}) for k in committed
-                                 if unit_of(k) is None and key_kind(k) in kinds
-                                 for pt in [None if ix is None else tuple(ix) for ix, _ in points(committed[k])]):
-        return []  # every probed value probed before: no bench (and no netlist) needed
+    if reuse is not None:
+        new = {(k, ix) for k in committed if unit_of(k) is None and key_kind(k) in kinds
+               for ix, _ in points(committed[k]) if char.committed_value(committed, k, ix) not in reuse.get((k, ix), {})}
+        if not new:
+            return []  # every probed value probed before: no bench (and no netlist) needed
     work = sim.spice.prepare_dir(os.path.join(work_root, spec.cell, corner))
     jobs = [j for j in char.jobs_for(spec, corner, committed=committed, margin=margin(lim), work=work)
             if job_kind(j[1]) in kinds]
-    if reuse is None:
-        return jobs
-    return [(w, name, f) for w, name, f in jobs if any(
-        k in committed and value(committed, k, pt) not in reuse.get((k, pt), {}) for k, pt in getattr(f, "probes", []))]
-
-
-def value(committed, key, pt):
-    return committed[key] if pt is None else committed[key][pt[0]][pt[1]]
+    return jobs if reuse is None else [j for j in jobs if new & set(getattr(j[2], "probes", []))]
 
 
 def main():
@@ -250,8 +246,7 @@ def main():
     a = ap.parse_args()
     try:
         lim = limits()
-        paths = a.lib or [os.path.join(kit.ROOT, "lib", f"{liberty.LIBNAME}_{c['name']}.lib")
-                          for c in kit.read_corners()]
+        paths = a.lib or [liberty.committed_path(c["name"]) for c in kit.read_corners()]
         cells = a.cell or cellspec.shipped_cells()
         sizes = cellspec.lef_sizes()
         specs = {c: cellspec.Spec(c, sizes=sizes) for c in cells}  # unknown or unshipped cells fail here
@@ -260,11 +255,11 @@ def main():
             lib = liberty.load(p)
             corner = liberty.corner_of(lib)
             liberty.conditions_match(lib, sim.corner(corner), p)
-            raw = liberty.read_numbers(lib)
+            numbers = liberty.cell_numbers(lib, specs)
             for c in cells:
-                if c not in raw:
+                if c not in numbers:
                     raise kit.CheckError(f"{kit.shown(p)}: no cell {c}")
-            libs.append((p, corner, {c: liberty.resolve_power(raw[c], specs[c]) for c in cells}))
+            libs.append((p, corner, numbers))
         jobs, stored, kinds = [], {}, {}
         for _, corner, committed in libs:
             for c in cells:
@@ -294,7 +289,7 @@ def main():
                 ks = kinds[(c, corner)]
                 if a.reuse:
                     numbers, old, _ = stored[(c, corner)]
-                    probes = {k: new.get(k) or (byval[value(committed[c], *k)] if k[0] in committed[c]
+                    probes = {k: new.get(k) or (byval[char.committed_value(committed[c], *k)] if k[0] in committed[c]
                                                 else next(iter(byval.values()))) for k, byval in old.items()}
                 else:
                     numbers = char.assemble(specs[c], got, arcs="tables" in ks)

@@ -42,6 +42,11 @@ def qtab(t):
     return [[q5(v) for v in row] for row in t] if isinstance(t[0], list) else [q5(v) for v in t]
 
 
+def committed_value(committed, key, pt):
+    """The committed value of a key at a table point (i, j), or of a scalar (pt None)."""
+    return committed[key] if pt is None else committed[key][pt[0]][pt[1]]
+
+
 def probe_points(keys, committed, points, margin, floor):
     """{point: (plan, offsets)} of one search's probes: each distinct committed value v of
     its keys (pins measured by one search carry one value unless damaged) is probed at
@@ -52,7 +57,7 @@ def probe_points(keys, committed, points, margin, floor):
     out = {}
     for pt in points:
         plan, offs = {}, []
-        for v in sorted({committed[k] if pt is None else committed[k][pt[0]][pt[1]] for k in keys}):
+        for v in sorted({committed_value(committed, k, pt) for k in keys}):
             ix = []
             for o in (v - margin(v), v + margin(v)):
                 ix.append(len(offs) if o >= floor(pt) else None)
@@ -70,7 +75,7 @@ def probe_results(keys, committed, probes, oks):
     out = {}
     for pt, (plan, _) in probes.items():
         for k in keys:
-            v = committed[k] if pt is None else committed[k][pt[0]][pt[1]]
+            v = committed_value(committed, k, pt)
             out[("probe", k, pt)] = (v,) + tuple(None if n is None else oks[pt][n] for n in plan[v])
     return out
 

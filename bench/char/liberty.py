@@ -283,19 +283,30 @@ def conditions_match(lib, corner, path):
             raise Missing(f"{path}: table {name} indices differ from bench/char/sim.py: run make char")
 
 
+def committed_path(corner_name):
+    """lib/tuffslice_hv_<corner>.lib, the committed Liberty file of a corner."""
+    return os.path.join(kit.ROOT, "lib", f"{LIBNAME}_{corner_name}.lib")
+
+
+def cell_numbers(lib, specs):
+    """{cell: {key: value}} of a parsed library, keyed as char.py writes them, for the cells
+    of specs ({cell: Spec}) that it holds; a caller that needs every one checks for them."""
+    return {c: resolve_power(num, specs[c]) for c, num in read_numbers(lib).items() if c in specs}
+
+
 def committed_numbers(corner_name, specs):
     """{cell: {key: value}} of every cell of specs as the committed Liberty of the corner
     states them (measured under today's corner conditions and table indices, else Missing)."""
-    committed = os.path.join(kit.ROOT, "lib", f"{LIBNAME}_{corner_name}.lib")
+    committed = committed_path(corner_name)
     if not os.path.exists(committed):
         raise Missing(f"no characterisation data at {corner_name} and no {committed} (run make char)")
     lib = load(committed)
     conditions_match(lib, sim.corner(corner_name), committed)
-    old = read_numbers(lib)
+    old = cell_numbers(lib, specs)
     missing = [c for c in specs if c not in old]
     if missing:
         raise Missing(f"{', '.join(missing)}: neither in build/char/data/{corner_name} nor in {committed} (run make char)")
-    return {c: resolve_power(old[c], specs[c]) for c in specs}
+    return old
 
 
 def write_corner(corner_name, fallback=False):
@@ -537,8 +548,7 @@ def scaled_copy(path, edits):
     corner = corner_of(lib)
     sizes = cellspec.lef_sizes()
     specs = {c: cellspec.Spec(c, sizes=sizes) for c in cellspec.shipped_cells()}
-    raw = read_numbers(lib)
-    numbers = {c: resolve_power(num, specs[c]) for c, num in raw.items() if c in specs}
+    numbers = cell_numbers(lib, specs)
     done = []
     for cell, key, ix, factor in edits:
         if cell not in numbers:

@@ -129,15 +129,16 @@ def whole():
     numbers agree; one value moved past the limit in one cell at one corner fails that cell
     and corner alone."""
     cells = ["hvinv_x1", "hvbuf_x2"]
-    libs = [os.path.join(ROOT, "lib", f"tuffslice_hv_{c}.lib") for c in ("tt", "ss")]
+    libs = [liberty.committed_path(c) for c in ("tt", "ss")]
+    specs = {c: cellspec.Spec(c) for c in cells}
     with tempfile.TemporaryDirectory() as out:
         for moved in (None, ("hvbuf_x2", "ss")):
             for p in libs:
                 lib = liberty.load(p)
                 corner = liberty.corner_of(lib)
-                raw = liberty.read_numbers(lib)
+                numbers = liberty.cell_numbers(lib, specs)
                 for c in cells:
-                    num = liberty.resolve_power(raw[c], cellspec.Spec(c))
+                    num = numbers[c]
                     if moved == (c, corner):
                         num["cap/A/rise"] *= 1 + 2 * LIM["rel"]
                     os.makedirs(os.path.join(out, corner), exist_ok=True)

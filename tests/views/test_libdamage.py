@@ -34,6 +34,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
 import kit  # noqa: E402
 import cellspec  # noqa: E402
 import liberty  # noqa: E402
+import libchar  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "c-r1-lib-damage", "cases.tsv")
 SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases", "c-r1-lib-damage", "cases.tsv")
@@ -113,7 +114,7 @@ def damaged(where, f, cell, group, entries, ix, factor, out, tag):
     """Write the damaged copy; (path, [(key, index, old, new)])."""
     src = os.path.join(ROOT, f)
     lib = liberty.load(src)
-    numbers = liberty.resolve_power(liberty.read_numbers(lib)[cell], cellspec.Spec(cell))
+    numbers = liberty.cell_numbers(lib, {cell: cellspec.Spec(cell)})[cell]
     keys = keys_of(where, numbers, group, entries)
     edits = [(cell, liberty.key_text(k), ix if isinstance(numbers[k], list) else None, factor) for k in keys]
     text, done = liberty.scaled_copy(src, edits)
@@ -155,7 +156,7 @@ def main():
                 ok = same and rc == want and named
                 n += 1
                 bad += not ok
-                what = "; ".join(f"{key}{'' if i is None else ''.join(f'[{x}]' for x in i)} {old:g} -> {new:g}"
+                what = "; ".join(f"{key}{libchar.at_text(i)} {old:g} -> {new:g}"
                                  for key, i, old, new in done)
                 print(f"{'ok ' if ok else 'BAD'} {where} x {fac:g}: {what}: libchar "
                       f"{'fails' if rc == 1 else 'passes'} (want {'fail' if want else 'pass'})"
