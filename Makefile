@@ -171,7 +171,7 @@ $(B)/check/fresh.ok: $(B)/gds/cells.tsv $(B)/views/libviews.ok $(VIEWS:%=lib/%)
 # Post-layout: Magic extraction of every cell context with R and C, netgen LVS
 # against the schematic context (checks/pex.py), the planted-fault test of that check and
 # of the functional bench (tests/pex/test_faults.py), and the functional proof on the
-# extracted netlists against the Verilog models (bench/func.py, corners tt and ss).
+# extracted netlists against the Verilog models (bench/func.py, every corner of tech/corners.tsv).
 # The figures beside the kit's 1.2 V cells (bench/figures.py -> build/figures.md, merged
 # into build/reports/cells.md by checks/report.py).
 PEX_OK := $(CELLS:%=$(B)/check/pex/%.ok) $(B)/check/pex/faults.ok
@@ -183,10 +183,15 @@ $(B)/check/pex/faults.ok: $(B)/gds/cells.tsv tests/pex/test_faults.py
 $(B)/check/pex/%.ok: $(B)/gds/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/pex.py $* --run-dir $(B)/pex/run/$*)
 
-$(B)/check/sim/%.ok: $(B)/check/pex/%.ok
+$(B)/check/sim/%.ok: $(B)/check/pex/%.ok bench/func.py tech/corners.tsv
 	@mkdir -p $(@D)
 	@$(PY) bench/func.py $* --jobs 1 --verdict $(@:.ok=.txt)
 	@touch $@
+
+# That the functional proofs ran at every corner of tech/corners.tsv, and that one failing
+# corner fails a verdict (tests/pex/test_corners.py).
+$(B)/check/corners.ok: $(SIM_OK) $(foreach s,$(SLICES),$(CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok)) tests/pex/test_corners.py
+	$(call CHECK_LOG,$(PY) tests/pex/test_corners.py --verdicts)
 
 pex: $(PEX_OK)
 sim: $(SIM_OK)
@@ -342,8 +347,9 @@ pairs: $(B)/check/pairs.ok
 #   lvs    the kit's KLayout LVS against the slice's structural netlist at device level, and
 #          the same against a damaged copy, which must mismatch (checks/slice_lvs.py --self-test)
 #   pex    Magic extraction with R and C, netgen against the structural netlist (bench/slice_sim.py)
-#   sim    the shift test on the extraction, one stamp per corner; faults: the bench fails on a
-#          damaged netlist and passes on the original (tests/slice/test_faults.py)
+#   sim    the shift test on the extraction, one stamp per corner of tech/corners.tsv;
+#          faults: the bench fails on a damaged netlist and passes on the original
+#          (tests/slice/test_faults.py)
 #   pairs  the slice-net pairs measured on the GDS, with its self-test: the synthetic cases of
 #          tests/cases/slice_pairs/, the _nopair slice and a pair list one grid step too tight
 #          must fail (checks/pair_spacing.py --slice); figures into build/slice/<slice>/pairs.tsv
@@ -351,13 +357,12 @@ pairs: $(B)/check/pairs.ok
 #   width  the slice's boundary as wide as the kit's IO pad cells (read from the kit's
 #          sg13g2_io LEF here, not by the generator), the abutted pair one pad width apart;
 #          pads one grid step wider or narrower must fail (checks/slice_width.py --self-test)
-SLICE_CORNERS := tt ss
 SLICE_SRC := $(SLICE_INPUTS) checks/slices.py checks/kit.py checks/cdl.py $(CELL_SRC)
 SLICE_LOG = $(call CHECK_LOG,$(1))
 
 SLICE_OK := $(foreach s,$(SLICES),$(B)/check/slice/drc/$(s).ok $(B)/check/slice/drc/$(s)_abut.ok \
 	$(B)/check/slice/lvs/$(s).ok $(B)/check/slice/pex/$(s).ok \
-	$(SLICE_CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok) $(B)/check/slice/faults/$(s).ok \
+	$(CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok) $(B)/check/slice/faults/$(s).ok \
 	$(B)/check/slice/pairs/$(s).ok $(B)/check/slice/xor/$(s).ok $(B)/check/slice/width/$(s).ok)
 
 $(B)/check/slice/drc/%_abut.ok: $(B)/slice/%_abut.gds checks/drc.py
@@ -378,7 +383,7 @@ $(B)/check/slice/sim/$(1)_$(2).ok: $(B)/check/slice/pex/$(1).ok bench/slice_sim.
 		tests/cases/slice/shift.pattern tech/corners.tsv
 	$$(call SLICE_LOG,$(PY) bench/slice_sim.py $(1) --no-extract --corner $(2))
 endef
-$(foreach s,$(SLICES),$(foreach c,$(SLICE_CORNERS),$(eval $(call SLICE_SIM_RULE,$(s),$(c)))))
+$(foreach s,$(SLICES),$(foreach c,$(CORNERS),$(eval $(call SLICE_SIM_RULE,$(s),$(c)))))
 
 $(B)/check/slice/faults/%.ok: tests/slice/test_faults.py bench/slice_sim.py bench/func.py $(wildcard tests/cases/slice/*) $(SLICE_SRC)
 	$(call SLICE_LOG,$(PY) tests/slice/test_faults.py $* --jobs 1)
@@ -416,7 +421,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # cells.md, slice.md; the block writes block.md) and prints the list of figures not yet met
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
-	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/figures.ok $(B)/check/table3.ok \
+	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/corners.ok $(B)/check/figures.ok $(B)/check/table3.ok \
 	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
 	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)
 check-all: $(CHECK_STAMPS)

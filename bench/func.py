@@ -6,7 +6,7 @@ Icarus Verilog on the same vectors.
     func.py CELL [CELL ...] [--corner NAME ...] [--netlist FILE --subckt NAME] [--jobs N]
             [--verdict FILE]
 
-Corners default to tt and ss (values from tech/corners.tsv). --netlist/--subckt simulate
+Corners default to every corner of tech/corners.tsv (its values). --netlist/--subckt simulate
 another netlist instead (the planted-fault tests use a damaged schematic this way).
 
 What is applied and checked, by kind (cells/cells.list):
@@ -63,7 +63,6 @@ RAIL_FRAC = 0.10
 Z_FRAC = 0.05
 TIE_FRAC = 0.01
 TIE_LOAD = 1e6
-DEFAULT_CORNERS = ("tt", "ss")
 
 
 prepare_dir = spice.prepare_dir
@@ -259,6 +258,31 @@ def default_netlist(cell):
     if not os.path.exists(path):
         raise kit.CheckError(f"extracted netlist missing: {path} (run make pex first)")
     return path, cell + "_ctx_flat"
+
+
+def default_corners():
+    """Every corner of tech/corners.tsv, in its order: the corners a proof runs at unless told."""
+    return [c["name"] for c in kit.read_corners()]
+
+
+def corner_verdict(name, corners, results):
+    """One verdict line over the corners, in their order: results maps each corner to (ok, its
+    line 'sim NAME CORNER: pass (...)'); pass only when every corner passed. Returns (ok, line)."""
+    ok = all(results[k][0] for k in corners)
+    return ok, f"sim {name}: {'pass' if ok else 'FAIL'}: " + "; ".join(
+        f"{k} {results[k][1].split(': ', 1)[1]}" for k in corners)
+
+
+def verdict_corners(line, names=None):
+    """{corner: 'pass' | 'FAIL'} of the corners (of tech/corners.tsv, or names) that a verdict
+    line of corner_verdict names."""
+    rest = line.split(": ", 2)[-1] if line.startswith("sim ") else line
+    out = {}
+    for k in names or default_corners():
+        m = re.search(r"(?:^|; )" + re.escape(k) + r" (pass|FAIL)\b", rest)
+        if m:
+            out[k] = m.group(1)
+    return out
 
 
 def corner_by_name(name):
@@ -471,7 +495,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--verdict", help="also write one verdict line per cell (one cell only) to this file")
     a = ap.parse_args()
-    corners = a.corner or list(DEFAULT_CORNERS)
+    corners = a.corner or default_corners()
     try:
         for c in a.cells:
             kit.cell_entry(c)
@@ -495,15 +519,13 @@ def main():
             for fu in cf.as_completed(futs):
                 ok, line = fu.result()
                 ok_all &= ok
-                lines[futs[fu]] = line
+                lines[futs[fu]] = (ok, line)
                 print(line, flush=True)
         if a.verdict:
             c = a.cells[0]
-            parts = [lines[(c, k)].split(": ", 1)[1] for k in corners]
-            text = f"sim {c}: {'pass' if ok_all else 'FAIL'}: " + "; ".join(
-                f"{k} {p}" for k, p in zip(corners, parts)) + "\n"
+            _, text = corner_verdict(c, corners, {k: lines[(c, k)] for k in corners})
             with open(a.verdict + ".tmp", "w") as f:
-                f.write(text)
+                f.write(text + "\n")
             os.replace(a.verdict + ".tmp", a.verdict)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))

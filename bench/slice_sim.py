@@ -21,7 +21,7 @@ build/slice/SLICE/pex/run. --no-extract simulates the published extraction.
 our cells, e.g. a damaged copy) on the cells' hand-written schematics instead, without
 extraction; --schematic does so with slices/<folder>/<folder>.spice.
 
-Shift test, per corner (default tt and ss, from tech/corners.tsv): the bits of
+Shift test, per corner (default every corner of tech/corners.tsv): the bits of
 tests/cases/slice/shift.pattern (or --pattern), three steps per bit: SI takes the bit (CLK
 low), CLK rises, CLK falls; every step lasts STEP (10 ns: the slowest output settles in
 1.4 ns at ss, and every output is read 0.1 ns before the next step), so CLK's period is 3
@@ -289,7 +289,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--verdict")
     a = ap.parse_args()
-    corners = a.corner or list(func.DEFAULT_CORNERS)
+    corners = a.corner or func.default_corners()
     name = a.slice
     try:
         slices.slice_entry(name)
@@ -343,9 +343,7 @@ def main():
                 ok, line = fu.result()
                 say(line)
                 res[futs[fu]] = (ok, line)
-        ok_sim = all(ok for ok, _ in res.values())
-        parts = [res[c][1].split(": ", 1)[1] for c in corners]
-        final = f"sim {name}: {'pass' if ok_sim else 'FAIL'}: " + "; ".join(f"{c} {p}" for c, p in zip(corners, parts))
+        ok_sim, final = func.corner_verdict(name, corners, res)
         ok_all &= ok_sim
         if a.verdict:
             write_verdict(a.verdict, final)

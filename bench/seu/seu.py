@@ -10,7 +10,8 @@ Every storage cell (a cell folder with a `nodes` list: the listed cells of cells
 and the cell folders not listed yet) is struck at every storage node, in the four
 (DATA, CLK) states its Verilog model defines (bench/seu/dut.py), with each drain type on the
 node (N: charge removed to VSS, P: charge added from VDD), with both pulse shapes
-(bench/seu/pulses.py), at the corners (default tt and ss from tech/corners.tsv).
+(bench/seu/pulses.py), at the corners (default tt and ss, values from tech/corners.tsv; ff is
+not struck by default, and tech/not-met.tsv lists it).
 Netlist (--source auto): a listed cell has a layout and runs on its Magic extraction
 build/pex/<cell>.spice (R and C; must exist: make pex); a cell not listed yet runs on its
 hand-written schematic, and every output says 'schematic'. Per case: the charge grid, then

@@ -27,8 +27,9 @@ characterise (`make char` does, in hours).
 `make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
 --no_density`, full deck) in context and on the abutment array; the kit's KLayout LVS
 against our hand-written schematics; Magic extraction and netgen LVS (no property
-errors); ngspice on the extracted netlists at every corner against the Verilog models run
-in Icarus; the node-pair spacing of the hardened cells; XOR against every kit cell; LEF
+errors); ngspice on the extracted netlists at every corner of `tech/corners.tsv` against the
+Verilog models run in Icarus (`tests/pex/test_corners.py`: every cell's and slice's verdict
+names every corner, and one failing corner fails it); the node-pair spacing of the hardened cells; XOR against every kit cell; LEF
 pins against the GDS; that the committed views in `lib/` follow from their own numbers and
 today's sources (`fresh`: structure and derived entries, not the numbers); the Liberty's
 numbers against simulation (`libchar`, checks/libchar.py: the characterisation's benches
@@ -45,10 +46,10 @@ damage of `tests/fixtures/c-r1-lib-damage` (`tests/views/test_libdamage.py`); th
 (`tests/views/test_leakage.py`); OpenSTA on every Liberty; the timed Verilog in Icarus;
 the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); for every
 slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS against its
-hand-written netlist, Magic extraction and the shift test at tt and ss against its Verilog
+hand-written netlist, Magic extraction and the shift test at every corner against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) on the make check
-subset of the strike matrix, by the upset criterion that `reports/seu.md` states (Method; its
+subset of the strike matrix, at tt and ss only (no strike is simulated at ff: tech/not-met.tsv), by the upset criterion that `reports/seu.md` states (Method; its
 limits in `tech/spec.tsv`: a storage node that a strike leaves wrong at 3.0 ns and that is
 right again 8.0/8.5 ns after the strike counts as held, and every such late recovery is
 counted and listed); the verdict of a run at each limit of that criterion on made-up
