@@ -17,7 +17,9 @@ Steps, all under the run folder (default build/pex/run/CELL):
 Unless --no-publish (used by the damage tests), the netlists are published as
 build/pex/CELL.spice (R and C), build/pex/CELL.lvs.spice (devices only) and, for fill and
 tap cells, build/pex/CELL.alone.spice (the cell alone), written under
-a temporary name and renamed.
+a temporary name and renamed, each in the one form of canonical_rc (sub-nodes named from the
+devices, R and C lines sorted): Magic names and orders them differently from run to run,
+and the simulations of a deck whose start is not fully defined follow that order.
 
 Exit 0 match, 1 mismatch, 2 error. One verdict line on stdout.
 """
@@ -113,9 +115,79 @@ def netgen_lvs(layout, lay_cell, schem, sch_cell, run_dir):
     return True, "unique match, no property errors", out
 
 
+SUBNODE = re.compile(r"^(.+)\.[a-z]+\d+$")
+
+
+def canonical_rc(text):
+    """The R-C netlist of one extraction in one form, whatever names and order Magic gave it.
+    Magic's resistance extraction keys its tables by memory address, so two runs on the same
+    layout (and with them two clean clones) name the resistor nodes differently and list the
+    R and C lines in another order; ngspice numbers its matrix by the order in which nodes
+    first appear, and a deck whose start is not fully defined (a flip-flop's power-up state,
+    a node held only by leakage) then settles differently: hvdff_rh1's CLK hidden power at ss
+    moved by 16 % and its pulse width past the Liberty's between two extractions of one GDS.
+    Here the device lines keep Magic's order (it is the layout's); each sub-node of a net
+    (NET.t3, NET.n0 ...) is renamed from the devices: NET.tK for the K-th sub-node of NET met
+    in the device terminals, NET.nK for the others, numbered by their place among the named
+    nodes (refined by their resistor and capacitor neighbours until stable); R and C lines are
+    sorted and numbered anew. Two extractions of one layout give the same text."""
+    head, devs, rc, tail = [], [], [], []
+    for line in text.replace("\n+", " ").splitlines():
+        t = line.split()
+        k = t[0][0].upper() if t else ""
+        if k in ("X", "M"):
+            devs.append(t)
+        elif k in ("R", "C") and not t[0].startswith("*"):
+            if len(t) < 4:
+                raise kit.CheckError(f"extracted netlist: malformed line '{line}'")
+            rc.append((k, t[1], t[2], t[3], " ".join(t[4:])))
+        elif devs or rc:
+            tail.append(line)
+        else:
+            head.append(line)
+    name, count = {}, {}
+
+    def fresh(node, tag):
+        root = SUBNODE.match(node).group(1)
+        count[(root, tag)] = count.get((root, tag), -1) + 1
+        name[node] = f"{root}.{tag}{count[(root, tag)]}"
+    for t in devs:
+        for node in t[1:5]:
+            if SUBNODE.match(node) and node not in name:
+                fresh(node, "t")
+    rest = sorted({n for _, a, b, _, _ in rc for n in (a, b) if SUBNODE.match(n) and n not in name})
+    nbrs = {n: [] for n in rest}
+    for k, a, b, v, _ in rc:
+        for x, y in ((a, b), (b, a)):
+            if x in nbrs:
+                nbrs[x].append((k, y, v))
+    label = {n: SUBNODE.match(n).group(1) for n in rest}
+    known = lambda n: name.get(n, n if not SUBNODE.match(n) else None)  # noqa: E731
+    for _ in range(len(rest) + 1):
+        new = {n: repr((SUBNODE.match(n).group(1), sorted((k, known(y) or "?" + label[y], v) for k, y, v in nbrs[n])))
+               for n in rest}
+        if len(set(new.values())) == len(set(label.values())):
+            label = new
+            break
+        label = new
+    for n in sorted(rest, key=lambda n: label[n]):
+        fresh(n, "n")
+    ren = lambda n: name.get(n, n)  # noqa: E731
+    lines = {"R": [], "C": []}
+    for k, a, b, v, c in rc:
+        a, b = sorted((ren(a), ren(b)))
+        lines[k].append((a, b, v, c))
+    out = list(head) + [" ".join([t[0]] + [ren(n) for n in t[1:5]] + t[5:]) for t in devs]
+    for k in ("R", "C"):
+        out += [" ".join(x for x in (f"{k}{i}", a, b, v, c) if x) for i, (a, b, v, c) in enumerate(sorted(lines[k]))]
+    return "\n".join(out + tail) + "\n"
+
+
 def publish(src, dst):
+    """An extracted netlist src to dst in canonical_rc's form, under a temporary name."""
     tmp = dst + ".tmp"
-    shutil.copyfile(src, tmp)
+    with open(tmp, "w") as f:
+        f.write(canonical_rc(open(src).read()))
     os.replace(tmp, dst)
 
 

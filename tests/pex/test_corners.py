@@ -29,14 +29,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import func  # noqa: E402
 import kit  # noqa: E402
 import slices  # noqa: E402
-
-FAILED = []
-
-
-def check(ok, what):
-    print(f"{'ok  ' if ok else 'FAIL'} {what}", flush=True)
-    if not ok:
-        FAILED.append(what)
+from checklist import check, finish  # noqa: E402
 
 
 def run_main(cell, failing, verdict):
@@ -105,8 +98,7 @@ def main():
     offline()
     if a.verdicts:
         verdicts()
-    print(f"test_corners: {'FAIL: ' + '; '.join(FAILED) if FAILED else 'pass'}")
-    sys.exit(1 if FAILED else 0)
+    finish("test_corners")
 
 
 if __name__ == "__main__":
