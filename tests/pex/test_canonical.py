@@ -23,7 +23,6 @@ import pex  # noqa: E402
 from checklist import check, finish  # noqa: E402
 
 
-
 def split(text):
     lines = text.splitlines()
     body = [i for i, l in enumerate(lines) if l[:1] in ("X", "R", "C")]
