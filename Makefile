@@ -181,7 +181,7 @@ $(B)/check/pex/faults.ok: $(B)/gds/cells.tsv tests/pex/test_faults.py
 	$(call CHECK_LOG,$(PY) tests/pex/test_faults.py --jobs 2)
 
 # the published extractions are in one form whatever names and order Magic gave them
-$(B)/check/pex/canonical.ok: $(B)/check/pex/hvdff_rh1.ok $(B)/check/pex/hvinv_x1.ok tests/pex/test_canonical.py tests/pex/checklist.py checks/pex.py
+$(B)/check/pex/canonical.ok: $(B)/check/pex/hvdff_rh1.ok $(B)/check/pex/hvinv_x1.ok tests/pex/test_canonical.py checks/pex.py checks/magic_extract.tcl
 	$(call CHECK_LOG,$(PY) tests/pex/test_canonical.py hvdff_rh1 hvinv_x1)
 
 $(B)/check/pex/%.ok: $(B)/gds/cells.tsv
@@ -194,7 +194,7 @@ $(B)/check/sim/%.ok: $(B)/check/pex/%.ok bench/func.py tech/corners.tsv
 
 # That the functional proofs ran at every corner of tech/corners.tsv, and that one failing
 # corner fails a verdict (tests/pex/test_corners.py).
-$(B)/check/corners.ok: $(SIM_OK) $(foreach s,$(SLICES),$(CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok)) tests/pex/test_corners.py tests/pex/checklist.py
+$(B)/check/corners.ok: $(SIM_OK) $(foreach s,$(SLICES),$(CORNERS:%=$(B)/check/slice/sim/$(s)_%.ok)) tests/pex/test_corners.py
 	$(call CHECK_LOG,$(PY) tests/pex/test_corners.py --verdicts)
 
 pex: $(PEX_OK)

@@ -18,8 +18,9 @@ Unless --no-publish (used by the damage tests), the netlists are published as
 build/pex/CELL.spice (R and C), build/pex/CELL.lvs.spice (devices only) and, for fill and
 tap cells, build/pex/CELL.alone.spice (the cell alone), written under
 a temporary name and renamed, each in the one form of canonical_rc (sub-nodes named from the
-devices, R and C lines sorted): Magic names and orders them differently from run to run,
-and the simulations of a deck whose start is not fully defined follow that order.
+devices, R and C lines sorted). Magic runs so that one layout gives one netlist (see
+magic_extract): it named, ordered and rounded the resistor network differently on every
+run, and the simulations of a deck whose start is not fully defined follow that.
 
 Exit 0 match, 1 mismatch, 2 error. One verdict line on stdout.
 """
@@ -29,6 +30,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdl  # noqa: E402
@@ -47,20 +49,41 @@ def netgen_setup():
     return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
 
 
+# Magic keys its resistance extraction's tables by memory address, so the names and order of
+# the resistor nodes, and the last digits of some values, follow where its allocations land;
+# with address randomisation that changes from run to run. Magic therefore runs without it
+# (setarch -R), from a scratch folder of a fixed-length name (/tmp/tuffpexXXXXXXXX) holding
+# its own copies of the GDS and the script, with a fixed environment and only relative
+# names: the allocations then do not depend on the clone's path or the caller's environment,
+# and one layout gives one netlist (checked: extractions of hvdff_rh1 from run folders and
+# environments of different lengths were identical byte for byte).
+SCRATCH = "/tmp"
+
+
 def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep"):
-    """Run checks/magic_extract.tcl; return the path of the netlist it wrote. `ports`: the
-    schematic's pin names; other labels of the cell (its storage nodes) only name nets.
-    sublabels "drop": only the top cell's own labels name nets (a slice of several cells).
-    No wall-clock limit: a verdict never depends on seconds (the run ends or fails by itself)."""
+    """Run checks/magic_extract.tcl; return the path of the netlist it wrote (in run_dir).
+    `ports`: the schematic's pin names; other labels of the cell (its storage nodes) only
+    name nets. sublabels "drop": only the top cell's own labels name nets (a slice of several
+    cells). No wall-clock limit: a verdict never depends on seconds (the run ends or fails by
+    itself)."""
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     os.makedirs(run_dir, exist_ok=True)
-    env = dict(os.environ, PEX_GDS=os.path.abspath(gds), PEX_TOP=top, PEX_DUT=dut,
-               PEX_DIR=os.path.abspath(run_dir), PEX_MODE=mode, PEX_PORTS=" ".join(ports),
-               PEX_SUBLABELS=sublabels)
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), TCL]
-    p = subprocess.run(cmd, cwd=run_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True)
+    work = tempfile.mkdtemp(prefix="tuffpex", dir=SCRATCH)
+    try:
+        shutil.copyfile(gds, os.path.join(work, "in.gds"))
+        shutil.copyfile(TCL, os.path.join(work, "extract.tcl"))
+        env = {"PATH": os.environ.get("PATH", ""), "HOME": work, "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+               "PDK": "ihp-sg13g2", "PEX_GDS": "in.gds", "PEX_TOP": top, "PEX_DUT": dut, "PEX_DIR": ".",
+               "PEX_MODE": mode, "PEX_PORTS": " ".join(ports), "PEX_SUBLABELS": sublabels}
+        cmd = ["setarch", os.uname().machine, "-R", "magic", "-dnull", "-noconsole", "-rcfile", magic_rc(),
+               "extract.tcl"]
+        p = subprocess.run(cmd, cwd=work, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for f in os.listdir(work):
+            if f not in ("in.gds", "extract.tcl") and os.path.isfile(os.path.join(work, f)):
+                shutil.copyfile(os.path.join(work, f), os.path.join(run_dir, f))
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
     with open(os.path.join(run_dir, f"magic_{top}_{mode}.log"), "w") as f:
         f.write(p.stdout)
     m = re.search(r"^PEX-ERROR: (.*)$", p.stdout, re.M)

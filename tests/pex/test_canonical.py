@@ -11,6 +11,9 @@ For each cell (default hvdff_rh1 and hvinv_x1) its published R-C netlist build/p
     published text again;
   - a copy with one resistor's value changed, and one with a device terminal moved to another
     sub-node of its net, do not (the form keeps what the circuit is).
+And Magic itself (checks/pex.py magic_extract): two extractions of the first cell, from run
+folders of different path lengths and with environments of different sizes, give the same
+raw netlist byte for byte.
 Prints one line per check; exit 0 when all hold, 1 otherwise.
 """
 import os
@@ -19,8 +22,12 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
+sys.path.insert(0, os.path.join(ROOT, "bench", "seu"))
 import pex  # noqa: E402
-from checklist import check, finish  # noqa: E402
+from common import Tally  # noqa: E402
+
+T = Tally()
+check = T.note
 
 
 def split(text):
@@ -90,7 +97,19 @@ def main():
         for how in ("value", "terminal"):
             check(pex.canonical_rc(damaged(text, how)) != text,
                   f"{cell}: {'a resistor value changed' if how == 'value' else 'a device terminal moved'}: the form differs")
-    finish("test_canonical")
+    # Magic itself: two extractions of the first cell, from run folders of different path
+    # lengths and with different environments, give the same raw netlist byte for byte
+    raw = []
+    for k, extra in enumerate(("", "x" * 40)):
+        d = os.path.join(ROOT, "build", "tests", "pex", "determinism" + extra, str(k))
+        os.environ["TUFF_TEST_PAD"] = "y" * (k * 300)
+        ok, _ = pex.run_pex(cells[0], run_dir=d, publish_out=False)
+        path = os.path.join(d, f"{cells[0]}_ctx.rc.spice")
+        raw.append(open(path).read() if ok and os.path.exists(path) else None)
+    os.environ.pop("TUFF_TEST_PAD", None)
+    check(raw[0] is not None and raw[0] == raw[1],
+          f"{cells[0]}: two Magic runs from different folders and environments give one raw netlist")
+    T.finish("test_canonical", "checks of the canonical form of the extractions")
 
 
 if __name__ == "__main__":

@@ -25,11 +25,15 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
+sys.path.insert(0, os.path.join(ROOT, "bench", "seu"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import func  # noqa: E402
 import kit  # noqa: E402
 import slices  # noqa: E402
-from checklist import check, finish  # noqa: E402
+from common import Tally  # noqa: E402
+
+T = Tally()
+check = T.note
 
 
 def run_main(cell, failing, verdict):
@@ -98,7 +102,7 @@ def main():
     offline()
     if a.verdicts:
         verdicts()
-    finish("test_corners")
+    T.finish("test_corners", "checks that the functional proofs cover every corner")
 
 
 if __name__ == "__main__":

@@ -27,8 +27,9 @@ characterise (`make char` does, in hours).
 `make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
 --no_density`, full deck) in context and on the abutment array; the kit's KLayout LVS
 against our hand-written schematics; Magic extraction and netgen LVS (no property
-errors), the extraction published in one form whatever names and line order Magic gave it
-(`tests/pex/test_canonical.py`); ngspice on the extracted netlists at every corner of `tech/corners.tsv` against the
+errors), one layout giving one extraction, published in one form
+(`tests/pex/test_canonical.py`: Magic run twice from different folders gives one netlist,
+and shuffled, renamed copies give the published form back); ngspice on the extracted netlists at every corner of `tech/corners.tsv` against the
 Verilog models run in Icarus (`tests/pex/test_corners.py`: every cell's and slice's verdict
 names every corner, and one failing corner fails it); the node-pair spacing of the hardened cells; XOR against every kit cell; LEF
 pins against the GDS; that the committed views in `lib/` follow from their own numbers and

@@ -33,18 +33,24 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
 - Each arc's sensitisation comes from the model: the shortest path of input vectors from
   power-up to a state where flipping the input (a complementary pair such as E/EN or C/CN
   moves together) changes the output. Where several states give the same output edge, the
-  table holds the element-wise maximum.
+  table holds the element-wise maximum. Arcs of EN (CN) use the same run as E (C): the pair
+  moves together, as the cells are used.
 - Power-up is the transient's operating point. The path writes every node that a device
   drives, but hvpplat's weak nodes 3 and 6 (and those of hvdff_rh1/rh2, whose slave it is)
-  keep the level the operating point left them at, and that operating point follows
-  ngspice's matrix order, i.e. the order of the netlist's lines. Magic orders and names the
-  resistor nodes differently from run to run; two extractions of one GDS moved hvdff_rh1's
-  CLK hidden power at ss by 16 % (0.88 against 1.05 pJ at the first slew) and its CLK-high
-  pulse width past the Liberty's. `checks/pex.py` therefore publishes every extraction in
-  one canonical form (`canonical_rc`; `tests/pex/test_canonical.py`), so one layout gives
-  one deck and one set of numbers. The numbers still hold for that one power-up level of the
-  weak nodes, not for every history (tech/not-met.tsv). Arcs of EN (CN) use the same run as E (C): the pair
-  moves together, as the cells are used.
+  keep the level the operating point left them at, and where a holding latch has two
+  solutions Newton's choice follows the netlist: the order of its lines and the last digits
+  of its values. Magic gave a different netlist on every run (its resistance extraction keys
+  its tables by memory address): two extractions of one GDS moved hvdff_rh1's CLK hidden
+  power at ss by 16 % (0.88 against 1.05 pJ at the first slew) and its CLK-high pulse width
+  by 3 %, and libchar's probe of that width failed on one clean clone and passed on another.
+  `checks/pex.py` therefore runs Magic so that one layout gives one netlist (no address
+  randomisation, a scratch folder of fixed name length, a fixed environment) and publishes it
+  in one canonical form (`canonical_rc`; `tests/pex/test_canonical.py`); on it every number
+  of the five storage cells at every corner agrees with lib/ (`checks/libchar.py --plan
+  full`). The numbers hold for that one power-up of the weak nodes, not for every history
+  (tech/not-met.tsv). Forcing a power-up was tried and is not used: ngspice did not keep a
+  `.nodeset` of the stored value, and an `.ic` of it moved hvseila_imp's numbers and the ff
+  numbers of hvdff_rh1/rh2 past the limits.
 - Three-state: enable runs start from the output held at the opposite level by a switch
   that opens 1 ns before the edge; disable delays end when the output, pulled by 10 kOhm to
   the opposite rail, has moved 10 % of VDD (cell_rise = 0->Z, cell_fall = 1->Z; their
