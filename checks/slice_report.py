@@ -25,13 +25,13 @@ sys.path.insert(0, os.path.join(kit.ROOT, "bench", "char"))
 import cellspec  # noqa: E402  (the one reader of the generated LEF's sizes)
 
 B = os.path.join(kit.ROOT, "build")
-# (check kind, GDS variant, what it proves); the command is make build/check/slice/<kind>/<slice><variant>.ok
+# (check kind, GDS variant, what it proves); the command is make build/check/slice/<kind>/<slice><variant>.ok;
+# the shift test has one stamp per corner of tech/corners.tsv
 CHECKS = (("drc", "", "the kit's DRC (run_drc.py --no_density, full deck) on the slice"),
           ("drc", "_abut", "the kit's DRC on two slices abutted"),
           ("lvs", "", "the kit's KLayout LVS against the hand-written netlist"),
           ("pex", "", "Magic extraction (R and C), netgen against the netlist"),
-          ("sim", "_tt", "the shift test on the extraction, tt"),
-          ("sim", "_ss", "the shift test on the extraction, ss"),
+          *(("sim", f"_{c['name']}", f"the shift test on the extraction, {c['name']}") for c in kit.read_corners()),
           ("faults", "", "the shift test fails on damaged netlists"),
           ("pairs", "", "pair distances on the GDS; the planted faults fail"),
           ("xor", "", "XOR against every kit cell"),
