@@ -135,14 +135,21 @@ CHECK_LOG = @mkdir -p $(@D); rm -f $(@:.ok=.txt); \
 	else cat $(@:.ok=.log); awk 'NF { l = $$0 } END { if (l != "") print l }' $(@:.ok=.log) > $(@:.ok=.txt).tmp; \
 	  mv $(@:.ok=.txt).tmp $(@:.ok=.txt); exit 1; fi; \
 	mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt); touch $@
-DRC_OK := $(CELLS:%=$(B)/check/drc/%.ok) $(B)/check/drc/abut_array.ok
+DRC_OK := $(B)/check/drc/contexts.ok $(CELLS:%=$(B)/check/drc/%.ok) $(B)/check/drc/abut_array.ok
 LVS_OK := $(CELLS:%=$(B)/check/lvs/%.ok)
 
 $(B)/check/drc/abut_array.ok: $(B)/gds/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array --mp $(NPROC))
 
-$(B)/check/drc/%.ok: $(B)/gds/cells.tsv
-	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/drc/$*.gds --run-dir $(B)/drc_runs/$*)
+# Every cell's context in one run of the kit's deck (checks/drc_cells.py: the contexts side by
+# side, each violation given to its context; its self-test first: a narrow Metal1 square inside
+# one of three contexts must be that cell's alone, one in the gap must stop the run), then one
+# stamp per cell from its verdict.
+$(B)/check/drc/contexts.ok: $(B)/gds/cells.tsv checks/drc_cells.py checks/drc.py
+	$(call CHECK_LOG,$(PY) checks/drc_cells.py $(CELLS) --out $(B)/drc_runs/contexts --mp $(NPROC) --self-test,cat)
+
+$(B)/check/drc/%.ok: $(B)/check/drc/contexts.ok
+	$(call CHECK_LOG,cat $(B)/drc_runs/contexts/$*.txt && grep -q '^drc $*: clean ' $(B)/drc_runs/contexts/$*.txt)
 
 $(B)/check/lvs/%.ok: $(B)/gds/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/lvs.py $* --run-dir $(B)/lvs/$*)
@@ -487,7 +494,8 @@ check-selftest:
 	@$(call RUN_CHECKS,$(SELFTEST_GOALS),$(SELFTEST)/reports,--check-dir $(SELFTEST)/check)
 
 # The CI time as a benchmark of its own: a fresh clone of HEAD, .ci/run on 2 cores with an
-# empty HOME, timed; build/reports/ci.md (`make reports` copies it). About 40 minutes.
+# empty HOME, timed against tech/spec.tsv ci.minutes; build/reports/ci.md (`make reports` copies it).
+# It takes the CI's own time (reports/ci.md).
 ci-bench:
 	@scripts/ci_bench.sh $(B)/reports/ci.md
 

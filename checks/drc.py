@@ -31,6 +31,18 @@ def violations(lyrdb):
     return out
 
 
+def detail(v):
+    """'rule:n, ...' of {rule: count}, by rule."""
+    return ", ".join(f"{k}:{n}" for k, n in sorted(v.items()))
+
+
+def verdict(name, v):
+    """The verdict line of a layout's {rule: count}: 'drc NAME: clean' or 'drc NAME: N
+    violations: rule:n, ...'."""
+    total = sum(v.values())
+    return f"drc {name}: {'clean' if total == 0 else f'{total} violations: {detail(v)}'}"
+
+
 def run_drc(gds, run_dir, topcell=None, mp=1):
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
@@ -68,14 +80,12 @@ def main():
         v = run_drc(a.gds, run_dir, a.topcell, a.mp)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
-    total = sum(v.values())
-    detail = ", ".join(f"{k}:{n}" for k, n in sorted(v.items()))
     if a.expect:
         ok = a.expect in v
-        print(f"drc {name}: expected {a.expect} {'reported' if ok else 'NOT reported'} ({detail or 'clean'})")
+        print(f"drc {name}: expected {a.expect} {'reported' if ok else 'NOT reported'} ({detail(v) or 'clean'})")
         sys.exit(0 if ok else 1)
-    print(f"drc {name}: {'clean' if total == 0 else f'{total} violations: {detail}'}")
-    sys.exit(0 if total == 0 else 1)
+    print(verdict(name, v))
+    sys.exit(0 if not v else 1)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 #!/bin/bash
 # The CI time as a benchmark (make ci-bench): a fresh clone of HEAD in a scratch folder,
 # `.ci/run` there on two cores (taskset -c 0,1) with an empty HOME and CI=true, as CI runs it;
-# the wall time, the exit status and the machine's load go into OUT (markdown). It decides
-# nothing: the figure is for the reports. Usage: scripts/ci_bench.sh OUT
+# the wall time against the limit of tech/spec.tsv (ci.minutes), the exit status, the machine's
+# load and its speed (the slice router's benchmark) go into OUT (markdown). It decides nothing:
+# the figure is for the reports. Usage: scripts/ci_bench.sh OUT
 set -u
 out=${1:?usage: scripts/ci_bench.sh OUT}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -18,6 +19,14 @@ start=$(date +%s)
 (cd "$tmp/clone" && HOME="$tmp/home" CI=true taskset -c 0,1 bash .ci/run) > "$tmp/ci.log" 2>&1
 rc=$?
 secs=$(( $(date +%s) - start ))
+# the machine's speed beside the figure: the router benchmark of the slice (the generator's own
+# clock, 7 runs, one core; reports/slice.md quotes the same), so that a figure from another
+# machine can be set beside this one
+bench=$(cd "$tmp/clone" && for i in 1 2 3 4 5 6 7; do taskset -c 0 build/cmake/tuffgen --out "$tmp/bench" --slice hvslice_cfg2 |
+  awk '/^router:/ { for (i = 1; i <= NF; i++) if ($i == "ms") print $(i - 1) }'; done | sort -n | sed -n 4p)
+limit=$(awk -F'\t' '$1 == "ci.minutes" { print $2 }' "$root/tech/spec.tsv")
+[ -n "$limit" ] || { echo "ci-bench: no ci.minutes in tech/spec.tsv" >&2; exit 2; }
+verdict=$([ "$secs" -le $((limit * 60)) ] && echo "within" || echo "OVER")
 mkdir -p "$(dirname "$out")"
 {
   echo "# CI time"
@@ -29,7 +38,8 @@ mkdir -p "$(dirname "$out")"
   echo "| commit | $head |"
   echo "| command | \`HOME=<empty> CI=true taskset -c 0,1 bash .ci/run\` in a fresh clone |"
   echo "| exit status | $rc ($(grep -E '^make check: ' "$tmp/ci.log" | tail -n 1)) |"
-  echo "| wall time | $((secs / 60)) min $((secs % 60)) s (limit 40 min) |"
+  echo "| wall time | $((secs / 60)) min $((secs % 60)) s: $verdict the limit of $limit min (tech/spec.tsv ci.minutes) |"
+  echo "| machine speed | router benchmark median ${bench:-?} ms (\`tuffgen --slice hvslice_cfg2\` 7 times on one core after the run) |"
   echo "| load average at the start | $load on $(nproc) cores |"
   echo "| closing line | $(tail -n 1 "$tmp/ci.log") |"
 } > "$out.tmp" && mv "$out.tmp" "$out"

@@ -120,6 +120,12 @@ def a_baseline(data):
     return True, f"seu baseline: PASS: {text} (>= {FACTOR:g}x; extracted)", det
 
 
+def at_corners(data):
+    """'at every corner of the run (tt, ss)': the corners a verdict covers, named (the run's,
+    which need not be every corner of tech/corners.tsv)."""
+    return f"at every corner of the run ({', '.join(data['meta']['corners'])})"
+
+
 def a_ref(data):
     """Each vulnerable (node, hit) upsets at every corner of the run, with at least one pulse
     shape. Not with every shape: at ss with eq. (1) the reference latch is right again 2.5 ns
@@ -148,9 +154,9 @@ def a_ref(data):
                 miss.append(f"{node} {hit} {cn}")
     if miss:
         return False, (f"seu ref: FAIL: {REF} ({srcname(data, REF)}) holds with every pulse at {', '.join(miss)} "
-                       "(a finite upset charge is required at Y struck from 1 and Z struck from 0 at every corner)"), det
-    return True, (f"seu ref: PASS: {REF} ({srcname(data, REF)}) upsets at Y (N hit) and Z (P hit) at every "
-                  f"corner ({min(found):g}..{max(found):g} fC; held to the ceiling: {', '.join(held) or 'none'})"), det
+                       f"(a finite upset charge is required at Y struck from 1 and Z struck from 0 {at_corners(data)})"), det
+    return True, (f"seu ref: PASS: {REF} ({srcname(data, REF)}) upsets at Y (N hit) and Z (P hit) {at_corners(data)} "
+                  f"({min(found):g}..{max(found):g} fC; held to the ceiling: {', '.join(held) or 'none'})"), det
 
 
 def late_recoveries(data, cell):
@@ -233,7 +239,7 @@ def a_clock(data, cells=None):
         return False, f"seu clock: FAIL: planted one-chain fault not caught: {', '.join(miss)}", det
     return True, (f"seu clock: PASS: {', '.join(f'{c} ({srcname(data, c + CLOCK_SUFFIX)})' for c in cells)} hold "
                   f"under strikes on their clock nets up to {data['meta']['ceiling']:g} fC; the one-chain copies "
-                  f"flip at every corner and pulse ({min(qs):g}..{max(qs):g} fC)"), det
+                  f"flip {at_corners(data)} with every pulse ({min(qs):g}..{max(qs):g} fC)"), det
 
 
 def a_fault1(data):
@@ -301,7 +307,7 @@ def a_fault2(data):
         return False, f"seu fault2: FAIL: the real two-chain latch does not hold: {verdict.split(': ', 2)[-1]}", det
     n_st = sum(1 for d in det if d.startswith("one chain") and "flips" in d)
     n_all = len(holds) * len(data["meta"]["corners"]) * len(data["meta"]["shapes"])
-    return True, (f"seu fault2: PASS: the one-chain copy ({srcname(data, F2_ONE)}) flips at every corner "
+    return True, (f"seu fault2: PASS: the one-chain copy ({srcname(data, F2_ONE)}) flips {at_corners(data)} "
                   f"({n_st} of {n_all} holding state/corner/pulse combinations, {min(qs):g}..{max(qs):g} fC "
                   f"on CKA/CKAN{'; held with every state at: ' + ', '.join(held) if held else ''}); the two-chain "
                   f"latch holds under the same pulses up to {data['meta']['ceiling']:g} fC and at those charges"), det

@@ -485,7 +485,7 @@ def write(data, out, plots):
         n = sum(len(r["runs"]) for r in ck["results"])
         # its cases only: its wall time is make check's, not a benchmark of this target
         L += [f"The make check subset (`{m['command']}`, `{os.path.relpath(_CHECK['path'], kit.ROOT)}`): "
-              f"{len(ck['results'])} cases, {n} transients.", ""]
+              f"{len(ck['results'])} cases at {', '.join(m['corners'])}, {n} transients.", ""]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     tmp = out + ".tmp"
     with open(tmp, "w") as f:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """SEU proof of the storage cells: the one strike engine's command line.
 
-    seu.py [--plan full|check] [--out DIR] [--jobs N] [--corners tt,ss] [--shapes eq1,dexp]
+    seu.py [--plan full|check] [--out DIR] [--jobs N] [--corners tt,ss|ss] [--shapes eq1,dexp]
            [--cells a,b] [--nodes n1,n2] [--states d0c1,..] [--hits sensitive|all]
            [--latch-states hold|all] [--clocks|--clocks-only] [--grid 20,50,..] [--ceiling Q]
            [--source auto|pex|schematic] [--no-faults] [--reuse] [--brief]
@@ -10,8 +10,8 @@ Every storage cell (a cell folder with a `nodes` list: the listed cells of cells
 and the cell folders not listed yet) is struck at every storage node, in the four
 (DATA, CLK) states its Verilog model defines (bench/seu/dut.py), with each drain type on the
 node (N: charge removed to VSS, P: charge added from VDD), with both pulse shapes
-(bench/seu/pulses.py), at the corners (default tt and ss, values from tech/corners.tsv; ff is
-not struck by default, and tech/not-met.tsv lists it).
+(bench/seu/pulses.py), at the corners (default: tt and ss in the full plan, ss in the check
+plan; values from tech/corners.tsv; ff is struck by neither, and tech/not-met.tsv lists it).
 Netlist (--source auto): a listed cell has a layout and runs on its Magic extraction
 build/pex/<cell>.spice (R and C; must exist: make pex); a cell not listed yet runs on its
 hand-written schematic, and every output says 'schematic'. Per case: the charge grid, then
@@ -40,7 +40,7 @@ Plans (engine.FULL / engine.CHECK settings):
   check  what the assertions of bench/seu/check.py need (`make check`): hvdff_tg (every
          node), hvseila_ref (its vulnerable nodes Y, Z), hvseila_imp, hvpplat, hvdff_rh1,
          hvdff_rh2 (every node), the clock-net test of hvdff_rh1/rh2 with planted fault 3,
-         planted faults 1 and 2, both corners, both pulses; a subset of the full
+         planted faults 1 and 2, at ss only (CHECK_CORNERS), both pulses; a subset of the full
          matrix: only the hit that pushes a node away from its value (N on a node at 1, P
          on a node at 0), latches only in their holding states, grid 30, 100, 300, 1000 fC,
          upset charge and early figure bisected to 10 %, no Qcrit bisection, coarser step
@@ -63,6 +63,13 @@ import faults as F  # noqa: E402
 import pulses  # noqa: E402
 from common import kit  # noqa: E402
 
+# The corners of each plan. The check plan strikes at ss alone, so that make check comes near
+# the CI's time on 2 cores (README, CI time); every assertion of check.py passed on the ss half
+# of a tt+ss check run alone. tt is left to the full plan (make seu), and tech/not-met.tsv says
+# what that leaves unproven: 18 of the 54 cases of the full plan with a finite upset figure at
+# both corners are lower at tt.
+FULL_CORNERS = ("tt", "ss")
+CHECK_CORNERS = ("ss",)
 # the check plan: cell -> struck nodes (None = every storage node)
 CHECK_CELLS = {"hvdff_tg": None, "hvseila_ref": ["Y", "Z"], "hvseila_imp": None,
                "hvpplat": None, "hvdff_rh1": None, "hvdff_rh2": None}
@@ -148,7 +155,7 @@ def main():
     ap.add_argument("--plan", choices=("full", "check"), default="full")
     ap.add_argument("--out")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--corners", help="comma list (default: tt,ss in the full plan, ss in the check plan)")
     ap.add_argument("--shapes", default=",".join(pulses.SHAPES))
     ap.add_argument("--cells", help="restrict to these cells (comma list; no planted faults)")
     ap.add_argument("--nodes", help="restrict to these struck nodes (comma list)")
@@ -175,7 +182,8 @@ def main():
     t0 = time.time()
     out = os.path.abspath(a.out or common.build("seu", a.plan))
     try:
-        corners = [common.corner(c)["name"] for c in a.corners.split(",")]
+        corners = [common.corner(c)["name"] for c in (a.corners or ",".join(
+            FULL_CORNERS if a.plan == "full" else CHECK_CORNERS)).split(",")]
         shapes = a.shapes.split(",")
         for s in shapes:
             pulses.control_values(s)

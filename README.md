@@ -25,7 +25,10 @@ numbers of `lib/` (or of `build/char/data` for what `make char` measured): `make
 characterise (`make char` does, in hours).
 
 `make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
---no_density`, full deck) in context and on the abutment array; the kit's KLayout LVS
+--no_density`, full deck) in context (every cell's context in one run of the deck,
+`checks/drc_cells.py`, each violation given to its context; its self-test first: a narrow
+Metal1 square inside one of three contexts must be that cell's alone, one between them must
+stop the run) and on the abutment array; the kit's KLayout LVS
 against our hand-written schematics; Magic extraction and netgen LVS (no property
 errors), one layout giving one extraction, published in one form
 (`tests/pex/test_canonical.py`: Magic run twice from different folders gives one netlist,
@@ -51,7 +54,8 @@ slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS again
 hand-written netlist, Magic extraction and the shift test at every corner against its Verilog
 model, the pair distances on its GDS (with the planted faults that must fail), the XOR
 against the kit cells (`reports/slice.md`); the SEU assertions (bench/seu) on the make check
-subset of the strike matrix, at tt and ss only (no strike is simulated at ff: tech/not-met.tsv), by the upset criterion that `reports/seu.md` states (Method; its
+subset of the strike matrix, at ss only (`make seu` strikes at tt and ss; no strike is simulated
+at ff: tech/not-met.tsv, and CI time below), by the upset criterion that `reports/seu.md` states (Method; its
 limits in `tech/spec.tsv`: a storage node that a strike leaves wrong at 3.0 ns and that is
 right again 8.0/8.5 ns after the strike counts as held, and every such late recovery is
 counted and listed); the verdict of a run at each limit of that criterion on made-up
@@ -72,6 +76,24 @@ into `build/reports/` (`check.md`: every check with its verdict; `cells.md`, `sl
 each failed check named, then every row of the list of figures not yet met, and last
 `check: N passed, N failed`. It changes no committed file: `make reports` copies
 `build/reports/` into `reports/` when you mean to commit them.
+
+## CI time
+
+`.ci/run` (set-up and `make check`) must end within 60 minutes on a machine of the project's
+kind, which has 2 cores (`tech/spec.tsv`, ci.minutes). `make ci-bench` runs it on 2 cores of
+this machine and writes the wall time beside the machine's speed (the slice router's
+benchmark) into `reports/ci.md`. A slower 2-core machine of the kind (router benchmark
+1.14-1.69 s against about 0.56 s here) took 69.6 minutes for a commit for which `make
+ci-bench` here gave 30.7, 2.3 times as long, so a figure here holds the limit there only below about 26 minutes.
+To come near it, `make check` runs parts of two proofs and leaves the rest to longer
+targets, each listed in `tech/not-met.tsv`:
+- the SEU assertions run on the check subset at ss only; `make seu` strikes at tt and ss.
+  Of the 54 cases of the full plan with a finite upset figure at both corners, 18 are lower at
+  tt, so a hardened cell that upset only at tt would pass `make check`;
+- the Liberty's numbers: the plan `check` of `checks/libchar.py` (above); `make libchar-full`
+  re-simulates every number.
+`reports/ci.md` says whether the figure here is within the limit; where it is above 26 minutes,
+the CI is not shown to hold 60 minutes on the slower machine (tech/not-met.tsv).
 
 ## Figures not yet met
 
@@ -95,7 +117,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 | `make slice-check` | the slice checks alone (DRC, LVS, extraction and shift test, pairs, XOR) | minutes |
 | `make reports` | copy the reports of the last `make check` (`build/reports/`: cells, slice, block; seu from `make seu`, ci from `make ci-bench`) into `reports/` (committed) | seconds |
 | `make release` | `build/release/tuffslice-<version>.tar.gz` (views, README, reports); refused while `tech/not-met.tsv` holds a row | seconds |
-| `make ci-bench` | the CI time as a benchmark: `.ci/run` on a fresh clone of HEAD, 2 cores, empty HOME (`build/reports/ci.md`) | about 40 min |
+| `make ci-bench` | the CI time as a benchmark: `.ci/run` on a fresh clone of HEAD, 2 cores, empty HOME, against the limit of `tech/spec.tsv` with the machine's speed (`build/reports/ci.md`) | the CI's own (`reports/ci.md`) |
 | `make gen-bench` | the generator's time on every cell and on the synthetic 66-device cell, 7 runs each, min / median / max (a benchmark: its gate is a count, `tests/cases/big/budget.tsv`) | seconds |
 | `make slice-bench` | the router's time on every slice, 7 runs (quoted by the report) | seconds |
 | `make seu` | the full SEU matrix (`bench/seu`), `build/reports/seu.md` (`make reports` copies it) with plots in `build/seu/plots` | see `reports/seu.md` |
