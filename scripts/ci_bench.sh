@@ -2,8 +2,9 @@
 # The CI time as a benchmark (make ci-bench): a fresh clone of HEAD in a scratch folder,
 # `.ci/run` there on two cores (taskset -c 0,1) with an empty HOME and CI=true, as CI runs it;
 # the wall time against the limit of tech/spec.tsv (ci.minutes), the exit status, the machine's
-# load and its speed (the slice router's benchmark) go into OUT (markdown). It decides nothing:
-# the figure is for the reports. Usage: scripts/ci_bench.sh OUT
+# load and its speed (the slice router's benchmark) go into OUT (markdown), and the clone's
+# reports of make check (cells, slice, block) into build/reports/ beside it. It decides
+# nothing: the figure is for the reports. Usage: scripts/ci_bench.sh OUT
 set -u
 out=${1:?usage: scripts/ci_bench.sh OUT}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -16,14 +17,22 @@ mkdir "$tmp/home"
 load=$(cut -d' ' -f1-3 /proc/loadavg)
 echo "ci-bench: .ci/run on a fresh clone of $head (taskset -c 0,1, empty HOME); log $tmp/ci.log" >&2
 start=$(date +%s)
-(cd "$tmp/clone" && HOME="$tmp/home" CI=true taskset -c 0,1 bash .ci/run) > "$tmp/ci.log" 2>&1
+# as CI runs it: no make of ours around it (make ci-bench's own MAKEFLAGS would reach the clone)
+(cd "$tmp/clone" && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS HOME="$tmp/home" CI=true taskset -c 0,1 bash .ci/run) \
+  > "$tmp/ci.log" 2>&1
 rc=$?
 secs=$(( $(date +%s) - start ))
-# the machine's speed beside the figure: the router benchmark of the slice (the generator's own
-# clock, 7 runs, one core; reports/slice.md quotes the same), so that a figure from another
-# machine can be set beside this one
-bench=$(cd "$tmp/clone" && for i in 1 2 3 4 5 6 7; do taskset -c 0 build/cmake/tuffgen --out "$tmp/bench" --slice hvslice_cfg2 |
-  awk '/^router:/ { for (i = 1; i <= NF; i++) if ($i == "ms") print $(i - 1) }'; done | sort -n | sed -n 4p)
+# the machine's speed beside the figure: the router benchmark (make slice-bench in the clone, on
+# one core, after the run; the slice report quotes it), so that a figure from another machine
+# can be set beside this one; then the clone's reports of make check (cells, slice with the
+# benchmark, block) into build/reports/, for make reports
+(cd "$tmp/clone" && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS taskset -c 0 make --no-print-directory SETUP_RAN=1 slice-bench \
+  && python3 checks/slice_report.py) > "$tmp/bench.log" 2>&1
+bench=$(sort -n "$tmp/clone/build/slice/hvslice_cfg2.bench.tsv" 2>/dev/null | awk '{ v[NR] = $1 } END { if (NR) print v[int((NR + 1) / 2)] }')
+mkdir -p "$root/build/reports"
+for r in cells.md slice.md block.md; do
+  [ -f "$tmp/clone/build/reports/$r" ] && cp "$tmp/clone/build/reports/$r" "$root/build/reports/$r"
+done
 limit=$(awk -F'\t' '$1 == "ci.minutes" { print $2 }' "$root/tech/spec.tsv")
 [ -n "$limit" ] || { echo "ci-bench: no ci.minutes in tech/spec.tsv" >&2; exit 2; }
 verdict=$([ "$secs" -le $((limit * 60)) ] && echo "within" || echo "OVER")
@@ -39,8 +48,8 @@ mkdir -p "$(dirname "$out")"
   echo "| command | \`HOME=<empty> CI=true taskset -c 0,1 bash .ci/run\` in a fresh clone |"
   echo "| exit status | $rc ($(grep -E '^make check: ' "$tmp/ci.log" | tail -n 1)) |"
   echo "| wall time | $((secs / 60)) min $((secs % 60)) s: $verdict the limit of $limit min (tech/spec.tsv ci.minutes) |"
-  echo "| machine speed | router benchmark median ${bench:-?} ms (\`tuffgen --slice hvslice_cfg2\` 7 times on one core after the run) |"
+  echo "| machine speed | router benchmark median ${bench:-?} ms (\`make slice-bench\` in the clone after the run, one core) |"
   echo "| load average at the start | $load on $(nproc) cores |"
-  echo "| closing line | $(tail -n 1 "$tmp/ci.log") |"
+  echo "| closing line | $(grep -E '^check: ' "$tmp/ci.log" | tail -n 1) |"
 } > "$out.tmp" && mv "$out.tmp" "$out"
 echo "ci-bench: exit $rc in $((secs / 60)) min $((secs % 60)) s; $out"
