@@ -153,7 +153,8 @@ def canonical_rc(text):
     (NET.t3, NET.n0 ...) is renamed from the devices: NET.tK for the K-th sub-node of NET met
     in the device terminals, NET.nK for the others, numbered by their place among the named
     nodes (refined by their resistor and capacitor neighbours until stable); R and C lines are
-    sorted and numbered anew. Two extractions of one layout give the same text."""
+    sorted and numbered anew. Two extractions of one layout then differ at most in the last
+    digits of a value, which magic_extract's fixed runs keep equal too."""
     head, devs, rc, tail = [], [], [], []
     for line in text.replace("\n+", " ").splitlines():
         t = line.split()

@@ -92,8 +92,8 @@ targets, each listed in `tech/not-met.tsv`:
   tt, so a hardened cell that upset only at tt would pass `make check`;
 - the Liberty's numbers: the plan `check` of `checks/libchar.py` (above); `make libchar-full`
   re-simulates every number.
-`reports/ci.md` says whether the figure here is within the limit. It is (43 minutes for the
-commit that made these cuts), but above 26 minutes: the CI is not shown to end within 60
+`reports/ci.md` says whether the figure here is within the limit. It is (42 minutes,
+commit cd47623), but above 26 minutes: the CI is not shown to end within 60
 minutes on the slower machine, and tech/not-met.tsv lists it.
 
 ## Figures not yet met

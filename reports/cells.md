@@ -4,33 +4,33 @@ Written by `make check` (checks/report.py) from what the build measured into bui
 
 | cell | kind | size (um) | area (um2) | devices | DRC in context | LVS (KLayout) | XOR vs kit |
 |---|---|---|---|---|---|---|---|
-| hvinv_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvinv_x1) | distinct from all 130 kit cells |
-| hvinv_x2 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvinv_x2) | distinct from all 130 kit cells |
-| hvinv_x4 | logic | 3.84 x 6.30 | 24.19 | 8 | clean | match (build/lvs/hvinv_x4) | distinct from all 130 kit cells |
-| hvbuf_x2 | logic | 3.36 x 6.30 | 21.17 | 6 | clean | match (build/lvs/hvbuf_x2) | distinct from all 130 kit cells |
-| hvbuf_x4 | logic | 5.76 x 6.30 | 36.29 | 12 | clean | match (build/lvs/hvbuf_x4) | distinct from all 130 kit cells |
-| hvnand2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvnand2_x1) | distinct from all 130 kit cells |
-| hvnor2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvnor2_x1) | distinct from all 130 kit cells |
-| hvmux2_x1 | logic | 6.72 x 6.30 | 42.34 | 12 | clean | match (build/lvs/hvmux2_x1) | distinct from all 130 kit cells |
-| hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
-| hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtg_x1) | distinct from all 130 kit cells |
-| hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean | match (build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
-| hvdcb_x2 | logic | 6.24 x 6.30 | 39.31 | 8 | clean | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
-| hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtiehi) | distinct from all 130 kit cells |
-| hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean | match (build/lvs/hvtielo) | distinct from all 130 kit cells |
-| hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean | match (build/lvs/hvdecap_8) | distinct from all 130 kit cells |
-| hvdecap_16 | decap | 7.68 x 6.30 | 48.38 | 16 | clean | match (build/lvs/hvdecap_16) | distinct from all 130 kit cells |
-| hvtap | tap | 0.96 x 6.30 | 6.05 | 0 | clean | match (build/lvs/hvtap) | distinct from all 130 kit cells |
-| hvfill_1 | fill | 0.48 x 6.30 | 3.02 | 0 | clean | match (build/lvs/hvfill_1) | distinct from all 130 kit cells |
-| hvfill_2 | fill | 0.96 x 6.30 | 6.05 | 0 | clean | match (build/lvs/hvfill_2) | distinct from all 130 kit cells |
-| hvfill_4 | fill | 1.92 x 6.30 | 12.10 | 0 | clean | match (build/lvs/hvfill_4) | distinct from all 130 kit cells |
-| hvfill_8 | fill | 3.84 x 6.30 | 24.19 | 0 | clean | match (build/lvs/hvfill_8) | distinct from all 130 kit cells |
-| hvdff_tg | storage | 6.24 x 12.60 | 78.62 | 22 | clean | match (build/lvs/hvdff_tg) | distinct from all 130 kit cells |
-| hvseila_imp | storage | 7.68 x 12.60 | 96.77 | 32 | clean | match (build/lvs/hvseila_imp) | distinct from all 130 kit cells |
-| hvseila_ref | storage | 7.68 x 12.60 | 96.77 | 32 | clean | match (build/lvs/hvseila_ref) | distinct from all 130 kit cells |
-| hvpplat | storage | 6.72 x 12.60 | 84.67 | 26 | clean | match (build/lvs/hvpplat) | distinct from all 130 kit cells |
-| hvdff_rh1 | storage | 17.28 x 12.60 | 217.73 | 64 | clean | match (build/lvs/hvdff_rh1) | distinct from all 130 kit cells |
-| hvdff_rh2 | storage | 16.80 x 12.60 | 211.68 | 62 | clean | match (build/lvs/hvdff_rh2) | distinct from all 130 kit cells |
+| hvinv_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x1) | distinct from all 130 kit cells |
+| hvinv_x2 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x2) | distinct from all 130 kit cells |
+| hvinv_x4 | logic | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x4) | distinct from all 130 kit cells |
+| hvbuf_x2 | logic | 3.36 x 6.30 | 21.17 | 6 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvbuf_x2) | distinct from all 130 kit cells |
+| hvbuf_x4 | logic | 5.76 x 6.30 | 36.29 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvbuf_x4) | distinct from all 130 kit cells |
+| hvnand2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvnand2_x1) | distinct from all 130 kit cells |
+| hvnor2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvnor2_x1) | distinct from all 130 kit cells |
+| hvmux2_x1 | logic | 6.72 x 6.30 | 42.34 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvmux2_x1) | distinct from all 130 kit cells |
+| hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
+| hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtg_x1) | distinct from all 130 kit cells |
+| hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
+| hvdcb_x2 | logic | 6.24 x 6.30 | 39.31 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
+| hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtiehi) | distinct from all 130 kit cells |
+| hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtielo) | distinct from all 130 kit cells |
+| hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdecap_8) | distinct from all 130 kit cells |
+| hvdecap_16 | decap | 7.68 x 6.30 | 48.38 | 16 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdecap_16) | distinct from all 130 kit cells |
+| hvtap | tap | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtap) | distinct from all 130 kit cells |
+| hvfill_1 | fill | 0.48 x 6.30 | 3.02 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_1) | distinct from all 130 kit cells |
+| hvfill_2 | fill | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_2) | distinct from all 130 kit cells |
+| hvfill_4 | fill | 1.92 x 6.30 | 12.10 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_4) | distinct from all 130 kit cells |
+| hvfill_8 | fill | 3.84 x 6.30 | 24.19 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_8) | distinct from all 130 kit cells |
+| hvdff_tg | storage | 6.24 x 12.60 | 78.62 | 22 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_tg) | distinct from all 130 kit cells |
+| hvseila_imp | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvseila_imp) | distinct from all 130 kit cells |
+| hvseila_ref | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvseila_ref) | distinct from all 130 kit cells |
+| hvpplat | storage | 6.72 x 12.60 | 84.67 | 26 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvpplat) | distinct from all 130 kit cells |
+| hvdff_rh1 | storage | 17.28 x 12.60 | 217.73 | 64 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_rh1) | distinct from all 130 kit cells |
+| hvdff_rh2 | storage | 16.80 x 12.60 | 211.68 | 62 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_rh2) | distinct from all 130 kit cells |
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 
@@ -173,7 +173,7 @@ Corners (tech/corners.tsv): tt (mos_tt, 3.3 V, 27 C), ss (mos_ss, 3.0 V, 125 C),
 | hvtinv_x1 | tt | A -> Y | 134.9 / 157.5 | 146 ps | A 10.6 fF, E 2.34 fF, EN 5.65 fF | 0.348 pW | 4/4 | 129 fJ |
 | hvtinv_x1 | ss | A -> Y | 197.6 / 235.3 | 216 ps | A 10.2 fF, E 2.29 fF, EN 5.49 fF | 79.1 pW | 4/4 | 107 fJ |
 | hvtinv_x1 | ff | A -> Y | 97.1 / 117.1 | 107 ps | A 11.2 fF, E 2.4 fF, EN 5.85 fF | 0.454 pW | 4/4 | 157 fJ |
-| hvtg_x1 | tt | A -> Y | 43.0 / 45.2 | 44.1 ps | A 9.84 fF, C 2.34 fF, CN 4.63 fF | 0.397 pW | 4/4 | 0.661 fJ |
+| hvtg_x1 | tt | A -> Y | 43.0 / 44.5 | 43.8 ps | A 9.84 fF, C 2.34 fF, CN 4.63 fF | 0.397 pW | 4/4 | 0.656 fJ |
 | hvtg_x1 | ss | A -> Y | 63.2 / 65.9 | 64.5 ps | A 9.8 fF, C 2.34 fF, CN 4.49 fF | 37.7 pW | 4/4 | -0.126 fJ |
 | hvtg_x1 | ff | A -> Y | 29.4 / 30.6 | 30 ps | A 9.92 fF, C 2.43 fF, CN 4.73 fF | 3.96 pW | 4/4 | 0.769 fJ |
 | hvcel2_x1 | tt | A -> Y | 120.3 / 106.1 | 113 ps | A 10.4 fF, B 9.03 fF | 0.656 pW | 4/6 | 100 fJ |
@@ -196,7 +196,7 @@ Corners (tech/corners.tsv): tt (mos_tt, 3.3 V, 27 C), ss (mos_ss, 3.0 V, 125 C),
 | hvdcb_x2 | ff | CLK -> CKBN | 73.9 / 88.6 | 81.3 ps | CLK 25.3 fF | 44.4 pW | 2/2 | 592 fJ |
 | hvdff_tg | tt | CLK -> Q | 408.6 / 414.0 | 411 ps | CLK 11.3 fF, D 12.7 fF | 11.9 pW | 10/10 | 582 fJ |
 | hvdff_tg | ss | CLK -> Q | 592.4 / 612.8 | 603 ps | CLK 10.9 fF, D 12.4 fF | 785 pW | 10/10 | 461 fJ |
-| hvdff_tg | ff | CLK -> Q | 305.8 / 304.2 | 305 ps | CLK 11.9 fF, D 13.1 fF | 92.3 pW | 10/10 | 735 fJ |
+| hvdff_tg | ff | CLK -> Q | 305.8 / 304.2 | 305 ps | CLK 11.9 fF, D 13.1 fF | 88.5 pW | 10/10 | 735 fJ |
 | hvseila_imp | tt | CKA -> Y | 573.2 / 509.8 | 542 ps | CKA 8.18 fF, CKAN 6.9 fF, CKB 11.1 fF, CKBN 8.66 fF, D 29.3 fF | 6.31 pW | 6/6 | 917 fJ |
 | hvseila_imp | tt | D -> Y | 632.6 / 541.5 | 587 ps | CKA 8.18 fF, CKAN 6.9 fF, CKB 11.1 fF, CKBN 8.66 fF, D 29.3 fF | 6.31 pW | 6/6 | 973 fJ |
 | hvseila_imp | ss | CKA -> Y | 867.0 / 778.5 | 823 ps | CKA 7.98 fF, CKAN 6.74 fF, CKB 10.9 fF, CKBN 8.47 fF, D 28.5 fF | 550 pW | 6/6 | 744 fJ |

@@ -22,7 +22,7 @@ Tiler's choices (`slices/hvslice_cfg2/floorplan`): 4 rows; rows 0, 3 are routing
 
 Placement (`build/slice/hvslice_cfg2.tsv`): Xb0 (hvdff_rh2) at x 2.88 um, row 1, Xcb (hvdcb_x2) at x 21.6 um, row 1, Xso (hvbuf_x2) at x 21.6 um, row 2, Xm1 (hvseila_imp) at x 30.72 um, row 1, Xs1 (hvpplat) at x 40.32 um, row 1; tap columns at x 0, 27.84, 64.8 um.
 
-Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 558 ms, min 554, max 570 ms.
+Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 681 ms, min 668, max 731 ms.
 
 Pair distances, measured on `build/slice/hvslice_cfg2.gds` by klayout.db (every shape of the two nets: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, inside the cells and routed, across layers, in the plane): `python3 checks/pair_spacing.py --slice hvslice_cfg2 --tsv build/slice/hvslice_cfg2/pairs.tsv`
 
@@ -45,6 +45,7 @@ Sign-off (`make check`; each line is the check's own verdict):
 | Magic extraction (R and C), netgen against the netlist | `make build/check/slice/pex/hvslice_cfg2.ok` | pex hvslice_cfg2: unique match, no property errors, R and C extracted (134 devices, 424 R, 418 C) |
 | the shift test on the extraction, tt | `make build/check/slice/sim/hvslice_cfg2_tt.ok` | sim hvslice_cfg2: pass: tt pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.96 ns after its edge (step 40)) |
 | the shift test on the extraction, ss | `make build/check/slice/sim/hvslice_cfg2_ss.ok` | sim hvslice_cfg2: pass: ss pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 1.38 ns after its edge (step 40)) |
+| the shift test on the extraction, ff | `make build/check/slice/sim/hvslice_cfg2_ff.ok` | sim hvslice_cfg2: pass: ff pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.72 ns after its edge (step 40)) |
 | the shift test fails on damaged netlists | `make build/check/slice/faults/hvslice_cfg2.ok` | slice faults hvslice_cfg2: pass (3/3 cases behave, corner tt) |
 | pair distances on the GDS; the planted faults fail | `make build/check/slice/pairs/hvslice_cfg2.ok` | pairs hvslice_cfg2: pass (2 pairs, every shape of the two nets, least margin 0.000 um); self-test pass (7/7 synthetic cases exact, _nopair caught, 2/2 pairs raised by one grid step (0.005 um) caught) |
 | XOR against every kit cell | `make build/check/slice/xor/hvslice_cfg2.ok` | xor: distinct (every cell of 1 file(s) against all 130 kit cells); self-test caught a planted subcell copy |
