@@ -52,12 +52,12 @@ def netgen_setup():
 # Magic keys its resistance extraction's tables by memory address, so the names and order of
 # the resistor nodes, and the last digits of some values, follow where its allocations land;
 # with address randomisation that changes from run to run. Magic therefore runs without it
-# (setarch -R), from a scratch folder of a fixed-length name (/tmp/tuffpexXXXXXXXX) holding
-# its own copies of the GDS and the script, with a fixed environment and only relative
-# names: the allocations then do not depend on the clone's path or the caller's environment,
-# and one layout gives one netlist (checked: extractions of hvdff_rh1 from run folders and
-# environments of different lengths were identical byte for byte).
-SCRATCH = "/tmp"
+# (setarch -R), from a scratch folder of a fixed-length name (tuffpex and 8 random characters,
+# in the system's temporary folder) holding its own copies of the GDS and the script, with a
+# fixed environment and only relative names: the allocations then do not depend on the
+# clone's path or the caller's environment, and one layout gives one netlist (checked:
+# extractions of hvdff_rh1 from run folders and environments of different lengths were
+# identical byte for byte).
 
 
 def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep"):
@@ -69,7 +69,7 @@ def magic_extract(gds, top, dut, run_dir, mode, ports, sublabels="keep"):
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     os.makedirs(run_dir, exist_ok=True)
-    work = tempfile.mkdtemp(prefix="tuffpex", dir=SCRATCH)
+    work = tempfile.mkdtemp(prefix="tuffpex")
     try:
         shutil.copyfile(gds, os.path.join(work, "in.gds"))
         shutil.copyfile(TCL, os.path.join(work, "extract.tcl"))

@@ -21,7 +21,7 @@ check() {  # name, expected text, command...
 }
 check unknown_cell "unknown cell 'hvnope_x1'" "$gen" hvnope_x1
 check no_pdk_root "PDK_ROOT is not set" env -u PDK_ROOT "$gen" hvinv_x1
-check missing_kit "kit folder missing" env PDK_ROOT=nokit "$gen" hvinv_x1
+check kit_gone "kit folder missing" env PDK_ROOT=nokit "$gen" hvinv_x1
 # A pair placed in one half must stop the generator (copy of the sources with a bad pair).
 tmp=$(mktemp -d)
 cp -r "$src/cells" "$src/tech" "$tmp/"
