@@ -185,10 +185,11 @@ def canonical_rc(text):
         for x, y in ((a, b), (b, a)):
             if x in nbrs:
                 nbrs[x].append((k, y, v))
-    label = {n: SUBNODE.match(n).group(1) for n in rest}
+    root = {n: SUBNODE.match(n).group(1) for n in rest}
+    label = dict(root)
     known = lambda n: name.get(n, n if not SUBNODE.match(n) else None)  # noqa: E731
     for _ in range(len(rest) + 1):
-        new = {n: repr((SUBNODE.match(n).group(1), sorted((k, known(y) or "?" + label[y], v) for k, y, v in nbrs[n])))
+        new = {n: repr((root[n], sorted((k, known(y) or "?" + label[y], v) for k, y, v in nbrs[n])))
                for n in rest}
         if len(set(new.values())) == len(set(label.values())):
             label = new

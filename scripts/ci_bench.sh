@@ -16,17 +16,17 @@ git clone -q "$root" "$tmp/clone" && git -C "$tmp/clone" checkout -q "$head" || 
 mkdir "$tmp/home"
 load=$(cut -d' ' -f1-3 /proc/loadavg)
 echo "ci-bench: .ci/run on a fresh clone of $head (taskset -c 0,1, empty HOME); log $tmp/ci.log" >&2
-start=$(date +%s)
 # as CI runs it: no make of ours around it (make ci-bench's own MAKEFLAGS would reach the clone)
-(cd "$tmp/clone" && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS HOME="$tmp/home" CI=true taskset -c 0,1 bash .ci/run) \
-  > "$tmp/ci.log" 2>&1
+unset MAKEFLAGS MAKELEVEL MFLAGS
+start=$(date +%s)
+(cd "$tmp/clone" && HOME="$tmp/home" CI=true taskset -c 0,1 bash .ci/run) > "$tmp/ci.log" 2>&1
 rc=$?
 secs=$(( $(date +%s) - start ))
 # the machine's speed beside the figure: the router benchmark (make slice-bench in the clone, on
 # one core, after the run; the slice report quotes it), so that a figure from another machine
 # can be set beside this one; then the clone's reports of make check (cells, slice with the
 # benchmark, block) into build/reports/, for make reports
-(cd "$tmp/clone" && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS taskset -c 0 make --no-print-directory SETUP_RAN=1 slice-bench \
+(cd "$tmp/clone" && taskset -c 0 make --no-print-directory SETUP_RAN=1 slice-bench \
   && python3 checks/slice_report.py) > "$tmp/bench.log" 2>&1
 bench=$(sort -n "$tmp/clone/build/slice/hvslice_cfg2.bench.tsv" 2>/dev/null | awk '{ v[NR] = $1 } END { if (NR) print v[int((NR + 1) / 2)] }')
 mkdir -p "$root/build/reports"

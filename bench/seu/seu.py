@@ -182,8 +182,8 @@ def main():
     t0 = time.time()
     out = os.path.abspath(a.out or common.build("seu", a.plan))
     try:
-        corners = [common.corner(c)["name"] for c in (a.corners or ",".join(
-            FULL_CORNERS if a.plan == "full" else CHECK_CORNERS)).split(",")]
+        corners = [common.corner(c)["name"] for c in (a.corners.split(",") if a.corners else
+                                                         FULL_CORNERS if a.plan == "full" else CHECK_CORNERS)]
         shapes = a.shapes.split(",")
         for s in shapes:
             pulses.control_values(s)
