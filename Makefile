@@ -139,14 +139,14 @@ DRC_OK := $(B)/check/drc/contexts.ok $(CELLS:%=$(B)/check/drc/%.ok) $(B)/check/d
 LVS_OK := $(CELLS:%=$(B)/check/lvs/%.ok)
 
 $(B)/check/drc/abut_array.ok: $(B)/gds/cells.tsv
-	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array --mp $(NPROC))
+	$(call CHECK_LOG,$(PY) checks/drc.py $(B)/gds/abut_array.gds --run-dir $(B)/drc_runs/abut_array)
 
 # Every cell's context in one run of the kit's deck (checks/drc_cells.py: the contexts side by
 # side, each violation given to its context; its self-test first: a narrow Metal1 square inside
 # one of three contexts must be that cell's alone, one in the gap must stop the run), then one
 # stamp per cell from its verdict.
 $(B)/check/drc/contexts.ok: $(B)/gds/cells.tsv checks/drc_cells.py checks/drc.py
-	$(call CHECK_LOG,$(PY) checks/drc_cells.py $(CELLS) --out $(B)/drc_runs/contexts --mp $(NPROC) --self-test,cat)
+	$(call CHECK_LOG,$(PY) checks/drc_cells.py $(CELLS) --out $(B)/drc_runs/contexts --self-test,cat)
 
 $(B)/check/drc/%.ok: $(B)/check/drc/contexts.ok
 	$(call CHECK_LOG,cat $(B)/drc_runs/contexts/$*.txt && grep -q '^drc $*: clean ' $(B)/drc_runs/contexts/$*.txt)
@@ -422,7 +422,7 @@ block: gen
 
 $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*) tests/cases/damage/block.tsv
 	@mkdir -p $(@D); rm -f $(@:.ok=.txt)
-	@$(MAKE) --no-print-directory -C flow block NPROC=$(NPROC) > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
+	@$(MAKE) --no-print-directory -C flow block > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
 	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt > $(@:.ok=.txt).tmp; mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt)
 	@touch $@
 

@@ -2,10 +2,15 @@
 """Run the kit's full DRC deck (run_drc.py --no_density, with the extra
 rule set enabled: it holds the thick-oxide rules) on a GDS and report the violations per rule.
 
-    drc.py GDS [--topcell NAME] [--run-dir DIR] [--mp N] [--expect RULE]
+    drc.py GDS [--topcell NAME] [--run-dir DIR] [--expect RULE]
 
-Exit 0 clean, 1 violations, 2 error. With --expect RULE the exit is 0 only when RULE is
-among the violations (used by the damage tests to prove the check can fail).
+The deck runs in the runner's single-process mode (--mp=1): its main deck with every rule
+table in one KLayout, then the extra rule set. Given more workers, the runner starts one
+KLayout per rule table (38 of them, each reading the layout and deriving its layers anew):
+the same 591 rules and the same violations, at several times the CPU time on our layouts
+(make check on 2 cores, --mp=2 against --mp=1 alone: the test block 225 s against 27 s; the
+cells' contexts 129 s against 77 s; the three contexts of drc_cells.py's self-test 82 s
+wall and 154 CPU-s against 22 s).
 """
 import argparse
 import glob
@@ -43,13 +48,13 @@ def verdict(name, v):
     return f"drc {name}: {'clean' if total == 0 else f'{total} violations: {detail(v)}'}"
 
 
-def run_drc(gds, run_dir, topcell=None, mp=1):
+def run_drc(gds, run_dir, topcell=None):
     if not os.path.exists(gds):
         raise kit.CheckError(f"layout missing: {gds} (run make first)")
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
     deck = kit.kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    cmd = [kit.python_eda(), deck, f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    cmd = [kit.python_eda(), deck, f"--path={gds}", "--no_density", f"--run_dir={run_dir}", "--mp=1"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -71,13 +76,12 @@ def main():
     ap.add_argument("gds")
     ap.add_argument("--topcell")
     ap.add_argument("--run-dir")
-    ap.add_argument("--mp", type=int, default=1)
     ap.add_argument("--expect")
     a = ap.parse_args()
     name = os.path.splitext(os.path.basename(a.gds))[0]
     run_dir = a.run_dir or os.path.join(kit.ROOT, "build", "drc_runs", name)
     try:
-        v = run_drc(a.gds, run_dir, a.topcell, a.mp)
+        v = run_drc(a.gds, run_dir, a.topcell)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     if a.expect:

@@ -3,7 +3,7 @@
 cell's context in one run: the contexts build/drc/CELL.gds side by side in one layout, each
 violation given to the context whose box holds it, one verdict per cell.
 
-    drc_cells.py CELL [CELL ...] --out DIR [--mp N] [--self-test]
+    drc_cells.py CELL [CELL ...] --out DIR [--self-test]
 
 The deck's start-up (reading the kit's rule files) cost each separate run about 11 of its 12
 CPU-seconds on the smallest cell; one run over all 27 contexts takes about a minute where
@@ -104,13 +104,13 @@ def items(lyrdb):
     return out
 
 
-def verdicts(cells, out, mp, square=None):
+def verdicts(cells, out, square=None):
     """One merged run: {cell: {rule: count}}; raises on a violation in no context."""
     os.makedirs(out, exist_ok=True)
     gds = os.path.join(out, "cells.gds")
     boxes = merge(cells, gds, square)
     run = os.path.join(out, "run")
-    drc.run_drc(gds, run, "drc_cells", mp)
+    drc.run_drc(gds, run, "drc_cells")
     dbs = glob.glob(os.path.join(run, "*_full.lyrdb")) or glob.glob(os.path.join(run, "*.lyrdb"))
     found = {c: {} for c in cells}
     stray = []
@@ -127,17 +127,17 @@ def verdicts(cells, out, mp, square=None):
     return found, gds
 
 
-def self_test(cells, out, mp):
+def self_test(cells, out):
     three = cells[:3]
     if len(three) < 3:
         raise kit.CheckError("--self-test needs three cells")
-    found, _ = verdicts(three, os.path.join(out, "selftest_in"), mp, (1, "in"))
+    found, _ = verdicts(three, os.path.join(out, "selftest_in"), (1, "in"))
     ok = "M1.a" in found[three[1]] and not found[three[0]] and not found[three[2]]
     got = ", ".join(f"{c} {found[c] or 'clean'}" for c in three)
     print(f"drc_cells self-test: a narrow Metal1 square inside {three[1]}'s context: {got}: "
           f"{'as required' if ok else 'WRONG'}")
     try:
-        verdicts(three, os.path.join(out, "selftest_gap"), mp, (0, "gap"))
+        verdicts(three, os.path.join(out, "selftest_gap"), (0, "gap"))
         gap_ok = False
         print("drc_cells self-test: the square in the gap was placed in a context: WRONG")
     except kit.CheckError as e:
@@ -151,15 +151,14 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--mp", type=int, default=1)
     ap.add_argument("--self-test", action="store_true")
     a = ap.parse_args()
     try:
         for c in a.cells:
             kit.cell_entry(c)
         if a.self_test:
-            self_test(a.cells, a.out, a.mp)
-        found, gds = verdicts(a.cells, a.out, a.mp)
+            self_test(a.cells, a.out)
+        found, gds = verdicts(a.cells, a.out)
         for c in a.cells:
             line = drc.verdict(c, found[c])
             with open(os.path.join(a.out, c + ".txt.tmp"), "w") as f:

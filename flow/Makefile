@@ -4,7 +4,7 @@
 #                          writes build/reports/block.md (`make reports` copies it into
 #                          reports/); damaged copies must fail DRC and LVS.
 # Variables: TUFF_VIEWS (folder of tuffslice_hv.lef and tuffslice_hv_<corner>.lib, default
-# lib/), W (work folder, default build/flow), REPORT, FLOW_THREADS, NPROC (DRC --mp).
+# lib/), W (work folder, default build/flow), REPORT, FLOW_THREADS.
 # FLOW_HOME (OpenROAD-flow-scripts' flow folder) comes from the environment.
 # The kit's ihp-sg13g2 platform is copied into build/flow/platform at run time with our
 # overrides appended (flow/platform/overrides.mk); nothing of the kit is committed.
@@ -21,7 +21,6 @@ TUFF_FLOW := $(TUFF_ROOT)/flow
 TUFF_VIEWS ?= $(TUFF_ROOT)/lib
 TUFF_GDS := $(TUFF_BUILD)/gds
 TUFF_CDL = $(W)/tuffslice.cdl
-NPROC := $(shell nproc)
 # OpenROAD threads: the block is small; more threads than free cores only spin (global
 # placement took 180 s with 8 threads on a loaded 8-core machine, 1 s with 2).
 FLOW_THREADS ?= 2
@@ -88,8 +87,8 @@ REPORT ?= $(TUFF_BUILD)/reports/block.md
 $(W)/block.ok: $(W)/orfs.ok $(W)/views.txt $(TUFF_FLOW)/signoff.py $(TUFF_FLOW)/check_cells.py $(TUFF_FLOW)/damage.py \
 		$(TUFF_ROOT)/tests/cases/damage/block.tsv
 	@rm -f $@
-	@python3 $(TUFF_FLOW)/signoff.py --result $(RESULT) --work $(W) --views $(TUFF_VIEWS) --mp $(NPROC) --report $(REPORT) | tee $(W)/verdict.tmp
-	@python3 $(TUFF_FLOW)/damage.py --result $(RESULT) --work $(W) --mp $(NPROC) | tee -a $(W)/verdict.tmp
+	@python3 $(TUFF_FLOW)/signoff.py --result $(RESULT) --work $(W) --views $(TUFF_VIEWS) --report $(REPORT) | tee $(W)/verdict.tmp
+	@python3 $(TUFF_FLOW)/damage.py --result $(RESULT) --work $(W) | tee -a $(W)/verdict.tmp
 	@mv $(W)/verdict.tmp $(W)/verdict.txt
 	@touch $@
 

@@ -3,7 +3,7 @@
 (build/flow/damage/, the original is never touched), each signed off by flow/signoff.py
 --gds, which must exit 1 with the matching check failing.
 
-    damage.py --result DIR --work DIR [--cases FILE] [--mp N] [--apply-only]
+    damage.py --result DIR --work DIR [--cases FILE] [--apply-only]
     damage.py --result DIR --pick OUT     maintenance: write a fresh case file to OUT
 
 The case file (default tests/cases/damage/block.tsv) has one row per damage run: the kind
@@ -144,7 +144,6 @@ def main():
     ap.add_argument("--cases", default=CASES, help="the case file (default tests/cases/damage/block.tsv)")
     ap.add_argument("--apply-only", action="store_true", help="damage the copies as the rows say, run no sign-off")
     ap.add_argument("--pick", metavar="OUT", help="write a freshly picked case file to OUT and stop")
-    ap.add_argument("--mp", type=int, default=os.cpu_count())
     a = ap.parse_args()
     gds = os.path.join(a.result, "6_final.gds")
     try:
@@ -175,7 +174,7 @@ def main():
     for where, kind, path, what in runs:
         check, expect = KINDS[kind]
         p = subprocess.run([sys.executable, os.path.join(HERE, "signoff.py"), "--result", a.result, "--work", d,
-                            "--gds", path, "--only", check, "--mp", str(a.mp)],
+                            "--gds", path, "--only", check],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         line = next((l for l in p.stdout.splitlines() if l.startswith(f"block {check}:")), p.stdout.strip()[-200:])
         ok = p.returncode == 1 and expect in line

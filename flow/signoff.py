@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Sign-off of the routed tuffslice block with the kit's own decks, and its report.
 
-    signoff.py --result DIR --work DIR [--views DIR] [--mp N] [--gds FILE] [--report FILE]
+    signoff.py --result DIR --work DIR [--views DIR] [--gds FILE] [--report FILE]
 
 DIR holds ORFS's results (6_final.gds, 6_final.def, 6_final.cdl, 6_final.odb, 6_final.sdc,
 6_final.spef). Steps, each with its verdict on one line:
   cells  flow/check_cells.py placed on 6_final.def: every shipped cell present, nothing
          else, every rail on a row edge of its net (double-height cells), taps per row;
-  drc    the kit's run_drc.py, full deck, --no_density, --mp N (checks/drc.py);
+  drc    the kit's run_drc.py, full deck, --no_density, one process (checks/drc.py);
   lvs    the kit's run_lvs.py (deep) of the merged GDS against the routed netlist (ORFS's
          write_cdl, plus the physical-only instances write_cdl leaves out: decap, fill, tap)
          with our cells' M-form CDL (checks/cdl.py library_cdl); the verdict is read from
@@ -187,7 +187,6 @@ def main():
     ap.add_argument("--result", required=True)
     ap.add_argument("--work", required=True)
     ap.add_argument("--views", default=os.path.join(kit.ROOT, "lib"))
-    ap.add_argument("--mp", type=int, default=os.cpu_count())
     ap.add_argument("--gds", help="sign off this GDS instead of the result's 6_final.gds (DRC and LVS only)")
     ap.add_argument("--only", choices=("drc", "lvs"), help="with --gds: run this check alone")
     ap.add_argument("--report", default=os.path.join(kit.ROOT, "build", "reports", "block.md"))
@@ -207,7 +206,7 @@ def main():
         cells = cell_check(a.result, a.views, a.work) if own else None
         ok = True
         t = time.time()
-        ndrc = {} if a.only == "lvs" else drc.run_drc(gds, os.path.join(a.work, "signoff_drc" + tag), DESIGN, a.mp)
+        ndrc = {} if a.only == "lvs" else drc.run_drc(gds, os.path.join(a.work, "signoff_drc" + tag), DESIGN)
         t_drc = time.time() - t
         drc_line = "clean" if not ndrc else f"{sum(ndrc.values())} violations: " + ", ".join(f"{k} {n}" for k, n in sorted(ndrc.items()))
         if a.only != "lvs":
