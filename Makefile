@@ -275,6 +275,7 @@ model: $(B)/check/model.ok
 SEU_SRC := $(wildcard bench/seu/*.py) bench/spice.py
 SEU_ASSERT := baseline ref hold fault1 fault2 clock
 SEU_OK := $(B)/check/seu/pulses.ok $(B)/check/seu/faultgen.ok $(B)/check/seu/ladder.ok $(B)/check/seu/judge.ok \
+	$(B)/check/seu/restart.ok \
 	$(B)/check/seu/cases.ok $(SEU_ASSERT:%=$(B)/check/seu/%.ok)
 SEU_PEX := $(CELLS:%=$(B)/check/pex/%.ok)
 
@@ -289,6 +290,11 @@ $(B)/check/seu/ladder.ok: tests/seu/test_ladder.py $(SEU_SRC)
 
 $(B)/check/seu/judge.ok: tests/seu/test_judge.py $(SEU_SRC) tech/spec.tsv
 	$(call CHECK_LOG,$(PY) tests/seu/test_judge.py)
+
+# the restart of every strike run from its state's snapshot against runs of the whole timeline
+# (tests/seu/test_restart.py)
+$(B)/check/seu/restart.ok: tests/seu/test_restart.py $(SEU_PEX) $(SEU_SRC) $(CELL_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) tests/seu/test_restart.py --jobs $(NPROC))
 
 # the known-answer strike cases (tests/fixtures/*/case.tsv) through the engine, judged by the
 # criterion reports/seu.md states (tests/seu/test_cases.py)

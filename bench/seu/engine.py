@@ -12,11 +12,19 @@ Interface (for any bench that strikes cells, schematic or extracted):
                       subsets, extra charges); returns per-case results with every run.
   Settings            how hard to look (FULL for the proof, CHECK for make check).
 
-One ngspice process (pipe mode) per chunk of cases of one DUT and corner: the deck is
-loaded once; every transient of the chunk is an `alter` of control sources (data value, D
-flip, clock sequence, pulse shape and time constants, the charge of one strike source)
-followed by `tran` and `meas`; Python reads the measurements and chooses the next charge
-(grid, then bisection). Chunks run in parallel, one process per job.
+The golden runs simulate each state's whole timeline (the writes of !DATA and DATA, the D
+flip) and check it; each also takes the state's snapshot, every node voltage RESTART_LEAD
+before the strike onset. Every strike run restarts from that snapshot (restart decks: the
+inputs at their levels of the strike time, every circuit node given its snapshot voltage as
+an initial condition, the strike RESTART_LEAD after the start), so the write is simulated
+once per state, not once per charge: on the extracted flip-flops the strike runs take 0.2 s
+instead of 0.5 s (the write was half of each run, its operating point a quarter), and their
+looks agree with runs of the whole timeline within 1 mV (tests/seu/test_restart.py).
+One ngspice process (pipe mode) per chunk of cases of one DUT, corner and state: the deck is
+loaded once; every transient of the chunk is an `alter` of control sources (pulse shape and
+time constants, the charge of one strike source) followed by `tran` and `meas`; Python reads
+the measurements and chooses the next charge (grid, then bisection). Chunks run in
+parallel, one process per job.
 
 Per run: every storage node and the output at the looks TC1 and TC2 (settled = same logic
 at both) and, where the criterion asks for them, at the late looks TL1 and TL2 (the verdict:
@@ -51,6 +59,8 @@ TMAX = 100e-12         # step cap outside the strike window (see Settings.breaks
 # for D = 1 after a long session (a 2-core CI run: 8 bench errors), where a fresh session
 # needed the transient op and uic needed nothing. The timeline's clock edges write the
 # state long before the strike, and the golden run checks it, so the start does not matter.
+# (A restart deck under uic starts every circuit node at its snapshot voltage and the
+# models' internal nodes from 0 V, RESTART_LEAD before the strike.)
 # A run whose initial operating point failed goes straight to that rung (the step caps and
 # methods of the others do not touch the operating point). Rungs: (step cap, method, uic).
 LADDER = ((TMAX, None, False), (TMAX / 4, None, False), (TMAX / 10, "trap", False), (1e-12, None, False),
@@ -154,8 +164,8 @@ CHECK = Settings(grid=(30, 100, 300, 1000), abs_tol=1.0, rel_tol=0.10, qcrit=Fal
                  breaks=geometric_breaks(1e-12, 1.4), step_text="geometric from 1 ps, ratio 1.4")
 
 
-def brk_points(breaks, t0):
-    pts = ["0 0"]
+def brk_points(breaks, t0, snap=None):
+    pts = ["0 0"] + ([f"{snap:.6e} 0"] if snap is not None else [])
     for k, dt in enumerate(breaks):
         pts.append(f"{t0 + dt:.6e} {k % 2}")
     return " ".join(pts)
@@ -173,11 +183,37 @@ def deck_head(corner, includes, title):
         [".options method=gear", f"VDD VDD 0 {corner['vdd']:g}", "VSS VSS 0 0"]
 
 
-def deck_text(dut, corner, sources, breaks, model="cutoff"):
+# Restart: the snapshot of a state lies RESTART_LEAD before the strike onset, after every
+# edge of the timeline (restart_timeline checks it).
+RESTART_LEAD = 0.1e-9
+
+
+def restart_timeline(tl):
+    """The timeline of a restart deck: the strike RESTART_LEAD after the start, the looks
+    after it as in tl (its edges all lie before the snapshot)."""
+    last = max(tl.T1, tl.T2, tl.TDD, tl.T3, tl.T4, tl.TD) + D.RAMP
+    if tl.T0 - RESTART_LEAD < last:
+        raise BenchError(f"{tl.name} timeline: an edge ends at {last * 1e9:g} ns, after the snapshot "
+                         f"{(tl.T0 - RESTART_LEAD) * 1e9:g} ns")
+    return dataclasses.replace(tl, name=tl.name + " restarted", T0=RESTART_LEAD)
+
+
+def snapshot_ic(dut, snap):
+    """The initial conditions of a restart deck from a snapshot {vector: V}: every circuit
+    node but those a source drives (supplies, control nodes, the DUT's inputs) and the
+    models' internal nodes (names with '#', solved by the operating point)."""
+    driven = {p.lower() for p in dut.drive} | {"vdd", "vss"}
+    return {n: v for n, v in snap.items()
+            if "#" not in n and not n.startswith("ctl_") and n.lower() not in driven}
+
+
+def deck_text(dut, corner, sources, breaks, model="cutoff", ic=None):
     """sources: [(tag, node, hit)] strike sources of this session; model: the source model
-    (pulses.SOURCES; every plan of seu.py uses the cut-off)."""
+    (pulses.SOURCES; every plan of seu.py uses the cut-off). ic: None for the whole timeline
+    (golden runs; a breakpoint at the snapshot time), or a state's snapshot initial
+    conditions ({node: V}, snapshot_ic) for a restart deck (restart_timeline)."""
     vdd = corner["vdd"]
-    tl = dut.tl
+    tl = dut.tl if ic is None else restart_timeline(dut.tl)
     L = deck_head(corner, dut.includes,
                   f"SEU bench (bench/seu): {dut.name}, corner {corner['name']}, source {dut.source}, "
                   f"{tl.name} timeline")
@@ -187,7 +223,8 @@ def deck_text(dut, corner, sources, breaks, model="cutoff"):
     # transient), combined per pin by B sources under the control values of the state
     for name, t in RAMPS:
         t = getattr(tl, t)
-        L.append(f"V{name} ctl_{name} 0 PWL(0 0 {t:.6e} 0 {t + D.RAMP:.6e} 1)")
+        L.append(f"V{name} ctl_{name} 0 1" if ic is not None else
+                 f"V{name} ctl_{name} 0 PWL(0 0 {t:.6e} 0 {t + D.RAMP:.6e} 1)")
     c = "(v(ctl_r1)-v(ctl_r2)+v(ctl_r3)-v(ctl_cf)*v(ctl_r4))"
     for pin, role in sorted(dut.drive.items()):
         if role == "d":
@@ -199,12 +236,13 @@ def deck_text(dut, corner, sources, breaks, model="cutoff"):
     L.append(f"XDUT {' '.join(dut.ports)} {dut.subckt}")
     L.append(f"Cload {dut.out} 0 {CLOAD:g}")
     # a breakpoint at the strike onset so the first step cannot jump over it
-    L.append(f"Vbrk ctl_brk 0 PWL({brk_points(breaks, tl.T0)})")
+    L.append(f"Vbrk ctl_brk 0 PWL({brk_points(breaks, tl.T0, None if ic is not None else tl.T0 - RESTART_LEAD)})")
     L.append("Rbrk ctl_brk 0 1meg")
     for tag, node, hit in sources:
         site = dut.net(dut.strike[node]["nmos" if hit == "N" else "pmos"])
         L.append(f"Vctl_q{tag} ctl_q{tag} 0 0")
         L += pulses.source_lines(tag, site, hit, tl.T0, vdd, f"ctl_q{tag}", model)
+    L += [f".ic v({n})={v:.9g}" for n, v in sorted((ic or {}).items())]
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -237,9 +275,10 @@ def deck_key(text, work):
 
 class Session:
     """One deck in one ngspice process (pipe mode), started on the first run the reuse store
-    cannot answer."""
+    cannot answer; tl: the deck's timeline (a DUT's, or the restart timeline)."""
 
-    def __init__(self, work, name, text):
+    def __init__(self, work, name, text, tl=None):
+        self.tl = tl
         self.work = spice.prepare_dir(work)
         self.path = os.path.join(self.work, name + ".sp")
         tmp = self.path + ".tmp"
@@ -331,6 +370,44 @@ class Session:
                     f.write(json.dumps(dict(k=key, r=res)) + "\n")
         return res
 
+    def snapshot(self, values, t):
+        """Every node voltage at time t of the deck under these control values ({node: V},
+        the last point of a transient to t; None if it failed)."""
+        key = None
+        if self.store:
+            key = json.dumps(["snapshot", sorted(values.items()), t])
+            if key in self.seen:
+                self.reused += 1
+                return dict(self.seen[key])
+        if self.p is None:
+            self.start()
+        self.simulated += 1
+        raw = os.path.join(self.work, "snapshot.raw")
+        pre, snap, op_failed = self.set(values), None, False
+        for tmax, method, uic in LADDER:      # down the ladder as a strike run (_tran)
+            if op_failed and not uic:
+                continue
+            if os.path.exists(raw):
+                os.remove(raw)
+            run = pre + ([f"option method={method}"] if method else [])
+            run += [f"tran 1p {t:.6e} 0 {tmax:.6e}{' uic' if uic else ''}", "set filetype=ascii", "write snapshot.raw"]
+            out = self.cmd(run + (["option method=gear"] if method else []) + ["destroy all"])
+            pre = []
+            snap = read_last_point(raw) if os.path.exists(raw) else None
+            if snap is not None and abs(snap.pop("time", 0.0) - t) <= 1e-15 and \
+                    not re.search(r"timestep too small|simulation\(s\) aborted|singular matrix", out, re.I):
+                break
+            snap, op_failed = None, op_failed or bool(OP_FAILED.search(out))
+        if snap is None:
+            return None
+        if key is not None:
+            self.seen[key] = snap
+            with _reuse_lock:
+                os.makedirs(os.path.dirname(self.store), exist_ok=True)
+                with open(self.store, "a") as f:
+                    f.write(json.dumps(dict(k=key, r=snap)) + "\n")
+        return snap
+
     def _tran(self, values, meas, need, tstop):
         pre = self.set(values)
         op_failed = False
@@ -372,6 +449,30 @@ class Session:
         self.log.close()
 
 
+def read_last_point(path):
+    """{vector name without v(): value} of the last point of an ngspice ascii raw file
+    (voltages and the time; currents left out), None if it is not one."""
+    text = open(path).read()
+    try:
+        head, values = text.split("Values:\n", 1)
+        nv = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        npt = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        var = re.findall(r"^\s+(\d+)\s+(\S+)\s+(\S+)", head.split("Variables:\n", 1)[1], re.M)[:nv]
+        tok = values.split()
+        last = tok[(npt - 1) * (nv + 1) + 1:npt * (nv + 1)]
+    except (AttributeError, ValueError, IndexError):
+        return None
+    if npt < 1 or len(var) != nv or len(last) != nv:
+        return None
+    out = {}
+    for (_, name, kind), v in zip(var, last):
+        if kind == "time":
+            out["time"] = float(v)
+        elif kind == "voltage":
+            out[name[2:-1] if name.startswith("v(") else name] = float(v)
+    return out
+
+
 # ------------------------------------------------------------------ runs
 def state_values(state):
     return {"ctl_d": float(state["data"]), "ctl_dfl": 1.0 if state["dflip"] else 0.0,
@@ -382,12 +483,13 @@ def shape_values(shape):
     return {f"ctl_{k}": v for k, v in pulses.control_values(shape).items()}
 
 
-def look_meas(dut, names, looks):
-    """meas lines of node values before the strike and at the two looks (TC1, TC2)."""
+def look_meas(dut, names, looks, tl=None):
+    """meas lines of node values before the strike (tl: the deck's timeline, default the
+    DUT's) and at the two looks (TC1, TC2)."""
     m = []
     for i, n in enumerate(names):
         net = dut.net(dut.store.get(n, n))
-        m.append(f"meas tran a{i} find v({net}) at={dut.tl.T0 - 10e-12:.6e}")
+        m.append(f"meas tran a{i} find v({net}) at={(tl or dut.tl).T0 - 10e-12:.6e}")
         m.append(f"meas tran b{i} find v({net}) at={looks[0]:.6e}")
         m.append(f"meas tran c{i} find v({net}) at={looks[1]:.6e}")
     return m
@@ -470,7 +572,8 @@ def strike_run(sess, dut, corner, case, q, golden, sources, raw=False):
     (the stricter reading, whose lowest charge reports print beside the upset charge);
     'early_nodes' names what was not clean there. raw: also the node voltages of every look
     ('v': {node: [TC1, TC2]}, 'vl': {node: [TL1, TL2]} where the late looks ran), for a
-    judge written apart from this one (tests/seu/test_cases.py)."""
+    judge written apart from this one (tests/seu/test_cases.py). The times are those of the
+    session's timeline (sess.tl: a restart deck's, or the DUT's whole timeline)."""
     vdd = corner["vdd"]
     tag = case["tag"]
     vals = {f"ctl_q{t}": (q if t == tag else 0.0) for t, _, _ in sources}
@@ -480,10 +583,10 @@ def strike_run(sess, dut, corner, case, q, golden, sources, raw=False):
     site = dut.net(dut.strike[case["node"]]["nmos" if case["hit"] == "N" else "pmos"])
     need = [f"{k}{i}" for i in range(len(names)) for k in "bc"] + ["smin", "smax", "qdel"]
 
-    tl = dut.tl
+    tl = sess.tl
 
     def run(looks, tstop):
-        meas = look_meas(dut, names, looks)
+        meas = look_meas(dut, names, looks, tl)
         meas.append(f"meas tran smin min v({site}) from={tl.T0:.6e} to={tl.TC2:.6e}")
         meas.append(f"meas tran smax max v({site}) from={tl.T0:.6e} to={tl.TC2:.6e}")
         meas.append(f"meas tran qdel integ i(vsn{tag}) from={tl.T0:.6e} to={tl.TSTOP:.6e}")
@@ -642,29 +745,49 @@ class Progress:
                   f"({len(res['runs'])} runs)", flush=True)
 
 
+def state_snapshot(sess, dut, state):
+    """The restart initial conditions of a state (snapshot_ic of the golden timeline's
+    snapshot RESTART_LEAD before the strike onset), None if the run failed."""
+    snap = sess.snapshot(dict(state_values(state), **shape_values("eq1")), dut.tl.T0 - RESTART_LEAD)
+    return None if snap is None else snapshot_ic(dut, snap)
+
+
 def goldens(duts, corners, work, jobs, st):
-    """(dut name, corner) -> (state name -> node logic); errors list."""
+    """(dut name, corner) -> (state name -> node logic); errors list; (dut name, corner,
+    state name) -> the state's restart initial conditions (state_snapshot)."""
     def one(job):
         d, cn = job
         corner = common.corner(cn)
         srcs = []
-        s = Session(os.path.join(work, d.name, cn, "golden"), "deck", deck_text(d, corner, srcs, st.breaks))
+        s = Session(os.path.join(work, d.name, cn, "golden"), "deck", deck_text(d, corner, srcs, st.breaks), d.tl)
         try:
-            res, errs = {}, []
+            res, errs, ics = {}, [], {}
             for state in d.states:
                 lv, e = golden_run(s, d, corner, state, srcs)
                 errs += e
                 if lv is not None and not e:
+                    ic = state_snapshot(s, d, state)
+                    if ic is None:
+                        errs.append(f"{d.name} {cn} {state['name']}: the snapshot run for the restart failed "
+                                    f"(see {os.path.relpath(s.path[:-3] + '.log', kit.ROOT)})")
+                        continue
                     res[state["name"]] = lv
-            return job, res, errs
+                    ics[state["name"]] = ic
+            return job, res, errs, ics
         finally:
             s.close()
-    out, errors = {}, []
+    out, errors, snaps = {}, [], {}
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
-        for (d, cn), res, errs in ex.map(one, [(d, cn) for d in duts for cn in corners]):
+        for (d, cn), res, errs, ics in ex.map(one, [(d, cn) for d in duts for cn in corners]):
             out[(d.name, cn)] = res
             errors += errs
-    return out, errors
+            snaps.update({(d.name, cn, k): v for k, v in ics.items()})
+    return out, errors, snaps
+
+
+def strike_session(work, dut, corner, sources, breaks, ic, model="cutoff"):
+    """A session on the restart deck of one state (ic: its state_snapshot; model: deck_text's)."""
+    return Session(work, "deck", deck_text(dut, corner, sources, breaks, model, ic), restart_timeline(dut.tl))
 
 
 def cases_of(d, cn, shapes, golden, sensitive_only, nodes=None, hold_only=False):
@@ -706,7 +829,7 @@ def run_matrix(duts, corners, shapes, work, jobs, st=FULL, sensitive_only=(), no
         bad = [n for n in (nodes_of or {}).get(d.name) or () if n not in d.strike]
         if bad:
             raise BenchError(f"{d.name}: no storage node {', '.join(bad)} (struck nodes: {', '.join(d.strike)})")
-    gold, errors = goldens(duts, corners, work, jobs, st)
+    gold, errors, snaps = goldens(duts, corners, work, jobs, st)
     bydut = {d.name: d for d in duts}
     groups = []
     for d in duts:
@@ -720,10 +843,11 @@ def run_matrix(duts, corners, shapes, work, jobs, st=FULL, sensitive_only=(), no
           f"{time.time() - t:.0f} s; {total} cases on {jobs} process(es)", flush=True)
     chunks = []
     for d, cn, cs in groups:
-        cs.sort(key=lambda c: (c["node"], c["hit"], c["state"]["name"], c["shape"]))
-        n = math.ceil(len(cs) / CHUNK)
-        for k in range(n):
-            chunks.append((d, cn, cs[k::n], k))
+        for stn in sorted({c["state"]["name"] for c in cs}):
+            sc = sorted((c for c in cs if c["state"]["name"] == stn), key=lambda c: (c["node"], c["hit"], c["shape"]))
+            n = math.ceil(len(sc) / CHUNK)
+            for k in range(n):
+                chunks.append((d, cn, sc[k::n], f"{stn}_{k}"))
     chunks.sort(key=lambda ch: -len(ch[0].ports) * len(ch[2]))
     prog = Progress(total, label)
 
@@ -733,7 +857,8 @@ def run_matrix(duts, corners, shapes, work, jobs, st=FULL, sensitive_only=(), no
         keys = sorted({(c["node"], c["hit"]) for c in cs})
         srcs = [(i, n, h) for i, (n, h) in enumerate(keys)]
         tagof = {(n, h): i for i, n, h in srcs}
-        s = Session(os.path.join(work, d.name, cn, f"chunk{k}"), "deck", deck_text(d, corner, srcs, st.breaks))
+        s = strike_session(os.path.join(work, d.name, cn, f"chunk_{k}"), d, corner, srcs, st.breaks,
+                           snaps[(d.name, cn, cs[0]["state"]["name"])])
         out = []
         try:
             for c in cs:

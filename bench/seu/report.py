@@ -353,8 +353,13 @@ def write(data, out, plots):
     L += ["## Method", "",
           "* Engine: `bench/seu` (dut.py: netlist, states, strike sites; engine.py: ngspice sessions and the "
           "charge search; pulses.py: the sources; faults.py: the planted faults; check.py: the assertions). "
-          "One ngspice process per chunk of cases of one cell and corner (pipe mode; every transient an "
-          "`alter` of control sources), chunks in parallel.",
+          "The golden run of each state simulates its whole timeline and takes its snapshot, every node "
+          f"voltage {E.RESTART_LEAD * 1e9:g} ns before the strike onset; every strike run restarts from that "
+          "snapshot (the inputs at their levels, every circuit node's voltage as its initial condition), and "
+          "the restarted runs agree with runs of the whole timeline within tech/spec.tsv seu.restart_v and "
+          "seu.restart_q (`python3 tests/seu/test_restart.py`, in make check). One ngspice process per chunk of "
+          "cases of one cell, corner and state (pipe mode; every transient an `alter` of control sources), "
+          "chunks in parallel.",
           f"* Corners {', '.join(meta['corners'])} from `tech/corners.tsv` (model section, supply, temperature).",
           "* Strike: a current source between the struck site and the rail of the struck junction: NMOS drain "
           "hit (N) = charge removed to VSS, PMOS drain hit (P) = charge added from VDD. A node holding 1 is "

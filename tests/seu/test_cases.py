@@ -25,9 +25,10 @@ node right that much after it): two benches whose sources differ in detail place
 recovering node a few tens of ps apart, while a factor 2 of charge moves it much more. The
 judge of that (known_answer) is checked first on made-up voltages just inside and just past
 it, on each side.
-For every row the engine runs the golden run and the strike (engine.golden_run,
-engine.strike_run on one ngspice session of the row, then the same strike to the moved
-looks) and the test checks:
+For every row the engine runs the golden run on the state's whole timeline and takes its
+snapshot (engine.golden_run, engine.state_snapshot), then the strike on the restart deck of
+that snapshot, as every plan of seu.py does (engine.strike_session, engine.strike_run), then
+the same strike to the moved looks, and the test checks:
   1. the known answer, on the voltages the engine measured (judged here), printing the
      voltage at the look itself beside it;
   2. the engine's verdict (upset, late looks, late recovery) is the verdict of the criterion
@@ -149,26 +150,33 @@ def self_test(t, tol_s, vdd):
 
 
 def run_row(k, r, duts, tol_s):
-    """Golden run and strike of one row on its own ngspice session, then the same strike to
-    the moved looks: (row, golden, run, moved volts)."""
+    """Golden run and snapshot of one row on its own ngspice session, the strike on the
+    restart deck, then the same strike to the moved looks: (row, golden, run, moved volts)."""
     d = duts[r["cell"]]
     corner = common.corner(r["corner"])
     state = next(s for s in d.states if s["data"] == int(r["DATA"]) and s["clk"] == int(r["CLK"]))
     sources = [(0, r["node"], r["hit"])]
     work = os.path.join(ROOT, "build", "tests", "seu", "cases", f"row{k}")
-    sess = E.Session(work, "deck", E.deck_text(d, corner, sources, E.FULL.breaks, r["source"]))
+    sess = E.Session(os.path.join(work, "golden"), "deck", E.deck_text(d, corner, sources, E.FULL.breaks, r["source"]),
+                     d.tl)
     try:
         gold, errs = E.golden_run(sess, d, corner, state, sources)
-        if errs:
-            return r, None, errs, None
+        ic = None if errs else E.state_snapshot(sess, d, state)
+    finally:
+        sess.close()
+    if errs or ic is None:
+        return r, None, errs or [f"row {k}: the snapshot run for the restart failed"], None
+    sess = E.strike_session(work, d, corner, sources, E.FULL.breaks, ic, r["source"])
+    try:
         case = dict(tag=0, state=state, shape=r["pulse"], node=r["node"], hit=r["hit"])
         run = E.strike_run(sess, d, corner, case, r["q"], gold, sources, raw=True)
         if run.get("fail"):
             return r, gold, run, None
         names = E.checked_nodes(d)
         vals = {"ctl_q0": r["q"], **E.state_values(state), **E.shape_values(r["pulse"])}
-        looks = moved_looks(tol_s)
-        m = sess.tran(vals, E.look_meas(d, names, looks), [f"{c}{i}" for i in range(len(names)) for c in "bc"],
+        # the moved looks in the restart deck's time (its strike onset at sess.tl.T0)
+        looks = tuple(x - d.tl.T0 + sess.tl.T0 for x in moved_looks(tol_s))
+        m = sess.tran(vals, E.look_meas(d, names, looks, sess.tl), [f"{c}{i}" for i in range(len(names)) for c in "bc"],
                       looks[1] + 0.02e-9)
         if "_fail" in m:
             return r, gold, dict(fail=True), None

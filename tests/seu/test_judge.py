@@ -52,6 +52,8 @@ class Fake:
     """A session that answers the first looks with `early` and the late looks with `late`
     ({node: (look 1, look 2)}); records how many transients it was asked for."""
 
+    tl = D.STD
+
     def __init__(self, early, late):
         self.early, self.late, self.trans = early, late, []
 

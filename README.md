@@ -59,7 +59,10 @@ at ff: tech/not-met.tsv, and CI time below), by the upset criterion that `report
 limits in `tech/spec.tsv`: a storage node that a strike leaves wrong at 3.0 ns and that is
 right again 8.0/8.5 ns after the strike counts as held, and every such late recovery is
 counted and listed); the verdict of a run at each limit of that criterion on made-up
-measurements (`tests/seu/test_judge.py`); the known-answer strikes of `tests/fixtures/`
+measurements (`tests/seu/test_judge.py`); every strike run restarts from its state's snapshot
+(the golden run simulates the writes once per state), and the restarted runs agree with runs of the
+whole timeline within `tech/spec.tsv`'s seu.restart_v and seu.restart_q (`tests/seu/test_restart.py`);
+the known-answer strikes of `tests/fixtures/`
 (copies of the shared cases, e.g. `c-r1-seu-rh1-v`) run through the engine and judged by that
 criterion, which `reports/seu.md` must state word for word (`tests/seu/test_cases.py`); and the damage
 suite that proves each check can fail (on what the committed rows of `tests/cases/damage/`
