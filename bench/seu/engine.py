@@ -346,23 +346,18 @@ class Session:
                 self.ctl[k] = v
         return lines
 
-    def tran(self, values, meas, need, tstop):
-        """Alter, run one transient, return {meas name: value}. A run that stops ("timestep
-        too small") or misses a measurement is repeated down the LADDER of step caps,
-        methods and starts (after a failed initial operating point, the uic rung alone);
-        '_retries' says how many repeats it took, '_fail' that none worked. values: every
-        control value of the deck (they key the reuse store)."""
-        key = None
-        if self.store:
-            key = json.dumps([sorted(values.items()), meas, need, tstop])
-            if key in self.seen:
-                self.reused += 1
-                return dict(self.seen[key])
+    def _stored(self, key, compute, keep):
+        """compute()'s result, answered from the reuse store under key when it holds it, and
+        stored there when keep(result)."""
+        key = json.dumps(key) if self.store else None
+        if key is not None and key in self.seen:
+            self.reused += 1
+            return dict(self.seen[key])
         if self.p is None:
             self.start()
         self.simulated += 1
-        res = self._tran(values, meas, need, tstop)
-        if key is not None and "_fail" not in res:
+        res = compute()
+        if key is not None and keep(res):
             self.seen[key] = res
             with _reuse_lock:
                 os.makedirs(os.path.dirname(self.store), exist_ok=True)
@@ -370,43 +365,27 @@ class Session:
                     f.write(json.dumps(dict(k=key, r=res)) + "\n")
         return res
 
+    def tran(self, values, meas, need, tstop):
+        """Alter, run one transient, return {meas name: value}. A run that stops ("timestep
+        too small") or misses a measurement is repeated down the LADDER of step caps,
+        methods and starts (after a failed initial operating point, the uic rung alone);
+        '_retries' says how many repeats it took, '_fail' that none worked. values: every
+        control value of the deck (they key the reuse store)."""
+        return self._stored([sorted(values.items()), meas, need, tstop],
+                            lambda: self._tran(values, meas, need, tstop), lambda r: "_fail" not in r)
+
     def snapshot(self, values, t):
         """Every node voltage at time t of the deck under these control values ({node: V},
-        the last point of a transient to t; None if it failed)."""
-        key = None
-        if self.store:
-            key = json.dumps(["snapshot", sorted(values.items()), t])
-            if key in self.seen:
-                self.reused += 1
-                return dict(self.seen[key])
-        if self.p is None:
-            self.start()
-        self.simulated += 1
+        the last point of a transient to t, down the LADDER as tran; None if it failed)."""
         raw = os.path.join(self.work, "snapshot.raw")
-        pre, snap, op_failed = self.set(values), None, False
-        for tmax, method, uic in LADDER:      # down the ladder as a strike run (_tran)
-            if op_failed and not uic:
-                continue
+
+        def run():
             if os.path.exists(raw):
                 os.remove(raw)
-            run = pre + ([f"option method={method}"] if method else [])
-            run += [f"tran 1p {t:.6e} 0 {tmax:.6e}{' uic' if uic else ''}", "set filetype=ascii", "write snapshot.raw"]
-            out = self.cmd(run + (["option method=gear"] if method else []) + ["destroy all"])
-            pre = []
-            snap = read_last_point(raw) if os.path.exists(raw) else None
-            if snap is not None and abs(snap.pop("time", 0.0) - t) <= 1e-15 and \
-                    not re.search(r"timestep too small|simulation\(s\) aborted|singular matrix", out, re.I):
-                break
-            snap, op_failed = None, op_failed or bool(OP_FAILED.search(out))
-        if snap is None:
-            return None
-        if key is not None:
-            self.seen[key] = snap
-            with _reuse_lock:
-                os.makedirs(os.path.dirname(self.store), exist_ok=True)
-                with open(self.store, "a") as f:
-                    f.write(json.dumps(dict(k=key, r=snap)) + "\n")
-        return snap
+            r = self._tran(values, ["set filetype=ascii", "write snapshot.raw"], [], t)
+            snap = None if "_fail" in r or not os.path.exists(raw) else read_last_point(raw)
+            return None if snap is None or abs(snap.pop("time", 0.0) - t) > 1e-15 else snap
+        return self._stored(["snapshot", sorted(values.items()), t], run, lambda r: r is not None)
 
     def _tran(self, values, meas, need, tstop):
         pre = self.set(values)
