@@ -86,18 +86,24 @@ each failed check named, then every row of the list of figures not yet met, and 
 kind, which has 2 cores (`tech/spec.tsv`, ci.minutes). `make ci-bench` runs it on 2 cores of
 this machine and writes the wall time beside the machine's speed (the slice router's
 benchmark) into `reports/ci.md`. A slower 2-core machine of the kind (router benchmark
-1.14-1.69 s against about 0.56 s here) took 69.6 minutes for a commit for which `make
-ci-bench` here gave 30.7, 2.3 times as long, so a figure here holds the limit there only below about 26 minutes.
-To come near it, `make check` runs parts of two proofs and leaves the rest to longer
-targets, each listed in `tech/not-met.tsv`:
+1.14-1.69 s against about 0.56-0.68 s here) took 69.6 minutes for a commit for which `make
+ci-bench` here gave 30.7, 2.3 times as long, so a figure here holds the limit there only
+below about 26 minutes. It is 24 min 32 s (`reports/ci.md`, commit 04ce426, while other work
+ran on this machine's other cores), about 56 minutes there by that ratio: within the limit,
+by an estimate from that one comparison, not measured on such a machine.
+What brought it there, with every check kept: the kit's DRC runs in its runner's
+single-process mode (`checks/drc.py`: the same rules at a fraction of the CPU time), and
+every SEU strike run restarts from its state's snapshot instead of simulating the writes
+again (`bench/seu/engine.py`, `tests/seu/test_restart.py`: the CPU-seconds that
+`python3 bench/seu/seu.py --plan check` counts in its results went from 1406 to 405, with
+the same figures in every case; `make seu` from 21732 to 6936).
+`make check` runs parts of two proofs and leaves the rest to longer targets, each listed in
+`tech/not-met.tsv`:
 - the SEU assertions run on the check subset at ss only; `make seu` strikes at tt and ss.
-  Of the 54 cases of the full plan with a finite upset figure at both corners, 18 are lower at
-  tt, so a hardened cell that upset only at tt would pass `make check`;
+  Of the 52 cases of the full plan with a finite upset figure at both corners, 15 are lower at
+  tt (`make seu`, `reports/seu.md`), so a hardened cell that upset only at tt would pass `make check`;
 - the Liberty's numbers: the plan `check` of `checks/libchar.py` (above); `make libchar-full`
   re-simulates every number.
-`reports/ci.md` says whether the figure here is within the limit. It is (42 minutes,
-commit cd47623), but above 26 minutes: the CI is not shown to end within 60
-minutes on the slower machine, and tech/not-met.tsv lists it.
 
 ## Figures not yet met
 

@@ -21,7 +21,7 @@ Written by `python3 bench/seu/report.py --results build/seu/full/results.json` f
 
 ## Method
 
-* Engine: `bench/seu` (dut.py: netlist, states, strike sites; engine.py: ngspice sessions and the charge search; pulses.py: the sources; faults.py: the planted faults; check.py: the assertions). One ngspice process per chunk of cases of one cell and corner (pipe mode; every transient an `alter` of control sources), chunks in parallel.
+* Engine: `bench/seu` (dut.py: netlist, states, strike sites; engine.py: ngspice sessions and the charge search; pulses.py: the sources; faults.py: the planted faults; check.py: the assertions). The golden run of each state simulates its whole timeline and takes its snapshot, every node voltage 0.1 ns before the strike onset; every strike run restarts from that snapshot (the inputs at their levels, every circuit node's voltage as its initial condition), and the restarted runs agree with runs of the whole timeline within tech/spec.tsv seu.restart_v and seu.restart_q (`python3 tests/seu/test_restart.py`, in make check). One ngspice process per chunk of cases of one cell, corner and state (pipe mode; every transient an `alter` of control sources), chunks in parallel.
 * Corners tt, ss from `tech/corners.tsv` (model section, supply, temperature).
 * Strike: a current source between the struck site and the rail of the struck junction: NMOS drain hit (N) = charge removed to VSS, PMOS drain hit (P) = charge added from VDD. A node holding 1 is struck by N, a node holding 0 by P; where a node carries both drain types both are injected in every state (the hit that pushes the node toward its own rail is marked `r`); a drain type the node does not carry is n/a (cells/<cell>/nodes, checked against the netlist). On an extracted netlist the site is the sub-net of the node with the largest drain area of the struck type.
 * Collection cut-off (as the schematic-level work, reports/topology.md section 4): the source stops once the struck junction is forward biased by 0.6 V (smooth, 50 mV wide). The kit's drain diodes carry only 5.6 uA (1 um NMOS) at 0.6 V forward, against mA peaks of the pulses, so a pure current source would drive a struck node to -15 / +20 V; a real junction stops collecting once its field has collapsed. The charge quoted is the pulse's nominal charge; the charge really delivered is logged per run (`qdel_fC` in runs.tsv): above a few hundred fC most of it is cut off.
@@ -45,7 +45,7 @@ Over every case of the run (all struck nodes, hits, states, pulses, corners). `h
 | hvdff_rh2 | extracted | 352 | 352 | none | none | 0 | 3.12 (ss eq1 d0c0 S6 P) |
 | hvdff_tg_clock | extracted | 0 | - | - | - | - | - |
 | hvdff_rh1_clock | extracted | 128 | 128 | none | none | 0 | 84.4 (ss eq1 d0c0 CKB P) |
-| hvdff_rh1_1chain | extracted | 64 | 43 | **294** (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 294 (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 30 | 111 (ss eq1 d0c0 CKA P) |
+| hvdff_rh1_1chain | extracted | 64 | 43 | **294** (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 294 (ss dexp d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 32 | 111 (ss eq1 d0c0 CKA P) |
 | hvdff_rh2_clock | extracted | 128 | 128 | none | none | 0 | 84.4 (ss eq1 d0c0 CKB P) |
 | hvdff_rh2_1chain | extracted | 64 | 47 | **252** (tt eq1 d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 252 (tt eq1 d0c0 CKA P; S1+S2+S3+S4+S5+S6+Q) | 14 | 111 (ss eq1 d0c0 CKA P) |
 | fault1_reverted | extracted | 48 | 44 | **109** (ss dexp d0c1 Z P; X1+X2+Y+Z) | 96.9 (ss dexp d0c1 Z P; unsettled:Z) | 11 | 21.9 (ss eq1 d1c1 V N) |
@@ -55,11 +55,11 @@ Over every case of the run (all struck nodes, hits, states, pulses, corners). `h
 ## Assertions (bench/seu/check.py on this run)
 
 * seu baseline: PASS: lowest upset charge of hvdff_tg 61.719 fC (held at 60.938; hvdff_tg ss eq1 d1c1 M1 N), ceiling 1000 fC = 16.2x (>= 10x; extracted)
-* seu ref: PASS: hvseila_ref (extracted) upsets at Y (N hit) and Z (P hit) at every corner (109.375..401.562 fC; held to the ceiling: Y N tt eq1, Y N ss eq1, Z P tt eq1, Z P ss eq1)
+* seu ref: PASS: hvseila_ref (extracted) upsets at Y (N hit) and Z (P hit) at every corner of the run (tt, ss) (109.375..401.562 fC; held to the ceiling: Y N tt eq1, Y N ss eq1, Z P tt eq1, Z P ss eq1)
 * seu hold: PASS: hvseila_imp (extracted), hvpplat (extracted), hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold in all 1056 cases up to 1000 fC (upset = output wrong 3.0 ns after the strike, or a storage node or the output not yet right, settled and decided at 2.5/3.0 ns and still not at 8.0/8.5 ns (a late recovery holds); runs held by a late recovery: hvdff_rh1 26 (V ss; 79.688..1000 fC))
 * seu fault1: PASS: the reverted copy of hvseila_imp (pex) upsets: lowest 109.375 fC (fault1_reverted ss dexp d0c1 Z P), upsets at Y, Z in 4 case(s); structure: schematic revert of hvseila_imp (XMN7 gate -> Z, XMP7 gate -> Y) vs hvseila_ref schematic: unique match, no property errors; vs hvseila_imp schematic: differs
-* seu fault2: PASS: the one-chain copy (extracted) flips at every corner (4 of 8 holding state/corner/pulse combinations, 307.812..406.25 fC on CKA/CKAN; held with every state at: tt eq1, ss eq1); the two-chain latch holds under the same pulses up to 1000 fC and at those charges
-* seu clock: PASS: hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold under strikes on their clock nets up to 1000 fC; the one-chain copies flip at every corner and pulse (251.562..609.375 fC)
+* seu fault2: PASS: the one-chain copy (extracted) flips at every corner of the run (tt, ss) (4 of 8 holding state/corner/pulse combinations, 307.812..406.25 fC on CKA/CKAN; held with every state at: tt eq1, ss eq1); the two-chain latch holds under the same pulses up to 1000 fC and at those charges
+* seu clock: PASS: hvdff_rh1 (extracted), hvdff_rh2 (extracted) hold under strikes on their clock nets up to 1000 fC; the one-chain copies flip at every corner of the run (tt, ss) with every pulse (251.562..609.375 fC)
 
 ## Late recoveries
 
@@ -75,7 +75,7 @@ Runs that the criterion (Method) holds only by its late looks: not clean 2.5/3.0
 | hvdff_rh2 | 0 | 0 | 0 | 0 |
 | hvdff_tg_clock | 0 | 0 | 0 | 0 |
 | hvdff_rh1_clock | 0 | 0 | 0 | 0 |
-| hvdff_rh1_1chain | 35 | 30 | 5 | 10 |
+| hvdff_rh1_1chain | 37 | 32 | 5 | 12 |
 | hvdff_rh2_clock | 0 | 0 | 0 | 0 |
 | hvdff_rh2_1chain | 19 | 14 | 5 | 5 |
 | fault1_reverted | 11 | 11 | 0 | 3 |
@@ -89,28 +89,30 @@ Runs that the criterion (Method) holds only by its late looks: not clean 2.5/3.0
 * hvdff_rh1 ss eq1 d1c0 V N: 211.719, 214.062, 218.75, 237.5, 275, 350, 500, 1000 fC (undecided:V; unsettled:V)
 * hvdff_rh1 ss dexp d1c1 V N: 79.688, 81.25, 87.5, 100, 200, 500, 1000 fC (V; unsettled:V)
 * hvdff_rh1 ss eq1 d1c1 V N: 187.5, 200, 500, 1000 fC (undecided:V; unsettled:V)
-* hvdff_rh1_1chain tt dexp d1c1 CKA N: 443.75 fC (unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q)
 * hvdff_rh1_1chain tt dexp d0c1 CKAN P: 471.875 fC (X1+Y+undecided:X2)
+* hvdff_rh1_1chain tt dexp d1c1 CKA N: 443.75 fC (unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q)
+* hvdff_rh1_1chain tt eq1 d1c1 CKA N: 695.312, 703.125, 718.75, 750, 812.5, 828.125 fC (N1+S2+S3+S4+S5+S6+unsettled:V+unsettled:S1+unsettled:Q; S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q; unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q; unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6; unsettled:S3; unsettled:S3+unsettled:S6)
 * hvdff_rh1_1chain tt dexp d1c1 CKAN P: 392.188 fC (S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q)
-* hvdff_rh1_1chain tt eq1 d1c1 CKA N: 695.312, 703.125, 718.75, 750, 812.5, 828.125 fC (S2+S3+S4+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:Q; S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q; unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q; unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6; unsettled:S3; unsettled:S3+unsettled:S6)
 * hvdff_rh1_1chain tt eq1 d1c1 CKAN P: 429.688, 434.375, 443.75, 462.5, 471.875 fC (S2+S3+S5+S6+unsettled:V+unsettled:N1+unsettled:S1+unsettled:S4+unsettled:Q; S2+S3+S6+unsettled:V+unsettled:S1+unsettled:S5+unsettled:Q; unsettled:S1+unsettled:S2+unsettled:S3+unsettled:S5+unsettled:S6+unsettled:Q; unsettled:S3+unsettled:S5+unsettled:S6; unsettled:S6)
+* hvdff_rh1_1chain ss eq1 d0c0 CKA P: 601.562 fC (unsettled:S1+unsettled:S6+unsettled:Q)
+* hvdff_rh1_1chain ss eq1 d0c0 CKAN N: 726.562 fC (unsettled:S1+unsettled:S5+unsettled:S6+unsettled:Q)
+* hvdff_rh1_1chain ss dexp d0c1 CKAN P: 434.375, 443.75, 462.5, 471.875 fC (X1+Y; unsettled:X1+unsettled:Y; unsettled:Y)
 * hvdff_rh1_1chain ss dexp d1c1 CKA N: 335.938, 340.625, 345.312 fC (V+unsettled:S1+unsettled:Q; unsettled:V)
-* hvdff_rh1_1chain ss dexp d0c1 CKAN P: 439.062, 443.75, 462.5, 481.25 fC (X1+Y; X1+Y+undecided:X2; unsettled:X1+unsettled:Y)
-* hvdff_rh1_1chain ss dexp d1c1 CKAN P: 317.188, 321.875, 326.562 fC (V; V+unsettled:S1; unsettled:V)
 * hvdff_rh1_1chain ss eq1 d1c1 CKA N: 984.375, 1000 fC (undecided:V)
+* hvdff_rh1_1chain ss dexp d1c1 CKAN P: 317.188, 321.875, 326.562 fC (V; V+unsettled:S1; unsettled:V)
 * hvdff_rh1_1chain ss eq1 d1c1 CKAN P: 490.625, 500, 750, 812.5 fC (V+undecided:S1; V+unsettled:S1+undecided:Q; undecided:V; unsettled:V)
 * hvdff_rh2_1chain tt dexp d1c1 CKA N: 457.812 fC (unsettled:N1+unsettled:S2+unsettled:S3+unsettled:S4)
-* hvdff_rh2_1chain tt eq1 d1c1 CKAN P: 625, 656.25, 671.875, 679.688 fC (N1+S2+S3+S4+unsettled:V+undecided:Z; V+N1+Z+S2+S3+S4; unsettled:N1+unsettled:S2+unsettled:S3+unsettled:S4; unsettled:S4)
-* hvdff_rh2_1chain ss dexp d1c1 CKA N: 382.812, 387.5, 406.25, 410.938 fC (V+N1+S2+S4+unsettled:X2+unsettled:Y+undecided:S3; V+N1+S2+S4+unsettled:Y+undecided:S3; unsettled:V; unsettled:V+undecided:S4)
+* hvdff_rh2_1chain tt eq1 d1c1 CKAN P: 625, 656.25, 671.875, 679.688 fC (N1+S2+S3+S4+unsettled:V+undecided:Z; V+N1+Z+S2+S3+S4+undecided:X2; unsettled:N1+unsettled:S2+unsettled:S3+unsettled:S4; unsettled:S4)
 * hvdff_rh2_1chain ss dexp d0c1 CKAN P: 921.875, 937.5, 1000 fC (unsettled:Y)
+* hvdff_rh2_1chain ss dexp d1c1 CKA N: 382.812, 387.5, 406.25, 410.938 fC (V+N1+S2+S4+unsettled:Y+undecided:S3; Y+V+N1+S2+S4+unsettled:X2+undecided:S3; unsettled:V; unsettled:V+undecided:S4)
 * hvdff_rh2_1chain ss dexp d1c1 CKAN P: 331.25, 340.625 fC (V+N1+S4+unsettled:X2+unsettled:Y; unsettled:V)
 * fault1_reverted tt dexp d1c1 Y N: 237.5, 275, 284.375 fC (V+N1+Z; V+N1+undecided:Z; unsettled:N1)
-* fault1_reverted ss dexp d1c1 Y N: 193.75, 200, 350, 425 fC (N1+unsettled:Y+unsettled:V; unsettled:Y)
 * fault1_reverted ss dexp d0c1 Z P: 96.875, 100, 106.25, 107.812 fC (X1+unsettled:Z+undecided:X2+undecided:Y; X1+unsettled:Z+undecided:Y; unsettled:X1+unsettled:Z; unsettled:Z)
+* fault1_reverted ss dexp d1c1 Y N: 193.75, 200, 350, 425 fC (N1+unsettled:Y+unsettled:V; unsettled:Y)
 * fault2_onechain tt dexp d0c1 CKAN P: 373.438 fC (unsettled:X1+unsettled:Y)
 * fault2_onechain tt eq1 d1c1 CKAN P: 1000 fC (unsettled:N1)
-* fault2_onechain ss dexp d1c1 CKA N: 326.562, 331.25, 350, 359.375 fC (V+N1; V+N1+Z+unsettled:X2+unsettled:Y; unsettled:N1; unsettled:V+unsettled:N1)
 * fault2_onechain ss dexp d0c1 CKAN P: 396.875, 401.562 fC (unsettled:X1+unsettled:Y)
+* fault2_onechain ss dexp d1c1 CKA N: 326.562, 331.25, 350, 359.375 fC (V+N1; V+N1+Z+unsettled:X2+unsettled:Y; unsettled:N1; unsettled:V+unsettled:N1)
 * fault2_onechain ss dexp d1c1 CKAN P: 265.625, 275, 293.75, 303.125 fC (V+N1; V+N1+unsettled:Y+undecided:Z; unsettled:V; unsettled:V+unsettled:N1)
 
 ## Bench errors
@@ -162,11 +164,11 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvseila_imp (improved latch) | tt | eq1 | 52.3 / >1000 | 47.2 / >1000 |
 | hvseila_imp (improved latch) | tt | dexp | 77.3 / >1000 | 81.2 / >1000 |
 | hvseila_imp (improved latch) | ss | eq1 | 41.6 / >1000 | 35.9 / >1000 |
-| hvseila_imp (improved latch) | ss | dexp | 58.6 / >1000 | 57.8 / >1000 |
+| hvseila_imp (improved latch) | ss | dexp | 58.6 / >1000 | 57 / >1000 |
 | hvseila_ref (SEILA) | tt | eq1 | 42.5 / >1000 | 47.2 / >1000 |
 | hvseila_ref (SEILA) | tt | dexp | 65.6 / **134** | 81.2 / >1000 |
 | hvseila_ref (SEILA) | ss | eq1 | 34.1 / >1000 | 35.9 / >1000 |
-| hvseila_ref (SEILA) | ss | dexp | 49.1 / **109** (3.0 ns: 98.4) | 57.8 / >1000 |
+| hvseila_ref (SEILA) | ss | dexp | 49.1 / **109** (3.0 ns: 98.4) | 57 / >1000 |
 | hvpplat | tt | eq1 | 3.75 / >1000 | 56.2 / >1000 |
 | hvpplat | tt | dexp | 5.62 / >1000 | 89.1 / >1000 |
 | hvpplat | ss | eq1 | 2.5 / >1000 | 43.4 / >1000 |
@@ -184,7 +186,7 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_tg (TGFF) | tt | dexp | 77.3 / **350** | 87.5 / **108** | 78.1 / **247** | 111 / **117** |
 | hvdff_tg (TGFF) | ss | eq1 | 23.8 / **188** | 40.6 / **61.7** | 24.7 / **270** | 41.6 / **67.2** |
 | hvdff_tg (TGFF) | ss | dexp | 49.1 / **252** | 61.7 / **79.7** | 50 / **175** | 82.8 / **87.5** |
-| hvdff_rh1 (proposed 1) | tt | eq1 | 75.8 / >1000 | 42.5 / >1000 | 42.5 / >1000 | 57.8 / >1000 |
+| hvdff_rh1 (proposed 1) | tt | eq1 | 75 / >1000 | 42.5 / >1000 | 42.5 / >1000 | 57.8 / >1000 |
 | hvdff_rh1 (proposed 1) | tt | dexp | 114 / >1000 | 53.1 / >1000 | 53.1 / >1000 | 92.2 / >1000 |
 | hvdff_rh1 (proposed 1) | ss | eq1 | 58.6 / >1000 | 35 / >1000 (3.0 ns: 188) | 35 / >1000 (3.0 ns: 212) | 45.3 / >1000 |
 | hvdff_rh1 (proposed 1) | ss | dexp | 84.4 / >1000 | 42.5 / >1000 (3.0 ns: 79.7) | 42.5 / >1000 (3.0 ns: 79.7) | 67.2 / >1000 |
@@ -202,7 +204,7 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_rh1_clock | ss | dexp | 166 / >1000 | 169 / >1000 | 181 / >1000 | 172 / >1000 |
 | hvdff_rh1_1chain | tt | eq1 | 162 / >1000 | 166 / **844** (3.0 ns: 695) | 188 / **420** | 175 / **425** |
 | hvdff_rh1_1chain | tt | dexp | 289 / >1000 | 289 / **448** (3.0 ns: 444) | 317 / **491** | 303 / **448** |
-| hvdff_rh1_1chain | ss | eq1 | 119 / >1000 | 123 / >1000 (3.0 ns: 984) | 141 / **617** | 133 / **727** |
+| hvdff_rh1_1chain | ss | eq1 | 119 / >1000 | 123 / >1000 (3.0 ns: 984) | 141 / **617** | 133 / **734** (3.0 ns: 727) |
 | hvdff_rh1_1chain | ss | dexp | 200 / >1000 | 202 / **350** (3.0 ns: 336) | 226 / **383** | 214 / **355** |
 | hvdff_rh2_clock | tt | eq1 | 128 / >1000 | 130 / >1000 | 139 / >1000 | 133 / >1000 |
 | hvdff_rh2_clock | tt | dexp | 242 / >1000 | 242 / >1000 | 256 / >1000 | 247 / >1000 |
@@ -222,7 +224,7 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 
 | cell | corner | pulse | (0, 1) | (1, 1) | (1, 0) | (0, 0) |
 |---|---|---|---|---|---|---|
-| hvdff_tg (TGFF) | tt | eq1 | 53.9 / **79.7** | 32.2 / **202** | 56.2 / **89.1** | 33.1 / **139** |
+| hvdff_tg (TGFF) | tt | eq1 | 53.9 / **79.7** | 32.2 / **202** | 56.2 / **89.1** | 32.2 / **139** |
 | hvdff_tg (TGFF) | tt | dexp | 89.1 / **109** | 68.8 / **294** | 119 / **123** | 68.8 / **194** |
 | hvdff_tg (TGFF) | ss | eq1 | 36.9 / **65.6** | 21.9 / **169** | 37.8 / **74.2** | 22.8 / **156** |
 | hvdff_tg (TGFF) | ss | dexp | 64.1 / **84.4** | 46.2 / **226** | 79.7 / **95.3** | 46.2 / **145** |
@@ -244,8 +246,8 @@ Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** 
 | hvdff_rh1_clock | ss | dexp | 175 / >1000 | 159 / >1000 | 148 / >1000 | 148 / >1000 |
 | hvdff_rh1_1chain | tt | eq1 | 184 / >1000 | 159 / **481** (3.0 ns: 430) | 145 / >1000 | 144 / **308** |
 | hvdff_rh1_1chain | tt | dexp | 303 / **481** (3.0 ns: 472) | 266 / **397** (3.0 ns: 392) | 252 / >1000 | 247 / **350** |
-| hvdff_rh1_1chain | ss | eq1 | 142 / >1000 | 123 / **828** (3.0 ns: 491) | 114 / >1000 | 111 / **609** |
-| hvdff_rh1_1chain | ss | dexp | 221 / **491** (3.0 ns: 439) | 197 / **331** (3.0 ns: 317) | 184 / >1000 | 181 / **294** |
+| hvdff_rh1_1chain | ss | eq1 | 142 / >1000 | 123 / **828** (3.0 ns: 491) | 114 / >1000 | 111 / **609** (3.0 ns: 602) |
+| hvdff_rh1_1chain | ss | dexp | 221 / **481** (3.0 ns: 434) | 197 / **331** (3.0 ns: 317) | 184 / >1000 | 181 / **294** |
 | hvdff_rh2_clock | tt | eq1 | 133 / >1000 | 119 / >1000 | 112 / >1000 | 111 / >1000 |
 | hvdff_rh2_clock | tt | dexp | 238 / >1000 | 214 / >1000 | 207 / >1000 | 205 / >1000 |
 | hvdff_rh2_clock | ss | eq1 | 100 / >1000 | 89.1 / >1000 | 84.4 / >1000 | 84.4 / >1000 |
@@ -269,35 +271,35 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | N | M1.t1 | >1000 / >1000 r | >1000 / >1000 r | 53.1 / **76.6** | 87.5 / **108** | 90.6 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M1 | N | M1.t2 | >1000 / >1000 r | >1000 / >1000 r | 53.1 / **76.6** | 87.5 / **108** | 90.6 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M1 | P | M1.t0 | 53.9 / **79.7** | 89.1 / **109** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 184 / >1000 |
 | M2 | N | M2.t0 | 148 / **230** | 294 / **350** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 103 / >1000 | 207 / >1000 |
-| M2 | P | M2.t1 | >1000 / >1000 r | >1000 / >1000 r | 131 / **202** | 256 / **294** | 89.1 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M2 | P | M2.t4 | >1000 / >1000 r | >1000 / >1000 r | 131 / **202** | 256 / **294** | 89.1 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M3 | N | M3.t1 | >1000 / >1000 r | >1000 / >1000 r | 61.7 / **111** | 127 / **162** | 36.9 / >1000 | 78.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| M3 | P | M3.t0 | 54.7 / **102** | 114 / **148** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 33.1 / >1000 | 68.8 / >1000 |
-| S1 | N | S1.t1 | 95.3 / >1000 | 162 / **555** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / **84.4** | 111 / **117** |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 105 / **322** | 175 / **341** | 78.1 / **89.1** | 119 / **123** | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 191 / >1000 | 92.2 / **175** | 194 / **247** | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t0 | 76.6 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 76.6 / **139** | 159 / **194** |
-| S3 | N | S3.t1 | 36.9 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / **130** | 134 / **178** |
-| S3 | P | S3.t0 | >1000 / >1000 r | >1000 / >1000 r | 32.2 / >1000 | 68.8 / >1000 | 56.2 / **119** | 120 / **169** | >1000 / >1000 r | >1000 / >1000 r |
+| M3 | P | M3.t0 | 54.7 / **102** | 114 / **148** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 32.2 / >1000 | 68.8 / >1000 |
+| S1 | N | S1.t2 | 95.3 / >1000 | 162 / **555** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / **84.4** | 111 / **117** |
+| S1 | P | S1.t3 | >1000 / >1000 r | >1000 / >1000 r | 105 / **322** | 175 / **341** | 78.1 / **89.1** | 119 / **123** | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 191 / >1000 | 92.2 / **175** | 194 / **247** | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t1 | 76.6 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 76.6 / **139** | 159 / **194** |
+| S3 | N | S3.t0 | 36.9 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / **130** | 134 / **178** |
+| S3 | P | S3.t1 | >1000 / >1000 r | >1000 / >1000 r | 32.2 / >1000 | 68.8 / >1000 | 56.2 / **119** | 120 / **169** | >1000 / >1000 r | >1000 / >1000 r |
 
 **hvdff_tg, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | N | M1.t1 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **61.7** | 61.7 / **79.7** | 61.7 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M1 | N | M1.t2 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **61.7** | 61.7 / **79.7** | 61.7 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M1 | P | M1.t0 | 41.6 / **65.6** | 64.1 / **84.4** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 127 / >1000 |
 | M2 | N | M2.t0 | 100 / **188** | 194 / **252** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 138 / >1000 |
-| M2 | P | M2.t1 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / **169** | 178 / **226** | 65.6 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| M2 | P | M2.t4 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / **169** | 178 / **226** | 65.6 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M3 | N | M3.t1 | >1000 / >1000 r | >1000 / >1000 r | 40.6 / **109** | 82.8 / **119** | 24.7 / >1000 | 50 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | M3 | P | M3.t0 | 36.9 / **103** | 75.8 / **116** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 22.8 / >1000 | 46.2 / >1000 |
-| S1 | N | S1.t1 | 71.9 / >1000 | 114 / **373** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 57 / **67.2** | 82.8 / **87.5** |
-| S1 | P | S1.t0 | >1000 / >1000 r | >1000 / >1000 r | 78.1 / **859** | 123 / **284** | 60.9 / **74.2** | 87.5 / **95.3** | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 123 / >1000 | 60.9 / **270** | 123 / **175** | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t0 | 53.9 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 53.9 / **156** | 108 / **145** |
-| S3 | N | S3.t1 | 23.8 / >1000 | 49.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 41.6 / **134** | 85.9 / **130** |
-| S3 | P | S3.t0 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 46.2 / >1000 | 37.8 / **138** | 79.7 / **133** | >1000 / >1000 r | >1000 / >1000 r |
+| S1 | N | S1.t2 | 71.9 / >1000 | 114 / **373** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 56.2 / **67.2** | 82.8 / **87.5** |
+| S1 | P | S1.t3 | >1000 / >1000 r | >1000 / >1000 r | 78.1 / **859** | 123 / **284** | 60.9 / **74.2** | 87.5 / **95.3** | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 122 / >1000 | 60.9 / **270** | 123 / **175** | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t1 | 53.9 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 53.9 / **156** | 108 / **145** |
+| S3 | N | S3.t0 | 23.8 / >1000 | 49.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 41.6 / **134** | 85.9 / **130** |
+| S3 | P | S3.t1 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 46.2 / >1000 | 37.8 / **138** | 79.7 / **133** | >1000 / >1000 r | >1000 / >1000 r |
 
 Struck-site voltage over all runs of hvdff_tg: -0.81 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
@@ -310,35 +312,35 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 85.9 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
+| X1 | N | X1.t3 | 85.9 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 144 / >1000 | 90.6 / >1000 | 145 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t1 | 96.9 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 166 / >1000 |
-| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 26.6 / >1000 | 36.9 / >1000 | 26.6 / >1000 | 36.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | P | X2.t3 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t3 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 144 / >1000 | 90.6 / >1000 | 145 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t2 | 96.9 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 166 / >1000 |
+| V | N | V.t2 | >1000 / >1000 r | >1000 / >1000 r | 26.6 / >1000 | 36.9 / >1000 | 26.6 / >1000 | 36.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t1 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 122 / >1000 |
 | N1 | N | N1.t1 | 46.2 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 77.3 / >1000 |
-| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 81.2 / >1000 | 47.2 / >1000 | 81.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 156 / >1000 | 89.1 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t0 | 52.3 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 52.3 / >1000 | 77.3 / >1000 |
+| N1 | P | N1.t2 | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 81.2 / >1000 | 47.2 / >1000 | 81.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 156 / >1000 | 89.1 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | P | Z.t2 | 52.3 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 52.3 / >1000 | 77.3 / >1000 |
 
 **hvseila_imp, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / >1000 | 116 / >1000 |
+| X1 | N | X1.t3 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / >1000 | 116 / >1000 |
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 65.6 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 82.8 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 127 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 105 / >1000 | 69.5 / >1000 | 106 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t1 | 74.2 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 75 / >1000 | 119 / >1000 |
-| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 28.4 / >1000 | 21.9 / >1000 | 28.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | P | X2.t3 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t3 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 105 / >1000 | 69.5 / >1000 | 106 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t2 | 74.2 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 75 / >1000 | 119 / >1000 |
+| V | N | V.t2 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 28.4 / >1000 | 21.9 / >1000 | 28.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | V | P | V.t1 | 47.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 84.4 / >1000 |
 | N1 | N | N1.t1 | 35 / >1000 | 55.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 55.5 / >1000 |
-| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 35.9 / >1000 | 57.8 / >1000 | 35.9 / >1000 | 57.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 108 / >1000 | 65.6 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t0 | 41.6 / >1000 | 58.6 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 42.5 / >1000 | 59.4 / >1000 |
+| N1 | P | N1.t2 | >1000 / >1000 r | >1000 / >1000 r | 35.9 / >1000 | 57 / >1000 | 35.9 / >1000 | 57.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 108 / >1000 | 65.6 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | P | Z.t2 | 41.6 / >1000 | 58.6 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 42.5 / >1000 | 59.4 / >1000 |
 
 Struck-site voltage over all runs of hvseila_imp: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
@@ -351,35 +353,35 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 85.9 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
+| X1 | N | X1.t3 | 85.9 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 106 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 95.3 / >1000 | 152 / **289** (3.0 ns: 242) | 98.4 / >1000 | 156 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | P | X2.t3 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t3 | >1000 / >1000 r | >1000 / >1000 r | 95.3 / >1000 | 152 / **289** (3.0 ns: 242) | 98.4 / >1000 | 156 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t1 | 109 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 109 / >1000 | 178 / >1000 |
-| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 26.6 / >1000 | 36.9 / >1000 | 26.6 / >1000 | 36.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t0 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 122 / >1000 |
-| N1 | N | N1.t0 | 46.2 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 77.3 / >1000 |
-| N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 81.2 / >1000 | 47.2 / >1000 | 81.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | N | V.t2 | >1000 / >1000 r | >1000 / >1000 r | 26.6 / >1000 | 36.9 / >1000 | 26.6 / >1000 | 36.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t1 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 122 / >1000 |
+| N1 | N | N1.t1 | 46.2 / >1000 | 77.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 77.3 / >1000 |
+| N1 | P | N1.t2 | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 81.2 / >1000 | 47.2 / >1000 | 81.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 147 / >1000 | 82.8 / >1000 | 147 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t1 | 42.5 / >1000 | 65.6 / **134** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 43.4 / >1000 | 67.2 / >1000 |
+| Z | P | Z.t3 | 42.5 / >1000 | 65.6 / **134** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 43.4 / >1000 | 67.2 / >1000 |
 
 **hvseila_ref, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / >1000 | 116 / >1000 |
+| X1 | N | X1.t3 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 72.7 / >1000 | 116 / >1000 |
 | X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 65.6 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | X2 | N | X2.t1 | 82.8 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 127 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 74.2 / >1000 | 111 / **402** (3.0 ns: 194) | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | P | X2.t3 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t3 | >1000 / >1000 r | >1000 / >1000 r | 74.2 / >1000 | 111 / **402** (3.0 ns: 194) | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Y | P | Y.t1 | 84.4 / >1000 | 130 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 130 / >1000 |
-| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 28.4 / >1000 | 21.9 / >1000 | 28.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t0 | 47.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 84.4 / >1000 |
-| N1 | N | N1.t0 | 35 / >1000 | 55.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 55.5 / >1000 |
-| N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 35.9 / >1000 | 57.8 / >1000 | 35.9 / >1000 | 57.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 103 / >1000 | 60.9 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | P | Z.t1 | 34.1 / >1000 | 49.1 / **109** (3.0 ns: 98.4) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 50 / >1000 |
+| V | N | V.t2 | >1000 / >1000 r | >1000 / >1000 r | 21.9 / >1000 | 28.4 / >1000 | 21.9 / >1000 | 28.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t1 | 47.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 84.4 / >1000 |
+| N1 | N | N1.t1 | 35 / >1000 | 55.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 55.5 / >1000 |
+| N1 | P | N1.t2 | >1000 / >1000 r | >1000 / >1000 r | 35.9 / >1000 | 57 / >1000 | 35.9 / >1000 | 57.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 103 / >1000 | 60.9 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | P | Z.t3 | 34.1 / >1000 | 49.1 / **109** (3.0 ns: 98.4) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 | 50 / >1000 |
 
 Struck-site voltage over all runs of hvseila_ref: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 14 (14 late recoveries, held; 0 upset).
 
@@ -394,35 +396,35 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S1 | N | S1.t0 | 102 / >1000 | 172 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 75.8 / >1000 | 117 / >1000 |
-| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 100 / >1000 | 169 / >1000 | 78.1 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 152 / >1000 | 79.7 / >1000 | 152 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S1 | N | S1.t1 | 102 / >1000 | 172 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 75.8 / >1000 | 117 / >1000 |
+| S1 | P | S1.t2 | >1000 / >1000 r | >1000 / >1000 r | 100 / >1000 | 169 / >1000 | 78.1 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 152 / >1000 | 79.7 / >1000 | 152 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 84.4 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 169 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S3 | P | S3.t0 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5.62 / >1000 |
+| S3 | P | S3.t1 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5.62 / >1000 |
 | S4 | N | S4.t1 | 82.8 / >1000 | 147 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 58.6 / >1000 | 96.9 / >1000 |
-| S4 | P | S4.t0 | >1000 / >1000 r | >1000 / >1000 r | 75.8 / >1000 | 138 / >1000 | 56.2 / >1000 | 89.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 78.1 / >1000 | 150 / >1000 | 78.1 / >1000 | 150 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S4 | P | S4.t3 | >1000 / >1000 r | >1000 / >1000 r | 75.8 / >1000 | 139 / >1000 | 56.2 / >1000 | 89.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S5 | N | S5.t2 | >1000 / >1000 r | >1000 / >1000 r | 78.1 / >1000 | 150 / >1000 | 78.1 / >1000 | 150 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | P | S5.t0 | 82.8 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 166 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5.62 / >1000 |
+| S6 | P | S6.t2 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5.62 / >1000 |
 
 **hvpplat, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S1 | N | S1.t0 | 77.3 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 87.5 / >1000 |
-| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 75 / >1000 | 119 / >1000 | 61.7 / >1000 | 85.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 56.2 / >1000 | 102 / >1000 | 55.5 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S1 | N | S1.t1 | 77.3 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 87.5 / >1000 |
+| S1 | P | S1.t2 | >1000 / >1000 r | >1000 / >1000 r | 75 / >1000 | 119 / >1000 | 61.7 / >1000 | 85.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 56.2 / >1000 | 102 / >1000 | 55.5 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 60.9 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 116 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S3 | P | S3.t0 | 3.12 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.75 / >1000 |
+| S3 | P | S3.t1 | 3.12 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.75 / >1000 |
 | S4 | N | S4.t1 | 61.7 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 45.3 / >1000 | 69.5 / >1000 |
-| S4 | P | S4.t0 | >1000 / >1000 r | >1000 / >1000 r | 55.5 / >1000 | 95.3 / >1000 | 43.4 / >1000 | 64.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 54.7 / >1000 | 102 / >1000 | 54.7 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S4 | P | S4.t3 | >1000 / >1000 r | >1000 / >1000 r | 55.5 / >1000 | 95.3 / >1000 | 43.4 / >1000 | 64.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S5 | N | S5.t2 | >1000 / >1000 r | >1000 / >1000 r | 54.7 / >1000 | 102 / >1000 | 54.7 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | P | S5.t0 | 59.4 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 58.6 / >1000 | 114 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 3.12 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.75 / >1000 |
+| S6 | P | S6.t2 | 3.12 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.75 / >1000 |
 
 Struck-site voltage over all runs of hvpplat: -0.81 .. 4.11 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
@@ -438,58 +440,58 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | X1 | N | X1.t0 | 84.4 / >1000 | 141 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 166 / >1000 |
-| X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| X2 | N | X2.t0 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 |
-| X2 | P | X2.t1 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 166 / >1000 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t1 | 117 / >1000 | 188 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 119 / >1000 | 191 / >1000 |
-| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 42.5 / >1000 | 53.1 / >1000 | 42.5 / >1000 | 53.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t0 | 84.4 / >1000 | 147 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 147 / >1000 |
+| X1 | P | X1.t2 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 152 / >1000 | 87.5 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | N | X2.t3 | 106 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 |
+| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 178 / >1000 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t4 | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 166 / >1000 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t5 | 117 / >1000 | 188 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 119 / >1000 | 191 / >1000 |
+| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 42.5 / >1000 | 53.1 / >1000 | 42.5 / >1000 | 53.1 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t3 | 84.4 / >1000 | 147 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 147 / >1000 |
 | N1 | N | N1.t0 | 95.3 / >1000 | 145 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 57.8 / >1000 | 92.2 / >1000 |
-| N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 142 / >1000 | 58.6 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 144 / >1000 | 58.6 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t2 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 57 / >1000 | 82.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 57 / >1000 | 82.8 / >1000 |
 | S1 | N | S1.t0 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 76.6 / >1000 | 120 / >1000 |
-| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 77.3 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t0 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 175 / >1000 | 92.2 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t1 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 181 / >1000 |
+| S1 | P | S1.t2 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 77.3 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 175 / >1000 | 92.2 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t0 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 181 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S3 | P | S3.t0 | 6.88 / >1000 | 8.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 8.75 / >1000 | 10.6 / >1000 |
-| S4 | N | S4.t0 | 75.8 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 102 / >1000 |
-| S4 | P | S4.t1 | >1000 / >1000 r | >1000 / >1000 r | 77.3 / >1000 | 117 / >1000 | 60.2 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S4 | N | S4.t2 | 75 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 102 / >1000 |
+| S4 | P | S4.t0 | >1000 / >1000 r | >1000 / >1000 r | 77.3 / >1000 | 117 / >1000 | 60.2 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 162 / >1000 | 87.5 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | P | S5.t0 | 92.2 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 178 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 3.75 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5 / >1000 |
+| S6 | P | S6.t2 | 3.75 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 5 / >1000 |
 
 **hvdff_rh1, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | X1 | N | X1.t0 | 64.8 / >1000 | 102 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 117 / >1000 |
-| X1 | P | X1.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 64.8 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| X2 | N | X2.t0 | 81.2 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 128 / >1000 |
-| X2 | P | X2.t1 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 122 / >1000 | 85.9 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t1 | 92.2 / >1000 | 138 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 139 / >1000 |
-| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 (3.0 ns: 188) | 42.5 / >1000 (3.0 ns: 79.7) | 35 / >1000 (3.0 ns: 212) | 42.5 / >1000 (3.0 ns: 79.7) | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t0 | 62.5 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 103 / >1000 |
+| X1 | P | X1.t2 | >1000 / >1000 r | >1000 / >1000 r | 64.8 / >1000 | 106 / >1000 | 64.8 / >1000 | 108 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | N | X2.t3 | 81.2 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 82.8 / >1000 | 128 / >1000 |
+| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t4 | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 122 / >1000 | 85.9 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t5 | 92.2 / >1000 | 138 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 139 / >1000 |
+| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 35 / >1000 (3.0 ns: 188) | 42.5 / >1000 (3.0 ns: 79.7) | 35 / >1000 (3.0 ns: 212) | 42.5 / >1000 (3.0 ns: 79.7) | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t3 | 62.5 / >1000 | 103 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 103 / >1000 |
 | N1 | N | N1.t0 | 71.1 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 45.3 / >1000 | 67.2 / >1000 |
 | N1 | P | N1.t1 | >1000 / >1000 r | >1000 / >1000 r | 71.1 / >1000 | 106 / >1000 | 46.2 / >1000 | 68.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 114 / >1000 | 69.5 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t2 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 114 / >1000 | 70.3 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 46.2 / >1000 | 63.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 63.3 / >1000 |
 | S1 | N | S1.t0 | 62.5 / >1000 | 92.2 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 60.2 / >1000 | 89.1 / >1000 |
-| S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 92.2 / >1000 | 60.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | N | S2.t0 | >1000 / >1000 r | >1000 / >1000 r | 65.6 / >1000 | 119 / >1000 | 64.8 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S2 | P | S2.t1 | 68.8 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 68 / >1000 | 127 / >1000 |
+| S1 | P | S1.t2 | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 92.2 / >1000 | 60.2 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | N | S2.t2 | >1000 / >1000 r | >1000 / >1000 r | 65.6 / >1000 | 119 / >1000 | 64.8 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S2 | P | S2.t0 | 68.8 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 68 / >1000 | 127 / >1000 |
 | S3 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | S3 | P | S3.t0 | 4.38 / >1000 | 5.62 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 6.25 / >1000 | 7.5 / >1000 |
-| S4 | N | S4.t0 | 58.6 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 48.1 / >1000 | 74.2 / >1000 |
-| S4 | P | S4.t1 | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 87.5 / >1000 | 47.2 / >1000 | 68.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S4 | N | S4.t2 | 58.6 / >1000 | 84.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 48.1 / >1000 | 74.2 / >1000 |
+| S4 | P | S4.t0 | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 87.5 / >1000 | 47.2 / >1000 | 68.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 62.5 / >1000 | 111 / >1000 | 62.5 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S5 | P | S5.t0 | 67.2 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 125 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 2.5 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.12 / >1000 |
+| S6 | P | S6.t2 | 2.5 / >1000 | 3.75 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 2.5 / >1000 | 3.12 / >1000 |
 
 Struck-site voltage over all runs of hvdff_rh1: -0.85 .. 4.16 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 26 (26 late recoveries, held; 0 upset).
 
@@ -504,19 +506,19 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t1 | 156 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 127 / >1000 | 202 / >1000 |
-| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 261 / >1000 | 117 / >1000 | 191 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| X2 | N | X2.t1 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 105 / >1000 | 175 / >1000 | 103 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t1 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 148 / >1000 | 93.8 / >1000 | 150 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t0 | 102 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 103 / >1000 | 172 / >1000 |
-| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 18.8 / >1000 | 27.5 / >1000 | 18.8 / >1000 | 27.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t1 | 55.5 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 55.5 / >1000 | 109 / >1000 |
-| N1 | N | N1.t3 | 96.9 / >1000 | 148 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 93.8 / >1000 |
-| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 147 / >1000 | 60.9 / >1000 | 96.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 90.6 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t0 | 156 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 127 / >1000 | 202 / >1000 |
+| X1 | P | X1.t3 | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 261 / >1000 | 117 / >1000 | 191 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | N | X2.t0 | 105 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 106 / >1000 | 175 / >1000 |
+| X2 | P | X2.t2 | >1000 / >1000 r | >1000 / >1000 r | 105 / >1000 | 175 / >1000 | 103 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 148 / >1000 | 93.8 / >1000 | 150 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t2 | 102 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 103 / >1000 | 172 / >1000 |
+| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 18.8 / >1000 | 27.5 / >1000 | 18.8 / >1000 | 27.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t2 | 55.5 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 55.5 / >1000 | 109 / >1000 |
+| N1 | N | N1.t2 | 96.9 / >1000 | 148 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 59.4 / >1000 | 93.8 / >1000 |
+| N1 | P | N1.t3 | >1000 / >1000 r | >1000 / >1000 r | 96.9 / >1000 | 147 / >1000 | 60.9 / >1000 | 96.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t3 | >1000 / >1000 r | >1000 / >1000 r | 90.6 / >1000 | 159 / >1000 | 93.8 / >1000 | 162 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 56.2 / >1000 | 82.8 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 56.2 / >1000 | 82.8 / >1000 |
-| S1 | N | S1.t0 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 128 / >1000 |
+| S1 | N | S1.t2 | 108 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 128 / >1000 |
 | S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 178 / >1000 | 87.5 / >1000 | 128 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 85.9 / >1000 | 166 / >1000 | 85.9 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 89.1 / >1000 | 175 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 87.5 / >1000 | 172 / >1000 |
@@ -524,28 +526,28 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | S3 | P | S3.t0 | 6.25 / >1000 | 8.12 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 5.62 / >1000 | 7.5 / >1000 |
 | S4 | N | S4.t0 | 77.3 / >1000 | 117 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 64.1 / >1000 | 103 / >1000 |
 | S4 | P | S4.t1 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 120 / >1000 | 61.7 / >1000 | 96.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 166 / >1000 | 89.1 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | P | S5.t0 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 178 / >1000 |
+| S5 | N | S5.t0 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 166 / >1000 | 89.1 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S5 | P | S5.t1 | 93.8 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 92.2 / >1000 | 178 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 4.38 / >1000 | 6.25 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 4.38 / >1000 | 6.25 / >1000 |
+| S6 | P | S6.t1 | 4.38 / >1000 | 6.25 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 4.38 / >1000 | 6.25 / >1000 |
 
 **hvdff_rh2, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t1 | 119 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 148 / >1000 |
-| X1 | P | X1.t0 | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 191 / >1000 | 92.2 / >1000 | 139 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| X2 | N | X2.t1 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 |
-| X2 | P | X2.t0 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 127 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | N | Y.t1 | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 109 / >1000 | 73.4 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Y | P | Y.t0 | 78.1 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 78.1 / >1000 | 123 / >1000 |
-| V | N | V.t0 | >1000 / >1000 r | >1000 / >1000 r | 15.6 / >1000 | 20.9 / >1000 | 15.6 / >1000 | 20.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| V | P | V.t1 | 39.7 / >1000 | 73.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 38.8 / >1000 | 72.7 / >1000 |
-| N1 | N | N1.t3 | 73.4 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 68.8 / >1000 |
-| N1 | P | N1.t0 | >1000 / >1000 r | >1000 / >1000 r | 73.4 / >1000 | 111 / >1000 | 48.1 / >1000 | 71.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| Z | N | Z.t0 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 112 / >1000 | 69.5 / >1000 | 116 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X1 | N | X1.t0 | 119 / >1000 | 181 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 98.4 / >1000 | 148 / >1000 |
+| X1 | P | X1.t3 | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 191 / >1000 | 92.2 / >1000 | 139 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| X2 | N | X2.t0 | 81.2 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 81.2 / >1000 | 127 / >1000 |
+| X2 | P | X2.t2 | >1000 / >1000 r | >1000 / >1000 r | 79.7 / >1000 | 125 / >1000 | 79.7 / >1000 | 125 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | N | Y.t0 | >1000 / >1000 r | >1000 / >1000 r | 71.9 / >1000 | 109 / >1000 | 73.4 / >1000 | 109 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Y | P | Y.t2 | 78.1 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 78.1 / >1000 | 123 / >1000 |
+| V | N | V.t1 | >1000 / >1000 r | >1000 / >1000 r | 15.6 / >1000 | 20.9 / >1000 | 15.6 / >1000 | 20.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| V | P | V.t2 | 39.7 / >1000 | 73.4 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 38.8 / >1000 | 72.7 / >1000 |
+| N1 | N | N1.t2 | 73.4 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 47.2 / >1000 | 68.8 / >1000 |
+| N1 | P | N1.t3 | >1000 / >1000 r | >1000 / >1000 r | 73.4 / >1000 | 111 / >1000 | 48.1 / >1000 | 71.9 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| Z | N | Z.t3 | >1000 / >1000 r | >1000 / >1000 r | 68.8 / >1000 | 112 / >1000 | 69.5 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | Z | P | Z.t1 | 45.3 / >1000 | 62.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 46.2 / >1000 | 62.5 / >1000 |
-| S1 | N | S1.t0 | 84.4 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 96.9 / >1000 |
+| S1 | N | S1.t2 | 84.4 / >1000 | 123 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 96.9 / >1000 |
 | S1 | P | S1.t1 | >1000 / >1000 r | >1000 / >1000 r | 89.1 / >1000 | 131 / >1000 | 69.5 / >1000 | 95.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | N | S2.t1 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 111 / >1000 | 60.2 / >1000 | 111 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
 | S2 | P | S2.t0 | 64.8 / >1000 | 122 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 63.3 / >1000 | 120 / >1000 |
@@ -553,10 +555,10 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 | S3 | P | S3.t0 | 4.38 / >1000 | 5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.75 / >1000 | 4.38 / >1000 |
 | S4 | N | S4.t0 | 60.2 / >1000 | 87.5 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 50 / >1000 | 75.8 / >1000 |
 | S4 | P | S4.t1 | >1000 / >1000 r | >1000 / >1000 r | 60.9 / >1000 | 89.1 / >1000 | 48.1 / >1000 | 70.3 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | N | S5.t1 | >1000 / >1000 r | >1000 / >1000 r | 64.1 / >1000 | 114 / >1000 | 64.1 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
-| S5 | P | S5.t0 | 68.8 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 125 / >1000 |
+| S5 | N | S5.t0 | >1000 / >1000 r | >1000 / >1000 r | 64.1 / >1000 | 114 / >1000 | 64.1 / >1000 | 114 / >1000 | >1000 / >1000 r | >1000 / >1000 r |
+| S5 | P | S5.t1 | 68.8 / >1000 | 127 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 67.2 / >1000 | 125 / >1000 |
 | S6 | N | - | n/a | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
-| S6 | P | S6.t0 | 3.12 / >1000 | 4.38 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.12 / >1000 | 3.75 / >1000 |
+| S6 | P | S6.t1 | 3.12 / >1000 | 4.38 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 3.12 / >1000 | 3.75 / >1000 |
 
 Struck-site voltage over all runs of hvdff_rh2: -0.87 .. 4.17 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
@@ -570,18 +572,18 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | a_237_54 | N | a_237_54.t1 | - | - | - | - | - | - | - | - |
-| a_237_54 | P | a_237_54.t0 | - | - | - | - | - | - | - | - |
-| a_305_2192 | N | a_305_2192.t1 | - | - | - | - | - | - | - | - |
-| a_305_2192 | P | a_305_2192.t0 | - | - | - | - | - | - | - | - |
+| a_237_54 | P | a_237_54.t3 | - | - | - | - | - | - | - | - |
+| a_305_2192 | N | a_305_2192.t3 | - | - | - | - | - | - | - | - |
+| a_305_2192 | P | a_305_2192.t5 | - | - | - | - | - | - | - | - |
 
 **hvdff_tg_clock, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
 | a_237_54 | N | a_237_54.t1 | - | - | - | - | - | - | - | - |
-| a_237_54 | P | a_237_54.t0 | - | - | - | - | - | - | - | - |
-| a_305_2192 | N | a_305_2192.t1 | - | - | - | - | - | - | - | - |
-| a_305_2192 | P | a_305_2192.t0 | - | - | - | - | - | - | - | - |
+| a_237_54 | P | a_237_54.t3 | - | - | - | - | - | - | - | - |
+| a_305_2192 | N | a_305_2192.t3 | - | - | - | - | - | - | - | - |
+| a_305_2192 | P | a_305_2192.t5 | - | - | - | - | - | - | - | - |
 
 ### hvdff_rh1_clock
 
@@ -594,27 +596,27 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 162 / >1000 | 284 / >1000 | 156 / >1000 | 280 / >1000 |
-| CKAN | P | CKAN.t1 | 153 / >1000 | 261 / >1000 | 141 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKBN | N | CKBN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 142 / >1000 | 261 / >1000 | 136 / >1000 | 252 / >1000 |
-| CKBN | P | CKBN.t1 | 138 / >1000 | 242 / >1000 | 122 / >1000 | 221 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 139 / >1000 | 256 / >1000 | 141 / >1000 | 261 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 123 / >1000 | 221 / >1000 | 122 / >1000 | 219 / >1000 |
-| CKB | N | CKB.t0 | 128 / >1000 | 242 / >1000 | 131 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKB | P | CKB.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 207 / >1000 | 112 / >1000 | 207 / >1000 |
+| CKAN | N | CKAN.t3 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 162 / >1000 | 284 / >1000 | 156 / >1000 | 280 / >1000 |
+| CKAN | P | CKAN.t2 | 153 / >1000 | 261 / >1000 | 141 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKBN | N | CKBN.t6 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 142 / >1000 | 261 / >1000 | 136 / >1000 | 252 / >1000 |
+| CKBN | P | CKBN.t4 | 138 / >1000 | 242 / >1000 | 122 / >1000 | 221 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t5 | 139 / >1000 | 256 / >1000 | 141 / >1000 | 261 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 123 / >1000 | 221 / >1000 | 122 / >1000 | 219 / >1000 |
+| CKB | N | CKB.t2 | 128 / >1000 | 242 / >1000 | 131 / >1000 | 247 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKB | P | CKB.t5 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 207 / >1000 | 112 / >1000 | 207 / >1000 |
 
 **hvdff_rh1_clock, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 200 / >1000 | 117 / >1000 | 194 / >1000 |
-| CKAN | P | CKAN.t1 | 117 / >1000 | 191 / >1000 | 109 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKBN | N | CKBN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 105 / >1000 | 181 / >1000 | 100 / >1000 | 172 / >1000 |
-| CKBN | P | CKBN.t1 | 103 / >1000 | 175 / >1000 | 92.2 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 102 / >1000 | 178 / >1000 | 103 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 162 / >1000 | 92.2 / >1000 | 159 / >1000 |
-| CKB | N | CKB.t0 | 92.2 / >1000 | 166 / >1000 | 95.3 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKB | P | CKB.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 85.9 / >1000 | 148 / >1000 | 84.4 / >1000 | 148 / >1000 |
+| CKAN | N | CKAN.t3 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 120 / >1000 | 200 / >1000 | 117 / >1000 | 194 / >1000 |
+| CKAN | P | CKAN.t2 | 117 / >1000 | 191 / >1000 | 109 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKBN | N | CKBN.t6 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 105 / >1000 | 181 / >1000 | 100 / >1000 | 172 / >1000 |
+| CKBN | P | CKBN.t4 | 103 / >1000 | 175 / >1000 | 92.2 / >1000 | 159 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t5 | 102 / >1000 | 178 / >1000 | 103 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 162 / >1000 | 92.2 / >1000 | 159 / >1000 |
+| CKB | N | CKB.t2 | 92.2 / >1000 | 166 / >1000 | 95.3 / >1000 | 169 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKB | P | CKB.t5 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 85.9 / >1000 | 148 / >1000 | 84.4 / >1000 | 148 / >1000 |
 
 Struck-site voltage over all runs of hvdff_rh1_clock: -0.77 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
 
@@ -629,21 +631,21 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 188 / **420** | 317 / **491** | 175 / **425** | 303 / **448** |
-| CKAN | P | CKAN.t1 | 184 / >1000 | 303 / **481** (3.0 ns: 472) | 159 / **481** (3.0 ns: 430) | 266 / **397** (3.0 ns: 392) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 162 / >1000 | 289 / >1000 | 166 / **844** (3.0 ns: 695) | 289 / **448** (3.0 ns: 444) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 144 / **308** | 247 / **350** |
+| CKAN | N | CKAN.t3 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 188 / **420** | 317 / **491** | 175 / **425** | 303 / **448** |
+| CKAN | P | CKAN.t2 | 184 / >1000 | 303 / **481** (3.0 ns: 472) | 159 / **481** (3.0 ns: 430) | 266 / **397** (3.0 ns: 392) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t5 | 162 / >1000 | 289 / >1000 | 166 / **844** (3.0 ns: 695) | 289 / **448** (3.0 ns: 444) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 144 / **308** | 247 / **350** |
 
 **hvdff_rh1_1chain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 141 / **617** | 226 / **383** | 133 / **727** | 214 / **355** |
-| CKAN | P | CKAN.t1 | 142 / >1000 | 221 / **491** (3.0 ns: 439) | 123 / **828** (3.0 ns: 491) | 197 / **331** (3.0 ns: 317) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t0 | 119 / >1000 | 200 / >1000 | 123 / >1000 (3.0 ns: 984) | 202 / **350** (3.0 ns: 336) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 184 / >1000 | 111 / **609** | 181 / **294** |
+| CKAN | N | CKAN.t3 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 141 / **617** | 226 / **383** | 133 / **734** (3.0 ns: 727) | 214 / **355** |
+| CKAN | P | CKAN.t2 | 142 / >1000 | 221 / **481** (3.0 ns: 434) | 123 / **828** (3.0 ns: 491) | 197 / **331** (3.0 ns: 317) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t5 | 119 / >1000 | 200 / >1000 | 123 / >1000 (3.0 ns: 984) | 202 / **350** (3.0 ns: 336) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 114 / >1000 | 184 / >1000 | 111 / **609** (3.0 ns: 602) | 181 / **294** |
 
-Struck-site voltage over all runs of hvdff_rh1_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 35 (30 late recoveries, held; 5 upset).
+Struck-site voltage over all runs of hvdff_rh1_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 37 (32 late recoveries, held; 5 upset).
 
 ### hvdff_rh2_clock
 
@@ -656,26 +658,26 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 284 / >1000 | 156 / >1000 | 275 / >1000 |
-| CKAN | P | CKAN.t0 | 152 / >1000 | 261 / >1000 | 141 / >1000 | 242 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKBN | N | CKBN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 139 / >1000 | 256 / >1000 | 133 / >1000 | 247 / >1000 |
-| CKBN | P | CKBN.t0 | 133 / >1000 | 238 / >1000 | 119 / >1000 | 214 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 138 / >1000 | 256 / >1000 | 141 / >1000 | 256 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 123 / >1000 | 221 / >1000 | 120 / >1000 | 219 / >1000 |
-| CKB | N | CKB.t1 | 128 / >1000 | 242 / >1000 | 130 / >1000 | 242 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 159 / >1000 | 284 / >1000 | 156 / >1000 | 275 / >1000 |
+| CKAN | P | CKAN.t1 | 152 / >1000 | 261 / >1000 | 141 / >1000 | 242 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKBN | N | CKBN.t6 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 139 / >1000 | 256 / >1000 | 133 / >1000 | 247 / >1000 |
+| CKBN | P | CKBN.t2 | 133 / >1000 | 238 / >1000 | 119 / >1000 | 214 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t2 | 138 / >1000 | 256 / >1000 | 141 / >1000 | 256 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 123 / >1000 | 221 / >1000 | 120 / >1000 | 219 / >1000 |
+| CKB | N | CKB.t3 | 128 / >1000 | 242 / >1000 | 130 / >1000 | 242 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKB | P | CKB.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 112 / >1000 | 207 / >1000 | 111 / >1000 | 205 / >1000 |
 
 **hvdff_rh2_clock, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 119 / >1000 | 197 / >1000 | 116 / >1000 | 194 / >1000 |
-| CKAN | P | CKAN.t0 | 117 / >1000 | 191 / >1000 | 108 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKBN | N | CKBN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 102 / >1000 | 175 / >1000 | 96.9 / >1000 | 169 / >1000 |
-| CKBN | P | CKBN.t0 | 100 / >1000 | 169 / >1000 | 89.1 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 100 / >1000 | 175 / >1000 | 103 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 159 / >1000 | 92.2 / >1000 | 159 / >1000 |
-| CKB | N | CKB.t1 | 92.2 / >1000 | 166 / >1000 | 93.8 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 119 / >1000 | 197 / >1000 | 116 / >1000 | 194 / >1000 |
+| CKAN | P | CKAN.t1 | 117 / >1000 | 191 / >1000 | 108 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKBN | N | CKBN.t6 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 102 / >1000 | 175 / >1000 | 96.9 / >1000 | 169 / >1000 |
+| CKBN | P | CKBN.t2 | 100 / >1000 | 169 / >1000 | 89.1 / >1000 | 153 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t2 | 100 / >1000 | 175 / >1000 | 103 / >1000 | 178 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 93.8 / >1000 | 159 / >1000 | 92.2 / >1000 | 159 / >1000 |
+| CKB | N | CKB.t3 | 92.2 / >1000 | 166 / >1000 | 93.8 / >1000 | 166 / >1000 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
 | CKB | P | CKB.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 84.4 / >1000 | 148 / >1000 | 84.4 / >1000 | 147 / >1000 |
 
 Struck-site voltage over all runs of hvdff_rh2_clock: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 0 (0 late recoveries, held; 0 upset).
@@ -691,19 +693,19 @@ Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VD
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 184 / **364** | 317 / **481** | 175 / **317** | 298 / **430** |
-| CKAN | P | CKAN.t0 | 184 / >1000 | 298 / >1000 | 156 / **688** (3.0 ns: 625) | 266 / **402** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 159 / >1000 | 289 / >1000 | 166 / >1000 | 289 / **462** (3.0 ns: 458) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 142 / **252** | 247 / **336** |
+| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 184 / **364** | 317 / **481** | 175 / **317** | 298 / **430** |
+| CKAN | P | CKAN.t1 | 184 / >1000 | 298 / >1000 | 156 / **688** (3.0 ns: 625) | 266 / **402** | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t2 | 159 / >1000 | 289 / >1000 | 166 / >1000 | 289 / **462** (3.0 ns: 458) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 145 / >1000 | 252 / >1000 | 142 / **252** | 247 / **336** |
 
 **hvdff_rh2_1chain, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CKAN | N | CKAN.t1 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 139 / **439** | 223 / **373** | 133 / **308** | 214 / **336** |
-| CKAN | P | CKAN.t0 | 142 / >1000 | 221 / >1000 (3.0 ns: 922) | 122 / >1000 | 197 / **345** (3.0 ns: 331) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | N | CKA.t1 | 119 / >1000 | 200 / >1000 | 122 / >1000 | 202 / **416** (3.0 ns: 383) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
-| CKA | P | CKA.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 112 / >1000 | 184 / >1000 | 111 / **261** | 181 / **275** |
+| CKAN | N | CKAN.t0 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 139 / **439** | 223 / **373** | 133 / **308** | 214 / **336** |
+| CKAN | P | CKAN.t1 | 142 / >1000 | 221 / >1000 (3.0 ns: 922) | 122 / >1000 | 197 / **345** (3.0 ns: 331) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | N | CKA.t2 | 119 / >1000 | 200 / >1000 | 122 / >1000 | 202 / **416** (3.0 ns: 383) | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r |
+| CKA | P | CKA.t4 | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | >1000 / >1000 r | 112 / >1000 | 184 / >1000 | 111 / **261** | 181 / **275** |
 
 Struck-site voltage over all runs of hvdff_rh2_1chain: -0.76 .. 4.04 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 19 (14 late recoveries, held; 5 upset).
 
@@ -718,35 +720,35 @@ Entry: Qcrit / **upset** in fC; `r` marks the hit that pushes the node toward it
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 85.9 / >1000 | 141 / >1000 | - | - | - | - | - | - |
+| X1 | N | X1.t3 | 85.9 / >1000 | 141 / >1000 | - | - | - | - | - | - |
 | X1 | P | X1.t1 | - | - | 87.5 / >1000 | 152 / >1000 | - | - | - | - |
 | X2 | N | X2.t1 | 106 / >1000 | 175 / >1000 | - | - | - | - | - | - |
-| X2 | P | X2.t0 | - | - | 106 / >1000 | 178 / >1000 | - | - | - | - |
-| Y | N | Y.t0 | - | - | 93.8 / >1000 | 150 / **289** (3.0 ns: 238) | - | - | - | - |
-| Y | P | Y.t1 | 108 / >1000 | 178 / >1000 | - | - | - | - | - | - |
-| V | N | V.t0 | - | - | 26.6 / >1000 | 36.9 / >1000 | - | - | - | - |
+| X2 | P | X2.t3 | - | - | 106 / >1000 | 178 / >1000 | - | - | - | - |
+| Y | N | Y.t3 | - | - | 93.8 / >1000 | 150 / **289** (3.0 ns: 238) | - | - | - | - |
+| Y | P | Y.t2 | 108 / >1000 | 178 / >1000 | - | - | - | - | - | - |
+| V | N | V.t2 | - | - | 26.6 / >1000 | 36.9 / >1000 | - | - | - | - |
 | V | P | V.t1 | 64.8 / >1000 | 122 / >1000 | - | - | - | - | - | - |
 | N1 | N | N1.t1 | 46.2 / >1000 | 77.3 / >1000 | - | - | - | - | - | - |
-| N1 | P | N1.t0 | - | - | 47.2 / >1000 | 81.2 / >1000 | - | - | - | - |
-| Z | N | Z.t1 | - | - | 81.2 / >1000 | 147 / >1000 | - | - | - | - |
-| Z | P | Z.t0 | 41.6 / >1000 | 64.1 / **133** | - | - | - | - | - | - |
+| N1 | P | N1.t2 | - | - | 47.2 / >1000 | 81.2 / >1000 | - | - | - | - |
+| Z | N | Z.t0 | - | - | 81.2 / >1000 | 145 / >1000 | - | - | - | - |
+| Z | P | Z.t2 | 41.6 / >1000 | 64.1 / **133** | - | - | - | - | - | - |
 
 **fault1_reverted, ss** (extracted; `python3 bench/seu/seu.py --plan full --jobs 6 --out build/seu/full`)
 
 | node | hit | site | d0c1 eq1 | d0c1 dexp | d1c1 eq1 | d1c1 dexp | d1c0 eq1 | d1c0 dexp | d0c0 eq1 | d0c0 dexp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | N | X1.t0 | 64.8 / >1000 | 102 / >1000 | - | - | - | - | - | - |
+| X1 | N | X1.t3 | 64.8 / >1000 | 102 / >1000 | - | - | - | - | - | - |
 | X1 | P | X1.t1 | - | - | 64.8 / >1000 | 106 / >1000 | - | - | - | - |
 | X2 | N | X2.t1 | 82.8 / >1000 | 127 / >1000 | - | - | - | - | - | - |
-| X2 | P | X2.t0 | - | - | 81.2 / >1000 | 127 / >1000 | - | - | - | - |
-| Y | N | Y.t0 | - | - | 73.4 / >1000 | 111 / **430** (3.0 ns: 194) | - | - | - | - |
-| Y | P | Y.t1 | 82.8 / >1000 | 130 / >1000 | - | - | - | - | - | - |
-| V | N | V.t0 | - | - | 21.9 / >1000 | 28.4 / >1000 | - | - | - | - |
+| X2 | P | X2.t3 | - | - | 81.2 / >1000 | 127 / >1000 | - | - | - | - |
+| Y | N | Y.t3 | - | - | 73.4 / >1000 | 111 / **430** (3.0 ns: 194) | - | - | - | - |
+| Y | P | Y.t2 | 82.8 / >1000 | 130 / >1000 | - | - | - | - | - | - |
+| V | N | V.t2 | - | - | 21.9 / >1000 | 28.4 / >1000 | - | - | - | - |
 | V | P | V.t1 | 47.2 / >1000 | 84.4 / >1000 | - | - | - | - | - | - |
 | N1 | N | N1.t1 | 35 / >1000 | 55.5 / >1000 | - | - | - | - | - | - |
-| N1 | P | N1.t0 | - | - | 35.9 / >1000 | 57.8 / >1000 | - | - | - | - |
-| Z | N | Z.t1 | - | - | 60.2 / >1000 | 102 / >1000 | - | - | - | - |
-| Z | P | Z.t0 | 33.1 / >1000 | 48.1 / **109** (3.0 ns: 96.9) | - | - | - | - | - | - |
+| N1 | P | N1.t2 | - | - | 35.9 / >1000 | 57 / >1000 | - | - | - | - |
+| Z | N | Z.t0 | - | - | 60.2 / >1000 | 102 / >1000 | - | - | - | - |
+| Z | P | Z.t2 | 33.1 / >1000 | 48.1 / **109** (3.0 ns: 96.9) | - | - | - | - | - | - |
 
 Struck-site voltage over all runs of fault1_reverted: -0.85 .. 4.09 V; non-monotonic cases (a charge above the first failure passes): 0; transients repeated with a smaller step: 0; runs not clean at the looks 2.5/3.0 ns after the strike with the output right, judged again 8.0/8.5 ns after it: 11 (11 late recoveries, held; 0 upset).
 
@@ -823,6 +825,4 @@ Struck-site voltage over all runs of fault2_twochain: -0.74 .. 4.03 V; non-monot
 
 ## Run
 
-1904 cases, 21395 transients, 3881 s wall with 6 ngspice processes on a 8-CPU machine, 21732 CPU-seconds (ngspice and Python; about 181 min on 2 cores, 45 min on 8); load average of the shared machine at the end: 4.0 6.3 7.3. Raw tables: `runs.tsv`, `cases.tsv` beside the results file.
-
-The make check subset (`python3 bench/seu/seu.py --plan check --brief --jobs 8 --out build/seu/check`, `build/seu/check/results.json`): 792 cases, 3739 transients.
+1904 cases, 21395 transients, 1232 s wall with 6 ngspice processes on a 6-CPU machine, 6936 CPU-seconds (ngspice and Python; about 58 min on 2 cores, 14 min on 8); load average of the shared machine at the end: 7.0 8.6 7.3. Raw tables: `runs.tsv`, `cases.tsv` beside the results file.
