@@ -39,9 +39,11 @@ from common import kit  # noqa: E402
 TOL_V = kit.spec("seu.restart_v")
 TOL_Q = kit.spec("seu.restart_q")
 VERDICT = ("upset", "late", "recovered", "early", "cross")
-# (cell, struck node, state, pulse): the hit is the one that pushes the node away from its value
-CASES = [("hvdff_rh1", "X1", "d0c1", "eq1"), ("hvdff_rh1", "V", "d1c1", "dexp"), ("hvpplat", "S3", "d0c1", "eq1"),
-         ("hvdff_rh1_clock", "CKA", "d1c0", "dexp"), ("hvseila_ref", "Y", "d1c1", "dexp"), ("hvdff_tg", "M1", "d1c1", "eq1")]
+# (cell, struck node, drain type hit, state, pulse): each hit pushes the node away from the
+# value the golden run gives it (checked)
+CASES = [("hvdff_rh1", "X1", "N", "d0c1", "eq1"), ("hvdff_rh1", "V", "N", "d1c1", "dexp"),
+         ("hvpplat", "S3", "P", "d0c1", "eq1"), ("hvdff_rh1_clock", "CKA", "P", "d1c0", "dexp"),
+         ("hvseila_ref", "Y", "N", "d1c1", "dexp"), ("hvdff_tg", "M1", "N", "d1c1", "eq1")]
 CHARGES = (100.0, 1000.0)
 
 
@@ -118,26 +120,20 @@ def dut_of(name):
     return D.cell_dut(name[:-len(D.CLOCK_SUFFIX)] if clocks else name, "auto", clocks=clocks)
 
 
-def real_case(k, d, cell, node, state_name, shape):
+def real_case(k, d, cell, node, hit, state_name, shape):
     """Both runs of one case at each charge, and the damaged snapshot's run at the last:
     (case text, [(q, whole, restart)], damaged restart run, golden level, errors)."""
     corner = common.corner("ss")
     state = next(s for s in d.states if s["name"] == state_name)
     work = os.path.join(ROOT, "build", "tests", "seu", "restart", f"case{k}")
-    probe = E.Session(os.path.join(work, "probe"), "deck", E.deck_text(d, corner, [], E.CHECK.breaks), d.tl)
-    try:
-        gold, errs = E.golden_run(probe, d, corner, state, [])
-    finally:
-        probe.close()
-    if errs:
-        return f"{cell} {node} {state_name}", [], None, None, errs
-    hit = "N" if gold[node] == 1 else "P"
     sources = [(0, node, hit)]
     text = f"{cell} ss {shape} {state_name} {node} {hit}"
     whole = E.Session(os.path.join(work, "whole"), "deck", E.deck_text(d, corner, sources, E.CHECK.breaks), d.tl)
     out, damaged = [], None
     try:
         gold, errs = E.golden_run(whole, d, corner, state, sources)
+        if not errs and (gold[node] == 1) != (hit == "N"):
+            errs = [f"{node} holds {gold[node]}: the {hit} hit pushes it toward its own rail"]
         ic = None if errs else E.state_snapshot(whole, d, state)
         if ic is None:
             return text, [], None, gold[node] if gold else None, errs or ["the snapshot run failed"]
