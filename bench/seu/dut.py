@@ -22,7 +22,9 @@ The strike starts at T0 in every state.
 import dataclasses
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 
 import common
 from common import kit
@@ -225,8 +227,19 @@ def roles(inputs):
 
 
 def run_model(path, cell, ins, outs, steps, work):
-    """Iverilog on the model; steps = [{pin: 0/1}]; returns the outputs after each step."""
+    """Iverilog on the model; steps = [{pin: 0/1}]; returns the outputs after each step. The
+    test bench and its compiled model go to a folder of this call's own under work (removed
+    after), so that processes and threads loading the same cell at once (make check runs
+    seu.py and the SEU tests side by side) never run each other's half-written files."""
     os.makedirs(work, exist_ok=True)
+    own = tempfile.mkdtemp(prefix=f"tb_{cell}_", dir=work)
+    try:
+        return _run_model(path, cell, ins, outs, steps, own)
+    finally:
+        shutil.rmtree(own, ignore_errors=True)
+
+
+def _run_model(path, cell, ins, outs, steps, work):
     tb = os.path.join(work, f"tb_{cell}.v")
     L = ["`timescale 1ns/1ps", "module tb;"]
     L += [f"  reg {p};" for p in ins] + [f"  wire {o};" for o in outs]

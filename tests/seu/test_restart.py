@@ -166,7 +166,7 @@ def main():
     made_up(t)
     worst = {}
     duts = {}
-    for c in CASES:      # one at a time: a cell's model run has one work folder
+    for c in CASES:      # each cell loaded once
         duts[c[0]] = duts.get(c[0]) or dut_of(c[0])
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         done = list(ex.map(lambda kc: real_case(kc[0], duts[kc[1][0]], *kc[1]), enumerate(CASES)))
