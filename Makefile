@@ -21,7 +21,7 @@ CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
 .PHONY: all setup gen gen-bench slice reports release ci-bench check-selftest slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
-	libchar libchar-full leakage sta specify model block seu seu-check pairs topology slice-check badinput
+	libchar libchar-full libindep leakage sta specify model block seu seu-check pairs topology slice-check badinput
 
 all: setup
 	@$(MAKE) --no-print-directory SETUP_RAN=1 gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
@@ -232,6 +232,35 @@ $(B)/check/libchar_judge.ok: tests/views/test_libchar.py checks/libchar.py $(CHA
 $(B)/check/libdamage.ok: $(B)/check/libchar.ok tests/views/test_libdamage.py $(wildcard tests/fixtures/c-r1-lib-damage/*)
 	$(call CHECK_LOG,$(PY) tests/views/test_libdamage.py)
 
+# The known-answer pin capacitances of tests/fixtures/c-r1-lib-pincap (a copy of the shared
+# case) against lib/, and the characteriser's worst-state reductions on made-up numbers
+# (tests/views/test_worst_state.py).
+$(B)/check/pincap_case.ok: tests/views/test_pincap_case.py $(wildcard tests/fixtures/c-r1-lib-pincap/*) $(LIBS:%=lib/%) tech/spec.tsv $(CHAR_SRC)
+	$(call CHECK_LOG,$(PY) tests/views/test_pincap_case.py)
+
+$(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/views/test_worst_state.py bench/figures.py $(CHAR_SRC)
+	$(call CHECK_LOG,$(PY) tests/views/test_worst_state.py)
+
+# The Liberty against benches written apart from the characteriser (their own decks and
+# measurements, to the conventions bench/char/README.md states): checks/libindep.py (delay,
+# transition and energy tables at three points, hidden power at tt; pin capacitances at
+# every corner) and checks/libindep_seq.py (setup/hold at one table point and the minimum
+# pulse widths at tt; leakage at every corner), each with the test of its verdict on
+# made-up numbers and on damaged copies of its run's results.
+$(B)/check/libindep.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep.py bench/func.py $(CHAR_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) checks/libindep.py --jobs $(NPROC))
+
+$(B)/check/libindep_judge.ok: $(B)/check/libindep.ok tests/views/test_libindep.py
+	$(call CHECK_LOG,$(PY) tests/views/test_libindep.py)
+
+$(B)/check/libindep_seq.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep_seq.py bench/func.py $(CHAR_SRC) tech/spec.tsv
+	$(call CHECK_LOG,$(PY) checks/libindep_seq.py --corner tt --jobs $(NPROC) && \
+	  $(PY) checks/libindep_seq.py --corner ss --kind leakage --jobs $(NPROC) && \
+	  $(PY) checks/libindep_seq.py --corner ff --kind leakage --jobs $(NPROC),grep "^libindep_seq lib/")
+
+$(B)/check/libindep_seq_judge.ok: $(B)/check/libindep_seq.ok tests/views/test_libindep_seq.py
+	$(call CHECK_LOG,$(PY) tests/views/test_libindep_seq.py)
+
 libchar-full: $(SHIPPED_PEX)
 	@$(PY) checks/libchar.py --plan full --jobs $(NPROC) --out $(B)/check/libchar_full
 
@@ -250,7 +279,8 @@ $(B)/check/leakage.ok: $(B)/check/pex/hvdecap_16.ok $(B)/check/pex/hvbuf_x2.ok t
 		tests/cases/views/dcnet.spice $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_leakage.py)
 
-libchar: $(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok
+libchar: $(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/pincap_case.ok $(B)/check/worst_state.ok
+libindep: $(B)/check/libindep.ok $(B)/check/libindep_judge.ok $(B)/check/libindep_seq.ok $(B)/check/libindep_seq_judge.ok
 leakage: $(B)/check/leakage.ok
 sta: $(B)/check/sta.ok
 specify: $(B)/check/specify.ok
@@ -439,7 +469,8 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
 	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/corners.ok $(B)/check/figures.ok $(B)/check/table3.ok \
-	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
+	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/pincap_case.ok $(B)/check/worst_state.ok \
+	$(B)/check/libindep.ok $(B)/check/libindep_judge.ok $(B)/check/libindep_seq.ok $(B)/check/libindep_seq_judge.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
 	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)
 check-all: $(CHECK_STAMPS)
 

@@ -10,8 +10,9 @@ input walk as bench/func.py (every single-input transition from every reachable 
 input edges 100 ps 10-90 %, 10 fF on every output, no weak load), measuring at each step:
   delay   50 % input to 50 % output, for every step where the model's output goes 0 <-> 1;
           per arc (input -> output) the mean of its rise and fall delays
-  C_in    charge the input source delivers in the 5 ns after its edge / VDD, mean over the
-          pin's rising and falling edges (Miller included)
+  C_in    charge the input source delivers in the 5 ns after its edge / VDD, the largest
+          over the pin's rising and falling edges in every state of the walk (Miller
+          included; the worst state, as the Liberty's `capacitance`)
   leakage VDD x DC supply current, one operating point per distinct (input vector, state)
           of the walk (inputs held, outputs 10 fF and set to the model state), mean over them,
           on the DC netlist of the extraction (bench/char/sim.py dc_netlist)
@@ -57,6 +58,11 @@ KIT_LOAD = 0.010   # pF
 
 
 # ------------------------------------------------------------------ our cells
+def worst_cin(samples):
+    """{pin: C_in}: the largest of each pin's samples (its edges in every state of the walk)."""
+    return {p: max(v) for p, v in samples.items()}
+
+
 def measure(cell, corner_name):
     corner = func.corner_by_name(corner_name)
     vdd = corner["vdd"]
@@ -126,7 +132,7 @@ def measure(cell, corner_name):
            "nleak": nstates, "linfo": linfo,
            "nmatch": sum(in_state(e, vo, outs, vdd) for _, e, vo, _ in linfo),
            "nsettle": sum(h == "settle" for *_, h in linfo),
-           "cin": {p: sum(v) / len(v) for p, v in cin.items()}, "arcs": {}}
+           "cin": worst_cin(cin), "arcs": {}}
     for (p, o), a in sorted(per_arc.items()):
         if "rise" not in a or "fall" not in a:
             continue
@@ -346,7 +352,8 @@ def write_report(results, kits, corners, out_path, argv, other=()):
          "Conditions: input edges 100 ps 10-90 % (ideal linear source), 10 fF on every output to VSS, the",
          "input walk of `bench/func.py` (every single-input transition from every reachable state).",
          "Delay 50 %-50 %; per arc the mean of output rise and fall. C_in = charge from the input source",
-         "in 5 ns after its edge / VDD, mean over rising and falling edges. Leakage = VDD x DC supply",
+         "in 5 ns after its edge / VDD, the largest over its edges in every state of the walk (the worst",
+         "state, as the Liberty's `capacitance`). Leakage = VDD x DC supply",
          "current at the operating point of each distinct (input vector, model state) of the walk, mean",
          "over them ('states': how many of them settled in the model's state / how many; each starts",
          "at the model state by .nodeset of the outputs and of the storage nodes (cells/<family>/nodes,",

@@ -59,7 +59,7 @@ OUT = os.path.join(kit.ROOT, "build", "check", "libchar")
 # (min_pulse_width probes), constraint (setup/hold probes). A number outside its plan is
 # neither measured nor compared; the verdict line counts them. `full` is everything; `check`
 # (make check) what fits the CI's time (bench/char/README.md, Cost).
-KINDS = ("tables", "hidden", "capacitance", "leakage", "pulse", "constraint")
+KINDS, job_kind, key_kind = char.KINDS, char.job_kind, char.key_kind
 PLANS = {
     "full": [("*", "*", KINDS)],
     "check": [("*", "*", ("capacitance", "leakage", "pulse")),
@@ -67,22 +67,6 @@ PLANS = {
               ("*", ("tt",), ("tables", "hidden")),
               (("hvdff_tg",), ("tt",), ("constraint",))],
 }
-
-
-def job_kind(name):
-    """The entry kind of a job of char.jobs_for, by its name."""
-    for prefix, kind in (("event", "tables"), ("hidden", "hidden"), ("capacitance", "capacitance"),
-                         ("leakage", "leakage"), ("pulse width", "pulse"), ("setup", "constraint"),
-                         ("hold", "constraint")):
-        if name.startswith(prefix):
-            return kind
-    raise kit.CheckError(f"job '{name}' of no entry kind")
-
-
-def key_kind(key):
-    """The entry kind of a number key."""
-    return {"timing": "tables", "power": "tables", "hidden": "hidden", "cap": "capacitance", "leak": "leakage",
-            "mpw": "pulse", "constraint": "constraint"}[key.split("/")[0]]
 
 
 def kinds_in(plan, cell, corner):

@@ -145,7 +145,7 @@ module hvdff_tg (input D, input CLK, output reg Q);
   specify
     (posedge CLK => (Q +: D)) = (0.424, 0.430);
     $setuphold(posedge CLK, D, 0.016, 0.100, notifier);
-    $width(posedge CLK, 0.220);
+    $width(posedge CLK, 0.262);
     $width(negedge CLK, 0.193);
   endspecify
 endmodule
@@ -211,7 +211,7 @@ module hvdff_rh2 (input D, input CLK, output reg Q);
   specify
     (posedge CLK => (Q +: D)) = (0.627, 0.623);
     $setuphold(posedge CLK, D, 1.072, 0.146, notifier);
-    $width(posedge CLK, 0.388);
+    $width(posedge CLK, 0.399);
     $width(negedge CLK, 1.017);
   endspecify
 endmodule

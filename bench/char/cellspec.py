@@ -187,28 +187,40 @@ class Spec:
             self.arcs.append(g)
 
     def _caps_hidden(self):
-        """Pin capacitance: measured along the first flip of the pin's variable that
-        changes an output (else from the first state the pin can flip in). Hidden power:
-        the first flip of each edge of each input that changes no output."""
+        """Pin capacitance: every state (input vector, outputs) from which the pin's
+        variable can flip, the worst is kept (char.py). One run flips the variable and flips
+        it back, so it measures from its state and from the one the flip leads to:
+        caps = {variable: [paths]} covers every such state as the start of an edge.
+        Hidden power: every state in which a flip of each edge of each input changes no
+        output (the worst is kept): hidden = {pin: {edge: {"var", "paths"}}}."""
         m = self.m
         order = sorted(m.edges, key=lambda e: (len(m.nodes[e[0]]), e[0][0], e[0][1], e[1]))
-        for pin in m.ins:
-            b = next(i for i, v in enumerate(m.vars) if pin in v)
-            chosen = None
+
+        def flips(node, k):
+            return "x" not in node[1] and "x" not in m.edges[(node, k)][1]
+        for b in range(len(m.vars)):
+            covered, paths = set(), []
             for node, k in order:
-                if k == b and "x" not in node[1] and m.edges[(node, k)][1] != node[1]:
-                    chosen = node
-                    break
-            if chosen is None:
-                chosen = min(m.known_nodes() or m.nodes, key=lambda n: (len(m.nodes[n]), n))
-            self.caps[pin] = m.nodes[chosen]
+                if k != b or node in covered or not flips(node, b):
+                    continue
+                covered.add(node)
+                after = m.edges[(node, b)]
+                if flips(after, b):
+                    covered.add(after)
+                paths.append(m.nodes[node])
+            if not paths:
+                node = min(m.known_nodes() or m.nodes, key=lambda n: (len(m.nodes[n]), n))
+                paths.append(m.nodes[node])
+            self.caps[b] = paths
+        for pin in m.ins:
+            b = m.var_of(pin)
             hid = {}
             for node, k in order:
-                if k != b or "x" in node[1] or m.edges[(node, k)][1] != node[1]:
+                if k != b or not flips(node, b) or m.edges[(node, k)][1] != node[1]:
                     continue
                 level = m.pins_of(node[0])[pin]
                 edge = "rise" if level == 0 else "fall"
-                hid.setdefault(edge, {"path": m.nodes[node], "var": b})
+                hid.setdefault(edge, {"var": b, "paths": []})["paths"].append(m.nodes[node])
             if len(hid) == 2:
                 self.hidden[pin] = hid
 
@@ -236,7 +248,9 @@ class Spec:
         the enable (latch: the closing edge), and the minimum pulse widths, from the model:
         the states from which the data input's flip before/after that edge decides Q.
         Entries: {"var", "pin", "related", "setup"|"hold": {data edge: {"path", "q_new"}}};
-        mpw: {"high"|"low": {"path", "q_new"}} (levels of the clock's primary pin)."""
+        mpw: {"high"|"low": [{"path", "q_new"}]} (levels of the clock's primary pin): every
+        state from which such a pulse completes a capture that changes Q, whichever value it
+        captures (char.py keeps the widest)."""
         m, sq = self.m, self.seq
         cb, j = sq["var"], 0
         known = sorted(m.known_nodes(), key=lambda n: (len(m.nodes[n]), n))
@@ -289,7 +303,7 @@ class Spec:
         # pulse widths: a pulse of the clock (enable) that must complete a capture changing Q
         levels = (1, 0) if sq["type"] == "ff" else (sq["open"],)
         for level in levels:
-            sel = None
+            sel = []
             for n in known:
                 if lvl(n[0], cb) == level:
                     continue                       # the pulse starts from the other level
@@ -298,8 +312,7 @@ class Spec:
                 if "x" in mid[1] or "x" in end[1]:
                     continue
                 if q(end) != q(n):
-                    sel = (n, q(end))
-                    break
-            if sel is None:
+                    sel.append({"path": m.nodes[n], "q_new": q(end)})
+            if not sel:
                 raise kit.CheckError(f"{self.cell}: no state for the {'high' if level else 'low'} pulse width")
-            self.mpw["high" if level else "low"] = {"path": m.nodes[sel[0]], "q_new": sel[1]}
+            self.mpw["high" if level else "low"] = sel

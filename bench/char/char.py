@@ -3,19 +3,21 @@
 our own ngspice benches (sim.py) and write the Liberty files.
 
     char.py [CELL ...] [--corner NAME ...] [--jobs N] [--no-lib] [--netlists DIR] [--fresh]
-            [--only leakage]
+            [--only KIND,...]
 
 Default: every shipped cell of cells/cells.list, every corner of tech/corners.tsv. Each
 (cell, corner) gives build/char/data/<corner>/<cell>.json (numbers, rounded to 5
 significant digits); then liberty.py writes build/views/tuffslice_hv_<corner>.lib from
 all the data of the corner (a corner is written only when every shipped cell has data).
-Jobs (one ngspice process each: one flip over the 6 x 6 table, one pin capacitance, one
-hidden-power edge, the leakage states, one setup/hold table, one pulse width) run in
+Jobs (one ngspice process each: one flip over the 6 x 6 table (of one output), the pin
+capacitances of one state, one hidden-power edge in one state, the leakage states, one
+setup/hold table, one pulse width in every state) run in
 parallel; one progress line per finished job. Each ngspice result is kept in
 build/char/cache under the hash of its deck and included netlist, so an interrupted or
-repeated run only simulates what changed (--fresh: simulate everything). --only leakage
-measures the leakage states alone; every other number of the cell is taken from the
-committed Liberty of the corner (lib/, measured under today's conditions, else an error).
+repeated run only simulates what changed (--fresh: simulate everything). --only KIND,...
+measures the entries of those kinds alone (KINDS: tables, hidden, capacitance, leakage,
+pulse, constraint); every other number of the cell is taken from the committed Liberty of
+the corner (lib/, measured under today's conditions, else an error).
 """
 import argparse
 import concurrent.futures as cf
@@ -40,6 +42,27 @@ def q5(x):
 
 def qtab(t):
     return [[q5(v) for v in row] for row in t] if isinstance(t[0], list) else [q5(v) for v in t]
+
+
+# Entry kinds: tables (the delay, transition and energy tables of the timing arcs), hidden
+# (hidden power), capacitance, leakage, pulse (min_pulse_width), constraint (setup/hold).
+KINDS = ("tables", "hidden", "capacitance", "leakage", "pulse", "constraint")
+
+
+def job_kind(name):
+    """The entry kind of a job of jobs_for, by its name."""
+    for prefix, kind in (("event", "tables"), ("hidden", "hidden"), ("capacitance", "capacitance"),
+                         ("leakage", "leakage"), ("pulse width", "pulse"), ("setup", "constraint"),
+                         ("hold", "constraint")):
+        if name.startswith(prefix):
+            return kind
+    raise kit.CheckError(f"job '{name}' of no entry kind")
+
+
+def key_kind(key):
+    """The entry kind of a number key."""
+    return {"timing": "tables", "power": "tables", "hidden": "hidden", "cap": "capacitance", "leak": "leakage",
+            "mpw": "pulse", "constraint": "constraint"}[key.split("/")[0]]
 
 
 def committed_value(committed, key, pt):
@@ -102,23 +125,30 @@ def jobs_for(spec, corner, committed=None, margin=None, work=None):
     b = sim.Bench(cell, corner, spec.m)
     grid = [(s, l) for s in sim.SLEWS for l in sim.LOADS]
     for i, ev in enumerate(spec.events):
-        def f(i=i, ev=ev):
-            return {("ev", i): sim.event_table(b, [spec.m.pins_of(v) for v in ev["path"]], ev["var"],
-                                              ev["outs"], grid, work, f"event{i}")}
-        out.append((20, f"event {i} ({spec.m.vars[ev['var']][0]} after {len(ev['path'])} vectors)", f))
-    for pin, path in spec.caps.items():
-        def f(pin=pin, path=path):
-            caps, _ = sim.pin_charge(b, [spec.m.pins_of(v) for v in path], pin, work, f"cap_{pin}")
-            return {f"cap/{pin}/rise": caps["rise"], f"cap/{pin}/fall": caps["fall"]}
-        out.append((1, f"capacitance {pin}", f))
+        # a table is of one output: that output at the table's load, every other at CAP_LOAD
+        # (hvdcb_x2: one run per output of the flip)
+        for o in ev["outs"] if len(spec.m.outs) > 1 else [None]:
+            def f(i=i, ev=ev, o=o):
+                return {("ev", i, o): sim.event_table(b, [spec.m.pins_of(v) for v in ev["path"]], ev["var"],
+                                                     ev["outs"], grid, work, f"event{i}" + (f"_{o}" if o else ""),
+                                                     loaded=o)}
+            out.append((20, f"event {i} ({spec.m.vars[ev['var']][0]} after {len(ev['path'])} vectors"
+                        + (f", {o} loaded)" if o else ")"), f))
+    for var, paths in spec.caps.items():
+        for k, path in enumerate(paths):
+            def f(var=var, k=k, path=path):
+                caps = sim.pin_charge(b, [spec.m.pins_of(v) for v in path], var, work, f"cap_{spec.m.vars[var][0]}_{k}")
+                return {("capst", p, e, k): c for p, ce in caps.items() for e, c in ce.items()}
+            out.append((1, f"capacitance {' '.join(spec.m.vars[var])} state {k}", f))
     for pin, edges in spec.hidden.items():
         for edge, h in edges.items():
-            def f(pin=pin, edge=edge, h=h):
-                # pins that move as one share the energy of their flip evenly
-                share = len(spec.m.vars[h["var"]])
-                return {f"hidden/{pin}/{edge}_power": [e / share for e in sim.hidden_energy(
-                    b, [spec.m.pins_of(v) for v in h["path"]], h["var"], work, f"hidden_{pin}_{edge}")]}
-            out.append((3, f"hidden power {pin} {edge}", f))
+            for k, path in enumerate(h["paths"]):
+                def f(pin=pin, edge=edge, h=h, k=k, path=path):
+                    # pins that move as one share the energy of their flip evenly
+                    share = len(spec.m.vars[h["var"]])
+                    return {("hidst", pin, edge, k): [e / share for e in sim.hidden_energy(
+                        b, [spec.m.pins_of(v) for v in path], h["var"], work, f"hidden_{pin}_{edge}_{k}")]}
+                out.append((3, f"hidden power {pin} {edge} state {k}", f))
 
     def leak():
         r = {}
@@ -131,9 +161,8 @@ def jobs_for(spec, corner, committed=None, margin=None, work=None):
             r[f"leak/{w}"], how = sim.leakage_held(b, [spec.m.pins_of(v) for v in s["path"]], s["outs"], work,
                                                    f"leak_held{k}")
             if how != "op":
-                print(f"char: {cell} {corner}: leakage state {w}: " + (
-                    "the operating point left it, the transient held it: its settled supply power" if how == "held"
-                    else "the output floats: the operating point at its leakage balance"), flush=True)
+                print(f"char: {cell} {corner}: leakage state {w}: the output floats: the operating point at its "
+                      "leakage balance", flush=True)
         return r
     out.append((2, "leakage", leak))
     for c in spec.constraints:
@@ -156,20 +185,23 @@ def jobs_for(spec, corner, committed=None, margin=None, work=None):
                         return probe_results(keys, committed, pr, oks)
                     f.probes = [(k, (row, j)) for k in keys for j in range(len(sim.C_SLEWS))]
                     out.append((30 if committed is None else 8, f"{kind} {c['pin']} {edge} row {row}", f))
-    for level, d in spec.mpw.items():
+    for level, states in spec.mpw.items():
         keys = spec.mpw_keys(level)
 
-        def f(level=level, d=d, keys=keys):
-            args = (b, spec.seq["var"], [spec.m.pins_of(v) for v in d["path"]], 1 if level == "high" else 0,
-                    spec.outs[0], d["q_new"], work)
+        def f(level=level, states=states, keys=keys):
+            # the widest pulse any state needs (every state whose pulse captures a new Q,
+            # either value); a probe passes at a width when every state passes there
+            args = [(b, spec.seq["var"], [spec.m.pins_of(v) for v in d["path"]], 1 if level == "high" else 0,
+                     spec.outs[0], d["q_new"], work) for d in states]
             if committed is None:
-                w = sim.min_pulse(*args, f"mpw_{level}")
+                w = max(sim.min_pulse(*a, f"mpw_{level}" + (f"_{k}" if k else "")) for k, a in enumerate(args))
                 return {k: w for k in keys}
             pr = probe_points(keys, committed, [None], margin, lambda pt: sim.mpw_floor())
-            return probe_results(keys, committed, pr, {None: sim.min_pulse(*args, f"probe_mpw_{level}",
-                                                                           probes=pr[None][1])})
+            oks = [sim.min_pulse(*a, f"probe_mpw_{level}" + (f"_{k}" if k else ""), probes=pr[None][1])
+                   for k, a in enumerate(args)]
+            return probe_results(keys, committed, pr, {None: [all(v) for v in zip(*oks)]})
         f.probes = [(k, None) for k in keys]
-        out.append((5 if committed is None else 2, f"pulse width {level}", f))
+        out.append((5 * len(states) if committed is None else 2 * len(states), f"pulse width {level}", f))
     return out
 
 
@@ -203,17 +235,27 @@ def assemble(spec, parts, arcs=True):
     """Numbers of one cell at one corner, keyed as liberty.py reads them (arcs=False: parts
     without the events of the timing arcs)."""
     events, num = {}, {}
-    rows = {}
+    rows, states = {}, {}
     for p in parts:
         for k, v in p.items():
             if isinstance(k, tuple) and k[0] == "ev":
-                events[k[1]] = v
+                if k[1] not in events:
+                    events[k[1]] = [{} for _ in v]
+                for acc, r in zip(events[k[1]], v):
+                    acc.update(r)
+            elif isinstance(k, tuple) and k[0] in ("capst", "hidst"):
+                # the worst state: per pin and edge the largest capacitance, element-wise the
+                # largest hidden energy
+                key = f"cap/{k[1]}/{k[2]}" if k[0] == "capst" else f"hidden/{k[1]}/{k[2]}_power"
+                states.setdefault(key, []).append(v)
             elif isinstance(k, tuple) and k[0] == "row":
                 rows.setdefault(k[1], {})[k[2]] = v
             elif isinstance(k, tuple) and k[0] == "probe":
                 continue  # a probe of a committed value (jobs_for with committed) is a verdict, not a number
             else:
                 num[k] = v
+    for key, vs in states.items():
+        num[key] = max(vs) if not isinstance(vs[0], list) else [max(c) for c in zip(*vs)]
     for key, r in rows.items():
         if sorted(r) != list(range(len(sim.C_SLEWS))):
             raise kit.CheckError(f"{spec.cell}: {key} has rows {sorted(r)}")
@@ -234,7 +276,8 @@ def main():
     ap.add_argument("--no-lib", action="store_true", help="write the data only, no Liberty")
     ap.add_argument("--fresh", action="store_true", help="ignore results of earlier identical runs")
     ap.add_argument("--netlists", default=sim.PEX, help="folder of the extracted <cell>.spice (default build/pex)")
-    ap.add_argument("--only", choices=["leakage"], help="measure these jobs alone; the rest from lib/")
+    ap.add_argument("--only", help="entry kinds (comma-separated, of " + ", ".join(KINDS) + ") measured "
+                    "alone; every other number from lib/")
     a = ap.parse_args()
     t0 = time.time()
     try:
@@ -256,17 +299,20 @@ def main():
         sim.CACHE = os.path.join(kit.ROOT, "build", "char", "cache")
         sim.CACHE_READ = not a.fresh
         base = {}
+        only = set(a.only.split(",")) if a.only else set(KINDS)
+        if only - set(KINDS):
+            raise kit.CheckError(f"--only: unknown entry kind {', '.join(sorted(only - set(KINDS)))}")
         if a.only:
             import liberty
             for k in corners:
                 old = liberty.committed_numbers(k, specs)
-                base.update({(c, k): {key: v for key, v in old[c].items() if not key.startswith("leak/")}
+                base.update({(c, k): {key: v for key, v in old[c].items() if key_kind(key) not in only}
                              for c in cells})
         jobs = []
         for c in cells:
             for k in corners:
                 for w, name, f in jobs_for(specs[c], k):
-                    if not a.only or name == a.only:
+                    if job_kind(name) in only:
                         jobs.append((w, c, k, name, f))
         jobs.sort(key=lambda j: -j[0])
         print(f"char: {len(cells)} cells x {len(corners)} corners, {len(jobs)} jobs on {a.jobs} workers", flush=True)
@@ -294,7 +340,7 @@ def main():
                     os.makedirs(d, exist_ok=True)
                     path = os.path.join(d, c + ".json")
                     num = dict(base.get((c, k), {}))
-                    num.update(assemble(specs[c], parts[(c, k)], arcs=not a.only))
+                    num.update(assemble(specs[c], parts[(c, k)], arcs="tables" in only))
                     with open(path + ".tmp", "w") as f:
                         json.dump(dict(sorted(num.items())), f, indent=0)
                     os.replace(path + ".tmp", path)

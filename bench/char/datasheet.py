@@ -101,11 +101,11 @@ def datasheet_text(views):
          f"{verilog.SPEC_LOAD * 1e3:g} fF on every output; setup and hold at {verilog.SPEC_CSLEW:g} ns data and "
          "clock slew (the larger of the data's rise and fall); leakage is `cell_leakage_power` (the mean "
          "over the states; per state in the Liberty). Figures are given as " + per + ".", "",
-         "Leakage of a held state is its DC supply power, except where the cell holds a state that no "
-         "operating point reaches: hvpplat holding 0 (the slave of hvdff_rh1 / hvdff_rh2) draws a static "
-         "current through its node-3 stack that decays with the time since the write; the Liberty states "
-         "it 2 us after the write, its high end (the current against the time since the write: "
-         "`bench/char/README.md`, `reports/topology.md` 5.6).", "",
+         "Leakage of a held state is its DC supply power. hvpplat holding 0 (the slave of hvdff_rh1 / "
+         "hvdff_rh2) draws a current through its node-3 stack that decays with the time since the write, "
+         "from 16.9 uA 1 us after it to 0.56 uA at tt; the Liberty states the DC figure, where it ends "
+         "(the current against the time since the write: `bench/char/README.md`, `reports/topology.md` "
+         "5.6).", "",
          "Placing the cells: rows of the LEF site; double-height cells span a row and the flipped "
          "row above it. Connect the Metal1 rails to the upper grid only over the columns of "
          + ", ".join(c for c in cells if specs[c].kind == "tap") + ": "

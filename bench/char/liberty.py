@@ -57,6 +57,12 @@ def header(corner, cells_doc, max_cap):
          "   make views installs it into lib/) from our ngspice benches on the Magic-extracted netlists",
          "   (build/pex/<cell>.spice); functions from the Verilog models. Do not edit.",
          f"   Input slews 10-90 % (ns): {', '.join(f5(x) for x in sim.SLEWS)}; loads (pF): {', '.join(f5(x) for x in sim.LOADS)}.",
+         "   Every number is the worst over the states in which it is met (the other inputs, the stored",
+         "   value; pins that move as one, such as E/EN, move together). A timing table is of one output:",
+         f"   that output at the table's load, every other output of the cell at {f5(sim.CAP_LOAD)} pF (hvdcb_x2: a",
+         "   sibling output loaded more than that makes the arc slower than its table says). Pin",
+         "   capacitance: the charge of the pin's source over its edge / VDD, the largest over the",
+         "   states; capacitance is the larger of rise_capacitance and fall_capacitance.",
          f"   {cells_doc} */",
          f"library ({LIBNAME}_{c['name']}) {{",
          "  delay_model : table_lookup;",
@@ -165,7 +171,8 @@ def cell_text(spec, num):
         L += [f"{I}  pin ({pin}) {{", f"{P}direction : input;", f"{P}related_power_pin : VDD;",
               f"{P}related_ground_pin : VSS;"]
         cr, cf = g(f"cap/{pin}/rise"), g(f"cap/{pin}/fall")
-        L += [f"{P}capacitance : {f5((cr + cf) / 2)};", f"{P}rise_capacitance : {f5(cr)};",
+        # the larger edge: a tool that reads `capacitance` alone never under-loads the net
+        L += [f"{P}capacitance : {f5(max(cr, cf))};", f"{P}rise_capacitance : {f5(cr)};",
               f"{P}fall_capacitance : {f5(cf)};"]
         clock_pins = dict(spec.clock_pins())
         if pin in clock_pins:

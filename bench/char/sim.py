@@ -5,7 +5,8 @@ Conventions (stated once, used by the Liberty writer and checks/libchar.py):
   input slew       10-90 % of VDD, applied as a linear ramp of slew / 0.8 (0-100 %)
   delay            50 % of the input to 50 % of the output
   output slew      10-90 % of the output swing
-  load             a capacitor to ground on every output (all outputs of the cell together)
+  load             a capacitor to ground on the measured output at the table load; every
+                   other output of the cell at CAP_LOAD (hvdcb_x2: one run per output)
   pre-sequence     the model's path from power-up to the measured state, one vector per
                    STEP_PRE with edges of PRE_RAMP; the measured edge follows it
   three-state      enable: the output is held at the opposite level by a switch (10 Ohm) that
@@ -13,9 +14,12 @@ Conventions (stated once, used by the Liberty writer and checks/libchar.py):
                    opposite rail, the delay ends when the output has moved 10 % of VDD from
                    its level before the edge; its transition is 10-90 % of the swing from
                    that level to the pulling rail (a pass gate sits off the rail against it)
-  energy           -VDD * integral of I(VDD) from the edge to the end of the run; internal
-                   energy = that minus C_load * VDD^2 per rising output, split evenly over the
-                   outputs that switch in the event
+  energy           -VDD * integral of I(VDD) from the edge to the end of the run, less the
+                   static current at its end (mean over its last STATIC_LAST) over that
+                   time; internal energy = that minus C * VDD^2 per rising output (C its
+                   load), split evenly over the outputs that switch in the event
+  pin capacitance  every pin of the input's variable moves (pins that move as one move
+                   together); the charge each pin's own source delivers / VDD
 One ngspice process per job; inside it the table points run as a loop (alterparam/reset).
 """
 import os
@@ -32,7 +36,8 @@ from spice import kit  # noqa: E402
 SLEWS = [0.02, 0.06, 0.15, 0.4, 1.0, 2.5]
 LOADS = [0.002, 0.005, 0.012, 0.03, 0.075, 0.18]
 C_SLEWS = [0.02, 0.15, 0.4, 1.0, 2.5]
-CAP_SLEW, CAP_LOAD = 0.15, 0.012     # pin capacitance and hidden power: input slew, output load
+CAP_SLEW, CAP_LOAD = 0.15, 0.012     # pin capacitance and hidden power: input slew, output load;
+                                     # CAP_LOAD is also the load of every output a table is not of
 MPW_SLEW = 0.15                      # clock slew of the minimum pulse width search
 STEP_PRE = 8e-9                      # pre-sequence step (delay, power, capacitance, leakage)
 STEP_FF = 3e-9                       # pre-sequence step of setup/hold/pulse searches (light load)
@@ -43,6 +48,8 @@ TMAX_FF = 100e-12                    # of the setup/hold/pulse-width searches
 FAR = 4e-9                           # setup/hold: data this far from the clock passes
 PUSHOUT = 1.10                       # setup/hold: clock-to-Q may grow by 10 % at most
 BISECT_RES = 2e-12                   # bisection ends when the interval is below 2 ps
+CAP_RELTOL = 1e-6                    # pin capacitance: reltol of its runs (pin_charge)
+STATIC_LAST = 1e-9                   # energies: the static current is the mean over the window's last 1 ns
 
 
 class SimError(kit.CheckError):
@@ -179,7 +186,8 @@ class Bench:
         return {p: [(t, r, lv ^ self.m.pol[p]) for t, r, lv in edges] for p in self.m.vars[var]}
 
     def loads(self, outs, val="cl"):
-        return [f"CL_{o} {o} 0 {{{val}}}" for o in outs]
+        """The load `val` on each output of outs, CAP_LOAD on every other output of the cell."""
+        return [f"CL_{o} {o} 0 {{{val}}}" if o in outs else f"CL_{o} {o} 0 {CAP_LOAD * 1e-12:g}" for o in self.m.outs]
 
 
 def point_cmds(params):
@@ -187,20 +195,33 @@ def point_cmds(params):
 
 
 # ------------------------------------------------------------------ delay/slew/energy tables
-def event_table(b, path, var, outs, points, work, tag):
-    """The flip of variable `var` after `path`, at each (slew ns, load pF) of points.
-    outs = {output: (mode, from, to)} with mode drive|enable|disable and levels '0'|'1'|'z'.
-    Returns [{out: {'delay', 'slew', 'energy'}}] in ns and pJ, one per point."""
+def event_table(b, path, var, outs, points, work, tag, loaded=None):
+    """The flip of variable `var` after `path`, at each (slew ns, load pF) of points, with
+    output `loaded` (default: the only output of the cell) at the point's load and every
+    other output at CAP_LOAD. outs = {output: (mode, from, to)} of the outputs the flip
+    moves, with mode drive|enable|disable and levels '0'|'1'|'z'.
+    Returns [{out: {'delay', 'slew', 'energy'}}] in ns and pJ, one per point, of `loaded`."""
     m = b.m
     vdd, h = b.vdd, b.vdd / 2
     pin = m.vars[var][0]
     last = path[-1]
     final = {p: 1 - last[p] for p in m.vars[var]}
     in_dir = "RISE" if final[pin] else "FALL"
+    if loaded is None:
+        if len(m.outs) != 1:
+            raise kit.CheckError(f"{b.cell}: {len(m.outs)} outputs; say which one the table is of")
+        loaded = m.outs[0]
+    if loaded not in outs:
+        raise kit.CheckError(f"{b.cell}: {tag}: the flip does not move output {loaded}")
     tf = len(path) * STEP_PRE
-    L = b.head(f"flip of {pin} after {len(path)} vectors", {"tf": tf, "rr": 1e-10, "cl": 1e-14})
+
+    def window(slew, load):   # from the edge to the end of the run (s)
+        return slew * 1e-9 / 0.8 + 4e-9 + 1e5 * load * 1e-12 + (3e-9 if b.c["name"] == "ss" else 0)
+    L = b.head(f"flip of {pin} after {len(path)} vectors" + (f", {loaded} loaded" if len(m.outs) > 1 else ""),
+               {"tf": tf, "rr": 1e-10, "cl": 1e-14})
     L += b.sources(path, final)
-    L += b.loads(m.outs)
+    L += b.loads([loaded])
+    outs = dict(outs)
     for o, (mode, a, z) in outs.items():
         if mode == "enable":   # hold the floating output at the level opposite to the new one
             L += [f"VPRE_{o} PRE_{o} 0 {vdd if z == '0' else 0}",
@@ -211,11 +232,11 @@ def event_table(b, path, var, outs, points, work, tag):
     L += [".control"]
     for k, (slew, load) in enumerate(points):
         ramp = slew * 1e-9 / 0.8
-        tstop = tf + ramp + 4e-9 + 1e5 * load * 1e-12 + (3e-9 if b.c["name"] == "ss" else 0)
+        tstop = tf + window(slew, load)
         L += point_cmds({"rr": ramp, "cl": load * 1e-12})
         L.append(f"tran 1p {tstop:.6g} 0 {TMAX:g}")
         td = f"TD={tf - 1e-12:.6g}"
-        for o, (mode, a, z) in outs.items():
+        for o, (mode, a, z) in [(loaded, outs[loaded])]:
             n = f"p{k}_{o}".lower()
             trig = f"TRIG v({pin}) VAL={h:g} {in_dir}=1 {td}"
             if mode == "disable":
@@ -237,23 +258,33 @@ def event_table(b, path, var, outs, points, work, tag):
                 v1, v2 = (lo, hi) if z == "1" else (hi, lo)
                 L.append(f"meas tran {n}_s TRIG v({o}) VAL={v1:g} {d}=1 {td} TARG v({o}) VAL={v2:g} {d}=1 {td}")
         L.append(f"meas tran p{k}_q INTEG i(vdd) FROM={tf:.6g} TO={tstop:.6g}")
+        L.append(f"meas tran p{k}_is AVG i(vdd) FROM={tstop - STATIC_LAST:.6g} TO={tstop:.6g}")
         L.append("destroy all")
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
     res = []
     for k, (slew, load) in enumerate(points):
-        e_sup = -vdd * need(vals, f"p{k}_q", tag)
+        e_sup = event_energy(vals, f"p{k}", window(slew, load), vdd, tag)
         switching = [o for o, (mode, a, z) in outs.items() if mode != "disable"]
         rising = [o for o in switching if outs[o][2] == "1"]
-        e_int = e_sup - len(rising) * load * 1e-12 * vdd ** 2
+        e_int = e_sup - sum((load if o == loaded else CAP_LOAD) for o in rising) * 1e-12 * vdd ** 2
         r = {}
-        for o, (mode, a, z) in outs.items():
+        for o, (mode, a, z) in [(loaded, outs[loaded])]:
             n = f"p{k}_{o}".lower()
             r[o] = {"delay": need(vals, f"{n}_d", tag) * 1e9, "slew": need(vals, f"{n}_s", tag) * 1e9}
             if mode != "disable":
                 r[o]["energy"] = e_int / len(switching) * 1e12
         res.append(r)
     return res
+
+
+def event_energy(vals, name, window, vdd, tag):
+    """Supply energy (J) of an event: -VDD x the integral of I(VDD) over its window (meas
+    <name>_q) less the static supply current at the window's end (meas <name>_is, the mean
+    over its last STATIC_LAST) over the whole window: a state's static current is leakage,
+    not energy of the event (hvpplat holding 0 draws some 30 uA at tt for microseconds
+    after the write, 0.6 pJ over a 6 ns window)."""
+    return -vdd * (need(vals, f"{name}_q", tag) - need(vals, f"{name}_is", tag) * window)
 
 
 def need(vals, key, tag):
@@ -263,30 +294,38 @@ def need(vals, key, tag):
 
 
 # ------------------------------------------------------------------ pin capacitance, hidden power
-def pin_charge(b, path, pin, work, tag):
-    """Pin `pin` alone moves after `path` (slew CAP_SLEW, outputs loaded CAP_LOAD) and moves
-    back: input capacitance of the two edges from the charge its source delivers (pF) and
-    the supply energy of each edge (pJ)."""
+def pin_charge(b, path, var, work, tag):
+    """Input variable `var` (every pin of it: pins that move as one move together) flips
+    after `path` (slew CAP_SLEW, outputs loaded CAP_LOAD) and flips back 10 ns later: the
+    input capacitance (pF) of each pin at each of its two edges, the charge its own source
+    delivers over the 10 ns from the edge / VDD. Returns {pin: {"rise": pF, "fall": pF}}."""
     last = path[-1]
+    pins = b.m.vars[var]
+    prim = pins[0]
     tf = len(path) * STEP_PRE
     t2 = tf + 10e-9
     r = CAP_SLEW * 1e-9 / 0.8
-    L = b.head(f"input charge of {pin}", {"tf": tf, "t2": t2, "rr": r, "cl": CAP_LOAD * 1e-12})
-    v0 = last[pin]
-    L += b.sources(path, {pin: 1 - v0}, extra={pin: [("t2", "rr", v0)]})
+    # reltol 1e-6: a three-state output that floats from power-up (hvtg_x1, C low) sits at a
+    # flat leakage balance, and at reltol 1e-4 the operating point stopped far from it
+    # (1.91 V instead of 0.69 V at ff), which moved C's capacitance by 5 %
+    L = [x.replace("reltol=1e-4", f"reltol={CAP_RELTOL:g}") for x in
+         b.head(f"input charge of {' '.join(pins)}", {"tf": tf, "t2": t2, "rr": r, "cl": CAP_LOAD * 1e-12})]
+    v0 = last[prim]
+    L += b.sources(path, {p: 1 - last[p] for p in pins}, extra=b.moves(var, [("t2", "rr", v0)]))
     L += b.loads(b.m.outs)
-    L += [".control", f"tran 1p {t2 + 10e-9:.6g} 0 {TMAX:g}",
-          f"meas tran q1 INTEG i(v{pin}) FROM={tf:.6g} TO={t2:.6g}",
-          f"meas tran q2 INTEG i(v{pin}) FROM={t2:.6g} TO={t2 + 10e-9:.6g}",
-          f"meas tran e1 INTEG i(vdd) FROM={tf:.6g} TO={t2:.6g}",
-          f"meas tran e2 INTEG i(vdd) FROM={t2:.6g} TO={t2 + 10e-9:.6g}",
-          "echo \"RES done 1\"", ".endc", ".end", ""]
+    L += [".control", f"tran 1p {t2 + 10e-9:.6g} 0 {TMAX:g}"]
+    for k, p in enumerate(pins):
+        L += [f"meas tran q1_{k} INTEG i(v{p}) FROM={tf:.6g} TO={t2:.6g}",
+              f"meas tran q2_{k} INTEG i(v{p}) FROM={t2:.6g} TO={t2 + 10e-9:.6g}"]
+    L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
-    c1, c2 = abs(need(vals, "q1", tag)) / b.vdd * 1e12, abs(need(vals, "q2", tag)) / b.vdd * 1e12
-    e1, e2 = -b.vdd * need(vals, "e1", tag) * 1e12, -b.vdd * need(vals, "e2", tag) * 1e12
-    first = "rise" if v0 == 0 else "fall"
-    other = "fall" if first == "rise" else "rise"
-    return {first: c1, other: c2}, {first: e1, other: e2}
+    out = {}
+    for k, p in enumerate(pins):
+        first = "rise" if last[p] == 0 else "fall"
+        other = "fall" if first == "rise" else "rise"
+        out[p] = {first: abs(need(vals, f"q1_{k}", tag)) / b.vdd * 1e12,
+                  other: abs(need(vals, f"q2_{k}", tag)) / b.vdd * 1e12}
+    return out
 
 
 def hidden_energy(b, path, var, work, tag):
@@ -303,10 +342,12 @@ def hidden_energy(b, path, var, work, tag):
         ramp = s * 1e-9 / 0.8
         tstop = tf + ramp + 6e-9
         L += point_cmds({"rr": ramp}) + [f"tran 1p {tstop:.6g} 0 {TMAX:g}",
-                                         f"meas tran h{k} INTEG i(vdd) FROM={tf:.6g} TO={tstop:.6g}", "destroy all"]
+                                         f"meas tran h{k}_q INTEG i(vdd) FROM={tf:.6g} TO={tstop:.6g}",
+                                         f"meas tran h{k}_is AVG i(vdd) FROM={tstop - STATIC_LAST:.6g} TO={tstop:.6g}",
+                                         "destroy all"]
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
-    return [-b.vdd * need(vals, f"h{k}", tag) * 1e12 for k in range(len(SLEWS))]
+    return [event_energy(vals, f"h{k}", SLEWS[k] * 1e-9 / 0.8 + 6e-9, b.vdd, tag) * 1e12 for k in range(len(SLEWS))]
 
 
 # ------------------------------------------------------------------ leakage
@@ -434,34 +475,33 @@ def leakage_op(cell, corner_name, model, states, work, tag, alone=False):
 
 def leakage_held(b, path, levels, work, tag, settle=2e-6):
     """DC leakage (pW) of the state a state-holding cell is in after `path` (the model's
-    output levels there: levels = {output: '0'|'1'|'z'}), on the DC
-    netlist: a transient applies the path and holds the last vector for `settle`; every
-    net's voltage at its end is the .nodeset of an operating point with the inputs at the
-    last vector. The figure is the operating point's supply power when its outputs are at
-    the model's levels. Newton may leave a weakly held state for the other stable point
-    (hvpplat holding 0: its node 3, a weak low behind the always-on PMOS, relaxes on a
-    logarithmic time scale, 1.05 V at 2 us and 0.70 V after 1 s at tt with Q still 0 and
-    16 uA down to 1 uA drawn; the operating point went to Q = 1 from every start tried);
-    when the transient kept the state and drew power from the supply at its end, the
-    figure is that supply power averaged over the last tenth of `settle` ('held': the
-    state as held `settle` after it was written). Otherwise the output floats (the
-    C-element without keeper: at its end the transient lost the level, or the node,
-    coupled past the rail by the last input edge, was still giving charge back to the
-    supply) and the operating point is its leakage balance, the state it leaks in for
-    good ('float'). Returns (pW, how: 'op' | 'held' | 'float')."""
+    output levels there: levels = {output: '0'|'1'|'z'}), on the DC netlist: a transient
+    applies the path and holds the last vector for `settle`; every net's voltage at its end
+    is the .nodeset of an operating point with the inputs at the last vector, at ngspice's
+    default tolerances. The figure is always that operating point's supply power: 'op' when
+    its outputs are at the model's levels (hvpplat holding 0: its node 3, a weak low behind
+    the always-on PMOS, relaxes on a logarithmic time scale, 16.9 uA drawn 1 us after the
+    write and 1.0 uA after 1 s at tt; the operating point is where it ends, 0.56 uA), else
+    'float': the output has no DC level of its own in that state (the C-element without
+    keeper holding its output against mixed inputs) and the operating point is its leakage
+    balance, the state it leaks in for good. A supply power taken from the transient while a
+    node still moves is not leakage: at hvcel2_x1's held 0 it moved by 10 % with the time
+    step and the integration method. Returns (pW, how: 'op' | 'float')."""
     net, sub, ports, inner = dc_netlist(b.cell)
     names = [p for p in ports if p not in ("VDD", "VSS")] + [f"xdut.{n}" for n in inner]
-    outs = [names.index(o) for o in b.m.outs]
     L = b.head("state of a held leakage vector", {"cl": CAP_LOAD * 1e-12}, net=net) + b.loads(b.m.outs)
     L += b.sources(path)
     tstop = (len(path) - 1) * STEP_PRE + settle
-    L += [".control", f"tran 1p {tstop:.6g} 0 {settle / 200:g}", "let nl = length(time) - 1",
-          f"meas tran lk AVG i(vdd) FROM={tstop - settle / 10:.6g} TO={tstop:.6g}"]
+    L += [".control", f"tran 1p {tstop:.6g} 0 {settle / 200:g}", "let nl = length(time) - 1"]
     L += [f"let nv{k} = v({n})[nl]\necho \"RES nv{k} $&nv{k}\"" for k, n in enumerate(names)]
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     tr = run(os.path.join(work, f"{tag}_path.sp"), "\n".join(L))
     last = path[-1]
-    L = b.head("leakage of a held state by operating point", {"cl": CAP_LOAD * 1e-12}, net=net) + b.loads(b.m.outs)
+    # The operating point runs at ngspice's default tolerances: with the transient's options
+    # (reltol 1e-4) Newton failed from the held voltages of hvpplat holding 0 (and of rh1/rh2,
+    # its slave) and the solver's fallback stepping landed on the stored 1.
+    L = [x for x in b.head("leakage of a held state by operating point", {"cl": CAP_LOAD * 1e-12}, net=net)
+         if not x.startswith(".option")] + b.loads(b.m.outs)
     L += [f"V{p} {p} 0 DC {last[p] * b.vdd:g}" for p in b.m.ins]
     L += [f".nodeset v({n})={need(tr, f'nv{k}', tag):.6g}" for k, n in enumerate(names)]
     L += [".control", "op", f"let lk = -i(vdd) * {b.vdd:g}", "echo \"RES lk $&lk\""]
@@ -469,12 +509,8 @@ def leakage_held(b, path, levels, work, tag, settle=2e-6):
     L += ["echo \"RES done 1\"", ".endc", ".end", ""]
     op = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
     where = f"{b.cell} {b.c['name']} {tag}"
-    if all(at_level(need(op, f"vo{k}", tag), levels[o], b.vdd) for k, o in enumerate(b.m.outs)):
-        return leak_figure(need(op, "lk", tag), where), "op"
-    late = -need(tr, "lk", tag) * b.vdd
-    if late >= 0 and all(at_level(need(tr, f"nv{k}", tag), levels[o], b.vdd) for k, o in zip(outs, b.m.outs)):
-        return leak_figure(late, where), "held"
-    return leak_figure(need(op, "lk", tag), where), "float"
+    held = all(at_level(need(op, f"vo{k}", tag), levels[o], b.vdd) for k, o in enumerate(b.m.outs))
+    return leak_figure(need(op, "lk", tag), where), "op" if held else "float"
 
 
 # ------------------------------------------------------------------ flip-flop constraints

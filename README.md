@@ -47,7 +47,21 @@ every corner, every table of every cell at tt and hvdff_tg's setup/hold at tt; t
 the five flip-flops and latches at ss and ff and the setup/hold of all but hvdff_tg at tt
 are not re-simulated by make check (`make libchar-full` does every number; tech/not-met.tsv
 lists it); the test of libchar's verdict (`tests/views/test_libchar.py`) and the known-answer
-damage of `tests/fixtures/c-r1-lib-damage` (`tests/views/test_libdamage.py`); the leakage benches on the DC netlist of an extraction
+damage of `tests/fixtures/c-r1-lib-damage` (`tests/views/test_libdamage.py`); the Liberty
+against benches written apart from the characteriser, with decks and measurements of their
+own to the conventions that `bench/char/README.md` states (`checks/libindep.py`: every timing
+arc's delays, transitions and internal energies at three table points and hidden power at
+tt, the tables' middle point and every pin capacitance at ss and ff too, each the worst over
+every state the model reaches; `checks/libindep_seq.py`: setup and hold at the middle point
+of their tables and the minimum pulse widths of every flip-flop and latch at tt, the leakage
+of every state at every corner), within the limits `libindep.*` and `libindep_seq.*` of
+`tech/spec.tsv`, with the tests of their verdicts (`tests/views/test_libindep.py`,
+`tests/views/test_libindep_seq.py`: each limit just inside and just past on each side, one
+entry off among many, the worst state in both orders, damaged copies of the Liberty); the
+known-answer pin capacitances of `tests/fixtures/c-r1-lib-pincap` (a copy of the shared
+case: a Liberty capacitance more than `lib.case_pincap` below the largest state's fails,
+`tests/views/test_pincap_case.py`); the characteriser's worst-state reductions on made-up
+numbers (`tests/views/test_worst_state.py`); the leakage benches on the DC netlist of an extraction
 (`tests/views/test_leakage.py`); OpenSTA on every Liberty; the timed Verilog in Icarus;
 the OpenROAD test block (placed, routed, kit DRC and LVS of its merged GDS); for every
 slice: the kit's DRC on the slice and on two slices abutted, the kit's LVS against its
@@ -140,6 +154,17 @@ cells 12.60 um), `tuffslice_hv_<corner>.lib` for the corners of `tech/corners.ts
 function, size, pins, delays, constraints, energy and leakage at every corner, from the
 Liberty). `hvseila_ref` is a test cell (the reference
 SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
+What the Liberty numbers assume (its header says so; `bench/char/README.md`, Choices, in
+full): each is the worst over the states in which it is met, pins that move as one (E/EN, a
+latch's four clock pins) moving together; an input's `capacitance` is the larger of its rise
+and fall capacitance in its worst state (hvdff_tg's D: 24.6 fF while the clock is low, 2.7 fF
+while it is high); a timing table is of one output, at the table's load, with every other
+output of the cell at 0.012 pF, so hvdcb_x2's CLK -> CKA table is right only while CKAN, CKB
+and CKBN carry about that (with all four at 0.18 pF the arc takes 1.95 ns at tt and 2.5 ns
+input slew, the table 0.91 / 1.05 ns); internal energies exclude the static current of the
+state the event leaves; leakage is the DC figure of each state. hvcel2_x1's output floats
+while its inputs differ (no keeper), at a level set by the edge that left it floating: its
+numbers are for a state entered by a 50 ps edge.
 
 ## What is where
 
@@ -157,7 +182,7 @@ SEILA wiring, with its known flaw): it is never in the LEF or Liberty.
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
 | `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
 | `tech/not-met.tsv` | the figures not yet met |
-| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's and checks/libchar.py's; the other gates still keep theirs in their own files) |
+| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's, checks/libchar.py's, the independent Liberty benches' and the pin-capacitance case's; the other gates still keep theirs in their own files) |
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
 | `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 

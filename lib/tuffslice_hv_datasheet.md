@@ -8,7 +8,7 @@ Corners: tt = mos_tt, 3.3 V, 27 C; ss = mos_ss, 3 V, 125 C; ff = mos_ff, 3.6 V, 
 
 Every delay, transition and energy below is at input slew 0.15 ns (10-90 %) and 12 fF on every output; setup and hold at 0.15 ns data and clock slew (the larger of the data's rise and fall); leakage is `cell_leakage_power` (the mean over the states; per state in the Liberty). Figures are given as tt / ss / ff.
 
-Leakage of a held state is its DC supply power, except where the cell holds a state that no operating point reaches: hvpplat holding 0 (the slave of hvdff_rh1 / hvdff_rh2) draws a static current through its node-3 stack that decays with the time since the write; the Liberty states it 2 us after the write, its high end (the current against the time since the write: `bench/char/README.md`, `reports/topology.md` 5.6).
+Leakage of a held state is its DC supply power. hvpplat holding 0 (the slave of hvdff_rh1 / hvdff_rh2) draws a current through its node-3 stack that decays with the time since the write, from 16.9 uA 1 us after it to 0.56 uA at tt; the Liberty states the DC figure, where it ends (the current against the time since the write: `bench/char/README.md`, `reports/topology.md` 5.6).
 
 Placing the cells: rows of the LEF site; double-height cells span a row and the flipped row above it. Connect the Metal1 rails to the upper grid only over the columns of hvtap: the double-height cells cross their middle rail in Metal2, and a via stack dropped on a rail anywhere else can short them (`reports/block.md`, `flow/platform/pdn.tcl`).
 
@@ -26,7 +26,7 @@ Placing the cells: rows of the LEF site; double-height cells span a row and the 
 | [hvmux2_x1](#hvmux2_x1) | logic | 3.3 V two-input multiplexer, drive 1. Y = S ? B : A. | 6.72 x 6.30 | 42.34 | 12 | 5.46 pW / 445 pW / 37.2 pW |
 | [hvtinv_x1](#hvtinv_x1) | logic | 3.3 V tristate inverter. Y = !A while E = 1 and EN = 0; Y is released (Z) while E = 0 and EN = 1. Any other enable pair is an error (X). | 2.40 x 6.30 | 15.12 | 4 | 0.348 pW / 79.1 pW / 0.454 pW |
 | [hvtg_x1](#hvtg_x1) | logic | 3.3 V transmission gate. A passes to Y while C = 1 and CN = 0; open (Y released, Z) while C = 0 and CN = 1; any other control pair is an error (X). The device is bidirectional; this model drives Y from A, the direction the library uses it in. | 1.44 x 6.30 | 9.07 | 2 | 0.397 pW / 37.7 pW / 3.96 pW |
-| [hvcel2_x1](#hvcel2_x1) | logic | two-input inverting C-element. Y = !A when A == B; Y holds while A != B. | 2.40 x 6.30 | 15.12 | 4 | 4.74 pW / 97.8 pW / 11.1 pW |
+| [hvcel2_x1](#hvcel2_x1) | logic | two-input inverting C-element. Y = !A when A == B; Y holds while A != B. | 2.40 x 6.30 | 15.12 | 4 | 0.656 pW / 36.2 pW / 3.71 pW |
 | [hvdcb_x2](#hvdcb_x2) | logic | dual clock buffer. Two independent chains from CLK: CKA = CLK, CKAN = !CLK (chain A); CKB = CLK, CKBN = !CLK (chain B). | 6.24 x 6.30 | 39.31 | 8 | 6.35 pW / 412 pW / 44.4 pW |
 | [hvtiehi](#hvtiehi) | tie | constant 1 at the 3.3 V supply. | 1.44 x 6.30 | 9.07 | 2 | 0 / 0 / 0 |
 | [hvtielo](#hvtielo) | tie | constant 0. | 1.44 x 6.30 | 9.07 | 2 | 0 / 0 / 0 |
@@ -39,9 +39,9 @@ Placing the cells: rows of the LEF site; double-height cells span a row and the 
 | [hvfill_8](#hvfill_8) | fill | row filler; no devices, no logic. | 3.84 x 6.30 | 24.19 | 0 | 0 / 0 / 0 |
 | [hvdff_tg](#hvdff_tg) | storage | 3.3 V positive-edge D flip-flop, transmission-gate master-slave, not hardened (the baseline of the library). Q takes D at the rising edge of CLK. Pins: D, CLK in; Q out. | 6.24 x 12.60 | 78.62 | 22 | 12.1 pW / 796 pW / 90.4 pW |
 | [hvseila_imp](#hvseila_imp) | storage | improved SEILA latch (soft-error hardened), 3.3 V. Hand-written functional model. | 7.68 x 12.60 | 96.77 | 32 | 6.31 pW / 550 pW / 47.7 pW |
-| [hvpplat](#hvpplat) | storage | hardened secondary latch with always-on PMOS pass transistors (node 3 of each half), 3.3 V. Hand-written functional model. | 6.72 x 12.60 | 84.67 | 26 | 17.6 uW / 3.04 uW / 44.1 pW |
-| [hvdff_rh1](#hvdff_rh1) | storage | soft-error-hardened positive-edge D flip-flop 1 (improved SEILA master, hardened hvpplat slave, two internal clock chains), 3.3 V. Hand-written functional model. | 17.28 x 12.60 | 217.73 | 64 | 13.2 uW / 2.28 uW / 134 pW |
-| [hvdff_rh2](#hvdff_rh2) | storage | soft-error-hardened positive-edge D flip-flop 2 (improved SEILA master, hardened hvpplat slave, two internal clock chains), 3.3 V. Hand-written functional model. | 16.80 x 12.60 | 211.68 | 62 | 13.2 uW / 2.28 uW / 138 pW |
+| [hvpplat](#hvpplat) | storage | hardened secondary latch with always-on PMOS pass transistors (node 3 of each half), 3.3 V. Hand-written functional model. | 6.72 x 12.60 | 84.67 | 26 | 622 nW / 3.04 uW / 44.1 pW |
+| [hvdff_rh1](#hvdff_rh1) | storage | soft-error-hardened positive-edge D flip-flop 1 (improved SEILA master, hardened hvpplat slave, two internal clock chains), 3.3 V. Hand-written functional model. | 17.28 x 12.60 | 217.73 | 64 | 466 nW / 2.28 uW / 134 pW |
+| [hvdff_rh2](#hvdff_rh2) | storage | soft-error-hardened positive-edge D flip-flop 2 (improved SEILA master, hardened hvpplat slave, two internal clock chains), 3.3 V. Hand-written functional model. | 16.80 x 12.60 | 211.68 | 62 | 462 nW / 2.28 uW / 138 pW |
 
 ## hvinv_x1
 
@@ -81,7 +81,7 @@ Size 3.84 x 6.30 um (8 sites, 1 row), 8 devices. Layout picture: `make datasheet
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | | 45.9 / 44.0 / 48.1 |
+| A | input | | 45.9 / 44.1 / 48.1 |
 | Y | output | !A | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -162,13 +162,13 @@ Size 6.72 x 6.30 um (14 sites, 1 row), 12 devices. Layout picture: `make datashe
 |---|---|---|---|
 | A | input | | 11.0 / 10.6 / 11.6 |
 | B | input | | 11.1 / 10.7 / 11.7 |
-| S | input | | 16.1 / 15.7 / 16.7 |
+| S | input | | 23.6 / 22.7 / 24.7 |
 | Y | output | (A & !S) \| (B & S) | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | positive unate | 315 / 262; 470 / 385; 235 / 192 | 131 / 125; 200 / 188; 95 / 93 | 138 / 301; 113 / 238; 177 / 381 |
-| B -> Y | positive unate | 200 / 235; 296 / 338; 149 / 178 | 111 / 125; 171 / 188; 79 / 93 | 61 / 221; 49 / 175; 83 / 282 |
+| A -> Y | positive unate | 315 / 262; 470 / 385; 235 / 192 | 131 / 125; 200 / 188; 95 / 93 | 137 / 301; 112 / 238; 177 / 380 |
+| B -> Y | positive unate | 200 / 235; 296 / 338; 149 / 178 | 111 / 125; 171 / 188; 79 / 93 | 61 / 220; 49 / 175; 83 / 282 |
 | S -> Y | non unate | 355 / 328; 517 / 476; 267 / 245 | 131 / 125; 200 / 188; 95 / 93 | 387 / 317; 308 / 250; 496 / 411 |
 
 ## hvtinv_x1
@@ -180,17 +180,17 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
 | A | input | | 11.0 / 10.5 / 11.5 |
-| E | input | | 1.5 / 1.5 / 2.5 |
-| EN | input | | 7.8 / 7.5 / 8.5 |
+| E | input | | 3.1 / 3.0 / 3.1 |
+| EN | input | | 7.8 / 7.5 / 8.6 |
 | Y | output | !A, released while !E & EN | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | negative unate | 150 / 171; 219 / 256; 110 / 128 | 207 / 222; 312 / 336; 149 / 170 | 180 / -26; 142 / -18; 228 / -32 |
+| A -> Y | negative unate | 150 / 171; 219 / 256; 110 / 128 | 207 / 222; 312 / 336; 149 / 170 | 180 / -27; 142 / -18; 228 / -32 |
 | E -> Y | three state disable | 11 / 31; 5 / 26; 23 / 38 | 353 / 349; 358 / 358; 346 / 344 | - |
-| E -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 51 / 21; 40 / 19; 63 / 24 |
+| E -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 50 / 21; 40 / 19; 63 / 24 |
 | EN -> Y | three state disable | 11 / 31; 5 / 26; 23 / 38 | 353 / 349; 358 / 358; 346 / 344 | - |
-| EN -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 51 / 21; 40 / 19; 63 / 24 |
+| EN -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 50 / 21; 40 / 19; 63 / 24 |
 
 ## hvtg_x1
 
@@ -200,9 +200,9 @@ Size 1.44 x 6.30 um (3 sites, 1 row), 2 devices. Layout picture: `make datasheet
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | | 22.5 / 22.4 / 22.8 |
-| C | input | | 3.0 / 3.0 / 3.2 |
-| CN | input | | 3.1 / 3.0 / 3.1 |
+| A | input | | 22.6 / 22.4 / 22.9 |
+| C | input | | 3.1 / 3.0 / 3.2 |
+| CN | input | | 6.1 / 5.8 / 6.4 |
 | Y | output | A, released while !C & CN | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -221,8 +221,8 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | | 10.4 / 10.0 / 10.9 |
-| B | input | | 9.2 / 8.9 / 9.5 |
+| A | input | | 10.6 / 10.2 / 11.2 |
+| B | input | | 11.9 / 11.4 / 12.5 |
 | Y | output | state | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -335,7 +335,7 @@ Size 6.24 x 12.60 um (13 sites, 2 rows), 22 devices. Layout picture: `make datas
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| D | input | | 2.8 / 2.9 / 2.7 |
+| D | input | | 24.6 / 24.0 / 25.5 |
 | CLK | input (clock) | | 11.3 / 10.8 / 11.8 |
 | Q | output | next state D on CLK | |
 
@@ -347,7 +347,7 @@ Size 6.24 x 12.60 um (13 sites, 2 rows), 22 devices. Layout picture: `make datas
 |---|---|---|---|
 | setup | D | CLK (rising) | 16 / 27 / 8 |
 | hold | D | CLK (rising) | 100 / 134 / 81 |
-| min pulse width high | CLK | | 220 / 306 / 189 |
+| min pulse width high | CLK | | 262 / 392 / 199 |
 | min pulse width low | CLK | | 193 / 266 / 189 |
 
 ## hvseila_imp
@@ -359,19 +359,19 @@ Size 7.68 x 12.60 um (16 sites, 2 rows), 32 devices. Layout picture: `make datas
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
 | D | input | | 29.7 / 28.7 / 30.8 |
-| CKA | input (clock) | | 9.4 / 9.1 / 9.8 |
-| CKAN | input (clock) | | 10.0 / 9.6 / 10.5 |
-| CKB | input (clock) | | 12.1 / 11.9 / 12.5 |
-| CKBN | input (clock) | | 12.2 / 11.7 / 12.7 |
+| CKA | input (clock) | | 10.6 / 10.2 / 11.1 |
+| CKAN | input (clock) | | 8.8 / 8.5 / 9.2 |
+| CKB | input (clock) | | 13.8 / 13.5 / 14.4 |
+| CKBN | input (clock) | | 11.1 / 10.8 / 11.6 |
 | Y | output | D while !CKA & CKAN & !CKB & CKBN | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| D -> Y | positive unate | 646 / 557; 981 / 852; 466 / 398 | 554 / 435; 854 / 668; 386 / 317 | 706 / 1128; 578 / 906; 872 / 1395 |
-| CKA -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 319 | 200 / 233; 163 / 187; 247 / 289 |
-| CKAN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 319 | 200 / 233; 163 / 187; 247 / 289 |
-| CKB -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 319 | 200 / 233; 163 / 187; 247 / 289 |
-| CKBN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 319 | 200 / 233; 163 / 187; 247 / 289 |
+| D -> Y | positive unate | 646 / 557; 981 / 852; 466 / 398 | 554 / 435; 854 / 668; 386 / 317 | 705 / 1127; 577 / 905; 872 / 1394 |
+| CKA -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKAN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKB -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKBN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -397,19 +397,19 @@ Size 6.72 x 12.60 um (14 sites, 2 rows), 26 devices. Layout picture: `make datas
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
 | D | input | | 27.8 / 26.9 / 28.9 |
-| CKA | input (clock) | | 8.6 / 8.3 / 8.9 |
-| CKAN | input (clock) | | 10.7 / 10.4 / 11.1 |
-| CKB | input (clock) | | 11.3 / 11.0 / 11.7 |
-| CKBN | input (clock) | | 9.7 / 9.4 / 10.1 |
+| CKA | input (clock) | | 7.7 / 7.5 / 8.0 |
+| CKAN | input (clock) | | 12.4 / 12.0 / 12.8 |
+| CKB | input (clock) | | 9.9 / 9.7 / 10.2 |
+| CKBN | input (clock) | | 11.2 / 10.9 / 11.7 |
 | Q | output | D while CKA & !CKAN & CKB & !CKBN | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| D -> Q | positive unate | 341 / 342; 506 / 511; 255 / 247 | 155 / 158; 235 / 237; 113 / 116 | 432 / 895; 345 / 713; 562 / 1119 |
-| CKA -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 223 |
-| CKAN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 223 |
-| CKB -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 223 |
-| CKBN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 223 |
+| D -> Q | positive unate | 341 / 342; 506 / 511; 255 / 247 | 155 / 158; 235 / 237; 113 / 116 | 432 / 894; 345 / 713; 561 / 1119 |
+| CKA -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
+| CKAN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
+| CKB -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
+| CKBN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -434,13 +434,13 @@ Size 17.28 x 12.60 um (36 sites, 2 rows), 64 devices. Layout picture: `make data
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| D | input | | 26.9 / 26.0 / 27.9 |
+| D | input | | 28.3 / 27.3 / 29.4 |
 | CLK | input (clock) | | 28.5 / 27.5 / 29.6 |
 | Q | output | next state D on CLK | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> Q | rising edge | 772 / 665; 1134 / 987; 576 / 490 | 196 / 203; 294 / 304; 145 / 149 | 1558 / 1406; 1237 / 1128; 1997 / 1763 |
+| CLK -> Q | rising edge | 772 / 665; 1134 / 987; 576 / 490 | 196 / 203; 294 / 304; 145 / 149 | 1557 / 1404; 1236 / 1126; 1996 / 1761 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -457,17 +457,17 @@ Size 16.80 x 12.60 um (35 sites, 2 rows), 62 devices. Layout picture: `make data
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| D | input | | 25.3 / 24.5 / 26.4 |
-| CLK | input (clock) | | 28.2 / 27.2 / 29.2 |
+| D | input | | 26.8 / 25.8 / 27.9 |
+| CLK | input (clock) | | 28.2 / 27.2 / 29.3 |
 | Q | output | next state D on CLK | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> Q | rising edge | 627 / 623; 925 / 931; 461 / 457 | 203 / 223; 307 / 345; 148 / 159 | 1510 / 1438; 1197 / 1157; 1942 / 1799 |
+| CLK -> Q | rising edge | 627 / 623; 925 / 931; 461 / 457 | 203 / 223; 307 / 345; 148 / 159 | 1509 / 1436; 1196 / 1155; 1942 / 1798 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
 | setup | D | CLK (rising) | 1072 / 1768 / 719 |
 | hold | D | CLK (rising) | 146 / 204 / 121 |
-| min pulse width high | CLK | | 388 / 586 / 287 |
+| min pulse width high | CLK | | 399 / 607 / 292 |
 | min pulse width low | CLK | | 1017 / 1599 / 725 |

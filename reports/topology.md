@@ -449,8 +449,8 @@ tail, so the current depends on how long ago the 0 was written (1.27 V at tt 1 n
 closing, 0.95 V after 100 us, 0.70 V after 1 s). The two-device stack cuts the current
 2.1-3.8x. For a design with many of these flip-flops holding 0 this is 1-17 uA each at tt
 (3-6 uA at ss), depending on the time since the write: the price of keeping the pplat pass
-device. The Liberty's leakage of these states is the current 2 us after the write
-(bench/char/README.md). Asserted (exit 1 otherwise): the stored value holds (100 us and 1 s
+device. The Liberty's leakage of these states is that of the DC state, where the current ends
+(0.56 uA at tt; bench/char/README.md). Asserted (exit 1 otherwise): the stored value holds (100 us and 1 s
 after the write, and in the power-up run); with D = 1 every figure is below 1 nA; with D = 0
 the stack draws less than the one-NMOS copy at 1 us, 100 us and after the power-up.
 

@@ -28,8 +28,13 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   0.012 0.03 0.075 0.18 pF (hvinv_x1 input is about 0.012 pF, so the loads run from below
   FO1 to about FO15 of the smallest inverter). Constraints 5 x 5, data slew x clock slew
   0.02 0.15 0.4 1 2.5 ns. Delay 50 %-50 %, slews 10-90 %. Ideal linear input ramps.
-- Every output of a cell carries the table load at once (hvdcb_x2: its four outputs are
-  measured in one run per clock edge).
+- A table is of one output: that output carries the table's load, every other output of the
+  cell 0.012 pF (`CAP_LOAD`; hvdcb_x2: one run per output and clock edge). A timing tool reads
+  a table by that output's load alone, so the table must not assume the siblings' loads; a
+  sibling loaded more than 0.012 pF slows the arc beyond its table (hvdcb_x2 tt, CLK -> CKA
+  at 2.5 ns input slew and 0.18 pF: 1.95 ns with all four outputs at 0.18 pF, 0.91 / 1.05 ns
+  rise / fall in the table, `make char` of 2026-12-17 before and after the change). The
+  Liberty header says so.
 - Each arc's sensitisation comes from the model: the shortest path of input vectors from
   power-up to a state where flipping the input (a complementary pair such as E/EN or C/CN
   moves together) changes the output. Where several states give the same output edge, the
@@ -63,7 +68,8 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   PN (the model gives X whenever P == PN), and two such pairs when the model gives X
   whenever they part (a latch's CKA/CKAN and CKB/CKBN, fed by one hvdcb_x2). Every pin of a
   variable gets its own timing, constraint and pulse-width groups with the numbers of the
-  variable's run (at the pin's own edge); its capacitance is its own.
+  variable's run (at the pin's own edge); its capacitance is the charge of its own source while
+  the variable's pins move together.
 - Sequential cells (kind storage), told apart from the model alone, no pin names assumed:
   - flip-flop: every output change happens on one edge of one variable: `ff (IQ, IQN)` with
     `clocked_on` / `next_state` from the model, clock -> Q arcs `rising_edge` /
@@ -80,18 +86,44 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
     its value with the data 4 ns before the closing edge; latch hold: Q keeps the old data
     (no 50 % crossing after the closing edge).
   - min_pulse_width by bisection (clock slew 0.15 ns, pass when the capture completes):
-    high and low for a flip-flop, the open level for a latch.
+    high and low for a flip-flop, the open level for a latch; the widest over every state
+    from which the pulse captures a new Q, whichever value (hvdff_tg tt: capturing a 0
+    needs a wider high pulse than capturing a 1). Its probe passes a width when every
+    state passes there.
   Tested on hvdff_tg and, for a latch with four clock pins, on a throw-away copy under
   build/ with a stand-in model of hvpplat (its schematic as the netlist): OpenSTA reads it as
   a "positive level-sensitive latch" with no warning, test_specify passes.
-- Internal power: -VDD x integral of I(VDD) from the edge, minus C_load x VDD^2 per rising
-  output, split evenly over the outputs that switch; hidden power (1-D over input slew) for
-  input edges that switch no output (e.g. hvdff_tg D and CLK, the C-element's inputs).
+- Internal power: -VDD x integral of I(VDD) from the edge to the end of the run (ramp +
+  4 ns + 1e5 x load ns, + 3 ns at ss; hidden power: ramp + 6 ns), less the static current
+  at the run's end (the mean over its last 1 ns, `sim.event_energy`) over that time, minus
+  C_load x VDD^2 per rising output, split evenly over the outputs that switch; hidden power
+  (1-D over input slew) for input edges that switch no output (e.g. hvdff_tg D and CLK, the
+  C-element's inputs). The static current is leakage, not energy of the event: hvpplat
+  holding 0 (and rh1/rh2, whose slave it is) draws some 30 uA at tt for microseconds after
+  a write, which the raw integral counted as energy of every event (rh1's hidden power of
+  D rising at tt and 0.15 ns: 1.39 pJ raw, 0.90 pJ without the static current).
+- History: each number is measured after the model's path to its state with 50 ps edges
+  (one vector per 8 ns). hvcel2_x1's output floats while its inputs differ (no keeper), at a
+  level that the edge which left it floating sets; its numbers hold for a state entered by
+  a 50 ps edge (entered by a 0.15 ns edge, A -> Y rises in 134.9 ps at tt, 0.15 ns and
+  0.012 pF, where the table says 139.6 ps).
   Pins that move as one (E/EN, a latch's CKA/CKAN/CKB/CKBN) share the energy of their common
   edge evenly, so a tool that adds up the pins' power counts it once.
-  Values can be negative (charge pushed back into the supply by the input edge).
-- Pin capacitance: charge delivered by the pin's source over each edge / VDD (slew 0.15 ns,
-  0.012 pF loads), in the state of the pin's first switching arc.
+  Values can be negative (charge pushed back into the supply by the input edge). Hidden
+  power is the largest (element-wise over the slews) over every state in which the edge
+  switches no output.
+- Pin capacitance: charge delivered by the pin's source over each edge (10 ns from it) / VDD
+  (slew 0.15 ns, 0.012 pF loads), the pins of its variable moving together, the largest over
+  every state (input vector and outputs) from which the variable can flip: one run flips it
+  and flips it back, so each run measures from two states (`cellspec._caps_hidden`).
+  Its runs use reltol 1e-6 (`sim.CAP_RELTOL`): a three-state output that floats from
+  power-up sits at a flat leakage balance, where at the tables' reltol 1e-4 the operating
+  point stopped far from it (hvtg_x1 at ff, C low: Y at 1.91 V instead of 0.69 V, C's
+  capacitance 3.38 fF instead of 3.23; found by checks/libindep.py).
+  `capacitance` is the larger of rise_capacitance and fall_capacitance, so a tool that reads
+  it alone never under-loads the net. The state matters: hvdff_tg's D presents 24.6 fF while
+  the clock is low (the master transparent, D drives its node through the transmission gate)
+  and 2.7 fF while it is high; hvmux2_x1's S 15 to 24 fF by A and B.
 - Leakage per input state (`when` over inputs, and the output state for state-holding
   cells), always the supply power of a DC state, on the DC netlist of the extraction
   (`sim.dc_netlist`: nets joined by the extracted wire resistors merged, wire capacitors
@@ -105,18 +137,23 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   are 0, and one below -0.001 pW (power into the supply) stops the run.
   State-independent cells: one operating point per input vector. State-holding cells
   (`sim.leakage_held`): the model's input path to the state is applied by a transient
-  and held 2 us; an operating point starts from every net's voltage at its end
-  (`.nodeset`). Its figure is taken when its outputs sit at the model's levels ('op').
-  When Newton leaves a weakly held state but the transient kept it and still drew
-  power from the supply, the figure is the supply power averaged over the last 0.2 us
-  ('held'): hvpplat holding 0 (and rh1/rh2, whose slave it is) at tt and ss, whose node
-  3 is a weak low behind the always-on PMOS that relaxes on a logarithmic time scale.
-  Its leakage is stated as it is 2 us after the write (16 uA at tt), the high end: the
-  transient of `build/char/work/hvpplat/tt/leak_held0_path.sp` (written by char.py)
-  carried on to 1 s gives 16.9 uA at 1 us, 9.2 uA at 100 us, 4.1 uA at 10 ms and 1.0 uA
-  at 1 s (node 3 at 0.94 V at 100 us, 0.70 V at 1 s; Q still 0), so a configuration
-  register written once draws far less than the Liberty says. Otherwise the output floats (the
-  C-element without keeper) and the operating point is its leakage balance ('float').
+  and held 2 us; an operating point, at ngspice's default tolerances, starts from every
+  net's voltage at its end (`.nodeset`), and its supply power is the figure: 'op' when its
+  outputs sit at the model's levels, else 'float' (the C-element without keeper holding
+  its output against mixed inputs has no DC level there: the operating point is its
+  leakage balance, the state it leaks in for good). hvpplat holding 0 (and rh1/rh2, whose
+  slave it is): its node 3 is a weak low behind the always-on PMOS that relaxes on a
+  logarithmic time scale; the transient of `build/char/work/hvpplat/tt/leak_held0_path.sp`
+  (written by char.py) carried on gives 16.9 uA at 1 us, 9.2 uA at 100 us, 4.1 uA at
+  10 ms, 1.0 uA at 1 s and 0.56 uA at 100 s (Q still 0), and the operating point is where
+  it ends: 0.56 uA (1.85 uW) at tt. Its equilibrium is flat: Newton stops where its step
+  falls below reltol, 1.82 and 1.88 uW apart from two starts (hvdff_rh2 tt), and at a
+  tighter reltol it does not converge and ends at Q = 1. Until 2026-12-17 the operating
+  point ran with the transient's options (reltol 1e-4), failed there, and the Liberty
+  stated the supply power 2 us after the write instead (52.7 uW at tt, 29x the DC
+  figure), as it did for hvcel2_x1's held 0, where that figure moved by 10 % with the
+  time step (a node still moving draws no leakage but its own charge); the independent
+  bench (checks/libindep_seq.py) found both.
   `char.py` prints every state that is not 'op'. Fill and tap: the cell extracted alone
   (no devices). Decap, fill and tap: `dont_touch`, `dont_use` and `is_decap_cell` /
   `is_filler_cell` / `is_tap_cell`. Tie cells: function "1" / "0".
@@ -259,5 +296,6 @@ only confirms the bookkeeping); fill and tap have no devices and 0 leakage. (Run
   cell_fall 97.6 ps, transitions 107 / 111 ps; A capacitance 11.5 fF.
 - hvdff_tg tt at 0.15 ns data and clock slews: setup 0.019 ns (D falling; D rising -0.012
   ns), hold 0.097 ns (D rising; D falling 0.030 ns); CLK -> Q at 0.15 ns / 0.012 pF 416 ps
-  rise, 420 ps fall; min pulse width 214 ps high, 191 ps low; CLK 11.2 fF, D 2.8 fF.
+  rise, 420 ps fall; min pulse width 262 ps high (capturing a 0), 193 ps low; CLK 11.3 fF,
+  D 24.6 fF (the clock low, the master transparent; 2.7 fF with it high).
 
