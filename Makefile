@@ -226,7 +226,7 @@ table3: $(B)/check/table3.ok
 $(B)/check/libchar.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libchar.py $(CHAR_SRC) tech/spec.tsv
 	$(call CHECK_LOG,$(PY) checks/libchar.py --plan check --jobs $(NPROC))
 
-$(B)/check/libchar_judge.ok: tests/views/test_libchar.py checks/libchar.py $(CHAR_SRC) tech/spec.tsv
+$(B)/check/libchar_judge.ok: tests/views/test_libchar.py tests/views/tally.py checks/libchar.py $(CHAR_SRC) tech/spec.tsv
 	$(call CHECK_LOG,$(PY) tests/views/test_libchar.py)
 
 $(B)/check/libdamage.ok: $(B)/check/libchar.ok tests/views/test_libdamage.py $(wildcard tests/fixtures/c-r1-lib-damage/*)
@@ -238,7 +238,7 @@ $(B)/check/libdamage.ok: $(B)/check/libchar.ok tests/views/test_libdamage.py $(w
 $(B)/check/pincap_case.ok: tests/views/test_pincap_case.py $(wildcard tests/fixtures/c-r1-lib-pincap/*) $(LIBS:%=lib/%) tech/spec.tsv $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_pincap_case.py)
 
-$(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/views/test_worst_state.py bench/figures.py $(CHAR_SRC)
+$(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/views/test_worst_state.py tests/views/tally.py bench/figures.py $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_worst_state.py)
 
 # The Liberty against benches written apart from the characteriser (their own decks and
@@ -250,7 +250,7 @@ $(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/v
 $(B)/check/libindep.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep.py bench/func.py $(CHAR_SRC) tech/spec.tsv
 	$(call CHECK_LOG,$(PY) checks/libindep.py --jobs $(NPROC))
 
-$(B)/check/libindep_judge.ok: $(B)/check/libindep.ok tests/views/test_libindep.py
+$(B)/check/libindep_judge.ok: $(B)/check/libindep.ok tests/views/test_libindep.py tests/views/tally.py
 	$(call CHECK_LOG,$(PY) tests/views/test_libindep.py)
 
 $(B)/check/libindep_seq.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep_seq.py bench/func.py $(CHAR_SRC) tech/spec.tsv
@@ -258,7 +258,7 @@ $(B)/check/libindep_seq.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep_seq.p
 	  $(PY) checks/libindep_seq.py --corner ss --kind leakage --jobs $(NPROC) && \
 	  $(PY) checks/libindep_seq.py --corner ff --kind leakage --jobs $(NPROC),grep "^libindep_seq lib/")
 
-$(B)/check/libindep_seq_judge.ok: $(B)/check/libindep_seq.ok tests/views/test_libindep_seq.py
+$(B)/check/libindep_seq_judge.ok: $(B)/check/libindep_seq.ok tests/views/test_libindep_seq.py tests/views/tally.py
 	$(call CHECK_LOG,$(PY) tests/views/test_libindep_seq.py)
 
 libchar-full: $(SHIPPED_PEX)

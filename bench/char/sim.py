@@ -48,7 +48,7 @@ TMAX_FF = 100e-12                    # of the setup/hold/pulse-width searches
 FAR = 4e-9                           # setup/hold: data this far from the clock passes
 PUSHOUT = 1.10                       # setup/hold: clock-to-Q may grow by 10 % at most
 BISECT_RES = 2e-12                   # bisection ends when the interval is below 2 ps
-CAP_RELTOL = 1e-6                    # pin capacitance: reltol of its runs (pin_charge)
+CAP_RELTOL = 1e-6                    # pin capacitance of a three-state cell: reltol of its runs
 STATIC_LAST = 1e-9                   # energies: the static current is the mean over the window's last 1 ns
 
 
@@ -305,11 +305,12 @@ def pin_charge(b, path, var, work, tag):
     tf = len(path) * STEP_PRE
     t2 = tf + 10e-9
     r = CAP_SLEW * 1e-9 / 0.8
-    # reltol 1e-6: a three-state output that floats from power-up (hvtg_x1, C low) sits at a
-    # flat leakage balance, and at reltol 1e-4 the operating point stopped far from it
-    # (1.91 V instead of 0.69 V at ff), which moved C's capacitance by 5 %
-    L = [x.replace("reltol=1e-4", f"reltol={CAP_RELTOL:g}") for x in
-         b.head(f"input charge of {' '.join(pins)}", {"tf": tf, "t2": t2, "rr": r, "cl": CAP_LOAD * 1e-12})]
+    L = b.head(f"input charge of {' '.join(pins)}", {"tf": tf, "t2": t2, "rr": r, "cl": CAP_LOAD * 1e-12})
+    if any(b.m.three_state(o) for o in b.m.outs):
+        # reltol CAP_RELTOL: a three-state output that floats from power-up (hvtg_x1, C low)
+        # sits at a flat leakage balance, and at reltol 1e-4 the operating point stopped far
+        # from it (1.91 V instead of 0.69 V at ff), which moved C's capacitance by 5 %
+        L = [x.replace("reltol=1e-4", f"reltol={CAP_RELTOL:g}") for x in L]
     v0 = last[prim]
     L += b.sources(path, {p: 1 - last[p] for p in pins}, extra=b.moves(var, [("t2", "rr", v0)]))
     L += b.loads(b.m.outs)

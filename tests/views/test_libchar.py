@@ -18,29 +18,11 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import libchar  # noqa: E402
 import liberty  # noqa: E402
 import cellspec  # noqa: E402
-
-FAILS = []
-COUNT = [0]
-
-
-def check(ok, what):
-    COUNT[0] += 1
-    if not ok:
-        FAILS.append(what)
-        print(f"FAIL {what}")
-
-
-def spec_rows():
-    """tech/spec.tsv read here, apart from checks/kit.py."""
-    out = {}
-    for line in open(os.path.join(ROOT, "tech", "spec.tsv")):
-        if line.strip() and not line.startswith("#"):
-            t = line.rstrip("\n").split("\t")
-            out[t[0]] = float(t[1])
-    return out
+from tally import COUNT, FAILS, check, spec_rows  # noqa: E402,F401
 
 
 def verdict(committed, measured, probes=None):

@@ -47,31 +47,14 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import libindep  # noqa: E402
+from tally import COUNT, FAILS, check, spec_rows  # noqa: E402,F401
 
-FAILS = []
-COUNT = [0]
 TIMING = "timing/Y/A/combinational/cell_rise@0.15,0.012"
 KEYS = {"ns": [TIMING, "timing/Y/A/combinational/fall_transition@2.5,0.18"],
         "pj": ["power/Y/A/rise_power@0.15,0.012", "hidden/A/fall_power@0.15"],
         "pf": ["cap/A/rise", "cap/A/max"]}
-
-
-def check(ok, what):
-    COUNT[0] += 1
-    if not ok:
-        FAILS.append(what)
-        print(f"FAIL {what}", flush=True)
-
-
-def spec_rows():
-    """tech/spec.tsv read here, apart from checks/kit.py."""
-    out = {}
-    for line in open(os.path.join(ROOT, "tech", "spec.tsv")):
-        if line.strip() and not line.startswith("#"):
-            t = line.rstrip("\n").split("\t")
-            out[t[0]] = float(t[1])
-    return out
 
 
 def one(entry, lib, vals, lim, cell="c", corner="tt"):

@@ -31,30 +31,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import libindep_seq as L  # noqa: E402
 import liberty  # noqa: E402
 import func  # noqa: E402
+from tally import COUNT, FAILS, check, spec_rows  # noqa: E402,F401
 
-FAILS = []
-COUNT = [0]
 WORK = os.path.join(ROOT, "build", "check", "libindep_seq", "test")
-
-
-def check(ok, what):
-    COUNT[0] += 1
-    if not ok:
-        FAILS.append(what)
-        print(f"FAIL {what}", flush=True)
-
-
-def spec_rows():
-    """tech/spec.tsv read here, apart from checks/kit.py: {name: value}."""
-    out = {}
-    for line in open(os.path.join(ROOT, "tech", "spec.tsv")):
-        if line.strip() and not line.lstrip().startswith("#"):
-            t = line.rstrip("\n").split("\t")
-            out[t[0]] = float(t[1])
-    return out
 
 
 KEYS = {"setup": "constraint/D/CLK/setup_rising/rise", "pulse": "mpw/CLK/high", "leakage": "leak/!A & B"}

@@ -23,21 +23,13 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cellspec  # noqa: E402
 import char  # noqa: E402
 import liberty  # noqa: E402
 import sim  # noqa: E402
 import figures  # noqa: E402
-
-FAILS = []
-COUNT = [0]
-
-
-def check(ok, what):
-    COUNT[0] += 1
-    if not ok:
-        FAILS.append(what)
-        print(f"FAIL {what}")
+from tally import COUNT, FAILS, check, spec_rows  # noqa: E402,F401
 
 
 def orders(items):

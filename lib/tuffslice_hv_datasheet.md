@@ -81,7 +81,7 @@ Size 3.84 x 6.30 um (8 sites, 1 row), 8 devices. Layout picture: `make datasheet
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | | 45.9 / 44.1 / 48.1 |
+| A | input | | 45.9 / 44.0 / 48.1 |
 | Y | output | !A | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -400,7 +400,7 @@ Size 6.72 x 12.60 um (14 sites, 2 rows), 26 devices. Layout picture: `make datas
 | CKA | input (clock) | | 7.7 / 7.5 / 8.0 |
 | CKAN | input (clock) | | 12.4 / 12.0 / 12.8 |
 | CKB | input (clock) | | 9.9 / 9.7 / 10.2 |
-| CKBN | input (clock) | | 11.2 / 10.9 / 11.7 |
+| CKBN | input (clock) | | 11.3 / 10.9 / 11.7 |
 | Q | output | D while CKA & !CKAN & CKB & !CKBN | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -435,7 +435,7 @@ Size 17.28 x 12.60 um (36 sites, 2 rows), 64 devices. Layout picture: `make data
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
 | D | input | | 28.3 / 27.3 / 29.4 |
-| CLK | input (clock) | | 28.5 / 27.5 / 29.6 |
+| CLK | input (clock) | | 28.5 / 27.6 / 29.6 |
 | Q | output | next state D on CLK | |
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
@@ -457,7 +457,7 @@ Size 16.80 x 12.60 um (35 sites, 2 rows), 62 devices. Layout picture: `make data
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| D | input | | 26.8 / 25.8 / 27.9 |
+| D | input | | 26.8 / 25.9 / 27.9 |
 | CLK | input (clock) | | 28.2 / 27.2 / 29.3 |
 | Q | output | next state D on CLK | |
 

@@ -116,7 +116,8 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   (slew 0.15 ns, 0.012 pF loads), the pins of its variable moving together, the largest over
   every state (input vector and outputs) from which the variable can flip: one run flips it
   and flips it back, so each run measures from two states (`cellspec._caps_hidden`).
-  Its runs use reltol 1e-6 (`sim.CAP_RELTOL`): a three-state output that floats from
+  For a cell with a three-state output its runs use reltol 1e-6 (`sim.CAP_RELTOL`; the
+  others 1e-4, as the tables, at half the cost): a three-state output that floats from
   power-up sits at a flat leakage balance, where at the tables' reltol 1e-4 the operating
   point stopped far from it (hvtg_x1 at ff, C low: Y at 1.91 V instead of 0.69 V, C's
   capacitance 3.38 fF instead of 3.23; found by checks/libindep.py).
