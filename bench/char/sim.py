@@ -8,7 +8,10 @@ Conventions (stated once, used by the Liberty writer and checks/libchar.py):
   load             a capacitor to ground on the measured output at the table load; every
                    other output of the cell at CAP_LOAD (hvdcb_x2: one run per output)
   pre-sequence     the model's path from power-up to the measured state, one vector per
-                   STEP_PRE with edges of PRE_RAMP; the measured edge follows it
+                   STEP_PRE with edges of PRE_RAMP; the measured edge follows it. Tables
+                   and hidden power run the path once per load and restart every point
+                   from its state RESTART_LEAD before the edge (path_states: every node's
+                   voltage as .ic), instead of simulating the path again for each point
   three-state      enable: the output is held at the opposite level by a switch (10 Ohm) that
                    opens 1 ns before the edge; disable: a 10 kOhm resistor pulls toward the
                    opposite rail, the delay ends when the output has moved 10 % of VDD from
@@ -20,7 +23,8 @@ Conventions (stated once, used by the Liberty writer and checks/libchar.py):
                    load), split evenly over the outputs that switch in the event
   pin capacitance  every pin of the input's variable moves (pins that move as one move
                    together); the charge each pin's own source delivers / VDD
-One ngspice process per job; inside it the table points run as a loop (alterparam/reset).
+One ngspice process per job (tables and hidden power: one for the path, one per load for
+the points); inside it the table points run as a loop (alterparam/reset).
 """
 import os
 import re
@@ -50,6 +54,8 @@ PUSHOUT = 1.10                       # setup/hold: clock-to-Q may grow by 10 % a
 BISECT_RES = 2e-12                   # bisection ends when the interval is below 2 ps
 CAP_RELTOL = 1e-6                    # pin capacitance of a three-state cell: reltol of its runs
 STATIC_LAST = 1e-9                   # energies: the static current is the mean over the window's last 1 ns
+RESTART_LEAD = 2e-9                  # tables and hidden power: each run restarts this long before its edge
+                                     # from the state its path left (path_states)
 
 
 class SimError(kit.CheckError):
@@ -100,10 +106,12 @@ def deck_key(text):
     return h.hexdigest()
 
 
-def run(deck, text):
-    """Write and run one deck; return {name: value} of its meas and RES lines. With CACHE
-    set, a deck run before (same text, same included netlist) returns its stored result.
-    No wall-clock limit, as bench/spice.py's run."""
+def run(deck, text, raws=()):
+    """Write and run one deck; return {name: value} of its meas and RES lines, and for each
+    ascii raw file of `raws` the deck writes (beside it) every node voltage of its last
+    point as {"<raw>|<node>": V}. With CACHE set, a deck run before (same text, same
+    included netlist) returns its stored result. No wall-clock limit, as bench/spice.py's
+    run."""
     import json
     key = None
     if CACHE:
@@ -113,6 +121,9 @@ def run(deck, text):
                 return json.load(f)
     with open(deck, "w") as f:
         f.write(text)
+    for r in raws:   # a file of an earlier run is not read as this run's
+        if os.path.exists(os.path.join(os.path.dirname(deck), r)):
+            os.remove(os.path.join(os.path.dirname(deck), r))
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck), env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -129,12 +140,36 @@ def run(deck, text):
         vals[m.group(1).lower()] = float(m.group(2))
     for m in re.finditer(r"^RES (\S+) ([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
+    for r in raws:
+        last = raw_last_point(os.path.join(os.path.dirname(deck), r))
+        if last is None:
+            raise SimError(f"ngspice wrote no readable {r} beside {deck}")
+        vals.update({f"{r}|{n}": v for n, v in last.items()})
     if key:
         os.makedirs(CACHE, exist_ok=True)
         with open(key + ".tmp", "w") as f:
             json.dump(vals, f)
         os.replace(key + ".tmp", key)
     return vals
+
+
+def raw_last_point(path):
+    """{node: V} of the last point of an ngspice ascii raw file (node voltages only, names
+    lower case without v()), None if it is not one."""
+    try:
+        text = open(path).read()
+        head, values = text.split("Values:\n", 1)
+        nv = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        npt = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        var = re.findall(r"^\s+(\d+)\s+(\S+)\s+(\S+)", head.split("Variables:\n", 1)[1], re.M)[:nv]
+        tok = values.split()
+        last = tok[(npt - 1) * (nv + 1) + 1:npt * (nv + 1)]
+    except (OSError, AttributeError, ValueError, IndexError):
+        return None
+    if npt < 1 or len(var) != nv or len(last) != nv:
+        return None
+    return {(n[2:-1] if n.startswith("v(") else n).lower(): float(v) for (_, n, kind), v in zip(var, last)
+            if kind == "voltage"}
 
 
 # ------------------------------------------------------------------ deck pieces
@@ -199,7 +234,8 @@ def event_table(b, path, var, outs, points, work, tag, loaded=None):
     """The flip of variable `var` after `path`, at each (slew ns, load pF) of points, with
     output `loaded` (default: the only output of the cell) at the point's load and every
     other output at CAP_LOAD. outs = {output: (mode, from, to)} of the outputs the flip
-    moves, with mode drive|enable|disable and levels '0'|'1'|'z'.
+    moves, with mode drive|enable|disable and levels '0'|'1'|'z'. The path runs once per
+    load (path_states) and every point restarts from its state RESTART_LEAD before the edge.
     Returns [{out: {'delay', 'slew', 'energy'}}] in ns and pJ, one per point, of `loaded`."""
     m = b.m
     vdd, h = b.vdd, b.vdd / 2
@@ -213,30 +249,38 @@ def event_table(b, path, var, outs, points, work, tag, loaded=None):
         loaded = m.outs[0]
     if loaded not in outs:
         raise kit.CheckError(f"{b.cell}: {tag}: the flip does not move output {loaded}")
-    tf = len(path) * STEP_PRE
+    outs = dict(outs)
 
     def window(slew, load):   # from the edge to the end of the run (s)
         return slew * 1e-9 / 0.8 + 4e-9 + 1e5 * load * 1e-12 + (3e-9 if b.c["name"] == "ss" else 0)
-    L = b.head(f"flip of {pin} after {len(path)} vectors" + (f", {loaded} loaded" if len(m.outs) > 1 else ""),
-               {"tf": tf, "rr": 1e-10, "cl": 1e-14})
-    L += b.sources(path, final)
-    L += b.loads([loaded])
-    outs = dict(outs)
-    for o, (mode, a, z) in outs.items():
-        if mode == "enable":   # hold the floating output at the level opposite to the new one
-            L += [f"VPRE_{o} PRE_{o} 0 {vdd if z == '0' else 0}",
-                  f"VSWC_{o} SWC_{o} 0 PWL(0 1 {tf - 1e-9:.6g} 1 {tf - 0.9e-9:.6g} 0)",
-                  f"S_{o} {o} PRE_{o} SWC_{o} 0 swpre"]
-        elif mode == "disable":
-            L += [f"VPULL_{o} PULL_{o} 0 {vdd if a == '0' else 0}", f"RPULL_{o} {o} PULL_{o} {R_PULL:g}"]
-    L += [".control"]
-    for k, (slew, load) in enumerate(points):
-        ramp = slew * 1e-9 / 0.8
-        tstop = tf + window(slew, load)
-        L += point_cmds({"rr": ramp, "cl": load * 1e-12})
-        L.append(f"tran 1p {tstop:.6g} 0 {TMAX:g}")
-        td = f"TD={tf - 1e-12:.6g}"
-        for o, (mode, a, z) in [(loaded, outs[loaded])]:
+
+    def fixtures(tf):   # the loads, and the hold and pull of three-state outputs, for an edge at tf
+        L = b.loads([loaded])
+        for o, (mode, a, z) in outs.items():
+            if mode == "enable":   # hold the floating output at the level opposite to the new one
+                L += [f"VPRE_{o} PRE_{o} 0 {vdd if z == '0' else 0}",
+                      f"VSWC_{o} SWC_{o} 0 PWL(0 1 {tf - 1e-9:.6g} 1 {tf - 0.9e-9:.6g} 0)",
+                      f"S_{o} {o} PRE_{o} SWC_{o} 0 swpre"]
+            elif mode == "disable":
+                L += [f"VPULL_{o} PULL_{o} 0 {vdd if a == '0' else 0}", f"RPULL_{o} {o} PULL_{o} {R_PULL:g}"]
+        return L
+    loads = sorted({load for _, load in points}, key=[load for _, load in points].index)
+    states = path_states(b, path, fixtures(len(path) * STEP_PRE), loads, work, tag)
+    tf = RESTART_LEAD
+    vals = {}
+    for j, (load, ic) in enumerate(zip(loads, states)):
+        L = b.head(f"flip of {pin} after {len(path)} vectors, restarted {RESTART_LEAD * 1e9:g} ns before it"
+                   + (f", {loaded} loaded" if len(m.outs) > 1 else ""), {"tf": tf, "rr": 1e-10, "cl": load * 1e-12})
+        L += b.sources([last], final) + fixtures(tf) + ic + [".control"]
+        for k, (slew, ld) in enumerate(points):
+            if ld != load:
+                continue
+            ramp = slew * 1e-9 / 0.8
+            tstop = tf + window(slew, load)
+            L += point_cmds({"rr": ramp})
+            L.append(f"tran 1p {tstop:.6g} 0 {TMAX:g}")
+            td = f"TD={tf - 1e-12:.6g}"
+            o, (mode, a, z) = loaded, outs[loaded]
             n = f"p{k}_{o}".lower()
             trig = f"TRIG v({pin}) VAL={h:g} {in_dir}=1 {td}"
             if mode == "disable":
@@ -257,25 +301,53 @@ def event_table(b, path, var, outs, points, work, tag, loaded=None):
                 L.append(f"meas tran {n}_d {trig} TARG v({o}) VAL={h:g} {d}=1 {td}")
                 v1, v2 = (lo, hi) if z == "1" else (hi, lo)
                 L.append(f"meas tran {n}_s TRIG v({o}) VAL={v1:g} {d}=1 {td} TARG v({o}) VAL={v2:g} {d}=1 {td}")
-        L.append(f"meas tran p{k}_q INTEG i(vdd) FROM={tf:.6g} TO={tstop:.6g}")
-        L.append(f"meas tran p{k}_is AVG i(vdd) FROM={tstop - STATIC_LAST:.6g} TO={tstop:.6g}")
-        L.append("destroy all")
-    L += ["echo \"RES done 1\"", ".endc", ".end", ""]
-    vals = run(os.path.join(work, f"{tag}.sp"), "\n".join(L))
+            L.append(f"meas tran p{k}_q INTEG i(vdd) FROM={tf:.6g} TO={tstop:.6g}")
+            L.append(f"meas tran p{k}_is AVG i(vdd) FROM={tstop - STATIC_LAST:.6g} TO={tstop:.6g}")
+            L.append("destroy all")
+        L += ["echo \"RES done 1\"", ".endc", ".end", ""]
+        vals.update(run(os.path.join(work, f"{tag}_l{j}.sp"), "\n".join(L)))
     res = []
     for k, (slew, load) in enumerate(points):
         e_sup = event_energy(vals, f"p{k}", window(slew, load), vdd, tag)
         switching = [o for o, (mode, a, z) in outs.items() if mode != "disable"]
         rising = [o for o in switching if outs[o][2] == "1"]
         e_int = e_sup - sum((load if o == loaded else CAP_LOAD) for o in rising) * 1e-12 * vdd ** 2
-        r = {}
-        for o, (mode, a, z) in [(loaded, outs[loaded])]:
-            n = f"p{k}_{o}".lower()
-            r[o] = {"delay": need(vals, f"{n}_d", tag) * 1e9, "slew": need(vals, f"{n}_s", tag) * 1e9}
-            if mode != "disable":
-                r[o]["energy"] = e_int / len(switching) * 1e12
+        o, (mode, a, z) = loaded, outs[loaded]
+        n = f"p{k}_{o}".lower()
+        r = {o: {"delay": need(vals, f"{n}_d", tag) * 1e9, "slew": need(vals, f"{n}_s", tag) * 1e9}}
+        if mode != "disable":
+            r[o]["energy"] = e_int / len(switching) * 1e12
         res.append(r)
     return res
+
+
+def path_states(b, path, fixtures, loads, work, tag):
+    """The state `path` leaves RESTART_LEAD before the measured edge (at len(path) x
+    STEP_PRE), for each load (pF) of `loads` on {cl}: one transient of the path per load
+    with the measuring deck's loads and switches (`fixtures`), and from its last point the
+    .ic line of every node that no source drives (the models' internal nodes, with '#',
+    are left to the operating point). Returns [[.ic line]] per load. A measuring run
+    restarts from it and simulates its edge only. Per load: a floating output drifts at a
+    rate its load sets (hvcel2_x1 holding Y against mixed inputs: one path at 0.012 pF for
+    every load moved its delays at 0.18 pF by 14 %)."""
+    tsnap = len(path) * STEP_PRE - RESTART_LEAD
+    L = b.head(f"path to the state of {tag}", {"cl": 1e-14}) + b.sources(path) + fixtures
+    L += [".control", "set filetype=ascii"]
+    raws = []
+    for k, load in enumerate(loads):
+        raws.append(f"{tag}_path{k}.raw")
+        # results before tstart are not stored (the raw file holds the last points only);
+        # the time steps are those of a run from 0 (the same last point to the last digit)
+        L += point_cmds({"cl": load * 1e-12}) + [f"tran 1p {tsnap:.6g} {tsnap - 1e-11:.6g} {TMAX:g}",
+                                                  f"write {raws[-1]}", "destroy all"]
+    L += ["echo \"RES done 1\"", ".endc", ".end", ""]
+    vals = run(os.path.join(work, f"{tag}_path.sp"), "\n".join(L), raws)
+    driven = {l.split()[1].lower() for l in L if l[:1] in "Vv" and len(l.split()) > 2}
+    out = []
+    for r in raws:
+        snap = {k.split("|", 1)[1]: v for k, v in vals.items() if k.startswith(r + "|")}
+        out.append([f".ic v({n})={v:.9g}" for n, v in sorted(snap.items()) if "#" not in n and n not in driven])
+    return out
 
 
 def event_energy(vals, name, window, vdd, tag):
@@ -331,14 +403,17 @@ def pin_charge(b, path, var, work, tag):
 
 def hidden_energy(b, path, var, work, tag):
     """Supply energy (pJ) of a flip of `var` after `path` that changes no output, at each
-    input slew of SLEWS (outputs loaded CAP_LOAD)."""
+    input slew of SLEWS (outputs loaded CAP_LOAD), restarted from the path's state
+    RESTART_LEAD before the edge (path_states)."""
     m = b.m
     pin = m.vars[var][0]
     last = path[-1]
     final = {p: 1 - last[p] for p in m.vars[var]}
-    tf = len(path) * STEP_PRE
-    L = b.head(f"hidden power of {pin}", {"tf": tf, "rr": 1e-10, "cl": CAP_LOAD * 1e-12})
-    L += b.sources(path, final) + b.loads(m.outs) + [".control"]
+    [ic] = path_states(b, path, b.loads(m.outs), [CAP_LOAD], work, tag)
+    tf = RESTART_LEAD
+    L = b.head(f"hidden power of {pin}, restarted {RESTART_LEAD * 1e9:g} ns before the edge",
+               {"tf": tf, "rr": 1e-10, "cl": CAP_LOAD * 1e-12})
+    L += b.sources([last], final) + b.loads(m.outs) + ic + [".control"]
     for k, s in enumerate(SLEWS):
         ramp = s * 1e-9 / 0.8
         tstop = tf + ramp + 6e-9

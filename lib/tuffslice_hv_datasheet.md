@@ -101,7 +101,7 @@ Size 3.36 x 6.30 um (7 sites, 1 row), 6 devices. Layout picture: `make datasheet
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | positive unate | 169 / 172; 230 / 238; 135 / 135 | 77 / 73; 115 / 108; 58 / 54 | 156 / 251; 120 / 196; 214 / 327 |
+| A -> Y | positive unate | 169 / 172; 230 / 238; 135 / 135 | 77 / 73; 115 / 108; 58 / 54 | 156 / 250; 120 / 196; 214 / 328 |
 
 ## hvbuf_x4
 
@@ -133,7 +133,7 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
 | A -> Y | negative unate | 96 / 133; 125 / 197; 75 / 100 | 120 / 179; 167 / 272; 96 / 136 | 142 / -42; 112 / -32; 184 / -48 |
-| B -> Y | negative unate | 90 / 135; 118 / 195; 70 / 105 | 109 / 180; 152 / 271; 88 / 138 | 124 / -41; 98 / -32; 160 / -46 |
+| B -> Y | negative unate | 90 / 135; 118 / 195; 70 / 105 | 109 / 180; 152 / 271; 88 / 137 | 124 / -41; 98 / -32; 160 / -46 |
 
 ## hvnor2_x1
 
@@ -149,8 +149,8 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | negative unate | 142 / 126; 206 / 170; 104 / 103 | 195 / 148; 297 / 202; 140 / 124 | 165 / -22; 131 / -15; 209 / -25 |
-| B -> Y | negative unate | 129 / 104; 182 / 140; 100 / 84 | 199 / 110; 299 / 151; 144 / 93 | 116 / -31; 92 / -24; 150 / -35 |
+| A -> Y | negative unate | 142 / 126; 206 / 170; 104 / 103 | 196 / 148; 297 / 202; 140 / 124 | 165 / -22; 131 / -15; 209 / -25 |
+| B -> Y | negative unate | 129 / 104; 182 / 140; 100 / 84 | 199 / 110; 299 / 151; 145 / 93 | 116 / -31; 92 / -24; 150 / -35 |
 
 ## hvmux2_x1
 
@@ -168,8 +168,8 @@ Size 6.72 x 6.30 um (14 sites, 1 row), 12 devices. Layout picture: `make datashe
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
 | A -> Y | positive unate | 315 / 262; 470 / 385; 235 / 192 | 131 / 125; 200 / 188; 95 / 93 | 137 / 301; 112 / 238; 177 / 380 |
-| B -> Y | positive unate | 200 / 235; 296 / 338; 149 / 178 | 111 / 125; 171 / 188; 79 / 93 | 61 / 220; 49 / 175; 83 / 282 |
-| S -> Y | non unate | 355 / 328; 517 / 476; 267 / 245 | 131 / 125; 200 / 188; 95 / 93 | 387 / 317; 308 / 250; 496 / 411 |
+| B -> Y | positive unate | 200 / 235; 296 / 338; 149 / 178 | 112 / 125; 172 / 188; 79 / 93 | 61 / 220; 49 / 175; 83 / 282 |
+| S -> Y | non unate | 355 / 328; 517 / 476; 267 / 245 | 131 / 125; 199 / 188; 95 / 93 | 387 / 317; 308 / 250; 496 / 411 |
 
 ## hvtinv_x1
 
@@ -186,10 +186,10 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | negative unate | 150 / 171; 219 / 256; 110 / 128 | 207 / 222; 312 / 336; 149 / 170 | 180 / -27; 142 / -18; 228 / -32 |
-| E -> Y | three state disable | 11 / 31; 5 / 26; 23 / 38 | 353 / 349; 358 / 358; 346 / 344 | - |
+| A -> Y | negative unate | 150 / 171; 219 / 256; 110 / 128 | 207 / 222; 312 / 336; 149 / 170 | 180 / -26; 142 / -18; 228 / -32 |
+| E -> Y | three state disable | 10 / 31; 5 / 26; 22 / 38 | 352 / 349; 358 / 358; 347 / 344 | - |
 | E -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 50 / 21; 40 / 19; 63 / 24 |
-| EN -> Y | three state disable | 11 / 31; 5 / 26; 23 / 38 | 353 / 349; 358 / 358; 346 / 344 | - |
+| EN -> Y | three state disable | 10 / 31; 5 / 26; 22 / 38 | 352 / 349; 358 / 358; 347 / 344 | - |
 | EN -> Y | three state enable | 114 / 97; 162 / 142; 85 / 73 | 215 / 211; 318 / 310; 161 / 163 | 50 / 21; 40 / 19; 63 / 24 |
 
 ## hvtg_x1
@@ -208,9 +208,9 @@ Size 1.44 x 6.30 um (3 sites, 1 row), 2 devices. Layout picture: `make datasheet
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
 | A -> Y | positive unate | 51 / 55; 77 / 80; 33 / 36 | 191 / 164; 236 / 197; 169 / 151 | -158 / 28; -132 / 24; -187 / 31 |
-| C -> Y | three state disable | 6 / 11; -6 / 9; 20 / 18 | 341 / 341; 346 / 345; 336 / 338 | - |
+| C -> Y | three state disable | 6 / 11; -5 / 9; 20 / 18 | 342 / 341; 347 / 345; 336 / 338 | - |
 | C -> Y | three state enable | 73 / 71; 97 / 93; 54 / 52 | 142 / 129; 188 / 166; 118 / 112 | -66 / 13; -55 / 11; -79 / 14 |
-| CN -> Y | three state disable | 6 / 11; -6 / 9; 20 / 18 | 341 / 341; 346 / 345; 336 / 338 | - |
+| CN -> Y | three state disable | 6 / 11; -5 / 9; 20 / 18 | 342 / 341; 347 / 345; 336 / 338 | - |
 | CN -> Y | three state enable | 73 / 71; 97 / 93; 54 / 52 | 142 / 129; 188 / 166; 118 / 112 | -66 / 13; -55 / 11; -79 / 14 |
 
 ## hvcel2_x1
@@ -227,7 +227,7 @@ Size 2.40 x 6.30 um (5 sites, 1 row), 4 devices. Layout picture: `make datasheet
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| A -> Y | negative unate | 140 / 123; 203 / 185; 101 / 88 | 187 / 169; 286 / 258; 134 / 127 | 159 / -59; 126 / -44; 199 / -77 |
+| A -> Y | negative unate | 140 / 123; 203 / 185; 101 / 88 | 187 / 169; 285 / 258; 134 / 127 | 159 / -59; 126 / -44; 199 / -77 |
 | B -> Y | negative unate | 144 / 175; 204 / 250; 108 / 135 | 183 / 166; 285 / 259; 131 / 120 | 130 / -3; 103 / -5; 161 / -0 |
 
 ## hvdcb_x2
@@ -341,7 +341,7 @@ Size 6.24 x 12.60 um (13 sites, 2 rows), 22 devices. Layout picture: `make datas
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> Q | rising edge | 424 / 430; 612 / 636; 320 / 319 | 153 / 166; 231 / 252; 112 / 121 | 549 / 489; 432 / 389; 718 / 625 |
+| CLK -> Q | rising edge | 424 / 430; 612 / 636; 320 / 319 | 153 / 166; 231 / 252; 112 / 121 | 549 / 489; 432 / 389; 718 / 624 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -367,11 +367,11 @@ Size 7.68 x 12.60 um (16 sites, 2 rows), 32 devices. Layout picture: `make datas
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| D -> Y | positive unate | 646 / 557; 981 / 852; 466 / 398 | 554 / 435; 854 / 668; 386 / 317 | 705 / 1127; 577 / 905; 872 / 1394 |
-| CKA -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
-| CKAN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
-| CKB -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
-| CKBN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 554 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| D -> Y | positive unate | 646 / 557; 981 / 852; 466 / 398 | 554 / 435; 854 / 668; 386 / 317 | 705 / 1128; 577 / 905; 872 / 1394 |
+| CKA -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 555 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKAN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 555 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKB -> Y | falling edge | 595 / 531; 900 / 807; 429 / 384 | 555 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
+| CKBN -> Y | rising edge | 595 / 531; 900 / 807; 429 / 384 | 555 / 437; 856 / 670; 386 / 318 | 200 / 233; 163 / 186; 247 / 289 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -405,11 +405,11 @@ Size 6.72 x 12.60 um (14 sites, 2 rows), 26 devices. Layout picture: `make datas
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| D -> Q | positive unate | 341 / 342; 506 / 511; 255 / 247 | 155 / 158; 235 / 237; 113 / 116 | 432 / 894; 345 / 713; 561 / 1119 |
-| CKA -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
-| CKAN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
-| CKB -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
-| CKBN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 108 / 141; 176 / 222 |
+| D -> Q | positive unate | 341 / 342; 506 / 511; 255 / 247 | 155 / 158; 236 / 237; 113 / 116 | 432 / 894; 345 / 713; 561 / 1119 |
+| CKA -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 222 |
+| CKAN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 222 |
+| CKB -> Q | rising edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 222 |
+| CKBN -> Q | falling edge | 270 / 314; 398 / 465; 201 / 231 | 155 / 158; 235 / 237; 113 / 116 | 137 / 177; 109 / 141; 176 / 222 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -440,7 +440,7 @@ Size 17.28 x 12.60 um (36 sites, 2 rows), 64 devices. Layout picture: `make data
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> Q | rising edge | 772 / 665; 1134 / 987; 576 / 490 | 196 / 203; 294 / 304; 145 / 149 | 1557 / 1404; 1236 / 1126; 1996 / 1761 |
+| CLK -> Q | rising edge | 772 / 665; 1134 / 987; 576 / 490 | 196 / 203; 294 / 305; 145 / 148 | 1557 / 1404; 1236 / 1126; 1996 / 1761 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|
@@ -463,7 +463,7 @@ Size 16.80 x 12.60 um (35 sites, 2 rows), 62 devices. Layout picture: `make data
 
 | arc | kind | delay rise / fall (ps) | transition rise / fall (ps) | energy rise / fall (fJ) |
 |---|---|---|---|---|
-| CLK -> Q | rising edge | 627 / 623; 925 / 931; 461 / 457 | 203 / 223; 307 / 345; 148 / 159 | 1509 / 1436; 1196 / 1155; 1942 / 1798 |
+| CLK -> Q | rising edge | 627 / 623; 925 / 931; 461 / 457 | 202 / 222; 307 / 345; 148 / 159 | 1509 / 1437; 1196 / 1155; 1942 / 1798 |
 
 | constraint | pin | related | tt / ss / ff (ps) |
 |---|---|---|---|

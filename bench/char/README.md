@@ -40,22 +40,38 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   moves together) changes the output. Where several states give the same output edge, the
   table holds the element-wise maximum. Arcs of EN (CN) use the same run as E (C): the pair
   moves together, as the cells are used.
+- Restart: a table's or hidden power's runs do not simulate the path again for every point.
+  The path runs once per load (one transient per table load, the loads and switches of the
+  measuring deck attached), its last point RESTART_LEAD (2 ns) before the edge gives every
+  node's voltage, and each point's run starts there (`.ic` of every node no source drives)
+  and simulates the edge alone (sim.py `path_states`). Per load, because a floating output
+  drifts at a rate its load sets: one path at 0.012 pF for every load moved hvcel2_x1's
+  delays at 0.18 pF by 14 %. Against the runs of the whole path (lib/ before and after
+  `char.py --only tables,hidden` with the restart, 2026-12-18: every table and hidden power of
+  every cell at every corner) the numbers moved by at most 2.9 ps on delays (the three-state
+  cells' slowly moving outputs), 4.9 ps or 0.72 % on transitions and 1.1 fJ or 0.15 % on
+  energies, more than 1 % only on values near zero (within the transient's resolution).
+  CPU time of hvdff_rh1's plan `check` at tt: 235 s against 521 s.
 - Power-up is the transient's operating point. The path writes every node that a device
   drives, but hvpplat's weak nodes 3 and 6 (and those of hvdff_rh1/rh2, whose slave it is)
   keep the level the operating point left them at, and where a holding latch has two
   solutions Newton's choice follows the netlist: the order of its lines and the last digits
   of its values. Magic gave a different netlist on every run (its resistance extraction keys
   its tables by memory address): two extractions of one GDS moved hvdff_rh1's CLK hidden
-  power at ss by 16 % (0.88 against 1.05 pJ at the first slew) and its CLK-high pulse width
-  by 3 %, and libchar's probe of that width failed on one clean clone and passed on another.
+  power at ss by 16 % (0.88 against 1.05 pJ at the first slew, when hidden power was of one
+  state) and its CLK-high pulse width by 3 %, and libchar's probe of that width failed on one
+  clean clone and passed on another.
   `checks/pex.py` therefore runs Magic so that one layout gives one netlist (no address
   randomisation, a scratch folder of fixed name length, a fixed environment) and publishes it
   in one canonical form (`canonical_rc`; `tests/pex/test_canonical.py`); on it every number
   of the five storage cells at every corner agrees with lib/ (`checks/libchar.py --plan
   full`). The numbers hold for that one power-up of the weak nodes, not for every history
-  (tech/not-met.tsv). Forcing a power-up was tried and is not used: ngspice did not keep a
-  `.nodeset` of the stored value, and an `.ic` of it moved hvseila_imp's numbers and the ff
-  numbers of hvdff_rh1/rh2 past the limits.
+  (tech/not-met.tsv): with hidden power and pulse widths the worst over every state, copies
+  of hvdff_rh1's netlist with their lines shuffled still move its ss CLK-high pulse width by
+  3.4 % and its CLK rise hidden power by up to 6.7 % (at the last slew). Forcing a power-up
+  was tried and is not used: ngspice did not keep a `.nodeset` of the stored value, and an
+  `.ic` of it moved hvseila_imp's numbers and the ff numbers of hvdff_rh1/rh2 past the
+  limits.
 - Three-state: enable runs start from the output held at the opposite level by a switch
   that opens 1 ns before the edge; disable delays end when the output, pulled by 10 kOhm to
   the opposite rail, has moved 10 % of VDD (cell_rise = 0->Z, cell_fall = 1->Z; their
