@@ -51,3 +51,27 @@ def run(deck_path):
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
         meas[m.group(1).lower()] = float(m.group(2))
     return p.stdout, meas
+
+
+def read_last_point(path):
+    """{vector name without v(): value} of the last point of an ngspice ascii raw file
+    (voltages and the time; currents left out), None if it is not one."""
+    try:
+        text = open(path).read()
+        head, values = text.split("Values:\n", 1)
+        nv = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        npt = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        var = re.findall(r"^\s+(\d+)\s+(\S+)\s+(\S+)", head.split("Variables:\n", 1)[1], re.M)[:nv]
+        tok = values.split()
+        last = tok[(npt - 1) * (nv + 1) + 1:npt * (nv + 1)]
+    except (OSError, AttributeError, ValueError, IndexError):
+        return None
+    if npt < 1 or len(var) != nv or len(last) != nv:
+        return None
+    out = {}
+    for (_, name, kind), v in zip(var, last):
+        if kind == "time":
+            out["time"] = float(v)
+        elif kind == "voltage":
+            out[name[2:-1] if name.startswith("v(") else name] = float(v)
+    return out

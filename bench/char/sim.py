@@ -141,35 +141,16 @@ def run(deck, text, raws=()):
     for m in re.finditer(r"^RES (\S+) ([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
     for r in raws:
-        last = raw_last_point(os.path.join(os.path.dirname(deck), r))
+        last = spice.read_last_point(os.path.join(os.path.dirname(deck), r))
         if last is None:
             raise SimError(f"ngspice wrote no readable {r} beside {deck}")
-        vals.update({f"{r}|{n}": v for n, v in last.items()})
+        vals.update({f"{r}|{n.lower()}": v for n, v in last.items() if n != "time"})
     if key:
         os.makedirs(CACHE, exist_ok=True)
         with open(key + ".tmp", "w") as f:
             json.dump(vals, f)
         os.replace(key + ".tmp", key)
     return vals
-
-
-def raw_last_point(path):
-    """{node: V} of the last point of an ngspice ascii raw file (node voltages only, names
-    lower case without v()), None if it is not one."""
-    try:
-        text = open(path).read()
-        head, values = text.split("Values:\n", 1)
-        nv = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
-        npt = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
-        var = re.findall(r"^\s+(\d+)\s+(\S+)\s+(\S+)", head.split("Variables:\n", 1)[1], re.M)[:nv]
-        tok = values.split()
-        last = tok[(npt - 1) * (nv + 1) + 1:npt * (nv + 1)]
-    except (OSError, AttributeError, ValueError, IndexError):
-        return None
-    if npt < 1 or len(var) != nv or len(last) != nv:
-        return None
-    return {(n[2:-1] if n.startswith("v(") else n).lower(): float(v) for (_, n, kind), v in zip(var, last)
-            if kind == "voltage"}
 
 
 # ------------------------------------------------------------------ deck pieces

@@ -383,7 +383,7 @@ class Session:
             if os.path.exists(raw):
                 os.remove(raw)
             r = self._tran(values, ["set filetype=ascii", "write snapshot.raw"], [], t)
-            snap = None if "_fail" in r or not os.path.exists(raw) else read_last_point(raw)
+            snap = None if "_fail" in r or not os.path.exists(raw) else spice.read_last_point(raw)
             return None if snap is None or abs(snap.pop("time", 0.0) - t) > 1e-15 else snap
         return self._stored(["snapshot", sorted(values.items()), t], run, lambda r: r is not None)
 
@@ -426,30 +426,6 @@ class Session:
         except Exception:
             self.p.kill()
         self.log.close()
-
-
-def read_last_point(path):
-    """{vector name without v(): value} of the last point of an ngspice ascii raw file
-    (voltages and the time; currents left out), None if it is not one."""
-    text = open(path).read()
-    try:
-        head, values = text.split("Values:\n", 1)
-        nv = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
-        npt = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
-        var = re.findall(r"^\s+(\d+)\s+(\S+)\s+(\S+)", head.split("Variables:\n", 1)[1], re.M)[:nv]
-        tok = values.split()
-        last = tok[(npt - 1) * (nv + 1) + 1:npt * (nv + 1)]
-    except (AttributeError, ValueError, IndexError):
-        return None
-    if npt < 1 or len(var) != nv or len(last) != nv:
-        return None
-    out = {}
-    for (_, name, kind), v in zip(var, last):
-        if kind == "time":
-            out["time"] = float(v)
-        elif kind == "voltage":
-            out[name[2:-1] if name.startswith("v(") else name] = float(v)
-    return out
 
 
 # ------------------------------------------------------------------ runs

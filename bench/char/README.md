@@ -68,7 +68,7 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
   full`). The numbers hold for that one power-up of the weak nodes, not for every history
   (tech/not-met.tsv): with hidden power and pulse widths the worst over every state, copies
   of hvdff_rh1's netlist with their lines shuffled still move its ss CLK-high pulse width by
-  3.4 % and its CLK rise hidden power by up to 6.7 % (at the last slew). Forcing a power-up
+  3.4 % and its CLK rise hidden power by up to 6.6 % (at the last slew). Forcing a power-up
   was tried and is not used: ngspice did not keep a `.nodeset` of the stored value, and an
   `.ic` of it moved hvseila_imp's numbers and the ff numbers of hvdff_rh1/rh2 past the
   limits.
