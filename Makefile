@@ -451,8 +451,8 @@ slice-check: $(SLICE_OK)
 # The test block (flow/): every shipped cell placed and routed by
 # OpenROAD-flow-scripts with our LEF, Liberty and GDS, signed off with the kit's DRC and LVS,
 # STA at every corner; writes build/reports/block.md (see flow/Makefile). About 3 min alone on 2
-# cores, 17 min 50 s for all of make check on a clean clone on 2 cores (taskset -c 0,1,
-# reports/block.md), so it runs in make check.
+# cores (reports/block.md), so it runs in make check (the time of all of make check on 2 cores:
+# README.md, CI time).
 block: gen
 	@$(MAKE) --no-print-directory -C flow block
 

@@ -67,6 +67,15 @@ def table_rows(path):
                 yield f"{shown(path)}:{n}", t
 
 
+def tsv_rows(path):
+    """(where, fields) of every row of a tab-separated file with '#' comment lines and blank
+    lines (fields stripped; they may hold spaces), where as in table_rows."""
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if line.strip() and not line.startswith("#"):
+                yield f"{shown(path)}:{n}", [x.strip() for x in line.rstrip("\n").split("\t")]
+
+
 def read_cell_list(path=None):
     """Rows of cells/cells.list as dicts: name, family, kind, rows, shipped, and where
     ("<list>:<line>", for errors about the cell's files)."""

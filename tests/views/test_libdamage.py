@@ -45,11 +45,7 @@ TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def read_rows(path):
     """[(where, file, cell, group, entries, index, factor)] of a case file."""
     out = []
-    for n, line in enumerate(open(path), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        where = f"{kit.shown(path)}:{n}"
-        t = [x.strip() for x in line.rstrip("\n").split("\t")]
+    for where, t in kit.tsv_rows(path):
         if len(t) != 6:
             raise kit.CheckError(f"{where}: want six tab-separated fields: file cell group entry index change")
         f, cell, group, entry, index, change = t

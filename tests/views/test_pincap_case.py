@@ -32,11 +32,7 @@ SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases", "c-r1-lib-pincap
 def read_case(path):
     """[(where, cell, corner, pin, state, C rise fF, C fall fF, Liberty fF)] of the case file."""
     out = []
-    for n, line in enumerate(open(path), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        where = f"{kit.shown(path)}:{n}"
-        t = [x.strip() for x in line.rstrip("\n").split("\t")]
+    for where, t in kit.tsv_rows(path):
         if len(t) != 7:
             raise kit.CheckError(f"{where}: want seven tab-separated fields: cell corner pin state rise fall Liberty")
         try:

@@ -99,18 +99,21 @@ each failed check named, then every row of the list of figures not yet met, and 
 `.ci/run` (set-up and `make check`) must end within 60 minutes on a machine of the project's
 kind, which has 2 cores (`tech/spec.tsv`, ci.minutes). `make ci-bench` runs it on 2 cores of
 this machine and writes the wall time beside the machine's speed (the slice router's
-benchmark) into `reports/ci.md`. A slower 2-core machine of the kind (router benchmark
-1.14-1.69 s against about 0.56-0.68 s here) took 69.6 minutes for a commit for which `make
-ci-bench` here gave 30.7, 2.3 times as long, so a figure here holds the limit there only
-below about 26 minutes. It is 24 min 32 s (`reports/ci.md`, commit 04ce426, while other work
-ran on this machine's other cores), about 56 minutes there by that ratio: within the limit,
-by an estimate from that one comparison, not measured on such a machine.
+benchmark) into `reports/ci.md`. Machines of the kind differ in speed: the router benchmark
+has given about 0.56-0.68 s on some and 1.1-1.7 s on others, this one among them (1.11-1.62 s
+on 2026-12-18, from one run to the next). Here the run took 57 min 52 s (`reports/ci.md`,
+commit a637d08, all 162 checks passed; for 37 of its minutes the other six cores ran
+`make libchar-full`): within the limit, by about 2 minutes. That margin is thin: a machine
+slower than this one, or a run that shares its cores, can exceed the hour.
 What brought it there, with every check kept: the kit's DRC runs in its runner's
-single-process mode (`checks/drc.py`: the same rules at a fraction of the CPU time), and
-every SEU strike run restarts from its state's snapshot instead of simulating the writes
-again (`bench/seu/engine.py`, `tests/seu/test_restart.py`: the CPU-seconds that
-`python3 bench/seu/seu.py --plan check` counts in its results went from 1406 to 405, with
-the same figures in every case; `make seu` from 21732 to 6936).
+single-process mode (`checks/drc.py`: the same rules at a fraction of the CPU time), every
+SEU strike run restarts from its state's snapshot instead of simulating the writes again
+(`bench/seu/engine.py`, `tests/seu/test_restart.py`: the CPU-seconds that `python3
+bench/seu/seu.py --plan check` counts in its results went from 1406 to 405, with the same
+figures in every case; `make seu` from 21732 to 6936), and the characteriser's tables and
+hidden power restart from their path's state (bench/char/README.md, Choices): make check's
+libchar, more than a third of the CPU time of the run before it (66 min 29 s, commit
+c25819d), takes 235 CPU-seconds instead of 521 on hvdff_rh1 at tt.
 `make check` runs parts of two proofs and leaves the rest to longer targets, each listed in
 `tech/not-met.tsv`:
 - the SEU assertions run on the check subset at ss only; `make seu` strikes at tt and ss.
@@ -134,7 +137,7 @@ a release while the list holds a row (and on a work tree with changes, or withou
 |---|---|---|
 | `make views` | install the regenerated LEF, Liberty, timed Verilog and datasheet into `lib/` (committed) | seconds |
 | `make datasheet` | the datasheet and its layout pictures (`build/views/datasheet/<cell>.png`, not committed; `make` draws them too) | seconds |
-| `make libchar-full` | every number of every Liberty file against simulation (checks/libchar.py, plan `full`; make check runs the plan `check`) | 19 min on 6 cores, 111 CPU-minutes (`bench/char/README.md`, Cost) |
+| `make libchar-full` | every number of every Liberty file against simulation (checks/libchar.py, plan `full`; make check runs the plan `check`) | 31 min on 6 cores, 180 CPU-minutes (`bench/char/README.md`, Cost) |
 | `make char` | characterise every shipped cell at every corner on its extracted netlist (`bench/char/README.md`); then `make views` | hours: the 17 single-height cells and hvdff_tg took 18.5 min on 2 cores; hvdff_rh1 + hvdff_rh2 alone took 71 min with 6 workers on a shared 8-core machine (their setup/hold searches dominate); hvnand2_x1 + hvnor2_x1 13 s, hvinv_x2 + hvbuf_x4 7 s and hvmux2_x1 26 s with 6 workers |
 | `make block` | the OpenROAD-flow-scripts test block (`flow/`), `build/reports/block.md` | about 5 min |
 | `make slice` | every slice tiled and routed: `build/slice/<slice>.gds`, `<slice>_abut.gds` (two abutted), `<slice>.tsv` (figures), `<slice>.png` | seconds |

@@ -14,12 +14,12 @@ The summary and table are written by `make block` (flow/signoff.py) from the run
 | utilisation (all but fill, of 3750 um2 core) | 41.5 % | same; ORFS `report_design_area` (no decap, no fill): 1485 um2, 40 % |
 | DRC (kit run_drc.py, full deck, --no_density) | clean | `checks/drc.py 6_final.gds` |
 | LVS (kit run_lvs.py, deep) | match | against `6_final.cdl` + `6_final.def` flattened with our schematics (196 instances, 418 devices) |
-| tt: worst setup / hold slack | 8.839 / 0.444 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_tt.lib`, `6_final.spef`; `build/flow/sta_tt.log` |
-| ss: worst setup / hold slack | 8.231 / 0.689 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ss.lib`, `6_final.spef`; `build/flow/sta_ss.log` |
-| ff: worst setup / hold slack | 9.175 / 0.307 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ff.lib`, `6_final.spef`; `build/flow/sta_ff.log` |
-| tt: total power | 908.0 uW | `report_power`, input activity 0.1 |
-| ss: total power | 661.0 uW | `report_power`, input activity 0.1 |
-| ff: total power | 1150.0 uW | `report_power`, input activity 0.1 |
+| tt: worst setup / hold slack | 8.857 / 0.461 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_tt.lib`, `6_final.spef`; `build/flow/sta_tt.log` |
+| ss: worst setup / hold slack | 8.256 / 0.713 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ss.lib`, `6_final.spef`; `build/flow/sta_ss.log` |
+| ff: worst setup / hold slack | 9.188 / 0.320 ns (clock 20.0 ns) | openroad STA, `tuffslice_hv_ff.lib`, `6_final.spef`; `build/flow/sta_ff.log` |
+| tt: total power | 906.0 uW | `report_power`, input activity 0.1 |
+| ss: total power | 728.0 uW | `report_power`, input activity 0.1 |
+| ff: total power | 1130.0 uW | `report_power`, input activity 0.1 |
 
 Instances per cell: hvbuf_x2 15, hvbuf_x4 1, hvcel2_x1 1, hvdcb_x2 1, hvdecap_16 1, hvdecap_8 1, hvdff_rh1 1, hvdff_rh2 1, hvdff_tg 2, hvfill_1 17, hvfill_2 30, hvfill_4 22, hvfill_8 70, hvinv_x1 1, hvinv_x2 1, hvinv_x4 2, hvmux2_x1 1, hvnand2_x1 1, hvnor2_x1 1, hvpplat 1, hvseila_imp 1, hvtap 20, hvtg_x1 1, hvtiehi 1, hvtielo 1, hvtinv_x1 1.
 
@@ -171,7 +171,8 @@ copy: `make block NPROC=4` on branch `lef`. The earlier runs below used
   branch (commit "flow: run ORFS with -j1"): 17 min 50 s wall, all passed, the block included
   (in that run the flow took 145 s and the sign-off 146 s, sharing the two cores with the
   other checks). The same run with the block failing at its start took 7 min 15 s. Well
-  inside CI's 60 min on 2 cores, so `make check` runs the block (`build/check/block.ok`).
+  inside CI's 60 min on 2 cores, so `make check` runs the block (`build/check/block.ok`);
+  make check as a whole has grown since (README.md, CI time).
   The checks branch `views` adds (arc, sta, specify) were not in this measurement.
 - The damage proof (`flow/damage.py`, part of `make block`), on the wires that
   `tests/cases/damage/block.tsv` names by a point: a Metal2 wire copied 0.105 um

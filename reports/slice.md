@@ -22,7 +22,7 @@ Tiler's choices (`slices/hvslice_cfg2/floorplan`): 4 rows; rows 0, 3 are routing
 
 Placement (`build/slice/hvslice_cfg2.tsv`): Xb0 (hvdff_rh2) at x 2.88 um, row 1, Xcb (hvdcb_x2) at x 21.6 um, row 1, Xso (hvbuf_x2) at x 21.6 um, row 2, Xm1 (hvseila_imp) at x 30.72 um, row 1, Xs1 (hvpplat) at x 40.32 um, row 1; tap columns at x 0, 27.84, 64.8 um.
 
-Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 663 ms, min 647, max 675 ms.
+Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 1618 ms, min 1182, max 1681 ms.
 
 Pair distances, measured on `build/slice/hvslice_cfg2.gds` by klayout.db (every shape of the two nets: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, inside the cells and routed, across layers, in the plane): `python3 checks/pair_spacing.py --slice hvslice_cfg2 --tsv build/slice/hvslice_cfg2/pairs.tsv`
 

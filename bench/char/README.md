@@ -253,14 +253,15 @@ Single steps: `python3 bench/char/char.py [CELL ...] [--corner tt] [--jobs N] [-
 - The checks `make check` runs for the views, each `taskset -c 0,1 make -j2 <target>` from
   no stamp: fresh 3.9 s, sta 2.3 s, specify 1.3 s, model 0.9 s (measured 2026-12-16).
 - `taskset -c 0,1 python3 checks/libchar.py --plan check --jobs 2` (make check's libchar,
-  2026-12-17, the other six cores busy): 607 s wall, 1182 s CPU; 21159 values measured
-  again, 142 probed, 9200 left out. The damage kind `lib` and tests/views/test_libdamage.py
+  2026-12-18, the other six cores idle, router benchmark 1.1-1.6 s): 1026 s wall, 2041 s CPU;
+  21159 values measured again, 142 probed, 9200 left out, all agree. The damage kind `lib` and tests/views/test_libdamage.py
   reuse its results: seconds.
-- The full plan, `taskset -c 0-5 make libchar-full NPROC=6` (2026-12-17, the other two cores
-  busy with a CI run): 1155 s wall, 6661 s CPU (111 min); 27159 values measured again, 3342
-  probed, all agree (largest deviation 0.23 %, a transition of hvdff_rh1). The setup/hold probes of hvdff_rh1 and hvdff_rh2 take about two thirds of it (300
-  transients of about 2 s a cell and corner), their tables most of the rest: on 2 cores
-  it would take more than the CI's hour alone, so make check runs the plan `check`.
+- The full plan, `taskset -c 2-7 make libchar-full NPROC=6` (2026-12-18, the other two cores
+  busy with a CI run, router benchmark 1.1-1.6 s: the slower of the machines of the kind):
+  1852 s wall, 10824 s CPU (180 min); 27159 values measured again, 3342 probed, all agree.
+  The setup/hold probes of hvdff_rh1 and hvdff_rh2 take about half of it (by the wall times
+  of their decks), the tables and hidden power a third; on 2 cores it would take more than
+  the CI's hour alone, so make check runs the plan `check`.
 - Before bench/spice.py's `set num_threads=1` was used here, the same jobs ran about 13x
   slower in parallel (OpenMP threads of several ngspice processes fighting for the cores).
 
