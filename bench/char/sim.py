@@ -245,7 +245,7 @@ def event_table(b, path, var, outs, points, work, tag, loaded=None):
             elif mode == "disable":
                 L += [f"VPULL_{o} PULL_{o} 0 {vdd if a == '0' else 0}", f"RPULL_{o} {o} PULL_{o} {R_PULL:g}"]
         return L
-    loads = sorted({load for _, load in points}, key=[load for _, load in points].index)
+    loads = list(dict.fromkeys(load for _, load in points))   # each load once, in the order of points
     states = path_states(b, path, fixtures(len(path) * STEP_PRE), loads, work, tag)
     tf = RESTART_LEAD
     vals = {}
