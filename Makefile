@@ -352,17 +352,26 @@ topology: setup
 	@$(MAKE) --no-print-directory -C bench/topology all JOBS=$(NPROC)
 
 # Damage suite: every check must fail on a damaged copy, damaged as the committed rows of
-# tests/cases/damage/cells.tsv say; it runs after the same checks passed on the originals
-# of the cells it damages. damage_cases: the case readers of the suite and of the block's
+# tests/cases/damage/cells.tsv say (and netgen pass on a size just inside its tolerance); it
+# runs after the same checks passed on the originals of the cells it damages. damage_cases:
+# the case readers of the suite, of the block's damage and of the known-answer schematic
 # damage refuse malformed and stale rows (tests/damage/test_cases.py, no check runs).
 DAMAGED := $(shell awk '!/^\#/ && NF {print $$2}' tests/cases/damage/cells.tsv | sort -u)
-$(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(B)/check/lefpins.ok \
-		$(B)/check/libchar.ok checks/damage.py tests/cases/damage/cells.tsv
+$(B)/check/damage.ok: $(DAMAGED:%=$(B)/check/drc/%.ok) $(DAMAGED:%=$(B)/check/lvs/%.ok) $(DAMAGED:%=$(B)/check/pex/%.ok) \
+		$(B)/check/lefpins.ok $(B)/check/libchar.ok checks/damage.py checks/lvs.py checks/pex.py checks/cdl.py \
+		tests/cases/damage/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/damage.py --jobs $(NPROC),cat)
+
+# The known-answer schematic damage of tests/fixtures/c-r1-lvs-damage (a copy of the shared
+# case): both LVS of make check on each damaged copy (tests/damage/test_lvs_case.py).
+LVS_CASE := $(shell awk -F'\t' '!/^\#/ && NF {print $$1}' tests/fixtures/c-r1-lvs-damage/cases.tsv | sort -u)
+$(B)/check/lvs_case.ok: $(LVS_CASE:%=$(B)/check/lvs/%.ok) $(LVS_CASE:%=$(B)/check/pex/%.ok) tests/damage/test_lvs_case.py \
+		checks/damage.py checks/lvs.py checks/pex.py checks/cdl.py $(wildcard tests/fixtures/c-r1-lvs-damage/*)
+	$(call CHECK_LOG,$(PY) tests/damage/test_lvs_case.py --jobs $(NPROC),cat)
 
 # The damage cases' readers refuse malformed and stale rows, and apply the rows just inside
 # (tests/damage/test_cases.py, tests/cases/damage/).
-$(B)/check/damage_cases.ok: $(B)/gds/cells.tsv tests/damage/test_cases.py checks/damage.py flow/damage.py \
+$(B)/check/damage_cases.ok: $(B)/gds/cells.tsv tests/damage/test_cases.py checks/damage.py flow/damage.py tests/damage/test_lvs_case.py \
 		$(wildcard tests/cases/damage/*) lib/tuffslice_hv_tt.lib $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/damage/test_cases.py)
 
@@ -373,7 +382,7 @@ $(B)/check/badinput.ok: $(B)/gds/cells.tsv tests/input/test_bad_input.py $(wildc
 	$(call CHECK_LOG,$(PY) tests/input/test_bad_input.py)
 
 badinput: $(B)/check/badinput.ok
-damage: $(B)/check/damage.ok
+damage: $(B)/check/damage.ok $(B)/check/lvs_case.ok
 unit: $(B)/check/unit.ok
 lefpins: $(B)/check/lefpins.ok
 fresh: $(B)/check/fresh.ok
@@ -391,9 +400,12 @@ pairs: $(B)/check/pairs.ok
 # and, when it passed, a .ok stamp (its log beside it, printed on failure); every check has its
 # own run folder under build/slice/<slice>/, so make -j is safe.
 #   drc    the kit's full deck (checks/drc.py) on the slice and on the abutted pair
-#   lvs    the kit's KLayout LVS against the slice's structural netlist at device level, and
-#          the same against a damaged copy, which must mismatch (checks/slice_lvs.py --self-test)
-#   pex    Magic extraction with R and C, netgen against the structural netlist (bench/slice_sim.py)
+#   lvs    the kit's KLayout LVS against the slice's structural netlist at device level, its
+#          subckt line in the order of the slice's Verilog model (then VDD VSS), and the same
+#          against two damaged copies, which must mismatch: two nets exchanged on the instance
+#          lines, two ports on the subckt line (checks/slice_lvs.py --self-test)
+#   pex    Magic extraction with R and C, netgen against the structural netlist, its subckt
+#          line in the model's order (bench/slice_sim.py)
 #   sim    the shift test on the extraction, one stamp per corner of tech/corners.tsv;
 #          faults: the bench fails on a damaged netlist and passes on the original
 #          (tests/slice/test_faults.py)
@@ -468,7 +480,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # cells.md, slice.md; the block writes block.md) and prints the list of figures not yet met
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
 CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
-	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(PEX_OK) $(SIM_OK) $(B)/check/corners.ok $(B)/check/figures.ok $(B)/check/table3.ok \
+	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(B)/check/lvs_case.ok $(PEX_OK) $(SIM_OK) $(B)/check/corners.ok $(B)/check/figures.ok $(B)/check/table3.ok \
 	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/pincap_case.ok $(B)/check/worst_state.ok \
 	$(B)/check/libindep.ok $(B)/check/libindep_judge.ok $(B)/check/libindep_seq.ok $(B)/check/libindep_seq_judge.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \
 	$(B)/check/block.ok $(SEU_OK) $(SLICE_OK) $(CI_TESTS:%=$(B)/check/ci/%.ok)

@@ -73,27 +73,11 @@ def model_ports(cell, path=None):
     """(inputs, outputs) in declaration order, from the ANSI port list of the Verilog model
     (path: another model file of module `cell`, default the cell's own)."""
     path = path or kit.family_file(kit.cell_entry(cell), ".v")
-    if not os.path.exists(path):
-        raise kit.CheckError(f"no Verilog model {path}")
-    text = re.sub(r"//[^\n]*", "", open(path).read())
-    m = re.search(r"\bmodule\s+" + re.escape(cell) + r"\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise kit.CheckError(f"{path}: no ANSI module header for {cell}")
-    ins, outs, cur = [], [], None
-    for item in m.group(1).split(","):
-        t = item.split()
-        if not t:
-            continue
-        if t[0] in ("input", "output", "inout"):
-            cur = t[0]
-            t = t[1:]
-        t = [w for w in t if w not in ("wire", "reg", "logic")]
-        if cur is None or len(t) != 1 or not re.match(r"^\w+$", t[0]):
-            raise kit.CheckError(f"{path}: cannot read port '{item.strip()}' of {cell}")
-        if cur == "inout":
-            raise kit.CheckError(f"{path}: inout port {t[0]} is not supported by the bench")
-        (ins if cur == "input" else outs).append(t[0])
-    return ins, outs
+    ports = kit.verilog_ports(path, cell)
+    for d, p in ports:
+        if d == "inout":
+            raise kit.CheckError(f"{path}: inout port {p} is not supported by the bench")
+    return [p for d, p in ports if d == "input"], [p for d, p in ports if d == "output"]
 
 
 def variables(inputs):

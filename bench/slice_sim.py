@@ -14,7 +14,8 @@ own labels dropped (only the slice's top-level labels name nets: the cells' inte
 share names, S1, CKA ..., and Magic would merge them), the slice's ports as the .subckt pins.
 Twice: devices only, compared by netgen (kit setup) with the slice's structural netlist and
 its cells' X-form schematics (unique match, no property errors, pins equal to the slice's
-ports), and with every wire R and C (extresist, cthresh 0, rthresh 0). Published as
+ports, and the subckt line's ports in the slice's interface order: its Verilog model's, then
+VDD VSS), and with every wire R and C (extresist, cthresh 0, rthresh 0). Published as
 build/slice/SLICE/pex/SLICE.spice (R and C) and SLICE.lvs.spice; run folder
 build/slice/SLICE/pex/run. --no-extract simulates the published extraction.
 --netlist FILE simulates a structural netlist of the slice (its .subckt SLICE: X instances of
@@ -102,6 +103,9 @@ def extract(name, gds):
     ok, reason, _ = pex.netgen_lvs(lvs_net, name + "_flat", sch, name, work)
     if not ok:
         problems.append(f"netgen: {reason}")
+    note = slices.order_note(name, ports)
+    if note:
+        problems.append(note)
     # the times go to the log, not into the verdict (the report quotes the verdict)
     say(f"slice_sim {name}: Magic {t1 - t0:.0f} s devices, {t2 - t1:.0f} s R and C, netgen {time.time() - t2:.0f} s")
     summary = f"{len(ldevs)} devices, {nr} R, {nc} C"

@@ -111,9 +111,34 @@ def subckt_cdl(name, ports, devices, form="m"):
     return "\n".join(body) + "\n"
 
 
+POWER = ("VDD", "VSS")
+
+
+def interface(name, model=None):
+    """The port order by which a cell is instantiated: the ports of its Verilog model in
+    declaration order, then VDD VSS. Its schematic's subckt line must list its ports in this
+    order, since every netlist that instantiates the cell (a slice's, a chip team's) connects
+    it by position. `model`: another model file of module `name` (default the cell's own)."""
+    model = model or kit.family_file(kit.cell_entry(name), ".v")
+    return [p for _, p in kit.verilog_ports(model, name)] + list(POWER)
+
+
+def order_note(name, ports, model=None):
+    """'' when a subckt line's ports are in the cell's interface order; else a sentence saying
+    how they differ (the cause to report beside an LVS mismatch)."""
+    want = interface(name, model)
+    if list(ports) == want:
+        return ""
+    return f"the subckt line of {name} lists its ports as {' '.join(ports)}, its Verilog model as {' '.join(want)}"
+
+
 def context_cdl(cell, schematic=None, ctx_file=None, form="m"):
     """The LVS reference of CELL in its context: the instances tuffgen placed (listed in
-    build/drc/CELL.ctx), each cell's own schematic, joined by pin name."""
+    build/drc/CELL.ctx), each cell's own schematic, each instance connected by position in
+    its cell's interface order (as any netlist that uses the cell connects it), with the
+    context's nets named by that order. A subckt line whose ports are in another order then
+    wires its devices to other nets than the layout's labels, and LVS fails; a subckt line
+    with another number of ports than the interface is an error."""
     kit.cell_entry(cell)  # unknown names fail here
     ctx_file = ctx_file or os.path.join(kit.ROOT, "build", "drc", cell + ".ctx")
     if not os.path.exists(ctx_file):
@@ -127,13 +152,18 @@ def context_cdl(cell, schematic=None, ctx_file=None, form="m"):
         if name not in sch:
             raise kit.CheckError(f"no subcircuit {name} in {path}")
         subckts[name] = sch[name]
-    ports = subckts[cell][0]
+    order = {}
+    for n in subckts:
+        order[n] = interface(n)
+        if len(order[n]) != len(subckts[n][0]):
+            raise kit.CheckError(f"{order_note(n, subckts[n][0])}: {len(subckts[n][0])} ports against "
+                                 f"{len(order[n])}, so no instance line connects it")
     out = ["* LVS reference, derived by checks/cdl.py from the hand-written schematics"]
     if form not in FORMS:
         raise kit.CheckError(f"unknown netlist form '{form}' (want m or x)")
     out += [subckt_cdl(n, *subckts[n], form=form) for n in subckts]
-    lines = [f"X{i} {' '.join(subckts[n][0])} {n}" for i, n in enumerate(insts)]
-    out.append(f".SUBCKT {cell}_ctx {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ENDS {cell}_ctx\n")
+    lines = [f"X{i} {' '.join(order[n])} {n}" for i, n in enumerate(insts)]
+    out.append(f".SUBCKT {cell}_ctx {' '.join(order[cell])}\n" + "\n".join(lines) + f"\n.ENDS {cell}_ctx\n")
     return "\n".join(out)
 
 

@@ -17,6 +17,18 @@ the cell, then what is changed and where, in um in the cell's own coordinates:
                               removed -> LVS fails
   swap     CELL DEV1 DEV2     the gate nets of two devices of one model swapped in a copy of
                               the schematic -> LVS fails
+  ports    CELL PORT1 PORT2   two ports exchanged on the subckt line of a copy of the
+                              schematic (the devices untouched) -> the kit's LVS (checks/lvs.py)
+                              and netgen (checks/pex.py) fail: a netlist that instantiates the
+                              cell by position would wire it wrongly
+  size     CELL DEV KEY SIDE  KEY (w or l) of device DEV scaled in a copy of the schematic by
+                              1 + 1.1 t (SIDE past+), 1 - 1.1 t (past-), 1 + 0.9 t (inside+) or
+                              1 - 0.9 t (inside-), t the relative tolerance that the kit's netgen
+                              setup gives the device's model (read from it; the device has no
+                              parallel twin that netgen would merge it with) -> past: the kit's
+                              LVS and netgen fail; inside: netgen passes (within its tolerance;
+                              the kit's LVS is not run: its deck gives MOS devices no tolerance,
+                              so any change fails it, as the past rows show)
   cut      CELL X0 Y0 X1 Y1   the Metal1 in that box carved away; a device net must fall in
                               two (our own extraction, not the LVS under test) and no port's
                               metal be touched -> LVS fails
@@ -30,7 +42,9 @@ the cell, then what is changed and where, in um in the cell's own coordinates:
                               without spaces), INDEX "-" (a scalar), "J" (1-D) or "I,J"
                               (2-D, from 0) -> checks/libchar.py on the copy (measured numbers
                               and probes of make check's run, new probes simulated) fails
-A malformed row (column count, kind, number) or one that no longer applies to today's cells
+A row passes when every check it names exits as the row's kind says (fails, or for the
+size kind's inside rows netgen passes). A malformed row (column count, kind, number) or one
+that no longer applies to today's cells
 (no shape at that point, a device not in the schematic, a cut that splits no net, ...) is an
 error naming the file and line (exit 2) before any check runs; nothing is skipped or
 re-picked. --apply-only damages the copies (into --out) and stops. --pick chooses afresh for
@@ -58,11 +72,14 @@ CASES = os.path.join(kit.ROOT, "tests", "cases", "damage", "cells.tsv")
 
 # The columns after kind and cell; a name in NUM is a number in um, in INT a whole number.
 COLS = {"spacing": ("X", "Y", "DX"), "contact": ("X", "Y"), "swap": ("DEV1", "DEV2"),
+        "ports": ("PORT1", "PORT2"), "size": ("DEV", "KEY", "SIDE"),
         "cut": ("X0", "Y0", "X1", "Y1"), "lefpin": ("PIN", "K", "DX"),
         "lib": ("CORNER", "KEY", "INDEX")}
 NUM = {"X", "Y", "DX", "X0", "Y0", "X1", "Y1"}
 INT = {"K"}
 Case = collections.namedtuple("Case", "where tag kind cell args")
+# The size kind's factors, in units of the tolerance: one tenth of it past, one tenth inside.
+SIDES = {"past+": 1.1, "past-": -1.1, "inside+": 0.9, "inside-": -0.9}
 
 
 class Stale(kit.CheckError):
@@ -91,6 +108,9 @@ def read_cases(path):
         a = args
         for wrong, msg in ((kind in ("spacing", "lefpin") and a["DX"] == 0, "DX is 0 (nothing moves)"),
                            (kind == "swap" and a["DEV1"] == a["DEV2"], "DEV1 and DEV2 are one device"),
+                           (kind == "ports" and a["PORT1"] == a["PORT2"], "PORT1 and PORT2 are one port"),
+                           (kind == "size" and a["KEY"] not in ("w", "l"), "KEY is w or l"),
+                           (kind == "size" and a["SIDE"] not in SIDES, f"SIDE is one of {', '.join(SIDES)}"),
                            (kind == "cut" and not (a["X0"] < a["X1"] and a["Y0"] < a["Y1"]), "want X0 < X1 and Y0 < Y1"),
                            (kind == "lefpin" and a["K"] < 1, "K counts from 1"),
                            (kind == "lib" and a["CORNER"] not in corners, f"CORNER is one of {', '.join(corners)}"),
@@ -187,8 +207,8 @@ def spacing(case, tag):
     path = tag + ".gds"
     write_gds(ly, path)
     what = f"Metal1 {box} moved {move / 1000:+.3f} um, {gap / 1000:.3f} um from another"
-    return what, "drc M1.b", [os.path.join(HERE, "drc.py"), path, "--topcell", case.cell + "_ctx",
-                              "--run-dir", tag + "_drc", "--expect", "M1.b"], 0
+    return what, [("drc M1.b", [os.path.join(HERE, "drc.py"), path, "--topcell", case.cell + "_ctx",
+                                "--run-dir", tag + "_drc", "--expect", "M1.b"], 0)]
 
 
 def pick_spacing(cell, rng):
@@ -251,7 +271,7 @@ def contact(case, tag):
     c.shapes(cont).erase(s)
     path = tag + ".gds"
     write_gds(ly, path)
-    return what, "lvs", [os.path.join(HERE, "lvs.py"), case.cell, "--gds", path, "--run-dir", tag + "_lvs"], 1
+    return what, [lvs_run(case.cell, tag, gds=path)]
 
 
 def pick_contact(cell, rng):
@@ -275,8 +295,23 @@ def pick_contact(cell, rng):
     return [um(ly, p.x), um(ly, p.y)]
 
 
+def lvs_run(cell, tag, gds=None, schematic=None, want=1):
+    """(check, argv, wanted exit) of the kit's LVS (checks/lvs.py) on a damaged copy."""
+    argv = [os.path.join(HERE, "lvs.py"), cell, "--run-dir", tag + "_lvs"]
+    argv += ["--gds", gds] if gds else []
+    argv += ["--schematic", schematic] if schematic else []
+    return "lvs", argv, want
+
+
+def pex_run(cell, tag, schematic, want=1):
+    """(check, argv, wanted exit) of Magic and netgen (checks/pex.py) on a damaged schematic."""
+    return "pex", [os.path.join(HERE, "pex.py"), cell, "--schematic", schematic, "--run-dir", tag + "_pex",
+                   "--no-publish"], want
+
+
 def devices(cell):
-    """(schematic path, its lines, {device name: line index}) of the cell's subcircuit."""
+    """(schematic path, its lines, {device name: line index}) of the cell's subcircuit; the
+    subckt line's index is under the key ".subckt"."""
     src = kit.family_file(kit.cell_entry(cell), ".spice")
     lines = open(src).read().splitlines()
     inside, devs = False, {}
@@ -284,6 +319,8 @@ def devices(cell):
         t = l.split()
         if t and t[0].lower() == ".subckt":
             inside = t[1] == cell
+            if inside:
+                devs[".subckt"] = i
         elif t and t[0].lower().startswith(".ends"):
             inside = False
         elif inside and t and t[0].upper().startswith("X"):
@@ -291,12 +328,20 @@ def devices(cell):
     return src, lines, devs
 
 
+def write_schematic(cell, lines, path):
+    """Write a damaged copy of a schematic; it must still read as one."""
+    write_text(path, "\n".join(lines) + "\n")
+    import cdl
+    if cell not in cdl.read_subckts(path):
+        raise kit.CheckError(f"{path}: the damaged copy lost subcircuit {cell}")
+
+
 def swap(case, tag):
     """Swap the gate nets of two devices of one model in a copy of the schematic."""
     src, lines, devs = devices(case.cell)
     names = (case.args["DEV1"], case.args["DEV2"])
     for n in names:
-        if n not in devs:
+        if n not in devs or n == ".subckt":
             raise Stale(f"no device {n} in subcircuit {case.cell} of {kit.shown(src)}")
     a, b = devs[names[0]], devs[names[1]]
     ta, tb = lines[a].split(), lines[b].split()
@@ -307,15 +352,15 @@ def swap(case, tag):
     ta[2], tb[2] = tb[2], ta[2]
     lines[a], lines[b] = " ".join(ta), " ".join(tb)
     path = tag + ".spice"
-    write_text(path, "\n".join(lines) + "\n")
+    write_schematic(case.cell, lines, path)
     what = f"gates of {ta[0]} and {tb[0]} swapped ({tb[2]} <-> {ta[2]})"
-    return what, "lvs", [os.path.join(HERE, "lvs.py"), case.cell, "--schematic", path, "--run-dir", tag + "_lvs"], 1
+    return what, [lvs_run(case.cell, tag, schematic=path)]
 
 
 def pick_swap(cell, rng):
     """Two devices of one model with different gate nets."""
     _, lines, devs = devices(cell)
-    idx = sorted(devs.values())
+    idx = sorted(i for d, i in devs.items() if d != ".subckt")
     cands = []
     for a in idx:
         for b in idx:
@@ -325,6 +370,73 @@ def pick_swap(cell, rng):
     if not cands:
         raise kit.CheckError(f"{cell}: no two devices of one model with different gates")
     return list(rng.choice(cands))
+
+
+def ports(case, tag):
+    """Exchange two ports on the subckt line of a copy of the schematic."""
+    src, lines, devs = devices(case.cell)
+    t = lines[devs[".subckt"]].split()
+    p1, p2 = case.args["PORT1"], case.args["PORT2"]
+    for p in (p1, p2):
+        if p not in t[2:]:
+            raise Stale(f"no port {p} on the subckt line of {case.cell} in {kit.shown(src)}")
+    t = [p2 if x == p1 else p1 if x == p2 else x for x in t]
+    lines[devs[".subckt"]] = " ".join(t)
+    path = tag + ".spice"
+    write_schematic(case.cell, lines, path)
+    return f"ports {p1} and {p2} exchanged on the subckt line ({' '.join(t[2:])})", \
+        [lvs_run(case.cell, tag, schematic=path), pex_run(case.cell, tag, path)]
+
+
+def pick_ports(cell, rng):
+    """Two ports of the subckt line."""
+    _, lines, devs = devices(cell)
+    return rng.sample(lines[devs[".subckt"]].split()[2:], 2)
+
+
+def size(case, tag):
+    """Scale one device's W or L just past or just inside netgen's tolerance."""
+    import cdl
+    import pex
+    src, lines, devs = devices(case.cell)
+    dev, key, side = case.args["DEV"], case.args["KEY"], case.args["SIDE"]
+    if dev not in devs or dev == ".subckt":
+        raise Stale(f"no device {dev} in subcircuit {case.cell} of {kit.shown(src)}")
+    t = lines[devs[dev]].split()
+    twins = [d for d, i in devs.items() if d not in (".subckt", dev) and twin(t, lines[i].split())]
+    if twins:
+        raise Stale(f"{dev} is in parallel with {twins[0]} (netgen adds their W: the damage would be diluted)")
+    tol = pex.netgen_tolerance(t[5])[key]
+    k = [i for i, p in enumerate(t) if p.partition("=")[0].lower() == key]
+    if len(k) != 1:
+        raise Stale(f"{dev} has no single {key}=")
+    old = kit.spice_number(t[k[0]].partition("=")[2])
+    new = old * (1 + SIDES[side] * tol)
+    t[k[0]] = f"{t[k[0]].partition('=')[0]}={new * 1e6:.6g}u"
+    lines[devs[dev]] = " ".join(t)
+    path = tag + ".spice"
+    write_schematic(case.cell, lines, path)
+    what = f"{dev} {key} {old * 1e6:g}u -> {new * 1e6:.6g}u ({SIDES[side] * tol * 100:+.2g} %, netgen's tolerance " \
+        f"{tol * 100:g} %)"
+    if side.startswith("inside"):
+        return what, [pex_run(case.cell, tag, path, want=0)]
+    return what, [lvs_run(case.cell, tag, schematic=path), pex_run(case.cell, tag, path)]
+
+
+def twin(a, b):
+    """Device lines a and b of one model, one gate, and the same two channel nets: netgen's
+    parallel merge joins them."""
+    return a[5] == b[5] and a[2] == b[2] and {a[1], a[3]} == {b[1], b[3]} and a[4] == b[4]
+
+
+def pick_size(cell, rng):
+    """A device with no parallel twin, for each key and side (one row each)."""
+    _, lines, devs = devices(cell)
+    toks = {d: lines[i].split() for d, i in devs.items() if d != ".subckt"}
+    ok = sorted(d for d, t in toks.items() if not any(twin(t, u) for e, u in toks.items() if e != d))
+    if not ok:
+        raise kit.CheckError(f"{cell}: every device has a parallel twin")
+    return [[rng.choice(ok), key, side] for key in ("w", "l") for side in SIDES]
 
 
 def device_nets(ly, cell):
@@ -402,8 +514,7 @@ def cut(case, tag):
     m.carve(box)
     path = tag + ".gds"
     write_gds(m.ly, path)
-    return f"Metal1 {box} carved away", "lvs", \
-        [os.path.join(HERE, "lvs.py"), case.cell, "--gds", path, "--run-dir", tag + "_lvs"], 1
+    return f"Metal1 {box} carved away", [lvs_run(case.cell, tag, gds=path)]
 
 
 def pick_cut(cell, rng):
@@ -469,8 +580,8 @@ def lefpin(case, tag):
     lines[i] = re.sub(r"RECT .*;", f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;", lines[i])
     path = tag + ".lef"
     write_text(path, "\n".join(lines) + "\n")
-    return f"pin {pin} rect {k} moved {dx:+g} um in x", "lef_pins", \
-        [os.path.join(HERE, "lef_pins.py"), path, "--cell", case.cell], 1
+    return f"pin {pin} rect {k} moved {dx:+g} um in x", \
+        [("lef_pins", [os.path.join(HERE, "lef_pins.py"), path, "--cell", case.cell], 1)]
 
 
 def pick_lefpin(cell, rng):
@@ -506,9 +617,9 @@ def libnum(case, tag):
     (_, key, _, old, new), = done
     path = tag + ".lib"
     write_text(path, text)
-    return f"{a['CORNER']} {key}[{a['INDEX']}] {old:g} -> {new:g}", "libchar", \
-        [os.path.join(HERE, "libchar.py"), "--lib", path, "--cell", case.cell, "--reuse", "--work", tag + "_work",
-         "--jobs", "1"], 1
+    return f"{a['CORNER']} {key}[{a['INDEX']}] {old:g} -> {new:g}", \
+        [("libchar", [os.path.join(HERE, "libchar.py"), "--lib", path, "--cell", case.cell, "--reuse",
+                      "--work", tag + "_work", "--jobs", "1"], 1)]
 
 
 # The entry types the picker damages: (name, test of a number key).
@@ -548,17 +659,21 @@ def pick_lib(entry, rng):
 
 
 KINDS = {"spacing": (spacing, pick_spacing), "contact": (contact, pick_contact), "swap": (swap, pick_swap),
+         "ports": (ports, pick_ports), "size": (size, pick_size),
          "cut": (cut, pick_cut), "lefpin": (lefpin, pick_lefpin), "lib": (libnum, pick_lib)}
 # --pick only: the cells each kind damages, (single height, double height): asymmetric cells
-# for `swap`, cells with an internal routed net for `cut`; and the seed of its generator.
+# for `swap`, cells with an internal routed net for `cut`; for `ports` a cell whose devices
+# tell its ports apart and one without devices (hvtap: only the port order can show the
+# exchange); and the seed of its generator.
 PICK_CELLS = {"spacing": ("hvcel2_x1", "hvdff_tg"), "contact": ("hvcel2_x1", "hvdff_tg"),
-              "swap": ("hvcel2_x1", "hvdff_tg"), "cut": ("hvbuf_x2", "hvdff_tg"), "lefpin": ("hvtinv_x1", "hvdff_tg"),
+              "swap": ("hvcel2_x1", "hvdff_tg"), "ports": ("hvnor2_x1", "hvtap"), "size": ("hvnor2_x1",),
+              "cut": ("hvbuf_x2", "hvdff_tg"), "lefpin": ("hvtinv_x1", "hvdff_tg"),
               "lib": tuple(name for name, _ in LIB_TYPES)}
 PICK_SEED = 2026
 
 
 def prepare(case):
-    """Damage a copy as the row says: (case, what, check, argv, caught exit)."""
+    """Damage a copy as the row says: (case, what, [(check, argv, wanted exit)])."""
     try:
         return (case,) + KINDS[case.kind][0](case, case.tag)
     except Stale as e:
@@ -566,21 +681,27 @@ def prepare(case):
 
 
 def run(job):
-    case, what, check, argv, want = job
-    rc, line = py(*argv)
-    caught = rc == want
-    print(f"damage {case.kind:8s} {case.cell:10s} check {check:9s} caught {'yes' if caught else 'NO '}  "
-          f"({case.where}: {what}; {line})", flush=True)
-    return caught
+    """Run every check of a damaged copy; the row passes when each exits as wanted (1: the
+    check fails on the copy, 0: it passes). One line per check."""
+    case, what, checks = job
+    ok = True
+    for check, argv, want in checks:
+        rc, line = py(*argv)
+        good = rc == want
+        ok &= good
+        print(f"damage {case.kind:8s} {case.cell:10s} check {check:9s} {'caught' if want else 'passes'} "
+              f"{'yes' if good else 'NO '}  ({case.where}: {what}; {line})", flush=True)
+    return ok
 
 
 def pick(job):
-    """A row of a case file: job = (kind, cell), for kind lib (kind, entry type)."""
+    """Rows of a case file: job = (kind, cell), for kind lib (kind, entry type)."""
     kind, what = job
     rng = random.Random(f"{PICK_SEED}/{kind}/{what}")
     if kind == "lib":
-        return [kind] + pick_lib(what, rng)
-    return [kind, what] + KINDS[kind][1](what, rng)
+        return [[kind] + pick_lib(what, rng)]
+    cols = KINDS[kind][1](what, rng)
+    return [[kind, what] + c for c in (cols if isinstance(cols[0], list) else [cols])]
 
 
 def write_picks(out, jobs, workers):
@@ -590,12 +711,15 @@ def write_picks(out, jobs, workers):
             "#   spacing  CELL X Y DX           Metal1 shape containing (X, Y) moved DX in x",
             "#   contact  CELL X Y              gate contact containing (X, Y) removed",
             "#   swap     CELL DEV1 DEV2        gate nets of two devices swapped in the schematic",
+            "#   ports    CELL PORT1 PORT2      two ports exchanged on the schematic's subckt line",
+            "#   size     CELL DEV KEY SIDE     DEV's w or l just past (past+/-) or inside (inside+/-)",
+            "#                                  netgen's tolerance (the kit's setup), in the schematic",
             "#   cut      CELL X0 Y0 X1 Y1      Metal1 in that box carved away",
             "#   lefpin   CELL PIN K DX         K-th RECT of PIN moved DX in x in the LEF",
             "#   lib      CELL CORNER KEY INDEX  that number of lib/tuffslice_hv_<CORNER>.lib halved",
             "#            (one row per entry type, anywhere that make check's libchar plan re-simulates)"]
     with ProcessPoolExecutor(max_workers=workers) as ex:
-        rows = list(ex.map(pick, jobs))
+        rows = [r for rs in ex.map(pick, jobs) for r in rs]
     write_text(out, "\n".join(head + ["\t".join(r) for r in rows]) + "\n")
     print(f"damage suite: {len(rows)} cases picked (seed {PICK_SEED}) into {kit.shown(out)}")
 

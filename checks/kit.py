@@ -112,6 +112,30 @@ def family_file(entry, ext):
     return path
 
 
+def verilog_ports(path, module):
+    """[(direction, name)] of `module`'s ANSI port list in path, in declaration order
+    (direction input, output or inout; a name list after one direction takes it)."""
+    if not os.path.exists(path):
+        raise CheckError(f"no Verilog model {shown(path)}")
+    text = re.sub(r"//[^\n]*", "", open(path).read())
+    m = re.search(r"\bmodule\s+" + re.escape(module) + r"\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise CheckError(f"{shown(path)}: no ANSI module header for {module}")
+    out, cur = [], None
+    for item in m.group(1).split(","):
+        t = item.split()
+        if not t:
+            continue
+        if t[0] in ("input", "output", "inout"):
+            cur = t[0]
+            t = t[1:]
+        t = [w for w in t if w not in ("wire", "reg", "logic")]
+        if cur is None or len(t) != 1 or not re.match(r"^\w+$", t[0]):
+            raise CheckError(f"{shown(path)}: cannot read port '{item.strip()}' of {module}")
+        out.append((cur, t[0]))
+    return out
+
+
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(m)?$", re.I)
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -151,6 +175,16 @@ def shown(path):
     """path relative to the repository when it lies inside it (for messages), else absolute."""
     path = os.path.abspath(path)
     return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+
+
+def same_as_origin(fixture):
+    """Whether a fixture (tests/fixtures/<case>/<file>, a copy of a shared case) equals its
+    origin shared/cases/<case>/<file> beside the repository; None when that folder is absent."""
+    origin = os.path.join(os.path.dirname(ROOT), "shared", "cases", os.path.basename(os.path.dirname(fixture)),
+                          os.path.basename(fixture))
+    if not os.path.exists(origin):
+        return None
+    return open(origin, "rb").read() == open(fixture, "rb").read()
 
 
 def inner_point(region):

@@ -3,8 +3,12 @@
 
     lvs.py CELL [--gds FILE] [--schematic FILE] [--run-dir DIR]
 
-The kit's run_lvs.py exits 0 even on a mismatch, so the verdict is read from its log:
-only "Comparison mode: PASS (netlists match)" passes. Exit 0 match, 1 mismatch, 2 error.
+The kit's run_lvs.py exits 0 even on a mismatch, so its verdict is read from its log:
+only "Comparison mode: PASS (netlists match)" passes. The reference connects the cell by
+position in its interface order (checks/cdl.py context_cdl: its Verilog model's ports, then
+VDD VSS); the check matches only when the kit's LVS passes AND the schematic's subckt line
+lists its ports in that order (a device-less cell, or two ports the devices cannot tell apart,
+would let the kit's LVS pass on a line in another order). Exit 0 match, 1 mismatch, 2 error.
 """
 import argparse
 import glob
@@ -54,10 +58,14 @@ def main():
         kit.cell_entry(a.cell)
         gds = a.gds or os.path.join(kit.ROOT, "build", "drc", a.cell + ".gds")
         run_dir = a.run_dir or os.path.join(kit.ROOT, "build", "lvs", a.cell)
-        ok, text = run_lvs(a.cell, gds, a.schematic, run_dir)
+        sch = a.schematic or kit.family_file(kit.cell_entry(a.cell), ".spice")
+        note = cdl.order_note(a.cell, cdl.read_subckts(sch)[a.cell][0])
+        matched, text = run_lvs(a.cell, gds, a.schematic, run_dir)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
-    print(f"lvs {a.cell}: {'match' if ok else 'MISMATCH'} ({run_dir})")
+    ok = matched and not note
+    print(f"lvs {a.cell}: {'match' if ok else 'MISMATCH'} (kit LVS: {'match' if matched else 'mismatch'}; "
+          f"{note or 'port order as the Verilog model'}; {run_dir})")
     sys.exit(0 if ok else 1)
 
 

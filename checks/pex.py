@@ -9,9 +9,11 @@ Steps, all under the run folder (default build/pex/run/CELL):
      and extracts it twice: devices only (LVS) and with device junction parameters, every
      wire R and C (ext2spice cthresh 0 rthresh 0, extresist).
   2. netgen (kit setup ihp-sg13g2_setup.tcl) compares the device netlist with the X-form
-     context netlist built by checks/cdl.py from the hand-written schematics. Passes only on
-     "Circuits match uniquely" AND no "Property errors" AND no pin mismatch.
-  3. The extracted port names must be exactly the schematic's pins.
+     context netlist built by checks/cdl.py from the hand-written schematics (the cell
+     connected by position in its interface order). Passes only on "Circuits match uniquely"
+     AND no "Property errors" AND no pin mismatch.
+  3. The extracted port names must be exactly the schematic's pins, and its subckt line must
+     list them in the interface order (its Verilog model's ports, then VDD VSS).
   4. Fill and tap cells: the cell alone (build/gds/CELL.gds) is extracted too and must
      hold no device at all.
 Unless --no-publish (used by the damage tests), the netlists are published as
@@ -47,6 +49,25 @@ def magic_rc():
 
 def netgen_setup():
     return kit.kit_file("libs.tech", "netgen", "ihp-sg13g2_setup.tcl")
+
+
+def netgen_tolerance(model):
+    """{property: relative tolerance} that the kit's netgen setup gives a device model (its
+    `property ... tolerance {w 0.01} {l 0.01}` in the block whose device list holds the model;
+    both circuits' lines must agree)."""
+    path = netgen_setup()
+    found = None
+    for block in re.split(r"^\s*set devices \{\}\s*$", open(path).read(), flags=re.M)[1:]:
+        if model not in re.findall(r"^\s*lappend devices (\S+)", block, re.M):
+            continue
+        tols = [dict((k, float(v)) for k, v in re.findall(r"\{(\w+) ([-+0-9.eE]+)\}", m))
+                for m in re.findall(r'^\s*property\s+"[^"]*"\s+tolerance (.*)$', block, re.M)]
+        if not tols or any(t != tols[0] for t in tols) or found is not None:
+            raise kit.CheckError(f"{kit.shown(path)}: no single tolerance of {model} ({tols or 'none'})")
+        found = tols[0]
+    if found is None:
+        raise kit.CheckError(f"{kit.shown(path)}: device {model} is in no device list")
+    return found
 
 
 # Magic keys its resistance extraction's tables by memory address, so the names and order of
@@ -244,6 +265,9 @@ def run_pex(cell, gds=None, schematic=None, run_dir=None, publish_out=True):
     ok, reason, report = netgen_lvs(lvs_net, top + "_flat", sch, top, run_dir)
     if not ok:
         problems.append(f"netgen: {reason}")
+    note = cdl.order_note(cell, sch_ports)
+    if note:
+        problems.append(note)
 
     single, one = "", None
     if entry["kind"] in ("fill", "tap"):

@@ -20,8 +20,13 @@ deep mode on build/slice/SLICE.gds (default). Why device level and deep:
     nets CKA CKAN CKB CKBN M1) name the slice's nets.
 The verdict is read from the log ("Comparison mode: PASS (netlists match)"; run_lvs.py exits
 0 on a mismatch); on a mismatch the lvsdb's errors and unmatched nets/devices are summarised.
---self-test then runs the same LVS against a damaged copy of the netlist (Q0 and M1 exchanged
-on every instance line) and requires a mismatch. Run folder: build/slice/SLICE/lvs.
+The check matches only when the kit's LVS passes AND the slice's subckt line lists its ports
+in its interface order (its Verilog model's ports, then VDD VSS): the kit's LVS pairs the top
+circuit's pins by name, so it cannot see two ports exchanged on that line, which would wire
+the slice wrongly wherever it is instantiated by position.
+--self-test then runs the same check against two damaged copies of the netlist, Q0 and M1
+exchanged on every instance line, and Q0 and Q1 exchanged on the subckt line, and requires a
+mismatch on each. Run folder: build/slice/SLICE/lvs.
 Exit 0 match, 1 mismatch (or self-test not caught), 2 error.
 """
 import argparse
@@ -37,6 +42,7 @@ import lvs  # noqa: E402
 import slices  # noqa: E402
 
 SWAP = ("Q0", "M1")
+PORT_SWAP = ("Q0", "Q1")
 
 
 def why(run_dir, limit=4):
@@ -65,8 +71,10 @@ def why(run_dir, limit=4):
 
 
 def run(name, gds, netlist, run_dir):
-    """(matched, reason, seconds): write the device-level reference, run the kit's LVS."""
+    """(matched, reason, seconds): write the device-level reference, run the kit's LVS; it
+    matches when the kit's LVS passes and the subckt line is in the interface order."""
     os.makedirs(run_dir, exist_ok=True)
+    note = slices.order_note(name, slices.read_structure(name, netlist)[0])
     ref = os.path.join(run_dir, name + ".cdl")
     with open(ref + ".tmp", "w") as f:
         f.write(slices.flat_cdl(name, netlist))
@@ -74,7 +82,9 @@ def run(name, gds, netlist, run_dir):
     t0 = time.time()
     kit_run = os.path.join(run_dir, "run")
     ok, _ = lvs.run_lvs(name, gds, None, kit_run, topcell=name, netlist=ref, mode="deep")
-    return ok, ("" if ok else why(kit_run)), time.time() - t0
+    reasons = ([] if ok else [why(kit_run)]) + ([note + " (the kit's LVS " + ("matched" if ok else "did not") + ")"]
+                                                if note else [])
+    return ok and not note, "; ".join(reasons), time.time() - t0
 
 
 def main():
@@ -99,16 +109,20 @@ def main():
               flush=True)
         caught = True
         if a.self_test:
-            bad = slices.swap_nets(a.slice, *SWAP, os.path.join(run_dir, "damaged", a.slice + ".spice"), a.netlist)
-            hit, reason2, _ = run(a.slice, gds, bad, os.path.join(run_dir, "damaged"))
-            caught = not hit
-            print(f"lvs {a.slice} self-test: netlist with {SWAP[0]} and {SWAP[1]} exchanged "
-                  f"{'caught: ' + reason2 if caught else 'MISSED: it matched'}", flush=True)
+            for tag, damage, what in (
+                    ("damaged", slices.swap_nets, f"{SWAP[0]} and {SWAP[1]} exchanged on every instance line"),
+                    ("ports", slices.swap_ports, f"{PORT_SWAP[0]} and {PORT_SWAP[1]} exchanged on the subckt line")):
+                pair = SWAP if tag == "damaged" else PORT_SWAP
+                bad = damage(a.slice, *pair, os.path.join(run_dir, tag, a.slice + ".spice"), a.netlist)
+                hit, reason2, _ = run(a.slice, gds, bad, os.path.join(run_dir, tag))
+                caught &= not hit
+                print(f"lvs {a.slice} self-test: netlist with {what} "
+                      f"{'caught: ' + reason2 if not hit else 'MISSED: it matched'}", flush=True)
     except (kit.CheckError, OSError) as e:
         kit.die(str(e))
     verdict = "match" if ok else "MISMATCH"
     if a.self_test:
-        verdict += f", self-test {'caught the damaged netlist' if caught else 'MISSED the damaged netlist'}"
+        verdict += f", self-test {'caught both damaged netlists' if caught else 'MISSED a damaged netlist'}"
     print(f"lvs {a.slice}: {verdict} ({os.path.relpath(run_dir, kit.ROOT)})")
     sys.exit(0 if ok and caught else 1)
 

@@ -29,8 +29,8 @@ B = os.path.join(kit.ROOT, "build")
 # the shift test has one stamp per corner of tech/corners.tsv
 CHECKS = (("drc", "", "the kit's DRC (run_drc.py --no_density, full deck) on the slice"),
           ("drc", "_abut", "the kit's DRC on two slices abutted"),
-          ("lvs", "", "the kit's KLayout LVS against the hand-written netlist"),
-          ("pex", "", "Magic extraction (R and C), netgen against the netlist"),
+          ("lvs", "", "the kit's KLayout LVS against the hand-written netlist, its ports in the model's order"),
+          ("pex", "", "Magic extraction (R and C), netgen against the netlist, its ports in the model's order"),
           *(("sim", f"_{c['name']}", f"the shift test on the extraction, {c['name']}") for c in kit.read_corners()),
           ("faults", "", "the shift test fails on damaged netlists"),
           ("pairs", "", "pair distances on the GDS; the planted faults fail"),

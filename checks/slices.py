@@ -130,6 +130,33 @@ def read_structure(name, path=None):
     return ports, insts
 
 
+def order_note(name, ports):
+    """'' when the slice's subckt line lists its ports in its interface order (its Verilog
+    model's ports, then VDD VSS: checks/cdl.py interface); else how they differ."""
+    return cdl.order_note(name, ports, slice_file(name, ".v"))
+
+
+def swap_ports(name, a, b, out, path=None):
+    """Write a damaged copy of the slice's structural netlist to `out`: ports a and b
+    exchanged on its subckt line (the instances untouched). Returns out."""
+    path = path or slice_file(name, ".spice")
+    ports, _ = read_structure(name, path)
+    if a not in ports or b not in ports or a == b:
+        raise kit.CheckError(f"swap ports {a}/{b}: not two ports of the subckt line of {name} in {path}")
+    text = []
+    for raw in open(path):
+        t = raw.split()
+        if t and t[0].lower() == ".subckt" and len(t) > 1 and t[1] == name:
+            raw = " ".join(b if x == a else a if x == b else x for x in t) + "\n"
+        text.append(raw)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        f.writelines(text)
+    os.replace(out + ".tmp", out)
+    read_structure(name, out)
+    return out
+
+
 def cells_of(name, path=None):
     """The cells the slice instantiates, sorted."""
     return sorted({c for _, c, _, _ in read_structure(name, path)[1]})

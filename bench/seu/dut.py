@@ -191,22 +191,14 @@ def read_polarity(path, cell):
 
 # ------------------------------------------------------------------ the Verilog model
 def model_ports(path, cell):
-    if not os.path.exists(path):
-        raise DutError(f"no Verilog model {path} (the expected values of {cell} come from it)")
-    text = re.sub(r"//[^\n]*", "", open(path).read())
-    m = re.search(r"\bmodule\s+" + re.escape(cell) + r"\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise DutError(f"{path}: no ANSI module header for {cell}")
-    ins, outs, cur = [], [], None
-    for item in m.group(1).split(","):
-        t = item.split()
-        if t and t[0] in ("input", "output", "inout"):
-            cur, t = t[0], t[1:]
-        t = [w for w in t if w not in ("wire", "reg", "logic")]
-        if cur not in ("input", "output") or len(t) != 1:
-            raise DutError(f"{path}: cannot read port '{item.strip()}' of {cell}")
-        (ins if cur == "input" else outs).append(t[0])
-    return ins, outs
+    """(inputs, outputs) of the model's port list (kit.verilog_ports), in declaration order."""
+    try:
+        ports = kit.verilog_ports(path, cell)
+    except kit.CheckError as e:
+        raise DutError(f"{e} (the expected values of {cell} come from it)") from None
+    if any(d == "inout" for d, _ in ports):
+        raise DutError(f"{path}: an inout port of {cell} (the bench drives inputs and reads outputs)")
+    return [p for d, p in ports if d == "input"], [p for d, p in ports if d == "output"]
 
 
 def roles(inputs):

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """The damage suites' case readers (checks/damage.py for the cells, flow/damage.py for the
-test block) refuse a malformed row and a row that no longer applies, naming the file and
-line, and accept rows just inside their limits. Cheap: both scripts run with --apply-only
-(the damaged copies are made, no DRC, LVS or sign-off runs).
+test block, tests/damage/test_lvs_case.py for the known-answer schematic damage) refuse a
+malformed row and a row that no longer applies, naming the file and line, and accept rows
+just inside their limits. Cheap: the scripts run with --apply-only (the damaged copies are
+made, no DRC, LVS or sign-off runs).
 
     test_cases.py
 
-Cases: tests/cases/damage/{bad,ok}_{cells,block}_*.tsv; the first line of each says what
+Cases: tests/cases/damage/{bad,ok}_{cells,block,lvscase}_*.tsv; the first line of each says what
 must happen:
   # expect N TEXT   exit 2 with one line on stderr naming the case file and line N, holding TEXT
   # pass TEXT       exit 0 with TEXT in the output
@@ -75,6 +76,8 @@ def main():
         tag = name[:-len(".tsv")]
         if "_block" in name:
             cmd = [os.path.join(ROOT, "flow", "damage.py"), "--result", block, "--work", os.path.join(OUT, tag)]
+        elif "_lvscase" in name:
+            cmd = [os.path.join(ROOT, "tests", "damage", "test_lvs_case.py"), "--out", os.path.join(OUT, tag)]
         else:
             cmd = [os.path.join(ROOT, "checks", "damage.py"), "--out", os.path.join(OUT, tag), "--jobs", "1"]
         p = subprocess.run([sys.executable, *cmd, "--cases", path, "--apply-only"],

@@ -30,7 +30,10 @@ characterise (`make char` does, in hours).
 Metal1 square inside one of three contexts must be that cell's alone, one between them must
 stop the run) and on the abutment array; the kit's KLayout LVS
 against our hand-written schematics; Magic extraction and netgen LVS (no property
-errors), one layout giving one extraction, published in one form
+errors); both LVS connect the cell by position in its interface order (its Verilog model's
+ports, then VDD VSS, as every netlist that instantiates it does) and pass only when the
+schematic's subckt line lists its ports in that order (`checks/cdl.py` interface; a slice's
+LVS and extraction the same against the slice's model); one layout giving one extraction, published in one form
 (`tests/pex/test_canonical.py`: Magic run twice from different folders gives one netlist,
 and shuffled, renamed copies give the published form back); ngspice on the extracted netlists at every corner of `tech/corners.tsv` against the
 Verilog models run in Icarus (`tests/pex/test_corners.py`: every cell's and slice's verdict
@@ -80,7 +83,12 @@ the known-answer strikes of `tests/fixtures/`
 (copies of the shared cases, e.g. `c-r1-seu-rh1-v`) run through the engine and judged by that
 criterion, which `reports/seu.md` must state word for word (`tests/seu/test_cases.py`); and the damage
 suite that proves each check can fail (on what the committed rows of `tests/cases/damage/`
-name; `tests/damage/test_cases.py` proves their readers refuse malformed and stale rows); the
+name: among them two ports exchanged on a subckt line, which both LVS must fail, and one
+device's W and L just past netgen's tolerance on each side, read from the kit's netgen
+setup, which both LVS must fail, and just inside it, which netgen must pass;
+`tests/damage/test_cases.py` proves their readers refuse malformed and stale rows); the
+known-answer schematic damage of `tests/fixtures/c-r1-lvs-damage` (a copy of the shared
+case, both LVS on each damaged copy: `tests/damage/test_lvs_case.py`); the
 bad-input cases (`tests/input/test_bad_input.py`:
 cut LEF files, malformed device parameters, a cell-list line naming a missing folder, empty
 verdicts); the not-met list and the release gate (`tests/ci/test_not_met.sh`); that a failing
@@ -174,8 +182,8 @@ numbers are for a state entered by a 50 ps edge.
 | path | what |
 |---|---|
 | `cells/cells.list` | the cell list: every cell, its family folder, kind, rows, shipped or not |
-| `cells/<family>/` | hand-written schematic `<family>.spice` (the LVS reference), Verilog model `<family>.v`, layout recipe `<family>.recipe` |
-| `slices/slices.list` | the slice list; `slices/<slice>/`: hand-written structural netlist `<slice>.spice` (the LVS reference), Verilog model `<slice>.v`, pair list `pairs`, the tiler's `floorplan` (its language: `src/tile/slice.hpp`) |
+| `cells/<family>/` | hand-written schematic `<family>.spice` (the LVS reference; its subckt line lists the ports in the order of the Verilog model's, then VDD VSS), Verilog model `<family>.v`, layout recipe `<family>.recipe` |
+| `slices/slices.list` | the slice list; `slices/<slice>/`: hand-written structural netlist `<slice>.spice` (the LVS reference; its subckt line in the model's port order, then VDD VSS), Verilog model `<slice>.v`, pair list `pairs`, the tiler's `floorplan` (its language: `src/tile/slice.hpp`) |
 | `tech/row.cfg` | our row choices (height, rails, band split, tap spacing); rule values come from the kit |
 | `tech/corners.tsv` | the simulation corners every bench reads |
 | `src/` | C++17: `gds/` GDS writer, `tech/` kit readers and row template, `geom/` geometry (Boost.Polygon), `cells/` builder, connectivity check (Boost.Graph), assembly, `route/` the negotiated A* router (in the cells and between them, with net pairs kept apart), `tile/` the slice tiler, `tools/tuffgen` |

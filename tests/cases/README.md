@@ -61,10 +61,17 @@
   applied (`# pass TEXT`). Malformed: an unknown kind, a column missing, a bad number, a block
   row without Y. Stale on today's cells: no Metal1 at the point, a shape moved to exactly M1.b
   from its neighbour (`ok_cells_spacing.tsv`: one grid step closer, applied), a contact on no
-  GatPoly, a device not in the schematic, a carve that splits no net, a pin RECT beyond the
-  pin's count, a Liberty number the file does not hold (`bad_cells_lib.tsv`), an index beyond
+  GatPoly, a device not in the schematic, a carve that splits no net, a port not on the
+  subckt line (`bad_cells_port.tsv`), a size change of a device that netgen would merge with
+  a parallel twin (`bad_cells_twin.tsv`), a pin RECT beyond the pin's count, a Liberty number the file does not hold (`bad_cells_lib.tsv`), an index beyond
   its table (`bad_cells_libpoint.tsv`); malformed: an INDEX that is not -, J or I,J
-  (`bad_cells_libindex.tsv`). The block rows run on a
+  (`bad_cells_libindex.tsv`), one port named twice (`bad_cells_sameport.tsv`), a KEY other
+  than w or l, a SIDE other than past+, past-, inside+, inside- (`ok_cells_lvs.tsv`: a port
+  exchange and a size just inside, applied). `bad_lvscase_*.tsv`, `ok_lvscase.tsv`: rows in
+  the form of `tests/fixtures/c-r1-lvs-damage` for `tests/damage/test_lvs_case.py`: a size
+  on netgen's tolerance (no known answer), an old value or subckt line that the schematic
+  does not hold, a change of neither form, a device with a parallel twin; applied: a
+  subckt line in another order, an L and a W within and past the tolerance. The block rows run on a
   synthetic block the test draws from the kit's Mn_b: no Metal2 at the point, a shape under
   2 um, a copy that would touch the neighbour (`ok_block.tsv`: the neighbour one grid step
   clear, applied).
