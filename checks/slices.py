@@ -130,6 +130,17 @@ def read_structure(name, path=None):
     return ports, insts
 
 
+def write_copy(name, lines, out):
+    """Write the lines of a damaged copy of a slice's structural netlist to `out` (under a
+    temporary name); it must still read as one. Returns out."""
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        f.writelines(lines)
+    os.replace(out + ".tmp", out)
+    read_structure(name, out)
+    return out
+
+
 def order_note(name, ports):
     """'' when the slice's subckt line lists its ports in its interface order (its Verilog
     model's ports, then VDD VSS: checks/cdl.py interface); else how they differ."""
@@ -149,12 +160,7 @@ def swap_ports(name, a, b, out, path=None):
         if t and t[0].lower() == ".subckt" and len(t) > 1 and t[1] == name:
             raw = " ".join(b if x == a else a if x == b else x for x in t) + "\n"
         text.append(raw)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    with open(out + ".tmp", "w") as f:
-        f.writelines(text)
-    os.replace(out + ".tmp", out)
-    read_structure(name, out)
-    return out
+    return write_copy(name, text, out)
 
 
 def cells_of(name, path=None):
@@ -208,12 +214,7 @@ def swap_nets(name, a, b, out, path=None):
         text.append(raw)
     if not changed:
         raise kit.CheckError(f"swap {a}/{b}: neither net is on an instance line of {path}")
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    with open(out + ".tmp", "w") as f:
-        f.writelines(text)
-    os.replace(out + ".tmp", out)
-    read_structure(name, out)
-    return out
+    return write_copy(name, text, out)
 
 
 def subckt_text(name, path=None):
