@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Damage suite: prove that each check can fail. Every damage run makes a copy in
 build/damage/ (sources are never touched), damages it as one row of the committed case
-file says, runs the matching check on the copy, and counts as passed only if the check
-fails on the copy. That the same check passes on the original is what `make check` proved
-before this runs (the Makefile makes the damage suite depend on those verdicts).
+file says, runs the matching checks on the copy, and counts as passed only if each fails
+on the copy (but for a size just inside netgen's tolerance, which netgen must pass). That
+the same checks pass on the original is what `make check` proved before this runs (the
+Makefile makes the damage suite depend on those verdicts).
 
     damage.py [--cases FILE] [--jobs N] [--kind KIND ...] [--out DIR] [--apply-only]
     damage.py --pick OUT      maintenance: write a fresh case file to OUT
