@@ -58,7 +58,7 @@ OUT = os.path.join(kit.ROOT, "build", "check", "libchar")
 # per input flip over the 6 x 6 grid), hidden (hidden power), capacitance, leakage, pulse
 # (min_pulse_width probes), constraint (setup/hold probes). A number outside its plan is
 # neither measured nor compared; the verdict line counts them. `full` is everything; `check`
-# (make check) what fits the CI's time (bench/char/README.md, Cost).
+# (make check) the part chosen for the CI's time (bench/char/README.md, Cost).
 KINDS, job_kind, key_kind = char.KINDS, char.job_kind, char.key_kind
 PLANS = {
     "full": [("*", "*", KINDS)],

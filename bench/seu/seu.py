@@ -63,8 +63,8 @@ import faults as F  # noqa: E402
 import pulses  # noqa: E402
 from common import kit  # noqa: E402
 
-# The corners of each plan. The check plan strikes at ss alone, so that make check keeps within
-# the CI's time on 2 cores (README, CI time); every assertion of check.py passed on the ss half
+# The corners of each plan. The check plan strikes at ss alone, for the CI's time on 2 cores
+# (README, CI time: over its limit on the slower machines of the kind even so); every assertion of check.py passed on the ss half
 # of a tt+ss check run alone. tt is left to the full plan (make seu), and tech/not-met.tsv says
 # what that leaves unproven: 15 of the 52 cases of the full plan with a finite upset figure at
 # both corners are lower at tt (reports/seu.md).

@@ -43,7 +43,7 @@ today's sources (`fresh`: structure and derived entries, not the numbers); the L
 numbers against simulation (`libchar`, checks/libchar.py: the characterisation's benches
 run afresh on the extractions; delays, transitions, energies, hidden power, pin
 capacitances and leakage measured again within 1 %, setup/hold and pulse widths probed at
-their value minus and plus a margin) over the part that fits the CI's time, which
+their value minus and plus a margin) over the part chosen for the CI's time, which
 `bench/char/README.md` (Checks) states exactly: pin capacitances, leakage and pulse widths
 of every cell at every corner, every table of every cell that is not a flip-flop or latch at
 every corner, every table of every cell at tt and hvdff_tg's setup/hold at tt; the tables of
@@ -109,10 +109,16 @@ kind, which has 2 cores (`tech/spec.tsv`, ci.minutes). `make ci-bench` runs it o
 this machine and writes the wall time beside the machine's speed (the slice router's
 benchmark) into `reports/ci.md`. Machines of the kind differ in speed: the router benchmark
 has given about 0.56-0.68 s on some and 1.1-1.7 s on others, this one among them (1.11-1.62 s
-on 2026-12-18, from one run to the next). Here the run took 57 min 52 s (`reports/ci.md`,
-commit a637d08, all 162 checks passed; for 37 of its minutes the other six cores ran
-`make libchar-full`): within the limit, by about 2 minutes. That margin is thin: a machine
-slower than this one, or a run that shares its cores, can exceed the hour.
+on 2026-12-18, from one run to the next). **The limit is not met here**: the run of commit
+03bf82e took 63 min 28 s (`reports/ci.md`, all 163 checks passed, nothing else running on
+the machine; router benchmark 1657 ms). An earlier commit, a637d08, took 57 min 52 s on the
+same machine while `make libchar-full` ran on its other six cores: the machine's speed
+itself moves by several minutes of this run from one day to the next, more than the router
+benchmark shows, and the checks added since (the port order and the sizes just past and
+inside netgen's tolerance in the damage suite, the known-answer LVS damage, the slice's
+second damaged netlist: some 190 CPU-seconds of a make check on six cores) take about two
+minutes on two. `tech/not-met.tsv` lists the CI time; on the faster machines of the kind the
+run takes about half as long.
 What brought it there, with every check kept: the kit's DRC runs in its runner's
 single-process mode (`checks/drc.py`: the same rules at a fraction of the CPU time), every
 SEU strike run restarts from its state's snapshot instead of simulating the writes again

@@ -4,33 +4,33 @@ Written by `make check` (checks/report.py) from what the build measured into bui
 
 | cell | kind | size (um) | area (um2) | devices | DRC in context | LVS (KLayout) | XOR vs kit |
 |---|---|---|---|---|---|---|---|
-| hvinv_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x1) | distinct from all 130 kit cells |
-| hvinv_x2 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x2) | distinct from all 130 kit cells |
-| hvinv_x4 | logic | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvinv_x4) | distinct from all 130 kit cells |
-| hvbuf_x2 | logic | 3.36 x 6.30 | 21.17 | 6 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvbuf_x2) | distinct from all 130 kit cells |
-| hvbuf_x4 | logic | 5.76 x 6.30 | 36.29 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvbuf_x4) | distinct from all 130 kit cells |
-| hvnand2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvnand2_x1) | distinct from all 130 kit cells |
-| hvnor2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvnor2_x1) | distinct from all 130 kit cells |
-| hvmux2_x1 | logic | 6.72 x 6.30 | 42.34 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvmux2_x1) | distinct from all 130 kit cells |
-| hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
-| hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtg_x1) | distinct from all 130 kit cells |
-| hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
-| hvdcb_x2 | logic | 6.24 x 6.30 | 39.31 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
-| hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtiehi) | distinct from all 130 kit cells |
-| hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtielo) | distinct from all 130 kit cells |
-| hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdecap_8) | distinct from all 130 kit cells |
-| hvdecap_16 | decap | 7.68 x 6.30 | 48.38 | 16 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdecap_16) | distinct from all 130 kit cells |
-| hvtap | tap | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvtap) | distinct from all 130 kit cells |
-| hvfill_1 | fill | 0.48 x 6.30 | 3.02 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_1) | distinct from all 130 kit cells |
-| hvfill_2 | fill | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_2) | distinct from all 130 kit cells |
-| hvfill_4 | fill | 1.92 x 6.30 | 12.10 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_4) | distinct from all 130 kit cells |
-| hvfill_8 | fill | 3.84 x 6.30 | 24.19 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvfill_8) | distinct from all 130 kit cells |
-| hvdff_tg | storage | 6.24 x 12.60 | 78.62 | 22 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_tg) | distinct from all 130 kit cells |
-| hvseila_imp | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvseila_imp) | distinct from all 130 kit cells |
-| hvseila_ref | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvseila_ref) | distinct from all 130 kit cells |
-| hvpplat | storage | 6.72 x 12.60 | 84.67 | 26 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvpplat) | distinct from all 130 kit cells |
-| hvdff_rh1 | storage | 17.28 x 12.60 | 217.73 | 64 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_rh1) | distinct from all 130 kit cells |
-| hvdff_rh2 | storage | 16.80 x 12.60 | 211.68 | 62 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (build/lvs/hvdff_rh2) | distinct from all 130 kit cells |
+| hvinv_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvinv_x1) | distinct from all 130 kit cells |
+| hvinv_x2 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvinv_x2) | distinct from all 130 kit cells |
+| hvinv_x4 | logic | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvinv_x4) | distinct from all 130 kit cells |
+| hvbuf_x2 | logic | 3.36 x 6.30 | 21.17 | 6 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvbuf_x2) | distinct from all 130 kit cells |
+| hvbuf_x4 | logic | 5.76 x 6.30 | 36.29 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvbuf_x4) | distinct from all 130 kit cells |
+| hvnand2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvnand2_x1) | distinct from all 130 kit cells |
+| hvnor2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvnor2_x1) | distinct from all 130 kit cells |
+| hvmux2_x1 | logic | 6.72 x 6.30 | 42.34 | 12 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvmux2_x1) | distinct from all 130 kit cells |
+| hvtinv_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvtinv_x1) | distinct from all 130 kit cells |
+| hvtg_x1 | logic | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvtg_x1) | distinct from all 130 kit cells |
+| hvcel2_x1 | logic | 2.40 x 6.30 | 15.12 | 4 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvcel2_x1) | distinct from all 130 kit cells |
+| hvdcb_x2 | logic | 6.24 x 6.30 | 39.31 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdcb_x2) | distinct from all 130 kit cells |
+| hvtiehi | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvtiehi) | distinct from all 130 kit cells |
+| hvtielo | tie | 1.44 x 6.30 | 9.07 | 2 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvtielo) | distinct from all 130 kit cells |
+| hvdecap_8 | decap | 3.84 x 6.30 | 24.19 | 8 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdecap_8) | distinct from all 130 kit cells |
+| hvdecap_16 | decap | 7.68 x 6.30 | 48.38 | 16 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdecap_16) | distinct from all 130 kit cells |
+| hvtap | tap | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvtap) | distinct from all 130 kit cells |
+| hvfill_1 | fill | 0.48 x 6.30 | 3.02 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvfill_1) | distinct from all 130 kit cells |
+| hvfill_2 | fill | 0.96 x 6.30 | 6.05 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvfill_2) | distinct from all 130 kit cells |
+| hvfill_4 | fill | 1.92 x 6.30 | 12.10 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvfill_4) | distinct from all 130 kit cells |
+| hvfill_8 | fill | 3.84 x 6.30 | 24.19 | 0 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvfill_8) | distinct from all 130 kit cells |
+| hvdff_tg | storage | 6.24 x 12.60 | 78.62 | 22 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdff_tg) | distinct from all 130 kit cells |
+| hvseila_imp | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvseila_imp) | distinct from all 130 kit cells |
+| hvseila_ref | storage | 7.68 x 12.60 | 96.77 | 32 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvseila_ref) | distinct from all 130 kit cells |
+| hvpplat | storage | 6.72 x 12.60 | 84.67 | 26 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvpplat) | distinct from all 130 kit cells |
+| hvdff_rh1 | storage | 17.28 x 12.60 | 217.73 | 64 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdff_rh1) | distinct from all 130 kit cells |
+| hvdff_rh2 | storage | 16.80 x 12.60 | 211.68 | 62 | clean (one run over every context: build/drc_runs/contexts/cells.gds) | match (kit LVS: match; port order as the Verilog model; build/lvs/hvdff_rh2) | distinct from all 130 kit cells |
 
 Abutment array (every cell beside every other, both orientations, rows flipped and not): DRC clean.
 

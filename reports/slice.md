@@ -22,7 +22,7 @@ Tiler's choices (`slices/hvslice_cfg2/floorplan`): 4 rows; rows 0, 3 are routing
 
 Placement (`build/slice/hvslice_cfg2.tsv`): Xb0 (hvdff_rh2) at x 2.88 um, row 1, Xcb (hvdcb_x2) at x 21.6 um, row 1, Xso (hvbuf_x2) at x 21.6 um, row 2, Xm1 (hvseila_imp) at x 30.72 um, row 1, Xs1 (hvpplat) at x 40.32 um, row 1; tap columns at x 0, 27.84, 64.8 um.
 
-Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 1618 ms, min 1182, max 1681 ms.
+Router time benchmark (`make slice-bench`: `tuffgen --slice hvslice_cfg2` run 7 times, the router's own clock): median 1657 ms, min 1647, max 1684 ms.
 
 Pair distances, measured on `build/slice/hvslice_cfg2.gds` by klayout.db (every shape of the two nets: diffusion, GatPoly, Cont, Metal1, Via1, Metal2, inside the cells and routed, across layers, in the plane): `python3 checks/pair_spacing.py --slice hvslice_cfg2 --tsv build/slice/hvslice_cfg2/pairs.tsv`
 
@@ -41,8 +41,8 @@ Sign-off (`make check`; each line is the check's own verdict):
 |---|---|---|
 | the kit's DRC (run_drc.py --no_density, full deck) on the slice | `make build/check/slice/drc/hvslice_cfg2.ok` | drc hvslice_cfg2: clean |
 | the kit's DRC on two slices abutted | `make build/check/slice/drc/hvslice_cfg2_abut.ok` | drc hvslice_cfg2_abut: clean |
-| the kit's KLayout LVS against the hand-written netlist | `make build/check/slice/lvs/hvslice_cfg2.ok` | lvs hvslice_cfg2: match, self-test caught the damaged netlist (build/slice/hvslice_cfg2/lvs) |
-| Magic extraction (R and C), netgen against the netlist | `make build/check/slice/pex/hvslice_cfg2.ok` | pex hvslice_cfg2: unique match, no property errors, R and C extracted (134 devices, 424 R, 418 C) |
+| the kit's KLayout LVS against the hand-written netlist, its ports in the model's order | `make build/check/slice/lvs/hvslice_cfg2.ok` | lvs hvslice_cfg2: match, self-test caught both damaged netlists (build/slice/hvslice_cfg2/lvs) |
+| Magic extraction (R and C), netgen against the netlist, its ports in the model's order | `make build/check/slice/pex/hvslice_cfg2.ok` | pex hvslice_cfg2: unique match, no property errors, R and C extracted (134 devices, 424 R, 418 C) |
 | the shift test on the extraction, tt | `make build/check/slice/sim/hvslice_cfg2_tt.ok` | sim hvslice_cfg2: pass: tt pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.96 ns after its edge (step 40)) |
 | the shift test on the extraction, ss | `make build/check/slice/sim/hvslice_cfg2_ss.ok` | sim hvslice_cfg2: pass: ss pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 1.38 ns after its edge (step 40)) |
 | the shift test on the extraction, ff | `make build/check/slice/sim/hvslice_cfg2_ff.ok` | sim hvslice_cfg2: pass: ff pass (extracted R-C netlist; 16 bits, 48 steps of 10 ns, 24 output changes match the model; slowest SO 0.72 ns after its edge (step 40)) |
