@@ -64,7 +64,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cdl  # noqa: E402
 import kit  # noqa: E402
+import pex  # noqa: E402
 
 B = os.path.join(kit.ROOT, "build")
 D = os.path.join(B, "damage")
@@ -332,7 +334,6 @@ def devices(cell):
 def write_schematic(cell, lines, path):
     """Write a damaged copy of a schematic; it must still read as one."""
     write_text(path, "\n".join(lines) + "\n")
-    import cdl
     if cell not in cdl.read_subckts(path):
         raise kit.CheckError(f"{path}: the damaged copy lost subcircuit {cell}")
 
@@ -397,8 +398,6 @@ def pick_ports(cell, rng):
 
 def size(case, tag):
     """Scale one device's W or L just past or just inside netgen's tolerance."""
-    import cdl
-    import pex
     src, lines, devs = devices(case.cell)
     dev, key, side = case.args["DEV"], case.args["KEY"], case.args["SIDE"]
     if dev not in devs or dev == ".subckt":

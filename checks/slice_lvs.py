@@ -109,10 +109,9 @@ def main():
               flush=True)
         caught = True
         if a.self_test:
-            for tag, damage, what in (
-                    ("damaged", slices.swap_nets, f"{SWAP[0]} and {SWAP[1]} exchanged on every instance line"),
-                    ("ports", slices.swap_ports, f"{PORT_SWAP[0]} and {PORT_SWAP[1]} exchanged on the subckt line")):
-                pair = SWAP if tag == "damaged" else PORT_SWAP
+            for tag, damage, pair, where in (("damaged", slices.swap_nets, SWAP, "on every instance line"),
+                                             ("ports", slices.swap_ports, PORT_SWAP, "on the subckt line")):
+                what = f"{pair[0]} and {pair[1]} exchanged {where}"
                 bad = damage(a.slice, *pair, os.path.join(run_dir, tag, a.slice + ".spice"), a.netlist)
                 hit, reason2, _ = run(a.slice, gds, bad, os.path.join(run_dir, tag))
                 caught &= not hit
