@@ -400,19 +400,10 @@ def size(case, tag):
     """Scale one device's W or L just past or just inside netgen's tolerance."""
     src, lines, devs = devices(case.cell)
     dev, key, side = case.args["DEV"], case.args["KEY"], case.args["SIDE"]
-    if dev not in devs or dev == ".subckt":
-        raise Stale(f"no device {dev} in subcircuit {case.cell} of {kit.shown(src)}")
-    t = lines[devs[dev]].split()
-    twins = [d for d, i in devs.items() if d not in (".subckt", dev) and twin(t, lines[i].split())]
-    if twins:
-        raise Stale(f"{dev} is in parallel with {twins[0]} (netgen adds their W: the damage would be diluted)")
-    tol = pex.netgen_tolerance(t[5])[key]
-    k = [i for i, p in enumerate(t) if p.partition("=")[0].lower() == key]
-    if len(k) != 1:
-        raise Stale(f"{dev} has no single {key}=")
-    old = kit.spice_number(t[k[0]].partition("=")[2])
+    t, k, tol = sized_device(case.cell, src, lines, devs, dev, key)
+    old = kit.spice_number(t[k].partition("=")[2])
     new = old * (1 + SIDES[side] * tol)
-    t[k[0]] = f"{t[k[0]].partition('=')[0]}={new * 1e6:.6g}u"
+    t[k] = f"{t[k].partition('=')[0]}={new * 1e6:.6g}u"
     lines[devs[dev]] = " ".join(t)
     path = tag + ".spice"
     write_schematic(case.cell, lines, path)
@@ -421,6 +412,22 @@ def size(case, tag):
     if side.startswith("inside"):
         return what, [pex_run(case.cell, tag, path, want=0)]
     return what, [lvs_run(case.cell, tag, schematic=path), pex_run(case.cell, tag, path)]
+
+
+def sized_device(cell, src, lines, devs, dev, key):
+    """(tokens of device DEV's line, index of its KEY= token, netgen's relative tolerance of
+    KEY for its model) of a schematic read by devices(); Stale when the device is missing, has
+    no single KEY=, or has a parallel twin (netgen adds their W: a change would be diluted)."""
+    if dev not in devs or dev == ".subckt":
+        raise Stale(f"no device {dev} in subcircuit {cell} of {kit.shown(src)}")
+    t = lines[devs[dev]].split()
+    twins = [d for d, i in devs.items() if d not in (".subckt", dev) and twin(t, lines[i].split())]
+    if twins:
+        raise Stale(f"{dev} is in parallel with {twins[0]} (netgen adds their W: the damage would be diluted)")
+    k = [i for i, p in enumerate(t) if p.partition("=")[0].lower() == key]
+    if len(k) != 1:
+        raise Stale(f"{dev} has no single {key}=")
+    return t, k[0], pex.netgen_tolerance(t[5])[key]
 
 
 def twin(a, b):

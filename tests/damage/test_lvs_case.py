@@ -32,7 +32,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 import damage  # noqa: E402
 import kit  # noqa: E402
-import pex  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "c-r1-lvs-damage", "cases.tsv")
 OUT = os.path.join(ROOT, "build", "tests", "lvs_case")
@@ -62,23 +61,19 @@ def apply(where, cell, change, path):
     key = key.lower()
     if key2.lower() != key:
         raise kit.CheckError(f"{where}: the change names {key} and {key2}")
-    if dev not in devs or dev == ".subckt":
-        raise kit.CheckError(f"{where}: no device {dev} in subcircuit {cell} of {kit.shown(src)}")
-    t = lines[devs[dev]].split()
-    twins = [d for d, i in devs.items() if d not in (".subckt", dev) and damage.twin(t, lines[i].split())]
-    if twins:
-        raise kit.CheckError(f"{where}: {dev} is in parallel with {twins[0]} (netgen adds their W)")
-    k = [i for i, p in enumerate(t) if p.partition("=")[0].lower() == key]
-    if len(k) != 1 or t[k[0]].partition("=")[2].lower() != old.lower():
+    try:
+        t, k, tol = damage.sized_device(cell, src, lines, devs, dev, key)
+    except damage.Stale as e:
+        raise kit.CheckError(f"{where}: {e}") from None
+    if t[k].partition("=")[2].lower() != old.lower():
         raise kit.CheckError(f"{where}: {dev} has no {key}={old} in {kit.shown(src)}")
     a, b = kit.spice_number(old), kit.spice_number(new)
-    tol = pex.netgen_tolerance(t[5])[key]
     rels = [abs(b - a) / x for x in (a, b, (a + b) / 2)]
     if a == b:
         raise kit.CheckError(f"{where}: {key} {old} -> {new} changes nothing")
     if any(abs(r - tol) <= tol * 1e-3 for r in rels) or len({r > tol for r in rels}) > 1:
         raise kit.CheckError(f"{where}: {key} {old} -> {new} lies on netgen's tolerance ({tol:g}): no known answer")
-    t[k[0]] = f"{t[k[0]].partition('=')[0]}={new}"
+    t[k] = f"{t[k].partition('=')[0]}={new}"
     lines[devs[dev]] = " ".join(t)
     damage.write_schematic(cell, lines, path)
     past = rels[0] > tol

@@ -64,7 +64,6 @@ import pulses  # noqa: E402
 from common import kit  # noqa: E402
 
 COLUMNS = ["cell", "corner", "DATA", "CLK", "node", "hit", "pulse", "source", "charge_fC", "expected"]
-SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases")
 DECIDED = kit.spec("seu.decided")   # the criterion's band, read here apart from the engine
 
 
@@ -247,10 +246,9 @@ def main():
             if not rs:
                 raise kit.CheckError(f"{kit.shown(p)}: no case row")
             rows += rs
-            origin = os.path.join(SHARED, os.path.basename(os.path.dirname(os.path.abspath(p))), "case.tsv")
-            if os.path.abspath(p).startswith(os.path.join(ROOT, "tests", "fixtures")) and os.path.exists(origin):
-                t.note(open(origin, "rb").read() == open(p, "rb").read(),
-                       f"{kit.shown(p)}: the copy equals its origin in the shared cases folder")
+            same = kit.same_as_origin(p) if os.path.abspath(p).startswith(os.path.join(ROOT, "tests", "fixtures")) else None
+            if same is not None:
+                t.note(same, f"{kit.shown(p)}: the copy equals its origin in the shared cases folder")
         if not rows:
             raise kit.CheckError("no strike-case file found (tests/fixtures/*/case.tsv)")
         look2 = (D.STD.TC2 - D.STD.T0) * 1e9

@@ -37,7 +37,6 @@ import liberty  # noqa: E402
 import libchar  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "c-r1-lib-damage", "cases.tsv")
-SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases", "c-r1-lib-damage", "cases.tsv")
 OUT = os.path.join(ROOT, "build", "tests", "libdamage")
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -134,8 +133,8 @@ def main():
     bad, n = 0, 0
     try:
         rel = kit.spec("lib.rel")
-        if os.path.exists(SHARED) and os.path.abspath(a.cases) == FIXTURE:
-            same = open(SHARED, "rb").read() == open(FIXTURE, "rb").read()
+        same = kit.same_as_origin(FIXTURE) if os.path.abspath(a.cases) == FIXTURE else None
+        if same is not None:
             n += 1
             bad += not same
             print(f"{'ok ' if same else 'BAD'} {kit.shown(FIXTURE)}: the copy "

@@ -26,7 +26,6 @@ import kit  # noqa: E402
 import liberty  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "c-r1-lib-pincap", "case.tsv")
-SHARED = os.path.join(os.path.dirname(ROOT), "shared", "cases", "c-r1-lib-pincap", "case.tsv")
 
 
 def read_case(path):
@@ -106,9 +105,9 @@ def main():
             print(f"FAIL {what}")
     try:
         lim = kit.spec("lib.case_pincap")
-        if a.case == FIXTURE and os.path.exists(SHARED):
-            check(open(SHARED).read() == open(FIXTURE).read(),
-                  "the fixture differs from its origin shared/cases/c-r1-lib-pincap/case.tsv")
+        same = kit.same_as_origin(FIXTURE) if a.case == FIXTURE else None
+        if same is not None:
+            check(same, "the fixture differs from its origin shared/cases/c-r1-lib-pincap/case.tsv")
         rows = read_case(a.case)
         want = largest(rows)
         # the verdict on lib/
