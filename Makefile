@@ -21,7 +21,7 @@ CELL_SRC := $(shell find cells tech -type f)
 CXX_SRC := $(shell find src tests/unit -type f) CMakeLists.txt
 
 .PHONY: all setup gen gen-bench slice reports release ci-bench check-selftest slice-bench views datasheet char check check-all unit drc lvs xor lefpins fresh damage report clean pex sim figures table3 \
-	libchar libchar-full libindep leakage sta specify model block seu seu-check pairs topology slice-check badinput
+	libchar libchar-full libindep leakage sta specify model block seu seu-check pairs topology slice-check badinput mutants
 
 all: setup
 	@$(MAKE) --no-print-directory SETUP_RAN=1 gen slice $(B)/views/libviews.ok $(B)/views/datasheet/pictures.ok
@@ -166,6 +166,16 @@ $(B)/check/pairs.ok: $(B)/gds/cells.tsv checks/pair_spacing.py $(wildcard tests/
 $(B)/check/unit.ok: $(GEN) $(shell find tests/cases/big -type f)
 	$(call CHECK_LOG,ctest --test-dir $(B)/cmake --output-on-failure,tail -n 3)
 
+# The mutant inventory (tests/mutants/run.py, tables tests/mutants/*.tsv): every least, greatest
+# or closest choice and every gate's limit of the product's Python damaged in a copy of the
+# repository (min and max exchanged, a limit moved two steps either way, a side, an item or a
+# term of a verdict dropped), each caught by its fast test on made-up inputs; every min( and
+# max( of the product covered by a row, every limit of tech/spec.tsv moved both ways; the
+# runner refuses the bad tables of tests/cases/mutants/.
+MUTANT_SRC := $(shell git ls-files '*.py' 2>/dev/null) $(wildcard tests/mutants/* tests/cases/mutants/*) tech/spec.tsv
+$(B)/check/mutants.ok: $(MUTANT_SRC)
+	$(call CHECK_LOG,$(PY) tests/mutants/run.py --self-test --jobs $(NPROC),tail -n 1)
+
 $(B)/check/lefpins.ok: $(B)/gds/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/lef_pins.py $(B)/views/tuffslice_hv.lef --self-test,cat)
 
@@ -194,7 +204,7 @@ $(B)/check/pex/canonical.ok: $(B)/check/pex/hvdff_rh1.ok $(B)/check/pex/hvinv_x1
 $(B)/check/pex/%.ok: $(B)/gds/cells.tsv
 	$(call CHECK_LOG,$(PY) checks/pex.py $* --run-dir $(B)/pex/run/$*)
 
-$(B)/check/sim/%.ok: $(B)/check/pex/%.ok bench/func.py tech/corners.tsv
+$(B)/check/sim/%.ok: $(B)/check/pex/%.ok bench/func.py tech/corners.tsv tech/spec.tsv
 	@mkdir -p $(@D)
 	@$(PY) bench/func.py $* --jobs 1 --verdict $(@:.ok=.txt)
 	@touch $@
@@ -206,7 +216,7 @@ $(B)/check/corners.ok: $(SIM_OK) $(foreach s,$(SLICES),$(CORNERS:%=$(B)/check/sl
 
 pex: $(PEX_OK)
 sim: $(SIM_OK)
-$(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok)
+$(B)/check/figures.ok: $(CELLS:%=$(B)/check/pex/%.ok) bench/figures.py bench/func.py tech/spec.tsv
 	$(call CHECK_LOG,$(PY) bench/figures.py --jobs $(NPROC))
 figures: $(B)/check/figures.ok
 
@@ -238,7 +248,7 @@ $(B)/check/libdamage.ok: $(B)/check/libchar.ok tests/views/test_libdamage.py $(w
 $(B)/check/pincap_case.ok: tests/views/test_pincap_case.py $(wildcard tests/fixtures/c-r1-lib-pincap/*) $(LIBS:%=lib/%) tech/spec.tsv $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_pincap_case.py)
 
-$(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/views/test_worst_state.py tests/views/tally.py bench/figures.py $(CHAR_SRC)
+$(B)/check/worst_state.ok: lib/tuffslice_hv.lef tests/views/test_worst_state.py tests/views/tally.py bench/figures.py $(CHAR_SRC)
 	$(call CHECK_LOG,$(PY) tests/views/test_worst_state.py)
 
 # The Liberty against benches written apart from the characteriser (their own decks and
@@ -250,7 +260,7 @@ $(B)/check/worst_state.ok: $(B)/gds/cells.tsv $(B)/check/pex/hvdff_tg.ok tests/v
 $(B)/check/libindep.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep.py bench/func.py $(CHAR_SRC) tech/spec.tsv
 	$(call CHECK_LOG,$(PY) checks/libindep.py --jobs $(NPROC))
 
-$(B)/check/libindep_judge.ok: $(B)/check/libindep.ok tests/views/test_libindep.py tests/views/tally.py
+$(B)/check/libindep_judge.ok: $(B)/check/libindep.ok tests/views/test_libindep.py tests/views/tally.py tech/spec.tsv
 	$(call CHECK_LOG,$(PY) tests/views/test_libindep.py)
 
 $(B)/check/libindep_seq.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep_seq.py bench/func.py $(CHAR_SRC) tech/spec.tsv
@@ -258,7 +268,7 @@ $(B)/check/libindep_seq.ok: $(SHIPPED_PEX) $(LIBS:%=lib/%) checks/libindep_seq.p
 	  $(PY) checks/libindep_seq.py --corner ss --kind leakage --jobs $(NPROC) && \
 	  $(PY) checks/libindep_seq.py --corner ff --kind leakage --jobs $(NPROC),grep "^libindep_seq lib/")
 
-$(B)/check/libindep_seq_judge.ok: $(B)/check/libindep_seq.ok tests/views/test_libindep_seq.py tests/views/tally.py
+$(B)/check/libindep_seq_judge.ok: $(B)/check/libindep_seq.ok tests/views/test_libindep_seq.py tests/views/tally.py tech/spec.tsv
 	$(call CHECK_LOG,$(PY) tests/views/test_libindep_seq.py)
 
 libchar-full: $(SHIPPED_PEX)
@@ -384,6 +394,7 @@ $(B)/check/badinput.ok: $(B)/gds/cells.tsv tests/input/test_bad_input.py $(wildc
 badinput: $(B)/check/badinput.ok
 damage: $(B)/check/damage.ok $(B)/check/lvs_case.ok
 unit: $(B)/check/unit.ok
+mutants: $(B)/check/mutants.ok
 lefpins: $(B)/check/lefpins.ok
 fresh: $(B)/check/fresh.ok
 drc: $(DRC_OK)
@@ -438,7 +449,7 @@ $(B)/check/slice/pex/%.ok: $(B)/slice/%.gds bench/slice_sim.py checks/pex.py che
 
 # one stamp per slice and corner: $(B)/check/slice/sim/<slice>_<corner>.ok
 define SLICE_SIM_RULE
-$(B)/check/slice/sim/$(1)_$(2).ok: $(B)/check/slice/pex/$(1).ok bench/slice_sim.py bench/func.py bench/spice.py \
+$(B)/check/slice/sim/$(1)_$(2).ok: $(B)/check/slice/pex/$(1).ok bench/slice_sim.py bench/func.py bench/spice.py tech/spec.tsv \
 		tests/cases/slice/shift.pattern tech/corners.tsv
 	$$(call SLICE_LOG,$(PY) bench/slice_sim.py $(1) --no-extract --corner $(2))
 endef
@@ -468,7 +479,7 @@ slice-check: $(SLICE_OK)
 block: gen
 	@$(MAKE) --no-print-directory -C flow block
 
-$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*) tests/cases/damage/block.tsv
+$(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.list $(wildcard lib/*) tests/cases/damage/block.tsv tech/spec.tsv
 	@mkdir -p $(@D); rm -f $(@:.ok=.txt)
 	@$(MAKE) --no-print-directory -C flow block > $(@:.ok=.log) 2>&1 || { cat $(@:.ok=.log); tail -n 1 $(@:.ok=.log) > $(@:.ok=.txt); exit 1; }
 	@grep -E "^block( damage)?:" $(B)/flow/verdict.txt > $(@:.ok=.txt).tmp; mv $(@:.ok=.txt).tmp $(@:.ok=.txt); cat $(@:.ok=.txt)
@@ -479,7 +490,7 @@ $(B)/check/block.ok: $(B)/gds/cells.tsv $(shell find flow -type f) cells/cells.l
 # runs, and then checks/summary.py names each failed check, writes build/reports/ (check.md,
 # cells.md, slice.md; the block writes block.md) and prints the list of figures not yet met
 # (tech/not-met.tsv), also when checks failed; it exits 1 on any failure.
-CHECK_STAMPS := $(B)/check/unit.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
+CHECK_STAMPS := $(B)/check/unit.ok $(B)/check/mutants.ok $(DRC_OK) $(LVS_OK) $(B)/check/xor.ok $(B)/check/pairs.ok $(B)/check/lefpins.ok \
 	$(B)/check/fresh.ok $(B)/check/badinput.ok $(B)/check/damage.ok $(B)/check/damage_cases.ok $(B)/check/lvs_case.ok $(PEX_OK) $(SIM_OK) $(B)/check/corners.ok $(B)/check/figures.ok $(B)/check/table3.ok \
 	$(B)/check/libchar.ok $(B)/check/libchar_judge.ok $(B)/check/libdamage.ok $(B)/check/pincap_case.ok $(B)/check/worst_state.ok \
 	$(B)/check/libindep.ok $(B)/check/libindep_judge.ok $(B)/check/libindep_seq.ok $(B)/check/libindep_seq_judge.ok $(B)/check/leakage.ok $(B)/check/sta.ok $(B)/check/specify.ok $(B)/check/model.ok \

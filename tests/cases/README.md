@@ -79,3 +79,10 @@
   refuse with file:line (`tests/seu/test_judge.py`): a row with three fields (`bad_fields.tsv`
   line 3), a value that is no number (`bad_number.tsv` line 3), a name twice (`bad_twice.tsv`
   line 4).
+- `mutants/bad_*.tsv`: mutant tables that `tests/mutants/run.py --self-test` must refuse with
+  the text on their first line (`# expect TEXT`): a row of six fields, an unknown kind, an
+  original the file does not hold, a judged original found three times, a mutant equal to
+  its original, a `none` row with a test, a test that is not a python3 command, a test that
+  fails on the unmutated copy, a mutant its test does not catch (MISSED: the CI time's `<=`
+  made `<`, judged by a case that does not look at it), a file whose other choice no row
+  covers, a limit the specification does not hold, a limit moved up but not down.
