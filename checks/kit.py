@@ -1,9 +1,7 @@
 """Shared helpers for the check scripts: where the kit and the project's lists are.
 
 Facts live in one place each: the cell list is cells/cells.list, the corner list is
-tech/corners.tsv, the limits of the specification are tech/spec.tsv (so far the SEU verdict's and
-checks/libchar.py's),
-the layer numbers come from the kit's sg13g2.lyp, the rules from the
+tech/corners.tsv, the limits of the specification are tech/spec.tsv, the layer numbers come from the kit's sg13g2.lyp, the rules from the
 kit's sg13g2_tech_default.json. This module only reads them.
 """
 import os

@@ -343,18 +343,29 @@ def measure(cell, gds=None, pairs=None):
         else:
             ha, hb = halves(ga), halves(gb)
             drain = region_dist(sa, sb) * dbu
-            ds = [region_dist(merged(a, layer), merged(b, layer)) for layer in CONDUCTORS]
-            ds = [d for d in ds if d is not None]
-            allsh = min(ds) * dbu if ds else None
+            allsh = all_shapes([region_dist(merged(a, layer), merged(b, layer)) for layer in CONDUCTORS], dbu)
             if "AB" in (ha, hb):
                 problem = f"node {a if ha == 'AB' else b} has {what} in both halves" + \
                     (shared_note(a, sh_a) if ha == "AB" else shared_note(b, sh_b))
             elif ha == hb:
                 problem = f"{a} and {b} are in the same half ({ha}, {what})"
-            elif drain + 1e-9 < mn:
+            elif pair_below(drain, mn):
                 problem = f"{a} and {b} {dist_name} {drain:.3f} um apart, below {mn:g}"
         out.append((a, b, mn, ha, hb, drain, allsh, problem, dist_name, note))
     return out
+
+
+def pair_below(dist, mn):
+    """A pair's distance (um) below its minimum: the one comparison of both modes (1e-9 um
+    absorbs the round-off of a distance computed from database units)."""
+    return dist + 1e-9 < mn
+
+
+def all_shapes(ds, dbu):
+    """The least of the per-layer distances ds (dbu, None where a net has no shape on the
+    layer), in um; None when no layer has both nets (the report's "all shapes" figure)."""
+    ds = [d for d in ds if d is not None]
+    return min(ds) * dbu if ds else None
 
 
 def fmt(v):
@@ -375,16 +386,21 @@ def check_cell(cell, gds=None, pairs=None, quiet=False):
                         f"all shapes {fmt(allsh)} um: {problem or 'ok'}{f' ({note})' if note else ''}")
         if not quiet:
             print(text[-1], flush=True)
+    return not bad, rows, cell_verdict(cell, rows), text
+
+
+def cell_verdict(cell, rows):
+    """The verdict line of a cell's rows (measure): FAIL naming every problem, or pass with the
+    least margin (distance less minimum) over the pairs."""
+    bad = [r for r in rows if r[7]]
     pairs_only = [r for r in rows if r[2] is not None]
     nc = len(rows) - len(pairs_only)
     if bad:
-        line = f"pairs {cell}: FAIL: " + "; ".join(r[7] for r in bad)
-    else:
-        margin = min((r[5] - r[2] for r in pairs_only), default=None)
-        ng = sum(1 for r in rows if r[8] == "gate poly")
-        line = (f"pairs {cell}: pass ({len(pairs_only)} pairs{f', {ng} of them on gate poly' if ng else ''}"
-                f"{f', {nc} cross line(s) verified' if nc else ''}, opposite halves, least margin {fmt(margin)} um)")
-    return not bad, rows, line, text
+        return f"pairs {cell}: FAIL: " + "; ".join(r[7] for r in bad)
+    margin = min((r[5] - r[2] for r in pairs_only), default=None)
+    ng = sum(1 for r in rows if r[8] == "gate poly")
+    return (f"pairs {cell}: pass ({len(pairs_only)} pairs{f', {ng} of them on gate poly' if ng else ''}"
+            f"{f', {nc} cross line(s) verified' if nc else ''}, opposite halves, least margin {fmt(margin)} um)")
 
 
 def read_case(path):
@@ -610,7 +626,7 @@ def measure_slice(gds, top, plist):
                     if x is not None and abs(x - d) < 1e-6:
                         near.append(f"{la.split('.')[0]}/{lb.split('.')[0]}")
             closest = ",".join(near) + f" at ({at.x * dbu:.3f}, {at.y * dbu:.3f})"
-            if dist + 1e-9 < mn:
+            if pair_below(dist, mn):
                 problem = f"{a}/{b} {dist:.3f} um apart ({closest}), below {mn:g}"
         rows.append((a, b, mn, dist, closest, problem))
     return rows, {n: v[2] for n, v in nets.items() if v[2]}
@@ -643,12 +659,17 @@ def _judge(label, top, gds, pairs, quiet):
         if not quiet:
             print(text[-1], flush=True)
     bad = [r for r in rows if r[5]]
+    return not bad, rows, slice_verdict(label, rows), text
+
+
+def slice_verdict(label, rows):
+    """The verdict line of a slice's rows (measure_slice): FAIL naming every problem, or pass
+    with the least margin (distance less minimum) over the pairs."""
+    bad = [r for r in rows if r[5]]
     if bad:
-        line = f"pairs {label}: FAIL: " + "; ".join(r[5] for r in bad)
-    else:
-        margin = min(r[3] - r[2] for r in rows)
-        line = f"pairs {label}: pass ({len(rows)} pairs, every shape of the two nets, least margin {margin:.3f} um)"
-    return not bad, rows, line, text
+        return f"pairs {label}: FAIL: " + "; ".join(r[5] for r in bad)
+    margin = min(r[3] - r[2] for r in rows)
+    return f"pairs {label}: pass ({len(rows)} pairs, every shape of the two nets, least margin {margin:.3f} um)"
 
 
 def manufacturing_grid():

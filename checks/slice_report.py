@@ -161,6 +161,13 @@ def floorplan_text(path, fig):
             "kit's files.", ""]
 
 
+def bench_line(name, ms):
+    """The report's line on the router time benchmark: the median (the upper middle of an even
+    count), least and greatest of the runs' times ms."""
+    return (f"Router time benchmark (`make slice-bench`: `tuffgen --slice {name}` run {len(ms)} times, "
+            f"the router's own clock): median {sorted(ms)[len(ms) // 2]:.0f} ms, min {min(ms):.0f}, max {max(ms):.0f} ms.")
+
+
 def section(name, draw):
     fig = read_figures(name)
     e = slices.slice_entry(name)
@@ -189,10 +196,7 @@ def section(name, draw):
               + "; tap columns at x " + ", ".join(f"{float(x):g}" for (x,) in fig["tap"]) + " um.", ""]
     bench = read_tsv(os.path.join(B, "slice", name + ".bench.tsv"))
     if bench:
-        lines += [f"Router time benchmark (`make slice-bench`: `tuffgen --slice {name}` run {len(bench)} times, "
-                  "the router's own clock): median "
-                  f"{sorted(float(r[0]) for r in bench)[len(bench) // 2]:.0f} ms, "
-                  f"min {min(float(r[0]) for r in bench):.0f}, max {max(float(r[0]) for r in bench):.0f} ms.", ""]
+        lines += [bench_line(name, [float(r[0]) for r in bench]), ""]
     else:
         lines += ["Router time benchmark: not measured (`make slice-bench`).", ""]
     pairs = read_tsv(os.path.join(B, "slice", name, "pairs.tsv"))

@@ -33,9 +33,8 @@ mkdir -p "$root/build/reports"
 for r in cells.md slice.md block.md; do
   [ -f "$tmp/clone/build/reports/$r" ] && cp "$tmp/clone/build/reports/$r" "$root/build/reports/$r"
 done
-limit=$(awk -F'\t' '$1 == "ci.minutes" { print $2 }' "$root/tech/spec.tsv")
-[ -n "$limit" ] || { echo "ci-bench: no ci.minutes in tech/spec.tsv" >&2; exit 2; }
-verdict=$([ "$secs" -le $((limit * 60)) ] && echo "within" || echo "OVER")
+read -r verdict limit < <(python3 "$root/checks/ci_time.py" "$secs") || exit 2
+[ -n "$limit" ] || exit 2
 mkdir -p "$(dirname "$out")"
 {
   echo "# CI time"
