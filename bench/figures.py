@@ -160,8 +160,11 @@ def top_net(node, ports):
 
 
 def in_state(e, vo, outs, vdd):
-    """The output voltages agree with the model state e (within 10 % of VDD; 'x'/'z' any)."""
-    return all(e[o] not in ("0", "1") or abs(x - (vdd if e[o] == "1" else 0)) <= 0.1 * vdd for o, x in zip(outs, vo))
+    """The output voltages agree with the model state e: every output of a 0 or 1 within
+    func.rail x VDD (tech/spec.tsv, bench/func.py's level) of its rail, on either side of it;
+    'x'/'z' any."""
+    band = func.RAIL_FRAC * vdd
+    return all(e[o] not in ("0", "1") or abs(x - (vdd if e[o] == "1" else 0)) <= band for o, x in zip(outs, vo))
 
 
 def leakage(cell, netlist, subckt, corner, ins, outs, vecs, exp, work, held=None):

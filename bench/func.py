@@ -23,16 +23,18 @@ What is applied and checked, by kind (cells/cells.list):
                   ideal source), every output loaded with 10 fF to VSS; an output the model
                   ever drives to Z also gets 1 MOhm to VDD/2. Each step lasts STEP (20 ns; 100 ns
                   for cells with a Z output: 1 MOhm x ~13 fF settles in well under that); the
-                  output is read 0.1 ns before the next step. Pass: 1 -> v >= 90 % VDD,
-                  0 -> v <= 10 % VDD, Z -> |v - VDD/2| <= 5 % VDD. An X from the model is
+                  output is read 0.1 ns before the next step. Pass (level_ok): 1 -> v >=
+                  90 % VDD, 0 -> v <= 10 % VDD (tech/spec.tsv func.rail), Z -> |v - VDD/2|
+                  <= 5 % VDD (func.z_band), on every output at every step. An X from the model is
                   accepted only before the output's first known value (power-up state).
   tie             DC after 100 ns: output loaded with 1 MOhm to the opposite rail and 10 fF;
-                  pass if within 1 % of its rail.
+                  pass if within 1 % of VDD of its rail (func.tie; tie_fails).
   decap           Capacitance between VDD and VSS from an AC run at 1 MHz
                   (C = -Im I(Vdd) / (2 pi f)) and leakage (DC I(Vdd) at the operating point,
                   on the DC netlist of the extraction: bench/char/sim.py write_dc),
                   also on the cell's own schematic with the same models; pass if the
-                  extracted capacitance is at least 90 % of the schematic's.
+                  extracted capacitance is at least 90 % of the schematic's (func.decap;
+                  decap_fails).
   fill, tap       The cell extracted alone (build/pex/<cell>.alone.spice) holds no device.
 One ngspice process per cell and corner; one progress line per cell and corner.
 Exit 0 pass, 1 fail, 2 error.
@@ -59,9 +61,10 @@ STEP = 20e-9
 STEP_Z = 100e-9
 TMAX = 50e-12                 # transient step cap; with Gear integration (ngspice 45 stalled
                               # with "timestep too small" at PWL corners without these)
-RAIL_FRAC = 0.10
-Z_FRAC = 0.05
-TIE_FRAC = 0.01
+RAIL_FRAC = kit.spec("func.rail")     # of VDD: a 1 reads at least VDD less this, a 0 at most this
+Z_FRAC = kit.spec("func.z_band")      # of VDD: a Z reads within this of VDD/2
+TIE_FRAC = kit.spec("func.tie")       # of VDD: a tie output within this of its rail
+DECAP_FRAC = kit.spec("func.decap")   # of the schematic's capacitance: the extracted decap's least
 TIE_LOAD = 1e6
 
 
@@ -321,8 +324,20 @@ def walk_deck(cell, netlist, subckt, corner, inputs, outputs, vecs, step, zouts,
     return "\n".join(d)
 
 
+def level_ok(e, v, vdd):
+    """Whether an output read v (V) shows the model's value e at supply vdd: a 1 at least
+    (1 - func.rail) x VDD, a 0 at most func.rail x VDD, a Z within func.z_band x VDD of VDD/2
+    (tech/spec.tsv)."""
+    if e == "1":
+        return v >= (1 - RAIL_FRAC) * vdd
+    if e == "0":
+        return v <= RAIL_FRAC * vdd
+    return abs(v - vdd / 2) <= Z_FRAC * vdd
+
+
 def check_walk(outputs, vecs, exp, meas, vdd):
-    """List of failure texts (empty = pass)."""
+    """List of failure texts (empty = pass): every output at every step (level_ok), an X of the
+    model only before the output's first known value, and at least one known value."""
     fails, known = [], {o: False for o in outputs}
     for k in range(len(vecs)):
         for i, o in enumerate(outputs):
@@ -336,9 +351,7 @@ def check_walk(outputs, vecs, exp, meas, vdd):
                     fails.append(f"step {k} {o}: model gives X after a known value")
                 continue
             known[o] = True
-            ok = (v >= (1 - RAIL_FRAC) * vdd if e == "1" else v <= RAIL_FRAC * vdd if e == "0"
-                  else abs(v - vdd / 2) <= Z_FRAC * vdd)
-            if not ok:
+            if not level_ok(e, v, vdd):
                 vin = " ".join(f"{p}={vecs[k][p]}" for p in vecs[k])
                 fails.append(f"step {k} ({vin}) {o}: model {e}, spice {v:.3f} V")
     if not any(known.values()):
@@ -399,9 +412,17 @@ def func_tie(cell, netlist, subckt, corner, work):
     v = meas.get("vout")
     if v is None:
         raise kit.CheckError(f"{deck}: no measurement")
+    fails = tie_fails(o, v, rail, vdd)
+    return fails, f"{o} = {v:.4f} V ({abs(v - rail) * 1e3:.2f} mV from the rail, 1 MOhm load)", {"v": v}
+
+
+def tie_fails(o, v, rail, vdd):
+    """The tie verdict: output o read v (V) within func.tie x VDD of its rail (V), on either side
+    of it. [] or the failure's text."""
     err = abs(v - rail)
-    fails = [] if err <= TIE_FRAC * vdd else [f"{o} = {v:.4f} V, {err * 1e3:.1f} mV from the rail (limit {TIE_FRAC * vdd * 1e3:.0f} mV)"]
-    return fails, f"{o} = {v:.4f} V ({err * 1e3:.2f} mV from the rail, 1 MOhm load)", {"v": v}
+    if err <= TIE_FRAC * vdd:
+        return []
+    return [f"{o} = {v:.4f} V, {err * 1e3:.1f} mV from the rail (limit {TIE_FRAC * vdd * 1e3:.0f} mV)"]
 
 
 def decap_measure(netlist, subckt, corner, deck):
@@ -427,10 +448,18 @@ def func_decap(cell, netlist, subckt, corner, work):
     _, i = decap_measure(dc, subckt, corner, os.path.join(work, f"dc_{corner['name']}.sp"))
     sch = kit.family_file(kit.cell_entry(cell), ".spice")
     cs, _ = decap_measure(sch, cell, corner, os.path.join(work, f"sch_{corner['name']}.sp"))
-    fails = [] if c >= 0.9 * cs else [f"extracted C {c * 1e15:.2f} fF < 90 % of schematic {cs * 1e15:.2f} fF"]
+    fails = decap_fails(c, cs)
     lk = char_sim.leak_figure(i * corner["vdd"], f"{cell} {corner['name']} {dc}")
     info = f"C = {c * 1e15:.2f} fF (schematic {cs * 1e15:.2f} fF), leakage {lk:.3f} pW at {corner['vdd']} V"
     return fails, info, {"c": c, "leak_pw": lk, "c_sch": cs}
+
+
+def decap_fails(c, cs):
+    """The decap verdict: the extracted capacitance c (F) at least func.decap of the schematic's
+    cs (F). [] or the failure's text."""
+    if c >= DECAP_FRAC * cs:
+        return []
+    return [f"extracted C {c * 1e15:.2f} fF < {DECAP_FRAC * 100:g} % of schematic {cs * 1e15:.2f} fF"]
 
 
 def func_empty(cell, corner):
@@ -440,9 +469,15 @@ def func_empty(cell, corner):
     text = open(path).read().replace("\n+", " ")
     if not re.search(r"^\.subckt\s+" + re.escape(cell) + r"_flat\b", text, re.M | re.I):
         raise kit.CheckError(f"{path}: malformed netlist, no .subckt {cell}_flat")
-    devs = [l for l in text.splitlines() if l[:1].upper() in ("X", "M", "D", "Q")]
-    fails = [f"{len(devs)} devices in the extracted cell: {devs[0].split()[0]} ..."] if devs else []
+    fails, devs = alone_fails(text)
     return fails, f"extracted alone: {len(devs)} devices", {}
+
+
+def alone_fails(text):
+    """The verdict on a fill or tap cell extracted alone (its netlist's text): it holds no device
+    (no X, M, D or Q line). Returns (failure texts, the device lines)."""
+    devs = [l for l in text.splitlines() if l[:1].upper() in ("X", "M", "D", "Q")]
+    return ([f"{len(devs)} devices in the extracted cell: {devs[0].split()[0]} ..."] if devs else []), devs
 
 
 def run_one(cell, corner_name, netlist=None, subckt=None, work=None):

@@ -28,11 +28,12 @@ low), CLK rises, CLK falls; every step lasts STEP (10 ns: the slowest output set
 1.4 ns at ss, and every output is read 0.1 ns before the next step), so CLK's period is 3
 STEP with a high phase of one STEP. Input edges, loads and thresholds are
 bench/func.py's (100 ps 10-90 % edges from ideal sources, 10 fF on every output; a 1 reads
->= 90 % VDD, a 0 <= 10 % VDD, 0.1 ns before the next step), its deck and its reading of the
-model (func.walk_deck, func.run_model, func.check_walk): an X of the model is accepted only
-before an output's first known value. The slowest output (50 % crossing after the start of
-the step that changes it) is reported against STEP. A plot of the run (inputs, outputs, the
-model's values) goes to the run folder (build/slice/SLICE/sim/<corner>/shift.png).
+>= 90 % VDD, a 0 <= 10 % VDD, tech/spec.tsv func.rail, 0.1 ns before the next step), its deck
+and its reading of the model (func.walk_deck, func.run_model, func.check_walk): an X of the
+model is accepted only before an output's first known value. Every output change must also
+show its 50 % crossing (shift_fails). The slowest output (50 % crossing after the start of
+the step that changes it; slowest) is reported against STEP. A plot of the run (inputs,
+outputs, the model's values) goes to the run folder (build/slice/SLICE/sim/<corner>/shift.png).
 One progress line per step of the run; the last line is the verdict.
 Exit 0 pass, 1 fail, 2 error.
 """
@@ -190,8 +191,8 @@ def plot(path, name, corner, data, vecs, exp, step, vdd, fails):
                     ax.plot([at], [int(e[s]) * vdd], marker="_", ms=9, mew=2, color="C3")
                 else:
                     ax.plot([at], [vdd / 2], marker="x", ms=5, color="0.6")
-            ax.axhline(0.9 * vdd, color="0.8", lw=0.6, ls=":")
-            ax.axhline(0.1 * vdd, color="0.8", lw=0.6, ls=":")
+            ax.axhline((1 - func.RAIL_FRAC) * vdd, color="0.8", lw=0.6, ls=":")
+            ax.axhline(func.RAIL_FRAC * vdd, color="0.8", lw=0.6, ls=":")
         ax.set_ylabel(s, rotation=0, ha="right", va="center")
         ax.set_ylim(-0.3, vdd + 0.3)
         ax.set_yticks([])
@@ -202,6 +203,23 @@ def plot(path, name, corner, data, vecs, exp, step, vdd, fails):
     fig.savefig(path + ".tmp.png", dpi=110)
     plt.close(fig)
     os.replace(path + ".tmp.png", path)
+
+
+def shift_fails(outs, vecs, exp, meas, keys, vdd):
+    """The shift test's verdict on its measurements: bench/func.py's check_walk (every output at
+    every step against the model) and a 50 % crossing for every output change that delay_meas
+    asked for (keys). Returns (failure texts, [(delay, output, step)] of the crossings)."""
+    fails = func.check_walk(outs, vecs, exp, meas, vdd)
+    slow = [(meas[k], o, s) for k, o, s in keys if k in meas]
+    if len(slow) != len(keys):
+        fails.append(f"{len(keys) - len(slow)} output changes without a 50 % crossing")
+    return fails, slow
+
+
+def slowest(slow):
+    """The slowest output change, (delay, output, step) of the greatest delay: the verdict line's
+    'slowest' figure, against STEP."""
+    return max(slow)
 
 
 def floating_nodes(netlist, subckt):
@@ -262,10 +280,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     say(f"slice_sim {name} {corner_name}: ngspice, {len(bits)} bits, {len(vecs)} steps of {step * 1e9:g} ns ({what})")
     stdout, meas = spice.run(deck)
     say(f"slice_sim {name} {corner_name}: ngspice {time.time() - t0:.0f} s")
-    fails = func.check_walk(outs, vecs, exp, meas, vdd)
-    slow = [(meas[k], o, s) for k, o, s in keys if k in meas]
-    if len(slow) != len(keys):
-        fails.append(f"{len(keys) - len(slow)} output changes without a 50 % crossing")
+    fails, slow = shift_fails(outs, vecs, exp, meas, keys, vdd)
     data = read_print(stdout, [s for s in list(INPUTS) + list(OUTPUTS)])
     if data["time"]:
         plot(os.path.join(work, "shift.png"), name, corner_name, data, vecs, exp, step, vdd, fails)
@@ -273,7 +288,7 @@ def simulate(name, netlist, subckt, corner_name, work, pattern, what):
     if fails:
         more = f" (+{len(fails) - 3} more)" if len(fails) > 3 else ""
         return False, f"sim {name} {corner_name}: FAIL: {'; '.join(fails[:3])}{more} ({what}; {work})"
-    d, o, s = max(slow)
+    d, o, s = slowest(slow)
     return True, (f"sim {name} {corner_name}: pass ({what}; {len(bits)} bits, {len(vecs)} steps of "
                   f"{step * 1e9:g} ns, {changes} output changes match the model; slowest {o} "
                   f"{d * 1e9:.2f} ns after its edge (step {s}))")

@@ -19,10 +19,12 @@ Per corner of tech/corners.tsv and netlist: sta (OpenSTA) reads DIR/tuffslice_hv
 (default lib/) and the netlist, links it, constrains it (20 ns clock on clk, clk_n its
 inverse, 1 ns input/output delays, 0.15 ns input slews, 12 fF output loads), reports the
 worst max and min paths (and the case's path through its three-state bus), the design's
-max slew / capacitance checks, and power. Fails when: a line of sta's output says warning or
-error, sta does not finish, the library holds a different number of cells than are
-shipped, the design has a different number of instances than the netlist, a report lacks
-its slack / power total, or the generated netlist misses a shipped cell.
+max slew / capacitance checks, and power. Fails when (judge_log): a line of sta's output says
+warning or error, sta does not finish, the library holds a different number of cells than
+are shipped, the design has a different number of instances than the netlist, a path report
+lacks its slack, max slew / capacitance violators are reported, the total power is missing or
+not positive; or when the generated netlist misses a shipped cell. The slacks are printed,
+not judged (the netlists carry no timing target).
 Script and log per corner in build/check/sta/. One line per corner and netlist, then a verdict.
 Exit 0 clean, 1 a finding, 2 error.
 """
@@ -121,6 +123,39 @@ exit
 """
 
 
+def judge_log(text, rc, nship, ninst, through):
+    """The verdict on one sta run (its output text and exit code rc): (problems, info). Each term
+    is a problem: a line saying warning or error, an exit code other than 0 or no STA-DONE, a
+    library of other than nship cells, a design of other than ninst instances, fewer path
+    reports with a slack than the script asks for (max, min, and the three-state path when
+    through), max slew / capacitance violators, no positive total power. The slacks are
+    reported (info: the max and the min path's), not judged."""
+    problems = []
+    bad = [l.strip() for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
+    if bad:
+        problems.append(f"{len(bad)} warning/error lines, first: {bad[0]}")
+    if rc != 0 or "STA-DONE" not in text:
+        problems.append(f"sta did not finish (exit {rc})")
+    m = re.search(r"STA-LIBCELLS (\d+)", text)
+    if not m or int(m.group(1)) != nship:
+        problems.append(f"library has {m.group(1) if m else '?'} cells, {nship} are shipped")
+    m = re.search(r"STA-INSTANCES (\d+)", text)
+    if not m or int(m.group(1)) != ninst:
+        problems.append(f"design has {m.group(1) if m else '?'} instances, the netlist {ninst}")
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", text, re.M)
+    want = 3 if through else 2
+    if len(slacks) < want:
+        problems.append(f"{len(slacks)} path reports with a slack, want {want}")
+    if re.search(r"^\s*(max slew|max capacitance)", text, re.M | re.I):
+        problems.append("max slew / capacitance violators reported")
+    tot = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", text, re.M)
+    if not tot or float(tot.group(4)) <= 0:
+        problems.append("no positive total power in report_power")
+    info = (f"max slack {slacks[0][0]} ns, min slack {slacks[1][0]} ns, power {float(tot.group(4)):.4g} W"
+            if len(slacks) >= 2 and tot else "")
+    return problems, info
+
+
 def run_corner(corner, lib, net, top, ninst, through, tag):
     os.makedirs(OUT, exist_ok=True)
     tcl = os.path.join(OUT, f"{tag}_{corner}.tcl")
@@ -131,30 +166,7 @@ def run_corner(corner, lib, net, top, ninst, through, tag):
     log = os.path.join(OUT, f"{tag}_{corner}.log")
     with open(log, "w") as f:
         f.write(p.stdout)
-    problems = []
-    bad = [l.strip() for l in p.stdout.splitlines() if re.search(r"warning|error", l, re.I)]
-    if bad:
-        problems.append(f"{len(bad)} warning/error lines, first: {bad[0]}")
-    if p.returncode != 0 or "STA-DONE" not in p.stdout:
-        problems.append(f"sta did not finish (exit {p.returncode})")
-    m = re.search(r"STA-LIBCELLS (\d+)", p.stdout)
-    nship = len(cellspec.shipped_cells())
-    if not m or int(m.group(1)) != nship:
-        problems.append(f"library has {m.group(1) if m else '?'} cells, {nship} are shipped")
-    m = re.search(r"STA-INSTANCES (\d+)", p.stdout)
-    if not m or int(m.group(1)) != ninst:
-        problems.append(f"design has {m.group(1) if m else '?'} instances, the netlist {ninst}")
-    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", p.stdout, re.M)
-    want = 3 if through else 2
-    if len(slacks) < want:
-        problems.append(f"{len(slacks)} path reports with a slack, want {want}")
-    if re.search(r"^\s*(max slew|max capacitance)", p.stdout, re.M | re.I):
-        problems.append("max slew / capacitance violators reported")
-    tot = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", p.stdout, re.M)
-    if not tot or float(tot.group(4)) <= 0:
-        problems.append("no positive total power in report_power")
-    info = (f"max slack {slacks[0][0]} ns, min slack {slacks[1][0]} ns, power {float(tot.group(4)):.4g} W"
-            if len(slacks) >= 2 and tot else "")
+    problems, info = judge_log(p.stdout, p.returncode, len(cellspec.shipped_cells()), ninst, through)
     rel = os.path.relpath(log, kit.ROOT)
     if problems:
         return False, f"sta {corner} {tag}: FAIL: {'; '.join(problems)} (log {rel})"

@@ -175,17 +175,24 @@ def check_placed(def_path, lef_path, cell_list, spacing):
                 mac = lef.get(master)
                 if mac and master in taps and cy <= y < cy + round(mac["size"][1] * units) and x0 <= x < x1:
                     in_row.append((x, x + round(mac["size"][0] * units)))
-            in_row.sort()
             if not in_row:
                 faults.append(f"row at y = {y / units} um: no tap")
                 continue
-            gaps = [("row start", in_row[0][0] - x0, sp // 2)]
-            gaps += [("between taps", b[0] - a[1], sp) for a, b in zip(in_row, in_row[1:])]
-            gaps.append(("row end", x1 - in_row[-1][1], sp // 2))
-            for where, g, lim in gaps:
-                if g > lim:
-                    faults.append(f"row at y = {y / units} um: {g / units} um without a tap ({where}; limit {lim / units} um)")
+            for where, g, lim in tap_runs(x0, x1, in_row, sp):
+                faults.append(f"row at y = {y / units} um: {g / units} um without a tap ({where}; limit {lim / units} um)")
     return count, faults
+
+
+def tap_runs(x0, x1, taps, sp):
+    """The runs without a tap of a row from x0 to x1 that are longer than their limit, as
+    [(where, length, limit)] (DEF units): taps holds the (left, right) edges of the row's tap
+    cells in any order (at least one); the limit is sp (tap_spacing_um) between two taps and
+    half of it from the row's start to its first tap and from its last tap to the row's end."""
+    taps = sorted(taps)
+    gaps = [("row start", taps[0][0] - x0, sp // 2)]
+    gaps += [("between taps", b[0] - a[1], sp) for a, b in zip(taps, taps[1:])]
+    gaps.append(("row end", x1 - taps[-1][1], sp // 2))
+    return [(where, g, lim) for where, g, lim in gaps if g > lim]
 
 
 def check_lef(lef_path):
@@ -212,10 +219,17 @@ def check_lef_gds(lef_path, gds_dir):
             faults.append(f"{cell}: no GDS {gds}")
             continue
         _, bbox = net_regions(gds, cell, layers)
-        if abs(m["size"][0] - bbox.width()) > 1e-6 or abs(m["size"][1] - bbox.height()) > 1e-6:
+        if size_differs(m["size"], bbox.width(), bbox.height()):
             faults.append(f"{cell}: LEF SIZE {m['size'][0]:.3f} x {m['size'][1]:.3f} but {gds} spans "
                           f"{bbox.width():.3f} x {bbox.height():.3f} (LEF and GDS of different generator runs)")
     return faults
+
+
+def size_differs(size, w, h):
+    """A LEF SIZE (w, h) other than the GDS boundary's w x h (um), wider or narrower, taller or
+    shorter: a difference beyond floating-point round-off (1e-6 um, a thousandth of the
+    database unit) of the two files' 0.001 um grid."""
+    return abs(size[0] - w) > 1e-6 or abs(size[1] - h) > 1e-6
 
 
 def site_height(lef, lef_path):

@@ -8,7 +8,7 @@
 
 The case file (default tests/cases/damage/block.tsv) has one row per damage run: the kind
 and a point X Y (um) on the routed Metal2 wire of the top cell it damages (a Metal2 shape
-of 2 um or more, the only Metal2 shape of the top cell there):
+of at least tech/spec.tsv block.wire_um long, the only Metal2 shape of the top cell there):
   spacing X Y  the wire gets a copy beside it at half of Mn_b (the kit's rule value) from
                it, touching no other Metal2: the kit's DRC must report M2.b;
   cut     X Y  the wire is deleted: the kit's LVS must not match.
@@ -50,18 +50,26 @@ def read_cases(path):
     return out
 
 
-def is_wire(s):
-    """A routed Metal2 shape of 2 um or more."""
+def wire_least(ly):
+    """The least length of a routed Metal2 wire in the layout's database units (tech/spec.tsv
+    block.wire_um)."""
+    return round(kit.spec("block.wire_um") / ly.dbu)
+
+
+def is_wire(s, least):
+    """A routed Metal2 shape: its bounding box's longer side at least `least` (database units,
+    wire_least)."""
     b = s.bbox()
-    return (s.is_path() or s.is_box() or s.is_polygon()) and max(b.width(), b.height()) >= 2000
+    return (s.is_path() or s.is_box() or s.is_polygon()) and max(b.width(), b.height()) >= least
 
 
 def wires(top, m2):
     """Routed Metal2 wires of the top cell, in a fixed order."""
-    out = [s for s in top.shapes(m2).each() if is_wire(s)]
+    least = wire_least(top.layout())
+    out = [s for s in top.shapes(m2).each() if is_wire(s, least)]
     out.sort(key=lambda s: (s.bbox().left, s.bbox().bottom, s.bbox().right, s.bbox().top))
     if not out:
-        raise kit.CheckError("no routed Metal2 wire of 2 um or more in the top cell")
+        raise kit.CheckError(f"no routed Metal2 wire of {least * top.layout().dbu:g} um or more in the top cell")
     return out
 
 
@@ -73,8 +81,10 @@ def wire_at(ly, top, m2, x, y):
     if len(hit) != 1:
         return None, (f"{len(hit) or 'no'} Metal2 shape{'s' if len(hit) > 1 else ''} of {DESIGN} at ({x:g}, {y:g}) um"
                       " (want one wire)")
-    if not is_wire(hit[0]):
-        return None, f"the Metal2 shape {hit[0].bbox()} at ({x:g}, {y:g}) um is shorter than 2 um (not a routed wire)"
+    least = wire_least(ly)
+    if not is_wire(hit[0], least):
+        return None, (f"the Metal2 shape {hit[0].bbox()} at ({x:g}, {y:g}) um is shorter than {least * ly.dbu:g} um"
+                      " (not a routed wire)")
     return hit[0], None
 
 

@@ -14,12 +14,14 @@ DIR holds ORFS's results (6_final.gds, 6_final.def, 6_final.cdl, 6_final.odb, 6_
          the log (run_lvs.py exits 0 on a mismatch);
   sta    OpenSTA in openroad at every corner of tech/corners.tsv with that corner's Liberty
          and ORFS's OpenRCX parasitics (6_final.spef): worst setup and hold slack, total
-         power (input activity 0.1 per clock period);
+         power (input activity 0.1 per clock period); the timing is late at a corner whose
+         worst setup or hold slack lies below tech/spec.tsv block.slack_ns (late_corners);
 then a picture (build/flow/tuff_slice.png) and the report (default build/reports/block.md;
 `make reports` copies it into reports/), with the hand-written notes of the committed
 reports/block.md below its marker. No wall time goes into the report. --gds signs off another
 GDS (a damaged copy: the DRC and LVS only) and --report writes the report elsewhere.
-Exit 0 when every check passed, 1 when one failed, 2 on error.
+Exit 0 when every check passed (signoff_failed: no DRC violation, LVS match, no cell fault, no
+corner late), 1 when one failed, 2 on error.
 """
 import argparse
 import json
@@ -128,13 +130,36 @@ def sta(result, work, views):
                     "report_checks -path_delay min_max -format full_clock_expanded\nreport_power\n")
         log = os.path.join(work, f"sta_{c['name']}.log")
         p = run(["openroad", "-exit", "-no_init", "-no_splash", tcl], log)
-        wns = re.search(r"^worst slack max (\S+)", p.stdout, re.M)
-        whs = re.search(r"^worst slack min (\S+)", p.stdout, re.M)
-        tot = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", p.stdout, re.M)
-        if p.returncode or not (wns and whs and tot):
+        got = read_sta(p.stdout)
+        if p.returncode or got is None:
             raise kit.CheckError(f"openroad STA at {c['name']} gave no slack/power, see {log}")
-        out[c["name"]] = dict(wns=float(wns.group(1)), whs=float(whs.group(1)), power=float(tot.group(4)))
+        out[c["name"]] = got
     return out
+
+
+def read_sta(text):
+    """dict(wns, whs, power) of one corner's STA output: the worst setup slack (report_worst_slack
+    -max), the worst hold slack (-min), both ns, and the total power (W, report_power's Total
+    row, its last column); None when one is missing."""
+    wns = re.search(r"^worst slack max (\S+)", text, re.M)
+    whs = re.search(r"^worst slack min (\S+)", text, re.M)
+    tot = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not (wns and whs and tot):
+        return None
+    return dict(wns=float(wns.group(1)), whs=float(whs.group(1)), power=float(tot.group(4)))
+
+
+def late_corners(timing):
+    """The corners, in their order, whose worst setup slack (wns) or worst hold slack (whs) lies
+    below tech/spec.tsv block.slack_ns (timing: {corner: dict(wns, whs, ...)}, ns)."""
+    least = kit.spec("block.slack_ns")
+    return [c for c, v in timing.items() if v["wns"] < least or v["whs"] < least]
+
+
+def signoff_failed(ndrc, lvs_ok, faults=(), late=()):
+    """The block's verdict: failed when the DRC found a violation, the LVS did not match, the
+    cell check found a fault or a corner's timing is late (late_corners)."""
+    return bool(ndrc) or not lvs_ok or bool(faults) or bool(late)
 
 
 def metrics(work):
@@ -220,7 +245,7 @@ def main():
             verdict = re.search(r"Comparison mode: [^|]*", text)
             print(f"block lvs: {'match' if ok else 'MISMATCH'} ({verdict.group(0).strip() if verdict else 'no verdict in the log'}; {t_lvs:.0f} s)", flush=True)
         if not own:
-            bad = bool(ndrc) or not ok
+            bad = signoff_failed(ndrc, ok)
             print(f"block sign-off of {gds}: {'FAILED' if bad else 'passed'}")
             sys.exit(1 if bad else 0)
         timing = sta(a.result, a.work, a.views)
@@ -236,7 +261,7 @@ def main():
         kit.die(str(e))
     t_sign = time.time() - t0
     period = re.search(r"set clk_period\s+(\S+)", open(os.path.join(HERE, "block", "tuff_slice.sdc")).read())
-    bad_timing = [c for c, v in timing.items() if v["wns"] < 0 or v["whs"] < 0]
+    bad_timing = late_corners(timing)
     count = cells["count"]
     lines = [
         "# tuffslice test block", "",
@@ -275,7 +300,7 @@ def main():
     with open(a.report + ".tmp", "w") as f:
         f.write("\n".join(lines) + ("\n" + notes if notes else ""))
     os.replace(a.report + ".tmp", a.report)
-    bad = bool(ndrc) or not ok or bool(cells["faults"]) or bool(bad_timing)
+    bad = signoff_failed(ndrc, ok, cells["faults"], bad_timing)
     print(f"block: {'FAILED' if bad else 'passed'}: cells {'ok' if not cells['faults'] else 'FAULTS'}, DRC {drc_line}, "
           f"LVS {'match' if ok else 'MISMATCH'}, timing {'met' if not bad_timing else 'VIOLATED at ' + ', '.join(bad_timing)} "
           f"({t_sign:.0f} s); {os.path.relpath(a.report, kit.ROOT)}")
