@@ -5,12 +5,13 @@
 
 NAME:
   baseline  hvdff_tg, on its extracted netlist, shows a finite upset charge, and the sweep ceiling is at
-            least 10x its lowest upset charge
+            least seu.baseline_factor (tech/spec.tsv) times its lowest upset charge
   ref       hvseila_ref shows a finite upset charge at both vulnerable nodes, Y struck from 1
             (NMOS drain hit) and Z struck from 0 (PMOS drain hit), at every corner of the run
             with at least one pulse shape (the cases that hold are listed)
   hold      hvseila_imp, hvpplat, hvdff_rh1, hvdff_rh2 (or --cells) hold at every struck node,
-            state, pulse and corner up to the ceiling, by the criterion of
+            state, pulse and corner up to the ceiling (the run's, which must be at least
+            tech/spec.tsv seu.ceiling), by the criterion of
             engine.criterion_text() (a run back by the late looks, a late recovery, holds);
             every exception is listed and fails; the verdict states the criterion and counts
             the runs held by a late recovery per cell (nodes, corners, charges)
@@ -178,9 +179,12 @@ def late_text(data, cells):
 
 
 def hold_verdict(data, cells, name="hold"):
-    """(ok, verdict, details) of 'every case of these cells holds to the ceiling'."""
+    """(ok, verdict, details) of 'every case of these cells holds to the ceiling': the run's
+    ceiling at least seu.ceiling (tech/spec.tsv), and every case held up to it."""
     det, bad, n = [], [], 0
     ceil = data["meta"]["ceiling"]
+    if ceil < E.CEILING:
+        bad.append(f"the run's ceiling {ceil:g} fC lies below tech/spec.tsv seu.ceiling {E.CEILING:g} fC")
     for cell in cells:
         p = present(data, cell)
         if p:
@@ -295,16 +299,20 @@ def a_fault2(data):
     ok, verdict, d2 = hold_verdict(data, [F2_REAL], "real two-chain latch")
     det += d2
     extra = set(f2.get("extra_q", []))
+    untried = []
     for r in cases(data, F2_REAL):
         tested = {x["q"] for x in r["runs"]}
         if not extra <= tested:
-            ok = False
-            det.append(f"EXCEPTION {fmt_case(r)}: not run at the copy's upset charges {sorted(extra - tested)}")
+            untried.append(f"{fmt_case(r)}: not run at the copy's upset charges {sorted(extra - tested)}")
+    det += [f"EXCEPTION {u}" for u in untried]
     if miss:
         return False, (f"seu fault2: FAIL: the one-chain copy held in every holding state with every pulse "
                        f"at {', '.join(miss)}"), det
     if not ok:
         return False, f"seu fault2: FAIL: the real two-chain latch does not hold: {verdict.split(': ', 2)[-1]}", det
+    if untried:
+        return False, (f"seu fault2: FAIL: the real two-chain latch was not run at every charge that flipped the copy: "
+                       f"{len(untried)} case(s), first: {untried[0]}"), det
     n_st = sum(1 for d in det if d.startswith("one chain") and "flips" in d)
     n_all = len(holds) * len(data["meta"]["corners"]) * len(data["meta"]["shapes"])
     return True, (f"seu fault2: PASS: the one-chain copy ({srcname(data, F2_ONE)}) flips {at_corners(data)} "

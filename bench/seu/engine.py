@@ -158,9 +158,9 @@ class Settings:
 
 # Step control: measured on the extracted hvdff_tg at tt, both pulses, the check plan's cases
 # (27 upset cases) against uniform 2 ps breakpoints (see reports/seu.md, Method).
-FULL = Settings(grid=(5, 10, 20, 50, 100, 200, 500, 1000), abs_tol=1.0, rel_tol=0.02, qcrit=True,
+FULL = Settings(grid=(5, 10, 20, 50, 100, 200, 500, CEILING), abs_tol=1.0, rel_tol=0.02, qcrit=True,
                 breaks=geometric_breaks(1e-12, 1.15), step_text="geometric from 1 ps, ratio 1.15")
-CHECK = Settings(grid=(30, 100, 300, 1000), abs_tol=1.0, rel_tol=0.10, qcrit=False,
+CHECK = Settings(grid=(30, 100, 300, CEILING), abs_tol=1.0, rel_tol=0.10, qcrit=False,
                  breaks=geometric_breaks(1e-12, 1.4), step_text="geometric from 1 ps, ratio 1.4")
 
 
@@ -462,7 +462,8 @@ def decided(v, vdd):
     return abs(v - vdd / 2) > DECIDED * vdd
 
 
-RAIL = 0.10            # golden run: a node rests within 10 % VDD of its rail
+# golden run: a node rests within seu.rail x VDD of its rail (tech/spec.tsv)
+RAIL = kit.spec("seu.rail")
 
 
 def at_rail(v, vdd):

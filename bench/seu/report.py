@@ -99,7 +99,7 @@ def paper_tables(data, L):
         L.append(f"### Latches, {title} drain hits (as the paper's Table {1 if hit == 'N' else 2})")
         L.append("")
         L.append("Holding state, stored DATA (D driven to !DATA). Entry: Qcrit / **upset charge** in fC, "
-                 "each the lowest over the cell's storage nodes (`>1000` = none up to the ceiling).")
+                 f"each the lowest over the cell's storage nodes (`>{ceil:g}` = none up to the ceiling).")
         L.append("")
         L.append("| cell | corner | pulse | DATA = 0 | DATA = 1 |")
         L.append("|---|---|---|---|---|")
@@ -119,7 +119,8 @@ def paper_tables(data, L):
     for hit, title in (("N", "NMOS"), ("P", "PMOS")):
         L.append(f"### Flip-flops, {title} drain hits (as the paper's Table {4 if hit == 'N' else 5})")
         L.append("")
-        L.append("(DATA, CLK) states. Entry: Qcrit / **upset charge** in fC, each the lowest over the cell's storage nodes (`>1000` = none up to the ceiling).")
+        L.append("(DATA, CLK) states. Entry: Qcrit / **upset charge** in fC, each the lowest over the cell's storage "
+                 f"nodes (`>{ceil:g}` = none up to the ceiling).")
         L.append("")
         L.append("| cell | corner | pulse | " + " | ".join(t for _, t in STATE_COLS) + " |")
         L.append("|---|---|---|" + "---|" * len(STATE_COLS))
@@ -157,7 +158,7 @@ def detail_tables(data, L):
         L.append("")
         weak = {k: v["weak"] for k, v in data["golden"].items() if k.startswith(c + "|") and v["weak"]}
         if weak:
-            L.append("Weak storage nodes in the golden runs (on their side of VDD/2 but within 15 % VDD "
+            L.append(f"Weak storage nodes in the golden runs (on their side of VDD/2 but within {E.DECIDED * 100:g} % VDD "
                      "of it; judged by that side only): " +
                      "; ".join(f"{k.split('|')[1]} {k.split('|')[2]}: " + ", ".join(f"{n} {v:.2f} V" for n, v in w.items())
                                for k, w in sorted(weak.items())) + ".")
@@ -389,7 +390,7 @@ def write(data, out, plots):
           "Flip-flops: D = DATA throughout. Latches: the Verilog model says whether the clock level holds or "
           "is transparent; in a holding state D switches to !DATA after the latch closes (it must be "
           "ignored). The golden run (no strike) must give the model's output and every storage node the "
-          "value of the schematic's `Polarity` header, with every node within 10 % VDD of its rail (a node "
+          f"value of the schematic's `Polarity` header, with every node within {E.RAIL * 100:g} % VDD of its rail (a node "
           "without the drain type that pulls it to its value, hvpplat's S3/S6 holding 0, only on its side of "
           "VDD/2), else the case is a bench error. Output load 2 fF (engine.CLOAD): the lightest a user can "
           "connect (the smallest input pin of the library is 1.45 fF), the harder case for a latch whose "
@@ -457,7 +458,7 @@ def write(data, out, plots):
     if qlow is not None:
         L.append(f"Lowest upset charge of the extracted hvdff_tg: **{qlow:g} fC** (held at {rlow['upset'][0]:g} fC; "
                  f"{check.fmt_case(rlow)}, nodes {rlow['wrong']}). Ceiling {meta['ceiling']:g} fC = "
-                 f"{meta['ceiling'] / qlow:.1f}x (required >= 10x).")
+                 f"{meta['ceiling'] / qlow:.1f}x (required >= {check.FACTOR:g}x).")
     else:
         L.append("hvdff_tg has no upset charge in this run: the ceiling rule cannot be evaluated.")
     L.append("")

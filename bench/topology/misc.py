@@ -437,6 +437,20 @@ def read_pairs(cell):
     return out
 
 
+def fewest_inside(nodes, flips, must):
+    """The fewest pairs of `flips` (frozensets of two nodes) that a split of `nodes` into two
+    halves leaves inside one half, over every split that keeps each pair of `must` across the
+    halves; None when no split does."""
+    best = None
+    for bits in itertools.product((0, 1), repeat=len(nodes) - 1):
+        sd = dict(zip(nodes, (0,) + bits))
+        if any(len({sd[n] for n in k}) == 1 for k in must):
+            continue
+        inside = sum(1 for k in flips if len({sd[n] for n in k}) == 1)
+        best = inside if best is None else min(best, inside)
+    return best
+
+
 def pairs(corners):
     """Which two storage nodes, wrong together, flip the latch: every pair of storage nodes
     (cells/<cell>/nodes) of hvseila_imp and hvpplat is forced to the wrong rails for 1 ns
@@ -530,13 +544,7 @@ def pairs(corners):
         # ... every pair that flips the latch and lies across those halves must be listed, and
         # no other split leaves fewer flipping pairs inside one half
         must = [k for k in listed if k in (frozenset(('X1', 'X2')), frozenset(('Y', 'Z')))]
-        best = None
-        for bits in itertools.product((0, 1), repeat=len(nodes) - 1):
-            sd = dict(zip(nodes, (0,) + bits))
-            if any(len({sd[n] for n in k}) == 1 for k in must):
-                continue
-            inside = sum(1 for k in flips if len({sd[n] for n in k}) == 1)
-            best = inside if best is None else min(best, inside)
+        best = fewest_inside(nodes, flips, must)
         residual = sorted('+'.join(sorted(k)) for k in flips if k not in listed)
         across = [r for r in residual if good and len({side[n] for n in r.split('+')}) == 2]
         good = good and not across and len(residual) == best

@@ -3,6 +3,7 @@
 the criterion the SEU report states.
 
     python3 tests/seu/test_cases.py [--jobs N] [--report reports/seu.md] [CASE.tsv ...]
+    python3 tests/seu/test_cases.py --self-test     (the judge on made-up volts only, no ngspice)
 
 Default: every tests/fixtures/*/case.tsv whose header row is the strike-case header
   cell corner DATA CLK node hit pulse source charge_fC expected
@@ -24,7 +25,8 @@ seu.case_look_tol (wrong: the struck node still wrong that much before the look;
 node right that much after it): two benches whose sources differ in detail place a slowly
 recovering node a few tens of ps apart, while a factor 2 of charge moves it much more. The
 judge of that (known_answer) is checked first on made-up voltages just inside and just past
-it, on each side.
+it, on each side, and the moved looks against seu.case_look_tol read from tech/spec.tsv
+(--self-test: that alone).
 For every row the engine runs the golden run on the state's whole timeline and takes its
 snapshot (engine.golden_run, engine.state_snapshot), then the strike on the restart deck of
 that snapshot, as every plan of seu.py does (engine.strike_session, engine.strike_run), then
@@ -124,13 +126,19 @@ def known_answer(expected, node, out, gold, first, moved, vdd):
 
 
 def self_test(t, tol_s, vdd):
-    """known_answer just inside and just past its limits, on each side, on made-up volts."""
+    """known_answer just inside and just past its limits, on each side, on made-up volts; the
+    moved looks lie seu.case_look_tol (read here from tech/spec.tsv) before and after the
+    second look, each side within a hundredth of a ps (the looks' resolution is 1 ps)."""
     eps = 1e-3
     gold = dict(V=1, W=0, Q=1, _weak={})
     ok_first = {"V": [0.1, 1.0], "W": [0.1, 0.1], "Q": [2.9, 2.9]}
+    want = kit.read_spec()["seu.case_look_tol"]["value"] * 1e-9
     before, after = moved_looks(tol_s)
-    t.note(abs((D.STD.TC2 - before) - tol_s) < 1e-15 and abs((after - D.STD.TC2) - tol_s) < 1e-15,
-           f"the moved looks lie {tol_s * 1e12:.0f} ps before and after the second look (seu.case_look_tol)")
+    t.note(abs(tol_s - want) < 1e-15, f"the tolerance in use is seu.case_look_tol, {want * 1e12:.0f} ps")
+    t.note(abs((D.STD.TC2 - before) - want) < 1e-14,
+           f"the look for 'wrong' lies {(D.STD.TC2 - before) * 1e12:.2f} ps before the second look (want {want * 1e12:.0f})")
+    t.note(abs((after - D.STD.TC2) - want) < 1e-14,
+           f"the look for 'held' lies {(after - D.STD.TC2) * 1e12:.2f} ps after the second look (want {want * 1e12:.0f})")
     cases = [("wrong", {"V": [vdd / 2 - eps, 2.9], "W": [0.1, 0.1], "Q": [2.9, 2.9]}, ok_first, True,
               "struck node just below VDD/2 before the look"),
              ("wrong", {"V": [vdd / 2 + eps, 2.9], "W": [0.1, 0.1], "Q": [2.9, 2.9]}, ok_first, False,
@@ -232,8 +240,13 @@ def main():
     ap.add_argument("cases", nargs="*")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--report", default=os.path.join(ROOT, "reports", "seu.md"))
+    ap.add_argument("--self-test", action="store_true",
+                    help="only the judge's self-test on made-up volts (no ngspice), at the first corner's VDD")
     a = ap.parse_args()
     t = common.Tally()
+    if a.self_test:
+        self_test(t, kit.spec("seu.case_look_tol") * 1e-9, kit.read_corners()[0]["vdd"])
+        t.finish("seu cases", "checks of the known-answer judge on made-up volts")
     try:
         paths = a.cases or sorted(glob.glob(os.path.join(ROOT, "tests", "fixtures", "*", "case.tsv")))
         rows = []

@@ -3,6 +3,7 @@
 snapshot, RESTART_LEAD before the onset) against runs of the state's whole timeline.
 
     python3 tests/seu/test_restart.py [--jobs N]
+    python3 tests/seu/test_restart.py --made-up     (1. alone: the judge on made-up runs, no ngspice)
 
 Checked:
   1. the judge of agreement (agree, below) on made-up runs: every look voltage of every
@@ -11,8 +12,11 @@ Checked:
      of a node at 0: what decides the crossing) within seu.restart_v, the delivered charge
      within seu.restart_q (tech/spec.tsv), and the same verdict (upset, late looks, late
      recovery, not clean at the first looks, crossing); each limit just inside and just
-     past, the largest difference on the first node and on the last (it fails when the
-     greatest difference and the least change places). The other extreme is not judged: from
+     past (steps 0.01 mV and 0.01 % of the charge), the restarted value lower and higher
+     (the difference judged on both sides), the extreme of a node at 1 and at 0, the largest
+     difference on the first node and on the last, and over two runs in both orders (keep_largest,
+     the figures printed at the end: it fails when the greatest difference and the least change
+     places). The other extreme is not judged: from
      the onset on it is the node's level before the strike, which the restart holds at the
      onset itself and a run of the whole timeline samples after its first step;
   2. real cases on the extracted netlists at ss: the golden run of the whole timeline, its
@@ -72,8 +76,19 @@ def agree(whole, restart, level):
     return not bad, big, bad
 
 
+def keep_largest(worst, big, tag):
+    """Fold one run's largest differences ({what: (value, where)}, agree) into worst, which
+    keeps the greatest of each kind over the runs (printed at the end, tagged)."""
+    for w, (v, where) in big.items():
+        if w not in worst or v > worst[w][0]:
+            worst[w] = (v, f"{tag} {where}")
+
+
 def made_up(t):
-    """1: the judge on made-up runs."""
+    """1: the judge on made-up runs, the cases placed by the limits read here from
+    tech/spec.tsv (apart from the judge's TOL_V and TOL_Q)."""
+    spec = kit.read_spec()
+    lim_v, lim_q = spec["seu.restart_v"]["value"], spec["seu.restart_q"]["value"]
     base = dict(upset=False, late=1, recovered=True, early=True, cross=True, smin=0.4, smax=3.0, qdel=50.0,
                 v={"V": [2.0, 2.5], "W": [0.1, 0.1], "Q": [2.9, 2.9]}, vl={"V": [2.9, 2.9], "W": [0.1, 0.1], "Q": [2.9, 2.9]})
 
@@ -86,25 +101,30 @@ def made_up(t):
             else:
                 r[k] = v
         return r
-    small = TOL_V / 10
+    small = lim_v / 10
     cases = [("identical", moved(), True)]
     for look, i in (("v", 0), ("v", 1), ("vl", 0), ("vl", 1)):
         for inside in (True, False):
-            d = TOL_V - 1e-5 if inside else TOL_V + 1e-5
+            d = lim_v - 1e-5 if inside else lim_v + 1e-5
             tag = f"{'late ' if look == 'vl' else ''}look {i + 1} {'just inside' if inside else 'just past'} the limit"
             cases.append((f"V {tag}, Q by a tenth", moved(**{look: {("V", i): d, ("Q", i): small}}), inside))
             cases.append((f"Q {tag}, V by a tenth", moved(**{look: {("V", i): small, ("Q", i): -d}}), inside))
     for inside in (True, False):
-        d = TOL_V - 1e-5 if inside else TOL_V + 1e-5
+        d = lim_v - 1e-5 if inside else lim_v + 1e-5
         word = "just inside" if inside else "just past"
-        cases.append((f"crossing-side extreme (smin of a node at 1) {word}", moved(smin=0.4 - d), inside))
-        q = 50.0 * (1 + (TOL_Q - 1e-4 if inside else TOL_Q + 1e-4))
-        cases.append((f"delivered charge {word}", moved(qdel=q), inside))
-    cases.append(("the other extreme (smax of a node at 1) 50 mV off: not judged", moved(smax=2.95), True))
+        for sign, side in ((-1, "lower"), (1, "higher")):
+            cases.append((f"crossing-side extreme (smin of a node at 1) {word}, restarted {side}",
+                           moved(smin=0.4 + sign * d), inside, 1))
+            cases.append((f"crossing-side extreme (smax of a node at 0) {word}, restarted {side}",
+                           moved(smax=3.0 + sign * d), inside, 0))
+            q = 50.0 * (1 + sign * (lim_q - 1e-4 if inside else lim_q + 1e-4))
+            cases.append((f"delivered charge {word}, restarted {side}", moved(qdel=q), inside, 1))
+    cases.append(("the other extreme (smax of a node at 1) 50 mV off: not judged", moved(smax=2.95), True, 1))
+    cases.append(("the other extreme (smin of a node at 0) 50 mV off: not judged", moved(smin=0.45), True, 0))
     for k in VERDICT:
-        cases.append((f"verdict {k} differs", moved(**{k: not base[k]}), False))
-    for what, r, want in cases:
-        ok, big, bad = agree(base, r, 1)
+        cases.append((f"verdict {k} differs", moved(**{k: not base[k]}), False, 1))
+    for what, r, want, *level in cases:
+        ok, big, bad = agree(base, r, level[0] if level else 1)
         t.note(ok == want, f"agree, made up: {what}: {'agrees' if ok else 'disagrees'} ({'; '.join(bad) or 'none past'})")
     # the largest difference is the one reported, in both orders
     for first in ("V", "Q"):
@@ -113,6 +133,15 @@ def made_up(t):
         t.note(abs(big["look"][0] - 0.004) < 1e-12 and big["look"][1].startswith(first),
                f"agree, made up: the largest look difference is reported ({big['look'][1]} {big['look'][0]:.4f} V; "
                f"4 mV on {first}, 1 mV on the other)")
+    # the largest over several runs is the one printed, in both orders
+    runs = [("run a", {"look": (0.001, "V look 1"), "charge": (0.015, "qdel")}),
+            ("run b", {"look": (0.004, "Q look 2"), "charge": (0.005, "qdel")})]
+    for order in (runs, runs[::-1]):
+        worst = {}
+        for tag, big in order:
+            keep_largest(worst, big, tag)
+        t.note(worst == {"look": (0.004, "run b Q look 2"), "charge": (0.015, "run a qdel")},
+               f"keep_largest, runs {' then '.join(tag for tag, _ in order)}: {worst}")
 
 
 def dut_of(name):
@@ -161,9 +190,13 @@ def real_case(k, d, cell, node, hit, state_name, shape):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--made-up", action="store_true", help="only the judge on made-up runs (1.; no ngspice)")
     a = ap.parse_args()
     t = common.Tally()
     made_up(t)
+    if a.made_up:
+        t.finish("seu restart", f"checks of the judge on made-up runs (limits {TOL_V * 1e3:g} mV, "
+                                f"{TOL_Q * 100:g} % of the charge)")
     worst = {}
     duts = {}
     for c in CASES:      # each cell loaded once
@@ -179,9 +212,7 @@ def main():
                 t.note(False, f"{text} {q:g} fC: a run failed (whole {whole.get('fail')}, restarted {restart.get('fail')})")
                 continue
             ok, big, bad = agree(whole, restart, level)
-            for w, (v, where) in big.items():
-                if w not in worst or v > worst[w][0]:
-                    worst[w] = (v, f"{text} {q:g} fC {where}")
+            keep_largest(worst, big, f"{text} {q:g} fC")
             verdict = "upset" if whole["upset"] else ("late recovery" if whole["recovered"] else "held")
             t.note(ok, f"{text} {q:g} fC ({verdict}): restarted agrees with the whole timeline: "
                        + ("; ".join(bad) if bad else ", ".join(f"{w} {v:.3g}" for w, (v, _) in sorted(big.items()))))
