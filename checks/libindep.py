@@ -83,8 +83,8 @@ edge per measurement: the full walk (at CAP_POINT, every flip) of the cells of
 HISTORY_FREE is chained instead (each measured edge the next one's transition in, at the
 point's slew; chained_walk); --compare-walks measures both walks of every cell without a
 three-state output at CAP_POINT and prints the largest difference of any value as a
-fraction of its allowed difference: HISTORY_FREE holds the cells below HISTORY_FRAC (0.2)
-at every corner (2026-12-18: all of them 0.10 or less; hvcel2_x1 1.15 to 1.73, hvpplat
+fraction of its allowed difference: HISTORY_FREE holds the cells below libindep.history_frac
+(tech/spec.tsv, 0.2) at every corner (2026-12-18: all of them 0.10 or less; hvcel2_x1 1.15 to 1.73, hvpplat
 0.51 to 0.89, whose weak nodes still relax when the next edge comes); a cell with a
 three-state output always walks the way (its hold and pull switches close on that step).
 The switching walks (the tables at tt's other points: only the flips that change an
@@ -154,11 +154,12 @@ WIN_CORNER = {"ss": 3e-9}  # + this at the corners named (the Liberty's stated w
 HIDDEN_AFTER = 6e-9        # s, energy window of an edge that switches no output: its ramp + this
 GAP = 0.1e-9               # s, from the end of a measured step's longest window to the next edge
 # cells whose full walk (CAP_POINT) is chained (walks_of): --compare-walks moves no value of
-# theirs by HISTORY_FRAC of its allowed difference (libindep.rel_<unit> / floor_<unit>) or more
+# theirs by HISTORY_FRAC (libindep.history_frac) of its allowed difference (libindep.rel_<unit> /
+# floor_<unit>) or more
 HISTORY_FREE = frozenset(("hvinv_x1", "hvinv_x2", "hvinv_x4", "hvbuf_x2", "hvbuf_x4", "hvnand2_x1",
                           "hvnor2_x1", "hvmux2_x1", "hvdcb_x2", "hvdff_tg", "hvseila_imp", "hvdff_rh1",
                           "hvdff_rh2"))
-HISTORY_FRAC = 0.2
+HISTORY_FRAC = kit.spec("libindep.history_frac")
 R_HOLD = 10.0              # Ohm, enable: holds the output at the opposite level ...
 HOLD_OPEN = 1e-9           # s, ... until this long before the edge
 R_PULL = 10e3              # Ohm, disable: pulls the output to the opposite rail
@@ -185,8 +186,8 @@ RELTOL_Z = 1e-6            # of a cell with a three-state output: its operating 
                            # carries that level into every Z state it enters before the first enable
 RELTOL_POWER_UP = 1e-6     # of a power-up walk (walks_of), for RELTOL_Z's reason: it measures from
                            # the operating point itself
-RAIL_FRAC = 0.10           # of VDD: an output at the model's level (bench/func.py's criterion)
-SETTLE_FRAC = 0.02         # of VDD: an output that switched has settled by the end of its step
+RAIL_FRAC = func.RAIL_FRAC                    # of VDD: an output at the model's level (func.rail: bench/func.py's)
+SETTLE_FRAC = kit.spec("libindep.settle_frac")  # of VDD: an output that switched has settled by the end of its step
 KINDS = ("timing", "energy", "hidden", "cap")
 UNITS = ("ns", "pj", "pf")
 
@@ -1019,19 +1020,37 @@ def compare_walks(cells, corners, jobs, lim):
                 for c in (False, True):
                     for entry, v in pu.items():
                         vals[c].setdefault(entry, []).extend(v)
-        big = (0.0, None, None, None)
-        for entry in sorted(set(vals[False]) | set(vals[True])):
-            if entry not in vals[False] or entry not in vals[True]:
-                return cell, corner, float("inf"), entry, None, None
-            lo0, _, hi0, _ = worst(vals[False][entry])
-            lo1, _, hi1, _ = worst(vals[True][entry])
-            u = unit_of(entry)
-            frac = max(abs(hi1 - hi0), abs(lo1 - lo0)) / max(lim[f"rel_{u}"] * abs(hi0), lim[f"floor_{u}"])
-            if frac > big[0]:
-                big = (frac, entry, hi0, hi1)
-        return (cell, corner) + big
+        return (cell, corner) + walks_difference(vals[False], vals[True], lim)
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         return list(ex.map(lambda a: one(*a), todo))
+
+
+def walks_difference(way, chained, lim):
+    """--compare-walks of one cell and corner: way, chained = {entry: [(value, state), ...]}
+    of the two walks. (fraction, entry, the band's hi entered by the way, chained): the
+    largest difference of any value (either end of its band over histories) as a fraction
+    of its allowed difference (libindep.rel_<unit> of the way's hi or libindep.floor_<unit>,
+    whichever is larger); infinite for an entry one walk lacks (values None)."""
+    big = (0.0, None, None, None)
+    for entry in sorted(set(way) | set(chained)):
+        if entry not in way or entry not in chained:
+            return float("inf"), entry, None, None
+        lo0, _, hi0, _ = worst(way[entry])
+        lo1, _, hi1, _ = worst(chained[entry])
+        u = unit_of(entry)
+        frac = max(abs(hi1 - hi0), abs(lo1 - lo0)) / max(lim[f"rel_{u}"] * abs(hi0), lim[f"floor_{u}"])
+        if frac > big[0]:
+            big = (frac, entry, hi0, hi1)
+    return big
+
+
+def history_note(cell, frac):
+    """--compare-walks: where a cell belongs, by its largest difference frac (walks_difference):
+    in HISTORY_FREE below libindep.history_frac, else not; the note says so and whether the
+    list disagrees."""
+    free = frac < HISTORY_FRAC
+    return (f"{'in' if cell in HISTORY_FREE else 'not in'} HISTORY_FREE"
+            + ("" if free == (cell in HISTORY_FREE) else f" (it should {'' if free else 'not '}be)"))
 
 
 def save(out, corner, cell, values, static):
@@ -1092,8 +1111,7 @@ def main():
                 u = unit_of(entry) if entry else "ns"
                 print(f"libindep walks {cell} {c}: largest difference {frac:.2f} of the allowed"
                       + (f" at {entry}: entered by the way {fmt_value(v0, u)}, chained {fmt_value(v1, u)}" if entry else "")
-                      + (f"; {'in' if cell in HISTORY_FREE else 'not in'} HISTORY_FREE"
-                         f"{'' if (frac < HISTORY_FRAC) == (cell in HISTORY_FREE) else ' (it should ' + ('not ' if frac >= HISTORY_FRAC else '') + 'be)'}"),
+                      + f"; {history_note(cell, frac)}",
                       flush=True)
             sys.exit(0)
         committed = {}

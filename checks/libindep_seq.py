@@ -25,6 +25,8 @@ bench/func.py's cover walk; pins that move as one move together in every run):
                    latch hold: the enable closes, then the data flips; pass = Q ends at the
                      old data and never crosses 50 % after the closing edge.
                  The worst (largest) value over the states is the independent figure.
+                 PUSHOUT (libindep_seq.pushout) and the 10 % of VDD within which an output
+                 is at a level (libindep_seq.rail) come from tech/spec.tsv.
   pulse width    every clock pin of every storage cell: a pulse of the clock (a latch: of its
                  open level; a flip-flop: high and low) of slew MPW_SLEW, 50 % to 50 %, the
                  narrowest that completes a capture changing Q (Q ends within 10 % of VDD of
@@ -85,9 +87,9 @@ KIND_TEXT = {"setup": "setup/hold", "pulse": "pulse width", "leakage": "leakage"
 C_SLEW = 0.15          # ns, data and clock slew of the setup/hold point judged
 MPW_SLEW = 0.15        # ns, clock slew of the pulse-width search
 FAR = 4.0              # ns, data this far from the clock edge: the reference run
-PUSHOUT = 1.10         # clock-to-Q (latch: data-to-Q) may grow by 10 % at most
+PUSHOUT = kit.spec("libindep_seq.pushout")  # clock-to-Q (latch: data-to-Q) may grow by 10 % at most
 STEP_RES = 0.002       # ns, the bisection ends when its interval is at most this
-RAIL = 0.10            # of VDD: an output "ends at" a level within this of its rail
+RAIL = kit.spec("libindep_seq.rail")        # of VDD: an output "ends at" a level within this of its rail
 LOAD = 0.012e-12       # F, on every output (light: the Liberty's own light load)
 HOLD = 2e-6            # s, a state-holding cell's state held this long after its write
 
@@ -641,8 +643,35 @@ def crossings(wave, level, after):
 
 
 def ends_at(wave, level, vdd):
+    """The waveform ends at level 1 (0): its last value lies within RAIL x VDD of VDD (of 0) or beyond."""
     v = wave[1][-1]
     return v >= (1 - RAIL) * vdd if level else v <= RAIL * vdd
+
+
+def at_level(v, lv, vdd):
+    """An operating point's output v (V) sits at the model's level lv: within RAIL x VDD of
+    its rail, either side; a level other than '0' and '1' is taken as met."""
+    return lv not in "01" or abs(v - (vdd if lv == "1" else 0.0)) <= RAIL * vdd
+
+
+def in_time(dl, ref):
+    """A capture's delay dl (s, None when Q did not end at its new value) passes against the
+    delay ref of the reference run (the data FAR away): at most PUSHOUT x ref."""
+    return dl is not None and dl <= PUSHOUT * ref
+
+
+def event_times(kind, t0, toff):
+    """(data 50 % time, clock 50 % time, the run's end) in s of a setup or hold run at offset
+    toff (ns; setup = clock - data, hold = data - clock): the earlier event at t0, the later
+    toff after it, the run ending SETTLE after the later."""
+    x = toff * 1e-9
+    if kind == "setup":
+        td = t0 + max(0.0, -x)
+        tc = td + x
+    else:
+        tc = t0 + max(0.0, -x)
+        td = tc + x
+    return td, tc, max(td, tc) + SETTLE
 
 
 # ------------------------------------------------------------------ the searches
@@ -673,20 +702,10 @@ def constraint_search(b, s):
     latch = s["type"] == "latch"
     kind = s["kind"]
 
-    def times(toff):
-        """(data 50 % time, clock 50 % time) in s: setup = clock - data, hold = data - clock."""
-        x = toff * 1e-9
-        if kind == "setup":
-            td = t0 + max(0.0, -x)
-            return td, td + x
-        tc = t0 + max(0.0, -x)
-        return tc + x, tc
-
     def run(toff):
-        td, tc = times(toff)
+        td, tc, tstop = event_times(kind, t0, toff)
         ev = [(s["data"], td, C_SLEW, s["d_new"]), (s["clock"], tc, C_SLEW, s["c_new"])]
-        w = b.transient(f"{kind} of {d_pin} against {c_pin}, offset {toff:.6g} ns", s["path"], ev,
-                        max(td, tc) + SETTLE, [q])[q]
+        w = b.transient(f"{kind} of {d_pin} against {c_pin}, offset {toff:.6g} ns", s["path"], ev, tstop, [q])[q]
         return w, td, tc
 
     def delay(w, start):
@@ -714,7 +733,7 @@ def constraint_search(b, s):
         def test(toff):
             w, td, tc = run(toff)
             dl = delay(w, td if latch else tc)
-            return dl is not None and dl <= PUSHOUT * ref
+            return in_time(dl, ref)
     val, floor = bisect(test, -FAR, FAR, hi_known=ref is not None)
     info["floor"] = floor
     return val, info
@@ -790,12 +809,10 @@ def leak_held(b, dc, st, k):
     op = printed(ngspice(os.path.join(b.work, f"leak_op{k}.sp"), "\n".join(L)), "OP")
     b.runs += 2
 
-    def at(v, lv):
-        return lv not in "01" or abs(v - (b.vdd if lv == "1" else 0.0)) <= RAIL * b.vdd
     op_outs = [op[f"o{i}"] for i in range(len(b.m.outs))]
     tr_outs = [tr[f"n{names.index(o)}"] for o in b.m.outs]
     info = {"op_pw": op["lk"] * 1e12, "op_outs": op_outs, "tran_outs": tr_outs}
-    if all(at(v, st["levels"][o]) for v, o in zip(op_outs, b.m.outs)):
+    if all(at_level(v, st["levels"][o], b.vdd) for v, o in zip(op_outs, b.m.outs)):
         return op["lk"] * 1e12, "op", info
     return op["lk"] * 1e12, "float", info
 

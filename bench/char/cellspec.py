@@ -37,6 +37,12 @@ def when_text(names, values):
     return " & ".join(n if v else "!" + n for n, v in zip(names, values))
 
 
+def nearest_state(m):
+    """The state a variable's capacitance is measured from when no state flips it cleanly:
+    the known state (else any) of the shortest path from power-up, the least of a tie."""
+    return min(m.known_nodes() or m.nodes, key=lambda n: (len(m.nodes[n]), n))
+
+
 class Spec:
     def __init__(self, cell, work=None, sizes=None):
         e = kit.cell_entry(cell)
@@ -209,8 +215,7 @@ class Spec:
                     covered.add(after)
                 paths.append(m.nodes[node])
             if not paths:
-                node = min(m.known_nodes() or m.nodes, key=lambda n: (len(m.nodes[n]), n))
-                paths.append(m.nodes[node])
+                paths.append(m.nodes[nearest_state(m)])
             self.caps[b] = paths
         for pin in m.ins:
             b = m.var_of(pin)

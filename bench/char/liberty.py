@@ -135,6 +135,12 @@ def max_capacitance(spec, o, num):
     return best
 
 
+def library_max_capacitance(specs, numbers, cells):
+    """The library's default_max_capacitance: the least max_capacitance of any output of the
+    cells (ties have none), so that no output is loaded past its own by the default."""
+    return min(max_capacitance(specs[c], o, numbers[c]) for c in cells if specs[c].kind != "tie" for o in specs[c].outs)
+
+
 def cell_text(spec, num):
     """Liberty text of one cell from its spec and its numbers."""
     c = spec.cell
@@ -251,8 +257,7 @@ def library_text(corner_name, numbers, specs=None):
     for c in cells:
         if c not in numbers:
             raise Missing(f"no characterisation data for {c} at {corner_name} (run make char)")
-    caps = [max_capacitance(specs[c], o, numbers[c]) for c in cells if specs[c].kind != "tie" for o in specs[c].outs]
-    L = header(corner, f"Cells: {', '.join(cells)}.", min(caps))
+    L = header(corner, f"Cells: {', '.join(cells)}.", library_max_capacitance(specs, numbers, cells))
     for c in cells:
         L += cell_text(specs[c], numbers[c])
     extra = sorted(set(numbers) - set(cells))

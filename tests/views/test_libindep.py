@@ -3,26 +3,43 @@
 made-up numbers, and damaged copies of the Liberty numbers against the stored measurements of
 a real run. No simulation.
 
-    test_libindep.py [--meas DIR] [--lib-dir DIR]
+    test_libindep.py [CASE ...] [--meas DIR] [--lib-dir DIR]
 
-Made-up numbers: each unit's limit just inside and just past, above and below, for a large
-value (the relative limit governs) and a small one (the floor governs), of either sign; one
-value off among many (one cell, one corner, one pin, one point); the worst over states with
-unequal per-state values in both orders (the largest must be taken: the smallest in its place
-fails); a state met by two histories (the Liberty may lie anywhere between them, not below the
-worst state's smallest); an entry on one side only; the check's limits equal to the rows of
-tech/spec.tsv read here apart.
-
-The bench's own pieces on made-up input (no simulation): the walk (pair_walk) on made-up
-models, an AND and a D latch whose output is unknown at power-up: every (transition in,
-flip) pair between known states measured, each measured edge entered by a step of the way,
-the switching-only walk measuring exactly the flips that change the output, the chained walk
-measuring every step; the windows, against the Liberty's stated ones written here apart;
-the measurement (analyse) of made-up waveforms: the event's energy less the static current
-at its window's end over the window (a relaxing static current, a charge just inside the
-window's end and one just past it), C x VDD^2 off a rising output, a pin's capacitance
-from its source's charge, the delay and the transition.
-
+CASEs (default: all; each runs its part alone). Made-up numbers:
+  limits      the check's limits, libindep.settle_frac and libindep.history_frac equal the
+              rows of tech/spec.tsv read here apart
+  units       each unit's limit one step (a hundredth of the allowed difference) inside and
+              one step past, above and below, for a large value (the relative limit governs)
+              and a small one (the floor governs), of either sign
+  many        one value off among many (one cell, one corner, one pin, one point)
+  worst       the worst over states with unequal per-state values in both orders (the largest
+              must be taken: the smallest in its place fails), of negative values too; a tie
+              goes to the first state
+  histories   a state met by two histories (the Liberty may lie anywhere between them, not
+              below the worst state's smallest nor above the largest)
+  sides       an entry on one side only
+  deviations  the largest deviation of a cell, corner and kind (its verdict line), in both
+              orders
+The bench's own pieces on made-up input (no simulation):
+  walk        the walk (pair_walk) on made-up models, an AND and a D latch whose output is
+              unknown at power-up: every (transition in, flip) pair between known states
+              measured, each measured edge entered by a step of the way, the switching-only
+              walk measuring exactly the flips that change the output, the chained walk
+              measuring every step
+  windows     the windows, against the Liberty's stated ones written here apart
+  energy      the measurement (analyse) of made-up waveforms: the event's energy less the
+              static current at its window's end over the window (a relaxing static current, a
+              charge just inside the window's end and one just past it), C x VDD^2 off a
+              rising output, a pin's capacitance from its source's charge, the delay and the
+              transition
+  levels      the measurement's own gate: an output that switches one step inside bench/func.py's
+              RAIL_FRAC of its rail at the edge, and within libindep.settle_frac of its new level
+              at the step's end, is measured; one step past either stops the run (each a
+              hundredth of the limit; rising and falling, short of and beyond the rail)
+  walks       --compare-walks: the largest difference of the two walks as a fraction of the
+              allowed (either end of the band, entries in both orders, an entry one walk
+              lacks), and the HISTORY_FREE note one step either side of libindep.history_frac
+The case `stored` (in the default):
 Stored measurements (--meas, default build/check/libindep/meas: the --out of
 `checks/libindep.py`, run before this test) against the Liberty files of --lib-dir (default
 lib/): the undamaged numbers give the run's verdict; then copies of the parsed numbers are
@@ -43,7 +60,8 @@ import re
 import subprocess
 import sys
 
-import numpy as np
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # small arrays: no BLAS thread per core at import
+import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
@@ -62,13 +80,18 @@ def one(entry, lib, vals, lim, cell="c", corner="tt"):
     return libindep.judge({(cell, corner, entry): lib}, {(cell, corner, entry): vals}, lim)
 
 
-def made_up(lim):
+def limits(lim):
     rows = spec_rows()
     for name, v in lim.items():
         check(rows.get(f"libindep.{name}") == v,
               f"limit {name} = {v} is tech/spec.tsv's libindep.{name} ({rows.get('libindep.' + name)})")
     check(set(lim) == {f"{w}_{u}" for w in ("rel", "floor") for u in ("ns", "pj", "pf")},
           f"the check reads a relative limit and a floor for each of ns, pJ, pF ({sorted(lim)})")
+    for name, v in (("settle_frac", libindep.SETTLE_FRAC), ("history_frac", libindep.HISTORY_FRAC)):
+        check(rows.get(f"libindep.{name}") == v, f"libindep.{name} = {v} is tech/spec.tsv's ({rows.get('libindep.' + name)})")
+
+
+def units(lim):
     # each unit: the relative limit for a large value, the floor for a small one; above and
     # below; a positive and a negative value; just inside passes, just past fails
     for unit, keys in KEYS.items():
@@ -85,6 +108,9 @@ def made_up(lim):
                               f"{key}: independent {got:g}, Liberty {frac:g} x the allowed "
                               f"{'above' if side > 0 else 'below'} ({'floor' if allowed == fl else 'relative'}): "
                               f"{'agrees' if want else 'disagrees'} ({bad})")
+
+
+def many(lim):
     # one value off among many: 2 cells x 2 corners x 2 pins x 3 points, one moved past the limit
     com, meas = {}, {}
     for cell in ("ca", "cb"):
@@ -113,6 +139,9 @@ def made_up(lim):
     bad = libindep.judge(c2, meas, lim)
     check(len(bad) == 1 and bad[0]["entry"] == "cap/A/rise" and bad[0]["cell"] == "ca" and bad[0]["corner"] == "tt",
           f"one pin capacitance at its best state among {n} values: that one disagrees ({bad})")
+
+
+def worst(lim):
     # the worst over states: unequal per-state values in both orders; the largest is meant
     for unit, keys in KEYS.items():
         key = keys[0]
@@ -132,6 +161,13 @@ def made_up(lim):
         vals = [(-hi_v, "s_a"), (-lo_v, "s_b")]
         check(libindep.worst(vals)[2:] == (-lo_v, "s_b") and not one(key, -lo_v, vals, lim)
               and one(key, -hi_v, vals, lim), f"{key}: of negative values the largest is the worst")
+    # a tie: the first state wins, at either end of the band, in both orders
+    for a, b in (("s_a", "s_b"), ("s_b", "s_a")):
+        got = libindep.worst([(0.5, a), (0.5, b)])
+        check(got == (0.5, a, 0.5, a), f"a tie of {a} and {b}: the first, {a}, at both ends of the band ({got})")
+
+
+def histories(lim):
     # a state met by two histories: the Liberty may lie between them, not below the worst
     # state's smallest value nor above its largest
     key = KEYS["ns"][0]
@@ -144,11 +180,33 @@ def made_up(lim):
                           (b * (1 - 0.99 * r), True), (a2 * (1 + 1.01 * r), False), (a2 * (1 + 0.99 * r), True)):
             bad = one(key, lib, vals, lim)
             check((not bad) == want, f"histories {vals}: Liberty {lib:g} {'agrees' if want else 'disagrees'} ({bad})")
+
+
+def sides(lim):
     # an entry on one side only
     bad = libindep.judge({("c", "tt", TIMING): 0.1}, {}, lim)
     check(len(bad) == 1 and "no event" in bad[0]["why"], "a Liberty entry no event measures disagrees")
     bad = libindep.judge({}, {("c", "tt", TIMING): [(0.1, "s")]}, lim)
     check(len(bad) == 1 and "no such entry" in bad[0]["why"], "a measured arc the Liberty lacks disagrees")
+
+
+def deviations(lim):
+    """The largest deviation of a cell, corner and kind (its verdict line), of two entries in
+    both orders, each the larger once; and of two kinds, each its own."""
+    r = lim["rel_ns"]
+    a, b = "timing/Y/A/combinational/cell_rise@0.15,0.012", "timing/Y/B/combinational/cell_rise@0.15,0.012"
+    for fa, fb in ((0.3, 0.7), (0.7, 0.3)):
+        com = {("c", "tt", a): 1.0 * (1 + fa * r), ("c", "tt", b): 1.0 * (1 + fb * r),
+               ("c", "tt", "cap/A/rise"): 0.01}
+        meas = {("c", "tt", a): [(1.0, "s")], ("c", "tt", b): [(1.0, "s")], ("c", "tt", "cap/A/rise"): [(0.01, "s")]}
+        dev = libindep.deviations(com, meas, lim)
+        want = a if fa > fb else b
+        got = dev.get(("c", "tt", "timing"))
+        check(got is not None and got[2] == want and abs(got[0] - max(fa, fb)) < 1e-6 and got[5] == 2,
+              f"largest deviation of {fa:g} and {fb:g} of the allowed: {want}, 2 values ({got})")
+        got = dev.get(("c", "tt", "cap"))
+        check(got is not None and got[2] == "cap/A/rise" and got[0] == 0.0 and got[5] == 1,
+              f"the capacitance's own line: cap/A/rise, 1 value ({got})")
 
 
 # ------------------------------------------------------------------ the walk, the windows, the energy
@@ -331,6 +389,70 @@ def energy_made_up():
                   f"made-up event: delay 50 % to 50 % {d} ns, transition 10-90 % {tr} ns")
 
 
+def levels():
+    """The bench's own gate on a measured edge (analyse, made-up waveforms): an output that
+    switches must sit at the model's level at the edge, within bench/func.py's RAIL_FRAC
+    (func.rail) of VDD of its rail, and must have settled within libindep.settle_frac of VDD of its new
+    level at the end of the step, else the run stops with an error; for each limit one step
+    (a hundredth of it) inside passes and one step past stops, a rising and a falling output,
+    and for the settling an output short of its rail and one beyond it."""
+    vdd, slew, load = 3.3, 0.15, 0.012
+    corner = {"name": "tt", "vdd": vdd}
+    win, step = libindep.windows(slew, load, "tt", set())
+    t0 = 16e-9
+    t = np.arange(0, t0 + step + 0.5e-12, 1e-12)
+
+    def stops(ys, v_before, v_after):
+        y = np.interp(t, [0, t0, t0 + 0.2e-9, t[-1]], [v_before, v_before, v_after, v_after])
+        raw = {"time": t, "i(vdd)": np.zeros_like(t), "v(y)": y}
+        try:
+            libindep.analyse(ToyWalk(ys), libindep.Wave(raw, "made-up"), corner, slew, {"Y": load}, step, win, [],
+                             set(), False, f"{slew:g},{load:g}")
+        except libindep.kit.CheckError:
+            return True
+        return False
+    rail, settle = libindep.RAIL_FRAC * vdd, libindep.SETTLE_FRAC * vdd
+    for frac, want in ((0.99, False), (1.01, True)):
+        for ys, before, after in ((["1", "0", "1"], frac * rail, vdd), (["0", "1", "0"], vdd - frac * rail, 0.0)):
+            check(stops(ys, before, after) == want, f"{ys[1]} -> {ys[2]}: the output {before:.4f} V at the edge "
+                  f"({frac:g} x RAIL_FRAC of VDD from its rail): {'stops' if want else 'measured'}")
+        for ys, before, after in ((["1", "0", "1"], 0.0, vdd - frac * settle), (["1", "0", "1"], 0.0, vdd + frac * settle),
+                                  (["0", "1", "0"], vdd, frac * settle), (["0", "1", "0"], vdd, -frac * settle)):
+            check(stops(ys, before, after) == want, f"{ys[1]} -> {ys[2]}: the output {after:.4f} V at the step's end "
+                  f"({frac:g} x libindep.settle_frac of VDD from its rail): {'stops' if want else 'measured'}")
+
+
+def walks(lim):
+    """--compare-walks: the largest difference between the two walks as a fraction of its
+    allowed difference (libindep.rel_<unit> of the hi entered by the way, or the floor), of
+    either end of the band, over entries in both orders, each the larger once; an entry one
+    walk lacks; and the note on HISTORY_FREE one step (a hundredth of libindep.history_frac)
+    either side of it, for a cell in the list and one not."""
+    r, fl = lim["rel_ns"], lim["floor_ns"]
+    a, b = "timing/Y/A/combinational/cell_rise@0.15,0.012", "timing/Y/B/combinational/cell_rise@0.15,0.012"
+    for fa, fb in ((0.3, 0.7), (0.7, 0.3)):
+        # a: the hi end moves (one state, 1 ns: the relative part allows r ns); b: the lo end
+        # alone (one state met by two histories, its smaller value moving; 1.1 floors: the
+        # floor allows fl)
+        way = {a: [(1.0, "s")], b: [(fl / 10, "p"), (fl / 10 + fl, "p")]}
+        chained = {a: [(1.0 + fa * r, "s")], b: [(fl / 10 + fb * fl, "p"), (fl / 10 + fl, "p")]}
+        frac, entry, hi0, hi1 = libindep.walks_difference(way, chained, lim)
+        want = a if fa > fb else b
+        check(entry == want and abs(frac - max(fa, fb)) < 1e-6,
+              f"walks differing by {fa:g} (hi of {a[7:10]}) and {fb:g} (lo of {b[7:10]}) of the allowed: "
+              f"{max(fa, fb):g} at {want} ({frac:.6g} at {entry})")
+    frac, entry, _, _ = libindep.walks_difference({a: [(1.0, "s")]}, {a: [(1.0, "s")], b: [(1.0, "s")]}, lim)
+    check(frac == float("inf") and entry == b, f"an entry the way's walk lacks: infinite at it ({frac}, {entry})")
+    h = libindep.HISTORY_FRAC
+    free = sorted(libindep.HISTORY_FREE)[0]
+    for cell, inside in ((free, True), ("no_such_cell", False)):
+        for f, below in ((0.99, True), (1.01, False)):
+            note = libindep.history_note(cell, f * h)
+            should = "" if below == inside else (" (it should be)" if below else " (it should not be)")
+            want = f"{'in' if inside else 'not in'} HISTORY_FREE{should}"
+            check(note == want, f"{cell} at {f:g} x libindep.history_frac: '{want}' ({note!r})")
+
+
 # ------------------------------------------------------------------ stored measurements
 def stored(meas, lib_dir):
     """(committed, measured) of every corner and cell the stored run holds."""
@@ -480,21 +602,31 @@ def command(meas, lib_dir, corners):
     check(named not in r0.stdout, f"the undamaged {os.path.relpath(src, ROOT)} does not name {cell} cap/{pin}/rise")
 
 
+CASES = {"limits": limits, "units": units, "many": many, "worst": worst, "histories": histories, "sides": sides,
+         "deviations": deviations, "walk": lambda lim: walk_made_up(), "windows": lambda lim: windows_made_up(),
+         "energy": lambda lim: energy_made_up(), "levels": lambda lim: levels(), "walks": walks}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("case", nargs="*", help=f"cases (default all): {', '.join(CASES)}, stored")
     ap.add_argument("--meas", default=libindep.OUT)
     ap.add_argument("--lib-dir", default=os.path.join(ROOT, "lib"))
     a = ap.parse_args()
+    names = a.case or list(CASES) + ["stored"]
+    for n in names:
+        if n not in CASES and n != "stored":
+            ap.error(f"no case {n}")
     lim = libindep.limits()
-    made_up(lim)
-    walk_made_up()
-    windows_made_up()
-    energy_made_up()
-    if not os.path.isdir(a.meas):
-        print(f"test_libindep: no stored measurements in {a.meas} (run checks/libindep.py first)")
-        sys.exit(2)
-    corners = real_run(a.meas, a.lib_dir, lim)
-    command(a.meas, a.lib_dir, corners)
+    for n in names:
+        if n in CASES:
+            CASES[n](lim)
+    if "stored" in names:
+        if not os.path.isdir(a.meas):
+            print(f"test_libindep: no stored measurements in {a.meas} (run checks/libindep.py first)")
+            sys.exit(2)
+        corners = real_run(a.meas, a.lib_dir, lim)
+        command(a.meas, a.lib_dir, corners)
     print(f"test_libindep: {COUNT[0] - len(FAILS)} of {COUNT[0]} checks hold")
     sys.exit(1 if FAILS else 0)
 

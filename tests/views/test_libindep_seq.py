@@ -2,14 +2,28 @@
 """The verdict of checks/libindep_seq.py (setup/hold, pulse widths, leakage against a bench
 of their own), without simulating.
 
-    test_libindep_seq.py [--from DIR]
+    test_libindep_seq.py [CASE ...] [--from DIR]
 
-- The judge on made-up numbers: each limit (searches, leakage) just inside and just past,
-  the Liberty above and below, for a value where the relative part counts and one where the
-  absolute part does; one value off among many that agree; the worst (largest) over a key's
-  states taken in both orders of unequal values (the check would pass the best state's value
-  if max and min changed places); a key on one side only; the check's limits equal to the
-  rows of tech/spec.tsv read here apart.
+CASEs (default: all; each runs its part alone), on made-up numbers (no simulation):
+  limits     the check's limits, and the pass tests' pushout and rail, equal the rows of
+             tech/spec.tsv read here apart; every libindep_seq row is read
+  tolerance  each limit of the judge (searches, leakage) one step (a hundredth of the
+             allowed difference) inside and one step past, the Liberty above and below, for
+             a value where the relative part counts and one where the absolute part does
+  many       one value off among many that agree
+  worst      the worst (largest) over a key's states taken in both orders of unequal values
+             (the check would pass the best state's value if max and min changed places)
+  sides      a key on one side only; a disagreement's text
+  deviation  the largest difference of a cell and kind (its verdict line), in both orders
+  pushout    the searches' pass test (in_time): a delay one step (a hundredth of the 10 %)
+             inside libindep_seq.pushout x the reference passes, one step past fails
+  ends       where Q ends (ends_at): one step (a hundredth of libindep_seq.rail) inside its
+             rail passes, one step past fails, at 1 and at 0
+  at_level   a held state's outputs at the model's levels (at_level): the same, below and
+             above each rail
+  times      the events and the end of a setup or hold run (event_times), offsets of either
+             sign
+The case `stored` (in the default):
 - On stored results of a real run (DIR, default build/check/libindep_seq/results, written by
   `python3 checks/libindep_seq.py`): the committed Liberty of their corner, and copies of it
   damaged here, one entry each: a setup or hold value halved and doubled, the rise and fall
@@ -43,13 +57,20 @@ WORK = os.path.join(ROOT, "build", "check", "libindep_seq", "test")
 KEYS = {"setup": "constraint/D/CLK/setup_rising/rise", "pulse": "mpw/CLK/high", "leakage": "leak/!A & B"}
 
 
-def made_up(lim):
+def limits(lim):
     rows = spec_rows()
     for name, v in lim.items():
         check(rows.get(f"libindep_seq.{name}") == v,
               f"limit {name} = {v} is tech/spec.tsv's libindep_seq.{name} ({rows.get('libindep_seq.' + name)})")
-    check(set(lim) == {k[len("libindep_seq."):] for k in rows if k.startswith("libindep_seq.")},
+    passes = {"pushout": L.PUSHOUT, "rail": L.RAIL}
+    for name, v in passes.items():
+        check(rows.get(f"libindep_seq.{name}") == v,
+              f"the pass tests' {name} = {v} is tech/spec.tsv's libindep_seq.{name} ({rows.get('libindep_seq.' + name)})")
+    check(set(lim) | set(passes) == {k[len("libindep_seq."):] for k in rows if k.startswith("libindep_seq.")},
           "the check reads every libindep_seq row of tech/spec.tsv and no other")
+
+
+def tolerance(lim):
     # each limit just inside and just past, the Liberty above and below the independent value,
     # a large value (the relative part counts) and a small one (the absolute part does)
     for kind, key in KEYS.items():
@@ -63,6 +84,9 @@ def made_up(lim):
                     check((not bad) == want and (want or bad[0]["key"] == key),
                           f"{kind}: independent {got:g}, Liberty {frac:g} x the limit "
                           f"{'above' if sign > 0 else 'below'}: {'agrees' if want else 'disagrees'} ({bad})")
+
+
+def many(lim):
     # one value off among many that agree
     com, mea = {}, {}
     for k in range(20):
@@ -74,6 +98,9 @@ def made_up(lim):
     bad = L.judge(com, mea, lim)
     check(len(bad) == 1 and bad[0]["key"] == odd and bad[0]["state"] == "s0",
           f"one value off among {len(com)}: one disagreement, named with its state ({[b['key'] for b in bad]})")
+
+
+def worst(lim):
     # the worst over the states, unequal values in both orders: the Liberty at the worst agrees,
     # at the best disagrees, whichever order the states come in
     for kind, key in KEYS.items():
@@ -86,6 +113,9 @@ def made_up(lim):
                   f"{kind}: Liberty at the best state's {lo:g} of {states}: disagrees against the worst")
         check(L.worst([("a", -0.1), ("b", -0.3)]) == ("a", -0.1) and L.worst([("b", -0.3), ("a", -0.1)]) == ("a", -0.1),
               "the worst of negative values is the largest, in both orders")
+
+
+def sides(lim):
     # a key on one side only
     bad = L.judge({KEYS["setup"]: 0.1}, {}, lim)
     check(len(bad) == 1 and bad[0]["indep"] is None and "not measured" in bad[0]["why"],
@@ -98,6 +128,74 @@ def made_up(lim):
     text = L.failure_text("hvdff_tg", "tt", dict(key=KEYS["pulse"], lib=0.2, indep=0.3, state="D=0", tol=0.01, why="x"))
     check(all(w in text for w in ("hvdff_tg", "tt", "CLK", "min_pulse_width_high", "0.2", "0.3", "D=0")),
           f"a disagreement names cell, corner, pin, entry, both values and the state ({text})")
+
+
+def deviation(lim):
+    """The largest difference of a cell and kind (its verdict line when all agree), of two keys
+    in both orders, each the larger once, against each key's worst state."""
+    a, b = KEYS["setup"], KEYS["setup"].replace("/rise", "/fall")
+    for da, db in ((0.001, 0.003), (0.003, 0.001)):
+        com = {a: 0.1 + da, b: 0.2 + db}
+        mea = {a: [("s0", 0.1), ("s1", 0.05)], b: [("s0", 0.15), ("s1", 0.2)]}
+        d, key = L.deviation(com, mea)
+        want = a if da > db else b
+        check(key == want and abs(d - max(da, db)) < 1e-12,
+              f"largest difference of {da:g} and {db:g}: {max(da, db):g} at {want} ({d:g} at {key})")
+
+
+def pushout(lim):
+    """The searches' pass test (in_time): a capture's delay up to libindep_seq.pushout x the
+    reference run's passes, one step (a hundredth of the 10 % allowed) past fails, one step
+    inside passes; no capture (None) fails."""
+    p = L.PUSHOUT
+    for ref in (0.5e-9, 2e-9):
+        for f, want in ((p - 0.001, True), (p, True), (p + 0.001, False), (1.0, True)):
+            check(L.in_time(f * ref, ref) == want, f"delay {f:g} x the reference {ref * 1e9:g} ns: "
+                                                   f"{'passes' if want else 'fails'}")
+    check(not L.in_time(None, 0.5e-9), "no capture (Q not at its new value) fails")
+
+
+def ends(lim):
+    """Where a run's Q ends (ends_at): at 1 from (1 - libindep_seq.rail) x VDD up, at 0 up to
+    rail x VDD; one step (a hundredth of the rail) inside each passes, one step past fails."""
+    vdd, r = 3.3, L.RAIL
+    for f, want in ((0.99, True), (1.01, False)):
+        check(L.ends_at(([0, 1], [0, vdd - f * r * vdd]), 1, vdd) == want,
+              f"Q ending {f:g} x the rail below VDD is at 1: {want}")
+        check(L.ends_at(([0, 1], [vdd, f * r * vdd]), 0, vdd) == want,
+              f"Q ending {f:g} x the rail above 0 is at 0: {want}")
+    check(L.ends_at(([0, 1], [0, vdd * 1.05]), 1, vdd) and L.ends_at(([0, 1], [vdd, -0.05]), 0, vdd),
+          "Q beyond its rail is at its level")
+    check(not L.ends_at(([0, 1], [vdd, 0.0]), 1, vdd) and not L.ends_at(([0, 1], [0, vdd]), 0, vdd),
+          "Q at the other rail is not at the level")
+
+
+def at_level(lim):
+    """A held state's operating point (at_level): an output within libindep_seq.rail x VDD of
+    its model level's rail, either side of it; one step (a hundredth of the rail) inside
+    passes, one step past fails, below and above each rail; other levels are taken as met."""
+    vdd, r = 3.3, L.RAIL
+    for f, want in ((0.99, True), (1.01, False)):
+        for lv, rail in (("1", vdd), ("0", 0.0)):
+            for side in (1, -1):
+                v = rail + side * f * r * vdd
+                check(L.at_level(v, lv, vdd) == want, f"an output at {v:.4f} V is at the model's {lv}: {want}")
+    check(L.at_level(vdd / 2, "z", vdd) and L.at_level(vdd / 2, "x", vdd), "levels other than 0 and 1 are met")
+
+
+def times(lim):
+    """The events of a setup or hold run (event_times): the earlier of data and clock at the
+    ready time, the other the offset after it, the run ending SETTLE after the later; an
+    offset of either sign, for setup (clock - data) and hold (data - clock)."""
+    t0 = 10e-9
+    for kind in ("setup", "hold"):
+        for toff in (0.3, -0.3, 0.0):
+            x = toff * 1e-9
+            td, tc, tstop = L.event_times(kind, t0, toff)
+            off = tc - td if kind == "setup" else td - tc
+            first, last = (td, tc) if td <= tc else (tc, td)
+            check(abs(off - x) < 1e-18 and abs(first - t0) < 1e-18 and abs(tstop - (last + L.SETTLE)) < 1e-18,
+                  f"{kind} at {toff:g} ns: data {td * 1e9:.4f} ns, clock {tc * 1e9:.4f} ns, end {tstop * 1e9:.4f} ns")
 
 
 # ------------------------------------------------------------------ damaged copies
@@ -262,13 +360,25 @@ def on_stored(src, lim):
               f"{name}: the command on the damaged copy fails naming {cell} {pin} {entry} ({lines[:3]})")
 
 
+CASES = {"limits": limits, "tolerance": tolerance, "many": many, "worst": worst, "sides": sides,
+         "deviation": deviation, "pushout": pushout, "ends": ends, "at_level": at_level, "times": times}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("case", nargs="*", help=f"cases (default all): {', '.join(CASES)}, stored")
     ap.add_argument("--from", dest="src", default=L.OUT)
     a = ap.parse_args()
+    names = a.case or list(CASES) + ["stored"]
+    for n in names:
+        if n not in CASES and n != "stored":
+            ap.error(f"no case {n}")
     lim = L.limits()
-    made_up(lim)
-    on_stored(os.path.abspath(a.src), lim)
+    for n in names:
+        if n in CASES:
+            CASES[n](lim)
+    if "stored" in names:
+        on_stored(os.path.abspath(a.src), lim)
     print(f"test_libindep_seq: {COUNT[0] - len(FAILS)} of {COUNT[0]} checks hold")
     sys.exit(1 if FAILS else 0)
 
