@@ -24,7 +24,22 @@ LEF comes from the generator; the Liberty files are re-written from today's sour
 numbers of `lib/` (or of `build/char/data` for what `make char` measured): `make` does not
 characterise (`make char` does, in hours).
 
-`make check` runs, for every cell: C++ unit tests; the kit's DRC (`run_drc.py
+`make check` runs, for every cell: C++ unit tests; the mutant inventory
+(`tests/mutants/run.py`, tables `tests/mutants/*.tsv`, about a minute on 2 cores): every
+least, greatest or closest choice in the Python of checks/, bench/ and flow/, which judges,
+reports and writes the Liberty, is a row (the runner finds every `min(` and `max(` call, every
+comparison with a variable named best, worst, least, lowest, highest or greatest, and every
+sort indexed on the line that makes it, and refuses one that no row covers), and so is every
+gate's limit: each limit of `tech/spec.tsv` has a row moving it up and one moving it down,
+and the gates whose limits sit in their own files (pair minima, the block's verdict terms, ...)
+have theirs; each row's mutant (min and max exchanged, the
+limit moved about two steps of its figure's resolution up and down, one side, one item or one
+term of a verdict dropped) is written into a copy of the repository, and its fast test on
+made-up inputs (unequal inputs in both orders; cases one step past the limit on each side
+and one step inside) must fail there and pass on the copy as it is; a choice that judges
+nothing (a thread count, an order for display) is a row that says why; the runner refuses a
+limit without both moves, a stale row and the bad tables of `tests/cases/mutants/`. The generator's C++ is not in the inventory: its geometry is judged
+by the kit's DRC and LVS and by the pair check below, not by a figure it reports; the kit's DRC (`run_drc.py
 --no_density`, full deck) in context (every cell's context in one run of the deck,
 `checks/drc_cells.py`, each violation given to its context; its self-test first: a narrow
 Metal1 square inside one of three contexts must be that cell's alone, one between them must
@@ -117,7 +132,7 @@ itself moves by several minutes of this run from one day to the next, more than 
 benchmark shows, and the checks added since (the port order and the sizes just past and
 inside netgen's tolerance in the damage suite, the known-answer LVS damage, the slice's
 second damaged netlist: some 190 CPU-seconds of a make check on six cores) take about two
-minutes on two. `tech/not-met.tsv` lists the CI time; on the faster machines of the kind the
+minutes on two, and the mutant inventory (about 120 CPU-seconds) about one more. `tech/not-met.tsv` lists the CI time; on the faster machines of the kind the
 run takes about half as long.
 What brought it there, with every check kept: the kit's DRC runs in its runner's
 single-process mode (`checks/drc.py`: the same rules at a fraction of the CPU time), every
@@ -199,9 +214,9 @@ numbers are for a state entered by a 50 ps edge.
 | `lib/` | the committed views (LEF, Liberty, timed Verilog) |
 | `reports/` | `row.md` (the row and why), `topology.md` (the hardened circuits); copied by `make reports` from `build/reports/`: `cells.md`, `slice.md`, `block.md` (written by `make check`), `seu.md` (`make seu`), `ci.md` (`make ci-bench`) |
 | `tech/not-met.tsv` | the figures not yet met |
-| `tech/spec.tsv` | the limits of the specification with their sources (so far the SEU verdict's, checks/libchar.py's, the independent Liberty benches' and the pin-capacitance case's; the other gates still keep theirs in their own files) |
+| `tech/spec.tsv` | the limits of the specification with their sources (the SEU verdict's, checks/libchar.py's, the independent Liberty benches', the pin-capacitance case's, the functional benches', the test block's and the CI time's; the gates that still keep theirs in their own files are listed in `tech/not-met.tsv`) |
 | `scripts/` | `setup.sh` (set-up and checks), `requirements.txt` (pinned Python packages), `ci_bench.sh` |
-| `tests/` | `unit/` C++ and round-trip tests, `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
+| `tests/` | `mutants/` the mutant inventory (its runner and tables), `unit/` C++ and round-trip tests and the fast tests of checks/ and the benches' verdicts on made-up inputs (run by the mutant inventory), `cases/` our own test inputs (what each is: `tests/cases/README.md`), `fixtures/` files from elsewhere, each folder naming its origin (the shared known-answer cases), `ci/` the tests of make check itself (not-met list and release gate, failure report, set-up), `input/` bad input, `damage/` the damage case readers, `pex/`, `seu/`, `slice/`, `views/` the benches' planted faults |
 
 One slice: `build/cmake/tuffgen --out build --slice hvslice_cfg2`. The pair check's planted fault,
 `build/slice/<slice>_nopair.gds` (routed without the pair constraint), is made by make check from
