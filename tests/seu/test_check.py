@@ -42,6 +42,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "seu"))
 import report  # noqa: E402  (first: checks/ on the path also has a report.py)
 import check  # noqa: E402
 import common  # noqa: E402
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
 from common import kit  # noqa: E402
 
 CORNERS, SHAPES = ("tt", "ss"), ("eq1", "dexp")
@@ -274,10 +276,7 @@ CASES = {"baseline": case_baseline, "ref": case_ref, "hold": case_hold, "clock":
 
 
 def main():
-    names = sys.argv[1:] or list(CASES)
-    bad = [n for n in names if n not in CASES]
-    if bad:
-        sys.exit(f"test_check.py: unknown case {', '.join(bad)} (known: {', '.join(CASES)})")
+    names = named.pick("test_check.py", CASES, sys.argv[1:])
     t = common.Tally()
     for n in names:
         CASES[n](t)

@@ -47,6 +47,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "seu"))
 import report  # noqa: E402  (first: checks/ on the path also has a report.py)
 import check  # noqa: E402
 import common  # noqa: E402
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
 import dut as D  # noqa: E402
 import engine as E  # noqa: E402
 from common import kit  # noqa: E402
@@ -420,10 +422,7 @@ CASES = {"criterion": case_criterion, "spec": case_spec, "figures": case_figures
 
 
 def main():
-    names = sys.argv[1:] or list(CASES)
-    bad = [n for n in names if n not in CASES]
-    if bad:
-        sys.exit(f"test_judge.py: unknown case {', '.join(bad)} (known: {', '.join(CASES)})")
+    names = named.pick("test_judge.py", CASES, sys.argv[1:])
     t = common.Tally()
     for n in names:
         CASES[n](t)

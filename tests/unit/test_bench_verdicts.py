@@ -76,21 +76,14 @@ sys.path.insert(0, os.path.join(ROOT, "checks"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import kit  # noqa: E402
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
+from named import expect, orders  # noqa: E402
 
-FAILS = []
 MV = 0.001          # V, one step of an output level (printed to 1 mV)
 SLACK = 0.0001      # ns, one step of a slack (read with 4 digits)
 
 
-def expect(ok, what):
-    print(f"{'ok' if ok else 'FAIL'}: {what}")
-    if not ok:
-        FAILS.append(what)
-
-
-def orders(xs):
-    """The list as given and reversed (the least first and last)."""
-    return [list(xs), list(reversed(xs))]
 
 
 def vdds():
@@ -517,18 +510,5 @@ def case_wire():
         expect(got == want, f"is_wire, a Metal2 box {w} x {h} database units: {got} (want {want})")
 
 
-CASES = {k[len("case_"):]: v for k, v in globals().items() if k.startswith("case_")}
-
-
-def main():
-    names = sys.argv[1:] or list(CASES)
-    for n in names:
-        if n not in CASES:
-            kit.die(f"unknown case {n} (known: {', '.join(CASES)})")
-        CASES[n]()
-    print(f"test_bench_verdicts: {'FAIL' if FAILS else 'pass'} ({', '.join(names)}; {len(FAILS)} failed)")
-    sys.exit(1 if FAILS else 0)
-
-
 if __name__ == "__main__":
-    main()
+    named.run("test_bench_verdicts", named.of(globals()))

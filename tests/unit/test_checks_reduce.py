@@ -36,19 +36,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 import kit  # noqa: E402
-
-FAILS = []
-
-
-def expect(ok, what):
-    print(f"{'ok' if ok else 'FAIL'}: {what}")
-    if not ok:
-        FAILS.append(what)
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
+from named import expect, orders  # noqa: E402
 
 
-def orders(xs):
-    """The list as given and reversed (the least first and last)."""
-    return [list(xs), list(reversed(xs))]
+
 
 
 def case_pair_cell():
@@ -217,18 +210,5 @@ def case_ci_time():
         expect(got == want, f"ci_time.verdict({int(secs)} s) against {limit:g} min: {got} (want {want})")
 
 
-CASES = {k[len("case_"):]: v for k, v in globals().items() if k.startswith("case_")}
-
-
-def main():
-    names = sys.argv[1:] or list(CASES)
-    for n in names:
-        if n not in CASES:
-            kit.die(f"unknown case {n} (known: {', '.join(CASES)})")
-        CASES[n]()
-    print(f"test_checks_reduce: {'FAIL' if FAILS else 'pass'} ({', '.join(names)}; {len(FAILS)} failed)")
-    sys.exit(1 if FAILS else 0)
-
-
 if __name__ == "__main__":
-    main()
+    named.run("test_checks_reduce", named.of(globals()))

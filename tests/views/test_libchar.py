@@ -41,6 +41,8 @@ sys.path.insert(0, os.path.join(ROOT, "checks"))
 sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import libchar  # noqa: E402
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
 import liberty  # noqa: E402
 import cellspec  # noqa: E402
 import char  # noqa: E402
@@ -200,11 +202,7 @@ CASES = {"limits": limits, "units": units, "table": table, "keys": keys, "sides"
 
 
 def main():
-    names = sys.argv[1:] or list(CASES) + ["whole"]
-    for n in names:
-        if n not in CASES and n != "whole":
-            print(f"test_libchar: no case {n} (cases: {', '.join(CASES)}, whole)")
-            sys.exit(2)
+    names = named.pick("test_libchar", CASES, sys.argv[1:], extra=("whole",))
     for n in names:
         (whole if n == "whole" else CASES[n])()
     print(f"test_libchar: {COUNT[0] - len(FAILS)} of {COUNT[0]} checks hold")

@@ -36,6 +36,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "bench", "char"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cellspec  # noqa: E402
+sys.path.append(os.path.join(ROOT, "tests"))
+import named  # noqa: E402
 import liberty  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -187,11 +189,7 @@ CASES = {"maxcap": maxcap, "default": default, "specify": specify, "nearest": ne
 
 
 def main():
-    names = sys.argv[1:] or list(CASES)
-    for n in names:
-        if n not in CASES:
-            print(f"test_liberty_choices: no case {n} (cases: {', '.join(CASES)})")
-            sys.exit(2)
+    names = named.pick("test_liberty_choices", CASES, sys.argv[1:])
     for n in names:
         CASES[n]()
     print(f"test_liberty_choices: {COUNT[0] - len(FAILS)} of {COUNT[0]} checks hold ({', '.join(names)})")
