@@ -22,6 +22,15 @@ def pick(label, cases, asked, extra=()):
     return names
 
 
+def run_tally(label, cases, tally, name, what):
+    """Run the cases named on the command line (all by default), each given the tally (one
+    with note and finish, as bench/seu/common.Tally); finish prints the verdict as name."""
+    names = pick(label, cases, sys.argv[1:])
+    for n in names:
+        cases[n](tally)
+    tally.finish(name, f"{what} ({', '.join(names)})")
+
+
 def expect(ok, what):
     """One check: printed, and kept when it fails."""
     print(f"{'ok' if ok else 'FAIL'}: {what}")

@@ -275,13 +275,5 @@ CASES = {"baseline": case_baseline, "ref": case_ref, "hold": case_hold, "clock":
          "fault1": case_fault1, "fault2": case_fault2, "report": case_report}
 
 
-def main():
-    names = named.pick("test_check.py", CASES, sys.argv[1:])
-    t = common.Tally()
-    for n in names:
-        CASES[n](t)
-    t.finish("seu check", f"checks of the assertions on made-up results ({', '.join(names)})")
-
-
 if __name__ == "__main__":
-    main()
+    named.run_tally("test_check.py", CASES, common.Tally(), "seu check", "checks of the assertions on made-up results")

@@ -421,13 +421,5 @@ CASES = {"criterion": case_criterion, "spec": case_spec, "figures": case_figures
          "timeline": case_timeline, "sites": case_sites}
 
 
-def main():
-    names = named.pick("test_judge.py", CASES, sys.argv[1:])
-    t = common.Tally()
-    for n in names:
-        CASES[n](t)
-    t.finish("seu judge", f"checks ({', '.join(names)})")
-
-
 if __name__ == "__main__":
-    main()
+    named.run_tally("test_judge.py", CASES, common.Tally(), "seu judge", "checks")
